@@ -1,0 +1,107 @@
+* =============================================================================
+* kls_replica.sp    replica column: reference, timing line, detector
+* =============================================================================
+
+.subckt kls_replica clk rwlr_b wwlr ref rblt trip vdd vss
+
+* -----------------------------------------------------------------------------
+* Replica write bitline
+* -----------------------------------------------------------------------------
+
+* The replica cells are emptied at the start of every clock-low phase and then
+* written with a 1, so that each read sees a 1 written once from 0, like the
+* weakest data 1. Rewriting a 1 over a 1 every cycle would creep up in weak
+* inversion towards vdd, far above any data cell.
+xplo  lo  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnlo  lo  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* reset window, about 1.2 ns at ss
+xpd1  dl1   lo   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnd1  dl1   lo   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpd2  dl2   dl1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnd2  dl2   dl1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpd3  dl3   dl2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnd3  dl3   dl2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpd4  dl4   dl3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnd4  dl4   dl3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpd5  dl5   dl4  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnd5  dl5   dl4  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* rst_b is low while lo is high and its delayed, inverted copy dl5 still is
+xpw1  rst_b  lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xpw2  rst_b  dl5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnw1  rst_b  lo    nw   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnw2  nw     dl5   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xpw3  rst    rst_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnw3  rst    rst_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+
+* wblr charges eight 9 fF storage nodes through their write devices
+xpw4  wblr   rst   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xnw4  wblr   rst   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+cwblr wblr  vss  14f
+
+* -----------------------------------------------------------------------------
+* Reference bitline
+* -----------------------------------------------------------------------------
+
+* Four replica cells on about ten times a data bitline's capacitance give about
+* 40% of a stored 1's rate (a 250 fF MIM with the 16 sense inputs). Twelve
+* unwritten cells repeat the data
+* bitline's junction load.
+xref0  wwlr  wblr  rwlr_b  ref   vss  kls_bitcell
+xref1  wwlr  wblr  rwlr_b  ref   vss  kls_bitcell
+xref2  wwlr  wblr  rwlr_b  ref   vss  kls_bitcell
+xref3  wwlr  wblr  rwlr_b  ref   vss  kls_bitcell
+xdref0  vss  vss  vdd  ref   vss  kls_bitcell
+xdref1  vss  vss  vdd  ref   vss  kls_bitcell
+xdref2  vss  vss  vdd  ref   vss  kls_bitcell
+xdref3  vss  vss  vdd  ref   vss  kls_bitcell
+xdref4  vss  vss  vdd  ref   vss  kls_bitcell
+xdref5  vss  vss  vdd  ref   vss  kls_bitcell
+xdref6  vss  vss  vdd  ref   vss  kls_bitcell
+xdref7  vss  vss  vdd  ref   vss  kls_bitcell
+xdref8  vss  vss  vdd  ref   vss  kls_bitcell
+xdref9  vss  vss  vdd  ref   vss  kls_bitcell
+xdref10  vss  vss  vdd  ref   vss  kls_bitcell
+xdref11  vss  vss  vdd  ref   vss  kls_bitcell
+xcref ref   vss  sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
+cref  ref   vss  14f
+
+* -----------------------------------------------------------------------------
+* Timing bitline
+* -----------------------------------------------------------------------------
+
+* Four replica cells on about 1.3 times a data bitline's capacitance reach the
+* detector threshold when a stored 1 has swung about 450 mV.
+xtim0  wwlr  wblr  rwlr_b  rblt  vss  kls_bitcell
+xtim1  wwlr  wblr  rwlr_b  rblt  vss  kls_bitcell
+xtim2  wwlr  wblr  rwlr_b  rblt  vss  kls_bitcell
+xtim3  wwlr  wblr  rwlr_b  rblt  vss  kls_bitcell
+xdtim0  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim1  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim2  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim3  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim4  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim5  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim6  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim7  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim8  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim9  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim10  vss  vss  vdd  rblt  vss  kls_bitcell
+xdtim11  vss  vss  vdd  rblt  vss  kls_bitcell
+xctim rblt  vss  sky130_fd_pr__cap_mim_m3_1  w=2.0   l=2.0
+ctim  rblt  vss  14f
+
+* -----------------------------------------------------------------------------
+* Detector
+* -----------------------------------------------------------------------------
+
+* Strong pull-up raises the threshold, so the detector fires after a shorter swing.
+xpt1  tr1  rblt  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xnt1  tr1  rblt  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpt2  tr2  tr1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xnt2  tr2  tr1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xpt3  trip  tr2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.97  as=0.97  pd=7.30  ps=7.30
+xnt3  trip  tr2  vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+
+.ends kls_replica
