@@ -14,7 +14,7 @@
 + rwlr_b wwlr
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ ref trip vdd vss
++ ref trip wrep vdd vss
 
 xarray
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -28,6 +28,6 @@ xprecharge clk
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + ref rblt vdd vss kls_precharge
 
-xreplica clk rwlr_b wwlr ref rblt trip vdd vss kls_replica
+xreplica clk rwlr_b wwlr ref rblt trip wrep vdd vss kls_replica
 
 .ends kls_core

@@ -2,7 +2,7 @@
 * kls_replica.sp    replica column: reference, timing line, detector
 * =============================================================================
 
-.subckt kls_replica clk rwlr_b wwlr ref rblt trip vdd vss
+.subckt kls_replica clk rwlr_b wwlr ref rblt trip wrep vdd vss
 
 * -----------------------------------------------------------------------------
 * Replica write bitline
@@ -39,6 +39,31 @@ xnw3  rst    rst_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.15  a
 xpw4  wblr   rst   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xnw4  wblr   rst   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 cwblr wblr  vss  14f
+
+* -----------------------------------------------------------------------------
+* Replica write request
+* -----------------------------------------------------------------------------
+
+* wrep asks the decoder for wwlr from the falling clock edge until the rising
+* one, but for at most about 7 ns (ff) to 12 ns (ss). A clock stopped low would
+* otherwise hold wwlr high and lift the replica 1 towards vdd in weak inversion.
+xpe1  wn1   lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xne1  wn1   lo    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpe2  wn2   wn1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xne2  wn2   wn1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpe3  wn3   wn2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xne3  wn3   wn2   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpe4  wn4   wn3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xne4  wn4   wn3   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpe5  wn5   wn4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xne5  wn5   wn4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+xpq1  wrep_b  lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xpq2  wrep_b  wn5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnq1  wrep_b  lo    nq   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnq2  nq      wn5   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xpq3  wrep    wrep_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnq3  wrep    wrep_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * -----------------------------------------------------------------------------
 * Reference bitline

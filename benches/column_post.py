@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# =============================================================================
+# column_post.py    figures of the column bench from its raw file
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from kls import column, wave  # noqa: E402
+
+# Two reads of the deck: row 0 (0xAAAA) from 22 ns, row 1 (0x5555) from 32 ns
+READS = [column.Read(22e-9, 32e-9, 0xAAAA), column.Read(32e-9, 41.9e-9, 0x5555)]
+CELL = "v(xcore.xarray.xc0_1.sn)"
+REPLICA = "v(xcore.xreplica.xref0.sn)"
+AFTER_WRITE = 12e-9
+BEFORE_READ = 23e-9
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"column_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})")
+    try:
+        waves = wave.read_raw(folder / "column.raw")
+        result = column.measure(waves, READS, vdd)
+        time = wave.signal(waves, "time")
+        cell = wave.signal(waves, CELL)
+        replica = wave.signal(waves, REPLICA)
+        written = wave.value_at(time, cell, AFTER_WRITE)
+        held = wave.value_at(time, cell, BEFORE_READ)
+        during = wave.value_at(time, cell, result.enable_times[0])
+        replica_held = wave.value_at(time, replica, BEFORE_READ)
+    except wave.WaveError as error:
+        sys.exit(f"column_post: {error}")
+
+    print(f"margin_mv = {result.margin_v * 1e3:.2f}")
+    print(f"margin_one_mv = {result.margin_one_v * 1e3:.2f}")
+    print(f"margin_zero_mv = {result.margin_zero_v * 1e3:.2f}")
+    print(f"kick_mv = {abs(result.kick_v) * 1e3:.2f}")
+    print(f"sn_written_v = {written:.4f}")
+    print(f"sn_held_v = {held:.4f}")
+    print(f"sn_read_v = {during:.4f}")
+    print(f"replica_sn_v = {replica_held:.4f}")
+    print(f"replica_offset_mv = {abs(replica_held - held) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+# =============================================================================
+# test_column.py    margins and kick on synthetic bitlines
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from kls import column, wave
+
+VDD = 1.8
+
+
+def bitlines(kick_on_ref=0.0, margins=(0.3, 0.15), slope=0.5e9):
+    """One read from 0 to 10 ns; sae rises at 5 ns; rbl0 holds a 1, rbl1 a 0.
+
+    Both lines fall steadily from 4 ns, the reference at a third of rbl0's rate,
+    and a kick lands on the reference 20 to 60 ps after sae.
+    """
+    time = np.linspace(0, 10e-9, 10001)
+    sae = np.where(time >= 5e-9, VDD, 0.0)
+    running = np.clip(time - 4e-9, 0, None)
+    kick = kick_on_ref * np.clip((time - 5.02e-9) / 40e-12, 0, 1)
+    ref = VDD - slope * running / 3 - kick
+    natural = 2 * slope * 1e-9 / 3
+    one = VDD - slope * running + (natural - margins[0])
+    zero = np.full_like(time, VDD - slope * 1e-9 / 3 + margins[1])
+    return {"time": time, "v(sae)": sae, "v(ref)": ref, "v(rbl0)": one, "v(rbl1)": zero}
+
+
+def test_known_margins_and_no_kick():
+    waves = bitlines()
+    result = column.measure(waves, [column.Read(0, 9e-9, 0b01, (0, 1))], VDD)
+    assert result.margin_one_v == pytest.approx(0.3, abs=2e-3)
+    assert result.margin_zero_v == pytest.approx(0.15, abs=2e-3)
+    assert result.margin_v == pytest.approx(0.15, abs=2e-3)
+    assert abs(result.kick_v) < 2e-3
+
+
+def test_kick_on_reference_is_seen_with_its_size():
+    waves = bitlines(kick_on_ref=0.04)
+    result = column.measure(waves, [column.Read(0, 9e-9, 0b01, (0, 1))], VDD)
+    assert abs(result.kick_v) == pytest.approx(0.04, abs=3e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.09), (0.09, 0.2)])
+def test_smaller_margin_in_both_orders(first, second):
+    waves = bitlines(margins=(first, second))
+    result = column.measure(waves, [column.Read(0, 9e-9, 0b01, (0, 1))], VDD)
+    assert result.margin_v == pytest.approx(0.09, abs=2e-3)
+
+
+def test_swapped_data_gives_negative_margins():
+    waves = bitlines()
+    result = column.measure(waves, [column.Read(0, 9e-9, 0b10, (0, 1))], VDD)
+    assert result.margin_one_v < -0.1
+    assert result.margin_zero_v < -0.2
+
+
+def test_missing_enable_edge_fails():
+    waves = bitlines()
+    waves["v(sae)"] = np.zeros_like(waves["time"])
+    with pytest.raises(wave.WaveError):
+        column.measure(waves, [column.Read(0, 9e-9, 0b01, (0, 1))], VDD)
+
+
+def test_one_stored_value_only_fails():
+    waves = bitlines()
+    with pytest.raises(wave.WaveError):
+        column.measure(waves, [column.Read(0, 9e-9, 0b11, (0, 1))], VDD)
