@@ -1,0 +1,16 @@
+// =============================================================================
+// v2s_truncated.v    netlist cut off inside an instance
+// =============================================================================
+
+module pair(clk, rst_n, a, q, y);
+  input clk;
+  input rst_n;
+  input [1:0] a;
+  output [1:0] q;
+  output y;
+  wire [1:0] a;
+  wire [1:0] q;
+  wire _0_;
+  sky130_fd_sc_hd__nand2_1 _1_ (.A(a[0]), .B(a[1]), .Y(_0_));
+  sky130_fd_sc_hd__inv_1 _2_ (.A(_0_), .Y(y));
+  sky130_fd_sc_hd__dfrtp_1 _10_ (.CLK(clk), .D(a[1]), .RESET_B(rst_n), .Q(q[1]
