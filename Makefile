@@ -10,7 +10,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: logic check-logic test
+.PHONY: logic check-logic generated check-generated test signoff check macro-tt
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -40,8 +40,37 @@ check-logic:
 		{ echo "cells/kls_ctrl.sp differs from the RTL: run make logic"; exit 1; }
 
 # -----------------------------------------------------------------------------
-# Tests
+# Typed-out netlists and stimulus
+# -----------------------------------------------------------------------------
+
+cells/kls_array.sp: cells/gen_array.py
+	$(PYTHON) cells/gen_array.py > $@
+
+generated: logic cells/kls_array.sp
+	$(PYTHON) benches/gen_stimulus.py
+
+check-generated: check-logic
+	@mkdir -p build/generated
+	$(PYTHON) cells/gen_array.py > build/generated/kls_array.sp
+	$(PYTHON) benches/gen_stimulus.py --out build/generated
+	@for file in kls_array.sp; do \
+		diff -u cells/$$file build/generated/$$file || \
+		{ echo "cells/$$file differs from its generator: run make generated"; exit 1; }; done
+	@for file in macro_stimulus.sp power_stimulus.sp; do \
+		diff -u benches/$$file build/generated/$$file || \
+		{ echo "benches/$$file differs from its generator: run make generated"; exit 1; }; done
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
 # -----------------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/kaplinestore.toml
+
+check: check-generated test signoff
+
+macro-tt:
+	signoff sim signoff/kaplinestore.toml macro --corner tt

@@ -126,7 +126,7 @@ xcore clk rwl_b0 rwl_b1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + rwlr_b wwlr
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ ref trip vdd vss kls_core
++ ref trip wrep vdd vss kls_core
 
 * -----------------------------------------------------------------------------
 * Sense amplifiers and sense enable
@@ -176,7 +176,7 @@ cl15   dout15   0  20f
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 10p 42n
+.tran 50p 42n
 
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xreplica.xref0.sn)

@@ -82,7 +82,7 @@ cl15  dout15  0  20f
 * Analysis (68 cycles; python/kls/sequence.py holds the schedule)
 * -----------------------------------------------------------------------------
 
-.tran 20p 682n
+.tran 100p 682n
 
 * -----------------------------------------------------------------------------
 * Saved nodes

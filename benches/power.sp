@@ -85,7 +85,7 @@ cl15  dout15  0  20f
 * Analysis (20 cycles; 16 measured from the edge at 32 ns to the one at 192 ns)
 * -----------------------------------------------------------------------------
 
-.tran 20p 202n
+.tran 100p 202n
 .save i(vsupply) i(vwordln) v(dout0)
 
 .meas tran current_vdd  avg i(vsupply)  from=32n to=192n

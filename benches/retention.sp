@@ -129,7 +129,7 @@ xcore clk rwl_b0 rwl_b1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + rwlr_b wwlr
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ ref trip vdd vss kls_core
++ ref trip wrep vdd vss kls_core
 
 * -----------------------------------------------------------------------------
 * Sense amplifiers and sense enable
@@ -186,7 +186,7 @@ voff  off_source  vss  0
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 10p 50.032u
+.tran 50p 50.032u
 
 .meas tran off_current find i(voff) at=1u
 

@@ -1,0 +1,144 @@
+=====================
+Design review record
+=====================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below carries its failing case, its
+severity, the fix taken and the test or run that covers it. Findings R2-1 and
+R2-2 came from a second reading of the plan, and S-1 and S-2 from the first
+simulations of the core. A test marked pending is listed in signoff/pending
+under the row named.
+
+The table below lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Sixteen sense inputs on ref draw gate charge as the tails turn on, so
+       ref drops about 4.4 times as far as an rbl and stored 1s read as 0.
+     - Serious
+     - Each kls_sense isolates both inputs onto equal private nodes as sae
+       rises, and turns its tail on only afterwards.
+     - column.kick_mv (project row kick, at most 20 mV) and the function rows
+   * - DR-2
+     - In hold the read device has no channel, the written 1 at ss ends near
+       1.05 V and the read overdrive is about 0.2 V.
+     - Serious
+     - The storage node carries a 9 fF MIM capacitor (finding S-1), the read
+       device is 1.0 x 0.5 um.
+     - column bench prints sn_written_v, sn_held_v and sn_read_v at every
+       corner; margin rows
+   * - DR-3
+     - The read device's sigma Vth of 55 mV at 0.42 x 0.15 um makes about 30%
+       of cells miss the stored-1 margin.
+     - Serious
+     - Read device 1.0 x 0.5 um, reference at about 40% of a stored 1's swing
+       from four replica cells a line, swing at sense enable 400 mV or more.
+     - margin_mismatch (column.margin_mv, 10 samples at every corner); the
+       100-sample run at ss and fs is pending
+   * - DR-4
+     - A 0.42 x 0.5 um write device passes 131 pA at ff, so a stored value
+       moves 1.3 V in 10 us.
+     - Serious
+     - Write device L 4 um.
+     - retention and retention_read rows; retention bench prints
+       write_off_pa at ff
+   * - DR-5
+     - A replica held at a static level misses the wwl step of a real 1,
+       passes 1.9 times its current and leaves about 15 mV of stored-1 margin.
+     - Serious
+     - The replica cells are rewritten in every clock-low phase through a copy
+       of a row's level shifter and driver (wwlr), after being emptied
+       (finding R2-1).
+     - column bench prints replica_offset_mv at every corner; margin_one
+   * - DR-6
+     - The kit's section sf is fast nMOS with slow pMOS, so the first corners
+       put the level shifter's worst conditions on its easiest skew.
+     - Serious
+     - The locked corners put 1.62 V, 0 C and vwl 3.6 V on fs.
+     - decoder bench prints wwl_delay_ns at fs; function at every corner
+   * - DR-7
+     - With din registered every cycle, wbl swings beside a floating rbl during
+       a read and moves it by 55 to 135 mV.
+     - Serious
+     - kls_ctrl loads din only in write cycles, so wbl moves only then. The
+       drawn core will run a vss shield between wbl and rbl.
+     - macro bench complements din at every read edge; the extracted rbl to
+       wbl capacitance is pending with the layout
+   * - DR-8
+     - With sae held to the falling edge, the evaluation duty is 0.33 at ff
+       and the aging shift reaches about 3 mV.
+     - Serious
+     - kls_saegen ends sae once every column has resolved, and rel releases
+       rwl_b and rwlr_b at the same moment.
+     - aging.offset_shift_mv at every corner with each value held, with each
+       device's duty and abs(Vgs) printed
+   * - DR-9
+     - An input pair of 1 um2 gives 6.1 to 6.4 mV of offset sigma after the
+       kit's size factor.
+     - Moderate
+     - Input pair of at least 2 um2 per device.
+     - offset_sigma (30 samples at every corner)
+   * - DR-10
+     - Wordlines held to the falling edge let unselected 1s feed a low rbl,
+       and the checkerboard toggles every wbl, about 0.43 mW.
+     - Moderate
+     - Early release of the read wordlines.
+     - power row
+   * - DR-11
+     - Reads that carry the same data as the one before, and the first read
+       after reset, have no output edge, so a crossing count pairs reads with
+       the wrong edges.
+     - Moderate
+     - One unmeasured priming read, the inverse read back in descending order,
+       and every read measured in its own cycle window, failing on a missing
+       edge.
+     - tests/test_reads.py (known access, worst in both orders, wrong bit,
+       cut run), tests/test_wave.py (known ramp, swapped edge, truncated
+       raw file); macro.access_ns
+   * - DR-12
+     - The macro at five corners, 150 offset samples and 50 column samples
+       come to about 230 of 240 core-minutes.
+     - Moderate
+     - One macro run timed before CI relies on it, offset bisection inside one
+       ngspice run, mismatch kept on the column bench.
+     - README gives the CPU time of one macro run at tt; the CI log shows
+       each bench's time
+   * - R2-1
+     - A replica cell rewritten with a 1 every cycle creeps up in weak
+       inversion to near vdd, far above a data cell written once, so the
+       reference falls too fast and sae fires early.
+     - Serious
+     - The replica is emptied at the start of every clock-low phase and then
+       written once, so every read sees a 1 written once from 0. The write
+       request wrep is bounded in time for a clock stopped low (finding S-2).
+     - column.replica_offset_mv; project row replica_high_vdd
+       (column.margin_mv at ss with vdd 1.98 V and vwl 3.0 V)
+   * - R2-2
+     - The aging shift and the model's margin error carry a sign, so a large
+       negative value passes a lone maximum.
+     - Moderate
+     - The aging figure is the larger magnitude of the shifts with a held 0
+       and a held 1. The model's margin error will be a magnitude.
+     - aging.offset_shift_mv; model pending (model_agreement)
+   * - S-1
+     - The read device's gate (about 4 fF with a channel) on a 1.5 fF storage
+       node takes most of the overdrive as rwl_b falls; one cell at ss read
+       0.5 uA.
+     - Serious
+     - A 2 x 2 um MIM capacitor (about 9 fF) on each storage node.
+     - column bench sn_read_v; margin rows
+   * - S-2
+     - With the clock stopped low, wwlr stays high and the replica 1 climbs
+       towards vdd.
+     - Serious
+     - wrep ends the replica rewrite at the rising clock edge or after at most
+       about 12 ns.
+     - retention bench (clock stopped low between its reads)
