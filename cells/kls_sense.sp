@@ -1,0 +1,112 @@
+* =============================================================================
+* kls_sense.sp    StrongARM sense amplifier for one column
+* =============================================================================
+
+.subckt kls_sense rbl ref sae dout done vdd vss
+
+* -----------------------------------------------------------------------------
+* Enable sequencing
+* -----------------------------------------------------------------------------
+
+* The input switches take sae itself, so they open early on its rising edge,
+* and the tail follows two stages later. On the falling edge the switches
+* close before the tail turns off, which only returns the kick to the lines
+* after every column has decided.
+xmpc1  saeb   sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnc1  saeb   sae    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* en drives the tail and four reset gates
+xmpc2  en     saeb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* -----------------------------------------------------------------------------
+* Input isolation
+* -----------------------------------------------------------------------------
+
+* 0.84 um balances the tracking lag behind a falling rbl against the kick of
+* 16 switch gates on ref as sae rises. Both shrink the sampled stored-1 margin.
+xmpi1  rbls   sae    rbl    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmpi2  refs   sae    ref    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* -----------------------------------------------------------------------------
+* StrongARM latch
+* -----------------------------------------------------------------------------
+
+* Input pair, 2.0 um2 each for the kit's mismatch (3.4 mV sigma Vth each).
+* Minimum L holds the kicked gates near threshold after the decision, so a
+* held value stresses the pair least. gm/ID 12 to 14 at integration (tt).
+xmn1   prbl   rbls   tail   vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
+xmn2   pref   refs   tail   vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
+* Tail switch in triode, gm/ID 0.7 (tt)
+xmn0   tail   en     vss    vss  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* Latch nFETs refer 0.36 of their mismatch to the input, so 0.6 um2 keeps
+* them near 2 mV each. gm/ID 6 at regeneration (tt).
+xmn3   orbl   oref   prbl   vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.3   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn4   oref   orbl   pref   vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.3   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Latch pFETs refer only 0.02 to the input. gm/ID 8 to 14 at regeneration (tt).
+xmp3   orbl   oref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmp4   oref   orbl   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* reset
+xmr1   orbl   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmr2   oref   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmr3   prbl   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmr4   pref   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* -----------------------------------------------------------------------------
+* Decision detect
+* -----------------------------------------------------------------------------
+
+* Strong pull-ups raise the switching threshold, so a falling latch output is
+* seen early at ss, where |Vtp| is close to vdd - 0.6 V. The common-mode dip
+* of the other output stays well above it.
+xmps1  setr   oref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmns1  setr   oref   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmps2  setb   orbl   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmns2  setb   orbl   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* -----------------------------------------------------------------------------
+* SR output latch
+* -----------------------------------------------------------------------------
+
+xmns3  qb     setr   vss    vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
+xmns4  q      setb   vss    vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
+
+* Keeper inverters, weaker than the set devices
+xmpk1  q      qb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
+xmnk1  q      qb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmpk2  qb     q      vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
+xmnk2  qb     q      vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* -----------------------------------------------------------------------------
+* Output buffer
+* -----------------------------------------------------------------------------
+
+* 20 fF within 100 ps at ss
+xmpo1  dout   qb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmno1  dout   qb     vss    vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* -----------------------------------------------------------------------------
+* Done
+* -----------------------------------------------------------------------------
+
+* done = sae & (setr | setb)
+xmpd1  doneb  sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmpd2  donex  setr   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmpd3  doneb  setb   donex  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnd1  doneb  sae    donen  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmnd2  donen  setr   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmnd3  donen  setb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+xmpd4  done   doneb  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnd4  done   doneb  vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* -----------------------------------------------------------------------------
+* Estimated wire load
+* -----------------------------------------------------------------------------
+
+* done runs from the column to kls_saegen
+cwdone  done   vss  10f
+
+.ends kls_sense

@@ -1,0 +1,288 @@
+.. =============================================================================
+.. sense.rst    sense path of the macro
+.. =============================================================================
+
+Sense path
+==========
+
+1. Design
+---------
+
+Each column has one kls_sense, a StrongARM latch with isolated inputs, an SR
+output latch and a dout buffer. One kls_saegen serves all 16 columns and
+times the sense-enable pulse (sae) from the replica trip and from the
+completion of every column.
+
+While sae is low the two input switches (pFETs, gate on sae) connect rbl and
+ref to two private nodes, the gates of the input pair, and the latch is held
+in reset. As sae rises the switches open first, so that each sample is held
+on its own node, and two inverter stages later the tail turns on. The kick of
+the input pair lands on the private nodes, which are equal on both sides,
+and not on ref, which carries 16 such inputs. A stored 1 discharges rbl, so
+dout is 1 when rbl is below ref. The latch outputs rest high and one of them
+falls on a decision. Inverters with a raised threshold detect the fall, set
+the SR latch and raise done. done is sae AND a decision, so it is low
+whenever sae is low.
+
+kls_saegen raises sae on trip while clk is high. Once all 16 done are high it
+sets a finish latch, which ends sae and raises rel. The finish latch is
+cleared only by the falling clock, so sae cannot rise again when the sense
+amplifiers reset and done falls, and sae is never high while clk is low.
+Both cells are built from the kit's 1.8 V devices, with no standard cell.
+
+The ports of both cells are listed in the next table.
+
++------------+-------------------------+-----------+------------------------------------------+
+| Cell       | Port                    | Direction | Function                                 |
++============+=========================+===========+==========================================+
+| kls_sense  | rbl                     | input     | Read bitline of the column               |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_sense  | ref                     | input     | Reference bitline, shared by 16 columns  |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_sense  | sae                     | input     | Sense enable, active high                |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_sense  | dout                    | output    | 1 when rbl < ref, held until next read   |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_sense  | done                    | output    | High once the latch has decided in this  |
+|            |                         |           | evaluation, low while sae is low         |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_saegen | clk                     | input     | Macro clock                              |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_saegen | trip                    | input     | Replica timing-bitline detector          |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_saegen | done0 to done15         | input     | done of each column                      |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_saegen | sae                     | output    | Sense enable to the 16 columns           |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_saegen | rel                     | output    | Wordline release, high from completion   |
+|            |                         |           | until clk falls                          |
++------------+-------------------------+-----------+------------------------------------------+
+
+2. Sizes and operating points
+-----------------------------
+
+The input pair, the latch and the tail were sized by gm/ID, with the aging
+offset shift as the figure to minimise and the offset sigma and the speed as
+bounds. The method follows the operating-point view of degradation and the
+aging-aware sensitivity of the doctoral thesis on aging-aware design methods
+for analog circuits based on gm/ID (University of Bremen), sections 4.4 and
+5.2, and of Taddiken et al., "Analysis of aging effects - From transistor to
+system level" (Microelectronics Reliability, 2016), section 2. Each candidate
+was run through the aging bench at tt, which gives every device's offset
+sensitivity and guard shift. Those runs took the sae load of the columns that
+are not simulated as 70 fF and ref as 142 fF, below the later estimates of
+section 4. The offset sigma was estimated from those
+sensitivities and the kit's mismatch coefficients, and the speed was taken at
+ss for 80 mV of input. The candidates are listed in the next table. All had
+1.0/0.15 um latch pFETs, a 4.0/0.15 um tail (except where noted) and 0.42 um
+input switches.
+
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| Input pair W/L (um)     | Latch nFET W/L (um) | Aging shift, tt (mV) | Offset sigma estimate (mV) | sae to dout, ss (ns) | Input capacitance (fF) |
++=========================+=====================+======================+============================+======================+========================+
+| 8.0/0.25                | 1.0/0.15            | 0.52                 | 8.3                        | 0.63                 | 8.3                    |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 8.0/0.25                | 2.0/0.3             | 0.56                 | 4.8                        | 0.72                 | 8.3                    |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 8.0/0.25                | 3.0/0.3             | 0.58                 | 4.6                        | 0.76                 | not run                |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 8.0/0.25, tail 2.0/0.15 | 2.0/0.3             | 0.56                 | 4.7                        | not run              | not run                |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 4.0/0.5                 | 2.0/0.3             | 0.45                 | 4.3                        | 1.08                 | 6.4                    |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 6.67/0.3                | 2.0/0.3             | 0.54                 | not run                    | not run              | not run                |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 10.0/0.2                | 2.0/0.3             | 0.58                 | not run                    | not run              | not run                |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 13.3/0.15               | 2.0/0.3             | 0.47                 | 5.7                        | 0.71                 | 10.1                   |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+| 13.3/0.15               | 3.0/0.3             | 0.50                 | not run                    | not run              | not run                |
++-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+
+The speed column gives the slower of the two dout edges. Two mechanisms set
+the aging shift with one value held. The latch stays enabled after its
+decision until the last column is done, and for that time the latch nFET on
+the low side is stressed at nearly full \|Vgs\|. Its shift reaches the input
+through its sensitivity of 0.25 to 0.36. The input pair is stressed only
+while its gates, pulled down by the kick of their own channels when the tail
+turns on, stay above threshold. With a held value one gate sits about 100 mV
+below the other, so at longer L, where the threshold is lower, one device of
+the pair is stressed and the other is not. At the minimum L the higher
+threshold keeps both gates close to it and the share of the pair falls. This
+outweighs the higher sensitivity of the latch nFETs, which comes from the
+larger drain capacitance of the wide pair. The 4.0/0.5 um pair ages a little
+less again but misses the speed at ss.
+
+The 13.4/0.15 um pair with 2.0/0.3 um latch nFETs was chosen. It costs about
+2 fF of input capacitance against the 8.0/0.25 um pair. The input switches
+were then widened to 0.84 um (section 5). The sizes of the chosen design are
+listed in the next table. gm/ID is the kit model's gm over ID in the aging
+bench at tt during a stored-1 read, 50 ps after the tail turns on
+(integration) and as the first latch output falls through vdd/2
+(regeneration). The sensitivity is the change of input offset for a 1 mV
+rise of the device's \|Vth\|, in magnitude.
+
++----------------+--------------+-----------+-------------------------+-----------------+
+| Device         | Instances    | W/L (um)  | gm/ID, tt (1/V)         | Sensitivity, tt |
++================+==============+===========+=========================+=================+
+| Input pair     | xmn1, xmn2   | 13.4/0.15 | 12 to 14 at integration | 0.95            |
++----------------+--------------+-----------+-------------------------+-----------------+
+| Tail           | xmn0         | 4.0/0.15  | 0.7 at integration      | 0               |
++----------------+--------------+-----------+-------------------------+-----------------+
+| Latch nFETs    | xmn3, xmn4   | 2.0/0.3   | 5 to 10 at regeneration | 0.36            |
++----------------+--------------+-----------+-------------------------+-----------------+
+| Latch pFETs    | xmp3, xmp4   | 1.0/0.15  | 8 to 14 at regeneration | 0.02            |
++----------------+--------------+-----------+-------------------------+-----------------+
+| Reset pFETs    | xmr1 to xmr4 | 0.84/0.15 | off                     | 0.01            |
++----------------+--------------+-----------+-------------------------+-----------------+
+| Input switches | xmpi1, xmpi2 | 0.84/0.15 | off                     | 0.03            |
++----------------+--------------+-----------+-------------------------+-----------------+
+
+``python/kls/gmid.py`` prints the gm/ID table of the kit's 1.8 V devices at
+any L and corner, for example ``python3 python/kls/gmid.py n 0.15 --gmid 10
+15 20``.
+
+3. Offset
+---------
+
+The offset bench (``benches/offset.sp``) finds the input offset of one
+kls_sense by bisection inside one ngspice run. ref is held at vdd - 0.15 V,
+rbl at ref plus the trial input, both through 2 kOhm onto 30 fF. sae comes
+through two kit inverters from 100 ps edges and dout is loaded with 20 fF.
+Each trial is a priming read that sets dout high, then the read under test.
+The bisection starts from a bracket of -60 mV to +60 mV, whose two ends must
+give opposite decisions, and halves it 11 times. Without that bracket the
+bench prints no figure. The offset is rbl minus ref at the decision change,
+so a positive offset needs rbl above ref to read a 0.
+
+The results are listed in the next table. They were run with
+``signoff sim signoff/kaplinestore.toml offset --corner tt,ss`` on the
+schematic with 30 fixed-seed mismatch samples. The ff, sf and fs corners were
+not run. The mean of the 30 samples is -2.5 mV at tt and -2.3 mV at ss.
+
++--------+---------+------------+--------------+
+| Corner | Samples | Sigma (mV) | Range (mV)   |
++========+=========+============+==============+
+| tt     | 30      | 4.61       | -13.5 to 8.2 |
++--------+---------+------------+--------------+
+| ss     | 30      | 4.45       | -12.5 to 8.3 |
++--------+---------+------------+--------------+
+
+The offset sigma estimated from the sensitivities of the aging bench at tt
+is 5.6 mV. The input pair gives 4.6 mV of it and the latch nFETs 3.2 mV.
+
+4. Aging
+--------
+
+SKY130 has no aging models, so every device takes the guard shift of the
+specification: 10 mV of \|Vth\| at ten years under full stress (\|Vgs\| of
+1.98 V at 85 C), scaled by its stressed duty and by its mean stressed
+\|Vgs\| over 1.98 V. A device counts as stressed while its channel is
+inverted, that is while its gate lies more than the model's \|Vth\| beyond the
+lower (nFET) or higher (pFET) of its channel terminals. This follows the
+role of BTI in the comparator studies of the DATE 2013 paper on
+time-dependent stochastic transistor aging (section II) and of the journal
+paper on NBTI and HCI with process variation in a comparator (sections II
+and III).
+
+The aging bench (``benches/aging.py``, a command bench) first runs a stress
+transient of four 100 MHz cycles of kls_saegen with two kls_sense, once with
+a stored 1 and once with a stored 0 read in every cycle, and takes each
+device's duty and \|Vgs\| from the last cycle. The second kls_sense reads a
+stored 0, the slower decision, and ends the sae pulse for the 14 columns that
+are not simulated. rbl and ref are budget waveforms, not the column: they
+start to fall 1.2 ns after clk, stand 450 mV and 150 mV below vdd at trip
+(2.4 ns) and are released at 3.2 ns. Each line is driven through 1 kOhm onto
+its estimated capacitance (rbl 30 fF, ref 190 fF with the 14 sense inputs
+that are not simulated), and sae carries 100 fF for their sae inputs. The
+bench then raises each device's \|Vth\| by 5 mV
+in turn, with a source in series with its gate in a renamed copy of the cell,
+and finds the change of offset by bisection. The nominal run and every
+shifted run share one bisection grid of 40 mV halved 14 times, so a device
+with no effect gives exactly zero. The offset shift for each held value is
+the sum of sensitivity times guard shift, and the figure is the larger
+magnitude of the two.
+
+The results are listed in the next table. They were run with ``signoff sim``
+at tt, ss and ff on the project configuration, with the bench's cells
+extended to kls_sense, kls_saegen and sky130_fd_sc_hd__inv_2 (section 6). The
+sf and fs corners were not run.
+
++--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
+| Corner | sae pulse, stored 1 (ns) | sae pulse, stored 0 (ns) | Shift, stored 1 held (mV) | Shift, stored 0 held (mV) | offset_shift_mv |
++========+==========================+==========================+===========================+===========================+=================+
+| tt     | 0.872                    | 0.826                    | -0.4837                   | 0.6352                    | 0.6352          |
++--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
+| ss     | 1.390                    | 1.233                    | -0.4619                   | 0.6081                    | 0.6081          |
++--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
+| ff     | 0.661                    | 0.642                    | -0.5295                   | 0.5575                    | 0.5575          |
++--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
+
+With a stored 1 held, the largest terms are the latch nFET xmn4 (about
+-0.28 mV) and the input device on the ref side (about -0.2 mV). With a stored
+0 held they are xmn3 and the input device on the rbl side, with the opposite
+sign. The reset pFETs carry the largest guard shifts (8 to 9 mV, duty above
+0.9), but equally on both sides, and their sensitivities cancel.
+
+5. Timing and loads
+-------------------
+
+The next table gives the delay from sae (50 %) to dout (50 %) into 20 fF for
+80 mV of input at a common mode of vdd - 0.15 V, and the capacitance that one
+input presents to its line while sae is low. Both come from design runs of
+kls_sense alone (sae through two kit inverters, inputs through 5 kOhm onto
+30 fF, input capacitance from the charge drawn over a 0.45 V fall of the
+line), not from a signoff bench. The macro bench gives the access time.
+
++--------+----------------+----------------+----------------+------------------------+
+| Corner | dout rise (ns) | dout fall (ns) | sae to en (ns) | Input capacitance (fF) |
++========+================+================+================+========================+
+| tt     | 0.37           | 0.41           | 0.07           | 11.4                   |
++--------+----------------+----------------+----------------+------------------------+
+| ss     | 0.61           | 0.66           | 0.11           | 11.5                   |
++--------+----------------+----------------+----------------+------------------------+
+| ff     | 0.28           | 0.31           | 0.06           | 11.2                   |
++--------+----------------+----------------+----------------+------------------------+
+| sf     | 0.45           | 0.49           | 0.09           | 11.4                   |
++--------+----------------+----------------+----------------+------------------------+
+| fs     | 0.54           | 0.59           | 0.09           | 11.6                   |
++--------+----------------+----------------+----------------+------------------------+
+
+One kls_sense presents 7.2 fF on sae. The input capacitance is mostly the
+gate overlap of the 13.4 um input device behind the switch, so ref carries
+about 180 fF of sense inputs.
+
+While sae is low each private node follows its line through the switch. A
+stored-1 rbl falls at about 375 mV/ns, so its private node lags it, and as
+sae rises the 16 switch gates kick ref up more than one switch kicks rbl.
+Both reduce the stored-1 difference that the latch receives. The next table
+compares the line difference at sae (50 %) with the difference held on the
+private nodes as the tail turns on, in a design run of kls_saegen with 16
+kls_sense on one ref and the budget waveforms of section 4.
+
++--------+---------------------+------------------------+---------------------+------------------------+
+| Corner | Stored 1, line (mV) | Stored 1, sampled (mV) | Stored 0, line (mV) | Stored 0, sampled (mV) |
++========+=====================+========================+=====================+========================+
+| tt     | 434                 | 364                    | 115                 | 131                    |
++--------+---------------------+------------------------+---------------------+------------------------+
+| ss     | 427                 | 341                    | 156                 | 146                    |
++--------+---------------------+------------------------+---------------------+------------------------+
+
+With 0.42 um switches the stored-1 loss was 75 mV at tt and 108 mV at ss, and
+with 1.68 um switches the kick on ref grew as much as the lag fell, so 0.84 um
+was kept. The margin rows measure the lines at sae, so this loss is not seen
+by them.
+
+6. Open items
+-------------
+
+* The aging bench needs kls_saegen and sky130_fd_sc_hd__inv_2 in its netlist,
+  so its configuration entry must list them as cells beside kls_sense.
+* The stress transient runs on budget waveforms. The column's rbl and ref
+  replace them once the core is drawn.
+* The sampled stored-1 difference is 70 to 90 mV below the line difference
+  (section 5). The column bench should report the difference on the private
+  nodes, which is what the latch decides on.
+* At ss the sae pulse is about 1.4 ns, a duty of 0.14 against the budget of
+  0.1. The aging figure includes it.
+* Offset at ff, sf and fs and aging at sf and fs were not run.
