@@ -10,7 +10,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: logic check-logic generated check-generated test signoff check macro-tt
+.PHONY: logic generated rebuild test signoff check macro-tt
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -32,13 +32,6 @@ cells/kls_ctrl.sp: build/logic/kls_ctrl.sp
 
 logic: cells/kls_ctrl.sp
 
-# Rebuild from scratch, so that a stale build never hides a change.
-check-logic:
-	rm -f build/logic/kls_ctrl.v build/logic/kls_ctrl.sp
-	$(MAKE) --no-print-directory build/logic/kls_ctrl.sp
-	@diff -u cells/kls_ctrl.sp build/logic/kls_ctrl.sp || \
-		{ echo "cells/kls_ctrl.sp differs from the RTL: run make logic"; exit 1; }
-
 # -----------------------------------------------------------------------------
 # Typed-out netlists and stimulus
 # -----------------------------------------------------------------------------
@@ -49,16 +42,14 @@ cells/kls_array.sp: cells/gen_array.py
 generated: logic cells/kls_array.sp
 	$(PYTHON) benches/gen_stimulus.py
 
-check-generated: check-logic
+# Rebuild every generated file from scratch into build/, where the sign-off
+# configuration compares it with the committed copy.
+rebuild:
+	rm -rf build/logic build/generated
+	$(MAKE) --no-print-directory build/logic/kls_ctrl.sp
 	@mkdir -p build/generated
 	$(PYTHON) cells/gen_array.py > build/generated/kls_array.sp
 	$(PYTHON) benches/gen_stimulus.py --out build/generated
-	@for file in kls_array.sp; do \
-		diff -u cells/$$file build/generated/$$file || \
-		{ echo "cells/$$file differs from its generator: run make generated"; exit 1; }; done
-	@for file in macro_stimulus.sp power_stimulus.sp; do \
-		diff -u benches/$$file build/generated/$$file || \
-		{ echo "benches/$$file differs from its generator: run make generated"; exit 1; }; done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -70,7 +61,7 @@ test:
 signoff:
 	signoff run signoff/kaplinestore.toml
 
-check: check-generated test signoff
+check: rebuild test signoff
 
 macro-tt:
 	signoff sim signoff/kaplinestore.toml macro --corner tt

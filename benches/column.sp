@@ -181,6 +181,22 @@ cl15   dout15   0  20f
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xreplica.xref0.sn)
 + v(xcore.xreplica.xtim0.sn) v(wwl0) v(rwl_b0)
++ v(xsense0.rbls) v(xsense0.refs)
++ v(xsense1.rbls) v(xsense1.refs)
++ v(xsense2.rbls) v(xsense2.refs)
++ v(xsense3.rbls) v(xsense3.refs)
++ v(xsense4.rbls) v(xsense4.refs)
++ v(xsense5.rbls) v(xsense5.refs)
++ v(xsense6.rbls) v(xsense6.refs)
++ v(xsense7.rbls) v(xsense7.refs)
++ v(xsense8.rbls) v(xsense8.refs)
++ v(xsense9.rbls) v(xsense9.refs)
++ v(xsense10.rbls) v(xsense10.refs)
++ v(xsense11.rbls) v(xsense11.refs)
++ v(xsense12.rbls) v(xsense12.refs)
++ v(xsense13.rbls) v(xsense13.refs)
++ v(xsense14.rbls) v(xsense14.refs)
++ v(xsense15.rbls) v(xsense15.refs)
 
 .control
 set num_threads=1

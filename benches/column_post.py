@@ -35,13 +35,19 @@ def main():
         held = wave.value_at(time, cell, BEFORE_READ)
         during = wave.value_at(time, cell, result.enable_times[0])
         replica_held = wave.value_at(time, replica, BEFORE_READ)
+        sampled = column.sampled_margin(waves, READS, result.enable_times,
+                                        "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
+        kick = column.private_kick(waves, READS, result.enable_times,
+                                   "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
     except wave.WaveError as error:
         sys.exit(f"column_post: {error}")
 
     print(f"margin_mv = {result.margin_v * 1e3:.2f}")
     print(f"margin_one_mv = {result.margin_one_v * 1e3:.2f}")
     print(f"margin_zero_mv = {result.margin_zero_v * 1e3:.2f}")
-    print(f"kick_mv = {abs(result.kick_v) * 1e3:.2f}")
+    print(f"sampled_margin_mv = {sampled * 1e3:.2f}")
+    print(f"kick_mv = {abs(kick) * 1e3:.2f}")
+    print(f"line_kick_mv = {abs(result.line_kick_v) * 1e3:.2f}")
     print(f"sn_written_v = {written:.4f}")
     print(f"sn_held_v = {held:.4f}")
     print(f"sn_read_v = {during:.4f}")

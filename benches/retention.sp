@@ -186,7 +186,7 @@ voff  off_source  vss  0
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 50p 50.032u
+.tran 10n 50.032u
 
 .meas tran off_current find i(voff) at=1u
 

@@ -33,13 +33,13 @@ def test_known_margins_and_no_kick():
     assert result.margin_one_v == pytest.approx(0.3, abs=2e-3)
     assert result.margin_zero_v == pytest.approx(0.15, abs=2e-3)
     assert result.margin_v == pytest.approx(0.15, abs=2e-3)
-    assert abs(result.kick_v) < 2e-3
+    assert abs(result.line_kick_v) < 2e-3
 
 
 def test_kick_on_reference_is_seen_with_its_size():
     waves = bitlines(kick_on_ref=0.04)
     result = column.measure(waves, [column.Read(0, 9e-9, 0b01, (0, 1))], VDD)
-    assert abs(result.kick_v) == pytest.approx(0.04, abs=3e-3)
+    assert abs(result.line_kick_v) == pytest.approx(0.04, abs=3e-3)
 
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.09), (0.09, 0.2)])
@@ -67,3 +67,37 @@ def test_one_stored_value_only_fails():
     waves = bitlines()
     with pytest.raises(wave.WaveError):
         column.measure(waves, [column.Read(0, 9e-9, 0b11, (0, 1))], VDD)
+
+
+def test_sampled_margin_on_private_nodes():
+    waves = bitlines()
+    time = waves["time"]
+    waves["v(xsense0.rbls)"] = np.full_like(time, 1.2)
+    waves["v(xsense0.refs)"] = np.full_like(time, 1.5)
+    waves["v(xsense1.rbls)"] = np.full_like(time, 1.6)
+    waves["v(xsense1.refs)"] = np.full_like(time, 1.52)
+    read = column.Read(0, 9e-9, 0b01, (0, 1))
+    result = column.measure(waves, [read], VDD)
+    worst = column.sampled_margin(waves, [read], result.enable_times,
+                                  "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
+    assert worst == pytest.approx(0.08, abs=1e-6)
+    del waves["v(xsense1.refs)"]
+    with pytest.raises(wave.WaveError):
+        column.sampled_margin(waves, [read], result.enable_times,
+                              "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
+
+
+def test_private_kick_known_step_and_both_orders():
+    waves = bitlines()
+    time = waves["time"]
+    step = np.clip((time - 5.02e-9) / 40e-12, 0, 1)
+    waves["v(xsense0.rbls)"] = np.full_like(time, 1.2) + 0.012 * step
+    waves["v(xsense0.refs)"] = np.full_like(time, 1.5)
+    waves["v(xsense1.rbls)"] = np.full_like(time, 1.6)
+    waves["v(xsense1.refs)"] = np.full_like(time, 1.52) - 0.005 * step
+    read = column.Read(0, 9e-9, 0b01, (0, 1))
+    result = column.measure(waves, [read], VDD)
+    names = ("v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
+    assert column.private_kick(waves, [read], result.enable_times, *names) == pytest.approx(-0.012, abs=1e-4)
+    waves["v(xsense1.refs)"] = np.full_like(time, 1.52) - 0.03 * step
+    assert column.private_kick(waves, [read], result.enable_times, *names) == pytest.approx(-0.03, abs=1e-4)

@@ -21,7 +21,7 @@ class Read:
 class ColumnResult:
     margin_one_v: float = float("inf")
     margin_zero_v: float = float("inf")
-    kick_v: float = 0.0
+    line_kick_v: float = 0.0
     enable_times: list = field(default_factory=list)
 
     @property
@@ -30,10 +30,10 @@ class ColumnResult:
 
 
 def measure(waves, reads, vdd, sae="v(sae)", ref="v(ref)", rbl="v(rbl{bit})"):
-    """Margins and kick of each listed column at the sense-enable edge.
+    """Margins and line kick of each listed column at the sense-enable edge.
 
-    The kick is the change of ref - rbl over the 100 ps after sae less its
-    change over the 100 ps before, so that the steady discharge drops out.
+    The line kick is the change of ref - rbl over the 100 ps after sae less
+    its change over the 100 ps before, so that the steady discharge drops out.
     """
     time = wave.signal(waves, "time")
     enable_wave = wave.signal(waves, sae)
@@ -53,8 +53,8 @@ def measure(waves, reads, vdd, sae="v(sae)", ref="v(ref)", rbl="v(rbl{bit})"):
             at = difference(enable)
             after = difference(enable + KICK_WINDOW)
             kick = (after - at) - (at - before)
-            if abs(kick) > abs(result.kick_v):
-                result.kick_v = kick
+            if abs(kick) > abs(result.line_kick_v):
+                result.line_kick_v = kick
             if (read.data >> bit) & 1:
                 result.margin_one_v = min(result.margin_one_v, at)
                 ones += 1
@@ -64,3 +64,46 @@ def measure(waves, reads, vdd, sae="v(sae)", ref="v(ref)", rbl="v(rbl{bit})"):
     if ones == 0 or zeros == 0:
         raise wave.WaveError("the reads did not cover both stored values")
     return result
+
+
+def sampled_margin(waves, reads, enable_times, rbl, ref, delay=KICK_WINDOW):
+    """Smaller difference that the latches hold on their private nodes.
+
+    rbl and ref are formats with {bit}, taken delay after each sae edge.
+    """
+    time = wave.signal(waves, "time")
+    worst = float("inf")
+    for read, enable in zip(reads, enable_times, strict=True):
+        moment = enable + delay
+        for bit in read.columns:
+            held_rbl = wave.value_at(time, wave.signal(waves, rbl.format(bit=bit)), moment)
+            held_ref = wave.value_at(time, wave.signal(waves, ref.format(bit=bit)), moment)
+            difference = held_ref - held_rbl if (read.data >> bit) & 1 else held_rbl - held_ref
+            worst = min(worst, difference)
+    if worst == float("inf"):
+        raise wave.WaveError("no column was sampled")
+    return worst
+
+
+def private_kick(waves, reads, enable_times, rbl, ref, window=KICK_WINDOW):
+    """Largest change of the latch's input difference over the window after sae.
+
+    rbl and ref are formats with {bit} naming the isolated private nodes.
+    """
+    time = wave.signal(waves, "time")
+    worst = None
+    for read, enable in zip(reads, enable_times, strict=True):
+        for bit in read.columns:
+            held_rbl = wave.signal(waves, rbl.format(bit=bit))
+            held_ref = wave.signal(waves, ref.format(bit=bit))
+
+            def difference(moment):
+                return (wave.value_at(time, held_ref, moment)
+                        - wave.value_at(time, held_rbl, moment))
+
+            change = difference(enable + window) - difference(enable)
+            if worst is None or abs(change) > abs(worst):
+                worst = change
+    if worst is None:
+        raise wave.WaveError("no column was sampled")
+    return worst
