@@ -88,14 +88,15 @@ cl15  dout15  0  20f
 .tran 100p 202n
 .save i(vsupply) i(vwordln) v(dout0)
 
-.meas tran current_vdd  avg i(vsupply)  from=32n to=192n
-.meas tran current_vwl  avg i(vwordln)  from=32n to=192n
-.meas tran power_watts  param='-(vdd*current_vdd + vwl*current_vwl)'
+.csparam vdd_volts = {vdd}
+.csparam vwl_volts = {vwl}
 
 .control
 set num_threads=1
 run
-let power_mw = power_watts * 1e3
+meas tran current_vdd avg i(vsupply) from=32n to=192n
+meas tran current_vwl avg i(vwordln) from=32n to=192n
+let power_mw = -(vdd_volts * current_vdd + vwl_volts * current_vwl) * 1e3
 echo "power_mw = $&power_mw"
 .endc
 

@@ -188,9 +188,7 @@ voff  off_source  vss  0
 
 .tran 10n 50.032u
 
-.meas tran off_current find i(voff) at=1u
-
-.save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
+.save i(voff) v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(dout0) v(dout1) v(xcore.xarray.xc0_0.sn) v(xcore.xarray.xc0_1.sn)
 + v(xcore.xarray.xc1_0.sn) v(xcore.xarray.xc1_1.sn)
 
@@ -198,7 +196,12 @@ voff  off_source  vss  0
 set num_threads=1
 run
 write retention.raw
-let write_off_pa = off_current * 1e12
+
+* The off current lies below the transient's current tolerance, so it is
+* taken from an operating point with a tighter one.
+option abstol=1e-17
+op
+let write_off_pa = i(voff) * 1e12
 echo "write_off_pa = $&write_off_pa"
 .endc
 
