@@ -1,0 +1,250 @@
+* =============================================================================
+* kls_decoder.sp    row decoder and wordline drivers
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Predecoder gate
+* -----------------------------------------------------------------------------
+
+* The literal inputs load the address flops, so their devices are small. wle
+* arrives last and sits next to the output.
+.subckt kls_decoder_predecoder a b wle y vdd vss
+xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn1   y_b     wle     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* line driver, four rows and 60 um of wire
+xp4   y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xn4   y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+.ends kls_decoder_predecoder
+
+* -----------------------------------------------------------------------------
+* One row
+* -----------------------------------------------------------------------------
+
+.subckt kls_decoder_row pa pb ren foot rst rwl_b wwl vdd vwl vss
+
+* read row gate
+xp1   rsel_b  pa      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xp2   rsel_b  pb      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xp3   rsel_b  ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn1   rsel_b  ren     rm1   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xn2   rm1     pa      rm2   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xn3   rm2     pb      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xp4   rsel    rsel_b  vdd   vdd  sky130_fd_pr__pfet_01v8       w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+xn4   rsel    rsel_b  vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* RWL driver
+* 32 um holds 16 read devices (about 1 mA with stored 1s at ff) within
+* 30 mV of vss, against the 50 mV allowed.
+xp5   rwl_b   rsel    vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
+xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=32    l=0.15  nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+
+* WWL level shifter
+* The thin pair sits under a thick cascode whose gate is held at vdd, so the
+* vwl side cannot pull its nodes above vdd. The shared foot is held at vdd outside write
+* cycles. drv_b falls only once pa and pb have both risen, fights nothing but
+* the keeper, and is reset while rst is high.
+xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=40    l=0.5   nf=8  ad=10     as=12.5   pd=44     ps=55
+xn7   cas     pa      smid  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
+xn8   smid    pb      foot  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
+xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
+xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=10    l=0.5         ad=5      as=5      pd=21     ps=21
+
+* WWL reset, only while wwl is high
+* Gating the reset with wwl keeps the large reset device off the shared rst
+* line and keeps it from fighting a row that is being selected.
+xp8   rst_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+xp9   rst_b   rst     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+xn9   rst_b   rst     rsm   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.5   l=0.5         ad=0.75   as=0.75   pd=4      ps=4
+xn10  rsm     wwl     vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.5   l=0.5         ad=0.75   as=0.75   pd=4      ps=4
+
+* WWL driver
+* 36 um takes 16 write-device gates and 60 um of wire past vdd + 1 V
+* (87 % of vwl at ss) about 150 ps after drv_b falls.
+xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=36    l=0.5   nf=8  ad=9      as=11.25  pd=40     ps=50
+xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=6     l=0.5         ad=3      as=3      pd=13     ps=13
+.ends kls_decoder_row
+
+* -----------------------------------------------------------------------------
+* Decoder
+* -----------------------------------------------------------------------------
+
+.subckt kls_decoder clk rd wr rel addr_q0 addr_q1 addr_q2 addr_q3
++ rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7
++ rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
++ wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwlr_b wwlr vdd vwl vss
+
+* address complements
+* The flop outputs drive the predecoders directly as the true literals, so
+* no literal is more than one gate from its flop. The strong pull-down lets
+* a complement fall early on the slow rising edge of a flop output.
+xpa0  a0_b    addr_q0 vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xna0  a0_b    addr_q0 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpa1  a1_b    addr_q1 vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xna1  a1_b    addr_q1 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpa2  a2_b    addr_q2 vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xna2  a2_b    addr_q2 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpa3  a3_b    addr_q3 vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xna3  a3_b    addr_q3 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+
+* predecoders
+xpd0  a0_b     a1_b     wle  pa0  vdd  vss  kls_decoder_predecoder
+xpd1  addr_q0  a1_b     wle  pa1  vdd  vss  kls_decoder_predecoder
+xpd2  a0_b     addr_q1  wle  pa2  vdd  vss  kls_decoder_predecoder
+xpd3  addr_q0  addr_q1  wle  pa3  vdd  vss  kls_decoder_predecoder
+xpd4  a2_b     a3_b     wle  pb0  vdd  vss  kls_decoder_predecoder
+xpd5  addr_q2  a3_b     wle  pb1  vdd  vss  kls_decoder_predecoder
+xpd6  a2_b     addr_q3  wle  pb2  vdd  vss  kls_decoder_predecoder
+xpd7  addr_q2  addr_q3  wle  pb3  vdd  vss  kls_decoder_predecoder
+
+* predecoder lines, estimated wire load of 60 um each
+cwire_pa0  pa0  vss  10f
+cwire_pa1  pa1  vss  10f
+cwire_pa2  pa2  vss  10f
+cwire_pa3  pa3  vss  10f
+cwire_pb0  pb0  vss  10f
+cwire_pb1  pb1  vss  10f
+cwire_pb2  pb2  vss  10f
+cwire_pb3  pb3  vss  10f
+
+* -----------------------------------------------------------------------------
+* Wordline enable
+* -----------------------------------------------------------------------------
+
+* delay chain
+* Ten stages put wle 30 to 80 ps after the last address literal settles at
+* every corner. The chain is thin logic like the flops, so it tracks their
+* clock-to-q delay.
+xpc1  c1      clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc1  c1      clk     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc2  c2      c1      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc2  c2      c1      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc3  c3      c2      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc3  c3      c2      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc4  c4      c3      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc4  c4      c3      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc5  c5      c4      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc5  c5      c4      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc6  c6      c5      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc6  c6      c5      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc7  c7      c6      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc7  c7      c6      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc8  c8      c7      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc8  c8      c7      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc9  c9      c8      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc9  c9      c8      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc10 clk_d   c9      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnc10 clk_d   c9      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* wle: clk and clk_d, to the predecoders
+xpw1  wle_b   clk_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpw2  wle_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnw1  wle_b   clk_d   wm    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnw2  wm      clk     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpw3  wle     wle_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
+xnw3  wle     wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+cwire_wle  wle  vss  10f
+
+* -----------------------------------------------------------------------------
+* Read and write qualifiers
+* -----------------------------------------------------------------------------
+
+* wr, to the shared foot of the row level shifters
+xpe1  wr_b    wr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xne1  wr_b    wr      vss   vss  sky130_fd_pr__nfet_01v8       w=0.75  l=0.15        ad=0.217  as=0.217  pd=2.08   ps=2.08
+xpe2  wen     wr_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xne2  wen     wr_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpe3  foot    wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xne3  foot    wen     vss   vss  sky130_fd_pr__nfet_01v8       w=24    l=0.15  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
+cwire_foot  foot  vss  10f
+
+* clk high and wwlr low
+* Reads wait for wwlr to fall, so the replica cells have taken their wordline
+* step before the replica read starts. The thick input ratios against the
+* pull-up until wwlr has fallen.
+xpq1  wrlo    clk_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnq1  wrlo    clk_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnq2  wrlo    wwlr    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+
+* wrlo and rd and not rel, to 17 read row gates
+xpq3  rel_b   rel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnq3  rel_b   rel     vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpq4  ren_b   wrlo    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpq5  ren_b   rd      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpq6  ren_b   rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnq4  ren_b   wrlo    qm1   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnq5  qm1     rel_b   qm2   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnq6  qm2     rd      vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xpq7  ren     ren_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnq7  ren     ren_b   vss   vss  sky130_fd_pr__nfet_01v8       w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+cwire_ren  ren  vss  10f
+
+* -----------------------------------------------------------------------------
+* Level-shifted clock
+* -----------------------------------------------------------------------------
+
+xpk1  clk_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
+xnk1  clk_b   clk     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnk2  ck_y    clk     vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
+xnk3  ck_yb   clk_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
+xpk2  ck_y    ck_yb   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+xpk3  ck_yb   ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+
+* row reset, high while clk is low
+xpk4  ck_r    ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+xnk4  ck_r    ck_y    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.5   l=0.5         ad=0.25   as=0.25   pd=2      ps=2
+xpk5  rst     ck_r    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+xnk5  rst     ck_r    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5         ad=2      as=2      pd=9      ps=9
+cwire_rst  rst  vss  10f
+
+* replica reset, high while clk is high
+xpk6  rstr    ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
+xnk6  rstr    ck_y    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+
+* -----------------------------------------------------------------------------
+* Rows
+* -----------------------------------------------------------------------------
+
+xrow0   pa0  pb0  ren  foot  rst  rwl_b0   wwl0   vdd  vwl  vss  kls_decoder_row
+xrow1   pa1  pb0  ren  foot  rst  rwl_b1   wwl1   vdd  vwl  vss  kls_decoder_row
+xrow2   pa2  pb0  ren  foot  rst  rwl_b2   wwl2   vdd  vwl  vss  kls_decoder_row
+xrow3   pa3  pb0  ren  foot  rst  rwl_b3   wwl3   vdd  vwl  vss  kls_decoder_row
+xrow4   pa0  pb1  ren  foot  rst  rwl_b4   wwl4   vdd  vwl  vss  kls_decoder_row
+xrow5   pa1  pb1  ren  foot  rst  rwl_b5   wwl5   vdd  vwl  vss  kls_decoder_row
+xrow6   pa2  pb1  ren  foot  rst  rwl_b6   wwl6   vdd  vwl  vss  kls_decoder_row
+xrow7   pa3  pb1  ren  foot  rst  rwl_b7   wwl7   vdd  vwl  vss  kls_decoder_row
+xrow8   pa0  pb2  ren  foot  rst  rwl_b8   wwl8   vdd  vwl  vss  kls_decoder_row
+xrow9   pa1  pb2  ren  foot  rst  rwl_b9   wwl9   vdd  vwl  vss  kls_decoder_row
+xrow10  pa2  pb2  ren  foot  rst  rwl_b10  wwl10  vdd  vwl  vss  kls_decoder_row
+xrow11  pa3  pb2  ren  foot  rst  rwl_b11  wwl11  vdd  vwl  vss  kls_decoder_row
+xrow12  pa0  pb3  ren  foot  rst  rwl_b12  wwl12  vdd  vwl  vss  kls_decoder_row
+xrow13  pa1  pb3  ren  foot  rst  rwl_b13  wwl13  vdd  vwl  vss  kls_decoder_row
+xrow14  pa2  pb3  ren  foot  rst  rwl_b14  wwl14  vdd  vwl  vss  kls_decoder_row
+xrow15  pa3  pb3  ren  foot  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
+
+* -----------------------------------------------------------------------------
+* Replica rows
+* -----------------------------------------------------------------------------
+
+* Both are copies of a row. The read replica is addressed by a copy of a
+* predecoder loaded like a predecoder line, and follows wle and ren. The
+* write replica is addressed by clk_b and reset by rstr, so wwlr is high
+* through every precharge phase and falls after the rising edge.
+xpdr    vdd    vdd    wle  pr    vdd   vss  kls_decoder_predecoder
+xrowr   pr     pr     ren  vdd   vwl   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
+xroww   clk_b  clk_b  vss  vss   rstr  rwl_rw  wwlr    vdd  vwl  vss  kls_decoder_row
+
+* the two rows missing from the replica predecoder line
+xdr1  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
+xdr2  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
+xdr3  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xdr4  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+cwire_pr  pr  vss  10f
+
+.ends kls_decoder
