@@ -1,7 +1,7 @@
 kaplinestore column bench: read margins, kick and storage levels
 
 * =============================================================================
-* column.sp    core with bench wordline drivers and all 16 sense loads
+* column.sp    core with its decoder and all 16 sense loads
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -15,18 +15,6 @@ rwordln  vwl_source  vwl  1
 vground  vss         0    0
 
 * -----------------------------------------------------------------------------
-* Bench wordline driver
-* -----------------------------------------------------------------------------
-
-* Two thick-oxide inverters from a 0 to vwl edge, sized like a row driver.
-.subckt bench_wwl_driver in out vwl vss
-xp1  mid  in   vwl  vwl  sky130_fd_pr__pfet_g5v0d10v5  w=2.0  l=0.5  ad=0.6  as=0.6  pd=4.6  ps=4.6
-xn1  mid  in   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.0  l=0.5  ad=0.3  as=0.3  pd=2.6  ps=2.6
-xp2  out  mid  vwl  vwl  sky130_fd_pr__pfet_g5v0d10v5  w=4.0  l=0.5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-xn2  out  mid  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=2.0  l=0.5  ad=0.6  as=0.6  pd=4.6  ps=4.6
-.ends bench_wwl_driver
-
-* -----------------------------------------------------------------------------
 * Clock (edges at 2, 12, 22 and 32 ns)
 * -----------------------------------------------------------------------------
 
@@ -34,33 +22,27 @@ vs_clk  s_clk  0  pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
 xiclk   s_clk     vss vss vdd vdd  clk       sky130_fd_sc_hd__inv_8
 
 * -----------------------------------------------------------------------------
-* Write wordlines: row 0 in cycle 0, row 1 in cycle 1, replica in every low phase
+* Registered controls, changing 0.3 ns after each edge like the flops
 * -----------------------------------------------------------------------------
 
-vs_wwl0  s_wwl0  0  pwl(0 0 3.15n 0 3.25n {vwl} 6.95n {vwl} 7.05n 0)
-vs_wwl1  s_wwl1  0  pwl(0 0 13.15n 0 13.25n {vwl} 16.95n {vwl} 17.05n 0)
-vs_wwlr  s_wwlr  0  pwl(0 {vwl} 2.25n {vwl} 2.35n 0 7.25n 0 7.35n {vwl} 12.25n {vwl} 12.35n 0
-+ 17.25n 0 17.35n {vwl} 22.25n {vwl} 22.35n 0 27.25n 0 27.35n {vwl} 32.25n {vwl} 32.35n 0
-+ 37.25n 0 37.35n {vwl})
-xdw0  s_wwl0  wwl0  vwl  vss  bench_wwl_driver
-xdw1  s_wwl1  wwl1  vwl  vss  bench_wwl_driver
-xdwr  s_wwlr  wwlr  vwl  vss  bench_wwl_driver
+* writes to rows 0 and 1, then reads of rows 0 and 1
+vs_wr     s_wr     0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_rd     s_rd     0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_addr0  s_addr0  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0 22.25n 0 22.35n {vdd} 32.25n {vdd} 32.35n 0)
+xiwr    s_wr      vss vss vdd vdd  wr        sky130_fd_sc_hd__inv_2
+xird    s_rd      vss vss vdd vdd  rd        sky130_fd_sc_hd__inv_2
+xia0    s_addr0   vss vss vdd vdd  addr_q0   sky130_fd_sc_hd__inv_2
 
 * -----------------------------------------------------------------------------
-* Read wordlines: row 0 in cycle 2, row 1 in cycle 3, released by rel
+* Decoder
 * -----------------------------------------------------------------------------
 
-vs_rd0  s_rd0  0  pwl(0 {vdd} 23.15n {vdd} 23.25n 0 26.95n 0 27.05n {vdd})
-vs_rd1  s_rd1  0  pwl(0 {vdd} 33.15n {vdd} 33.25n 0 36.95n 0 37.05n {vdd})
-vs_rdr  s_rdr  0  pwl(0 {vdd} 23.15n {vdd} 23.25n 0 26.95n 0 27.05n {vdd}
-+ 33.15n {vdd} 33.25n 0 36.95n 0 37.05n {vdd})
-xird0   s_rd0     vss vss vdd vdd  rd0       sky130_fd_sc_hd__inv_2
-xird1   s_rd1     vss vss vdd vdd  rd1       sky130_fd_sc_hd__inv_2
-xirdr   s_rdr     vss vss vdd vdd  rdr       sky130_fd_sc_hd__inv_2
-xirel   rel       vss vss vdd vdd  rel_b     sky130_fd_sc_hd__inv_2
-xnr0    rd0       rel_b  vss vss vdd vdd  rwl_b0    sky130_fd_sc_hd__nand2_8
-xnr1    rd1       rel_b  vss vss vdd vdd  rwl_b1    sky130_fd_sc_hd__nand2_8
-xnrr    rdr       rel_b  vss vss vdd vdd  rwlr_b    sky130_fd_sc_hd__nand2_8
+.include ../cells/kls_decoder.sp
+
+xdecoder clk rd wr rel addr_q0 vss vss vss
++ rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwlr_b wwlr wrep vdd vwl vss kls_decoder
 
 * -----------------------------------------------------------------------------
 * Write data through the write drivers (row 0 0xAAAA, row 1 0x5555)
@@ -121,8 +103,8 @@ xwdrv15   din_q15    wbl15    vdd  vss  kls_wdrv
 
 .include ../cells/kls_core.sp
 
-xcore clk rwl_b0 rwl_b1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ wwl0 wwl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+xcore clk rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwlr_b wwlr
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
@@ -180,23 +162,23 @@ cl15   dout15   0  20f
 
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xreplica.xref0.sn)
-+ v(xcore.xreplica.xtim0.sn) v(wwl0) v(rwl_b0)
-+ v(xsense0.rbls) v(xsense0.refs)
-+ v(xsense1.rbls) v(xsense1.refs)
-+ v(xsense2.rbls) v(xsense2.refs)
-+ v(xsense3.rbls) v(xsense3.refs)
-+ v(xsense4.rbls) v(xsense4.refs)
-+ v(xsense5.rbls) v(xsense5.refs)
-+ v(xsense6.rbls) v(xsense6.refs)
-+ v(xsense7.rbls) v(xsense7.refs)
-+ v(xsense8.rbls) v(xsense8.refs)
-+ v(xsense9.rbls) v(xsense9.refs)
-+ v(xsense10.rbls) v(xsense10.refs)
-+ v(xsense11.rbls) v(xsense11.refs)
-+ v(xsense12.rbls) v(xsense12.refs)
-+ v(xsense13.rbls) v(xsense13.refs)
-+ v(xsense14.rbls) v(xsense14.refs)
-+ v(xsense15.rbls) v(xsense15.refs)
++ v(xcore.xreplica.xtim0.sn) v(wwl0) v(rwl_b0) v(wwlr)
++ v(xsense0.rbls) v(xsense0.refs) v(xsense0.orbl) v(xsense0.oref)
++ v(xsense1.rbls) v(xsense1.refs) v(xsense1.orbl) v(xsense1.oref)
++ v(xsense2.rbls) v(xsense2.refs) v(xsense2.orbl) v(xsense2.oref)
++ v(xsense3.rbls) v(xsense3.refs) v(xsense3.orbl) v(xsense3.oref)
++ v(xsense4.rbls) v(xsense4.refs) v(xsense4.orbl) v(xsense4.oref)
++ v(xsense5.rbls) v(xsense5.refs) v(xsense5.orbl) v(xsense5.oref)
++ v(xsense6.rbls) v(xsense6.refs) v(xsense6.orbl) v(xsense6.oref)
++ v(xsense7.rbls) v(xsense7.refs) v(xsense7.orbl) v(xsense7.oref)
++ v(xsense8.rbls) v(xsense8.refs) v(xsense8.orbl) v(xsense8.oref)
++ v(xsense9.rbls) v(xsense9.refs) v(xsense9.orbl) v(xsense9.oref)
++ v(xsense10.rbls) v(xsense10.refs) v(xsense10.orbl) v(xsense10.oref)
++ v(xsense11.rbls) v(xsense11.refs) v(xsense11.orbl) v(xsense11.oref)
++ v(xsense12.rbls) v(xsense12.refs) v(xsense12.orbl) v(xsense12.oref)
++ v(xsense13.rbls) v(xsense13.refs) v(xsense13.orbl) v(xsense13.oref)
++ v(xsense14.rbls) v(xsense14.refs) v(xsense14.orbl) v(xsense14.oref)
++ v(xsense15.rbls) v(xsense15.refs) v(xsense15.orbl) v(xsense15.oref)
 
 .control
 set num_threads=1

@@ -38,7 +38,8 @@ def main():
         sampled = column.sampled_margin(waves, READS, result.enable_times,
                                         "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
         kick = column.private_kick(waves, READS, result.enable_times,
-                                   "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
+                                   "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)", vdd,
+                                   ("v(xsense{bit}.orbl)", "v(xsense{bit}.oref)"))
     except wave.WaveError as error:
         sys.exit(f"column_post: {error}")
 

@@ -232,6 +232,9 @@ xrl10  fire_d9  0  0  vdd  vdd  fire_d10  sky130_fd_sc_hd__dlymetal6s6s_1
 xrl11  fire_d10 vdd  clk  0  0  vdd  vdd  rel  sky130_fd_sc_hd__dfrtp_1
 cwire_rel  rel  0  10f
 
+* replica write request, as kls_replica gives it at 100 MHz (high while clk is low)
+xwrep  clk  0  0  vdd  vdd  wrep  sky130_fd_sc_hd__inv_2
+
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
@@ -241,7 +244,7 @@ xdec  clk rd wr rel addr_q0 addr_q1 addr_q2 addr_q3
 + rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
 + wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwlr_b wwlr vdd vwl 0 kls_decoder
++ rwlr_b wwlr wrep vdd vwl 0 kls_decoder
 
 * -----------------------------------------------------------------------------
 * Loads

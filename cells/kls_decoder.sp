@@ -78,7 +78,7 @@ xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=6     l=0.5    
 + rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
 + wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwlr_b wwlr vdd vwl vss
++ rwlr_b wwlr wrep vdd vwl vss
 
 * address complements
 * The flop outputs drive the predecoders directly as the true literals, so
@@ -203,9 +203,26 @@ xpk5  rst     ck_r    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5    
 xnk5  rst     ck_r    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5         ad=2      as=2      pd=9      ps=9
 cwire_rst  rst  vss  10f
 
-* replica reset, high while clk is high
-xpk6  rstr    ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
-xnk6  rstr    ck_y    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+* -----------------------------------------------------------------------------
+* Level-shifted replica write request
+* -----------------------------------------------------------------------------
+
+* wrep from the replica column is high from the falling clock edge until the
+* rising one, or for at most about 7 to 12 ns with the clock stopped low.
+xpr1  wrep_b  wrep    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnr1  wrep_b  wrep    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnr2  rq_y    wrep    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
+xnr3  rq_yb   wrep_b  vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
+xpr2  rq_y    rq_yb   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+xpr3  rq_yb   rq_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+
+* replica reset, high while clk is high or wrep is low
+* The clock term keeps the fast path from the rising edge that the read
+* waits on. The wrep term ends wwlr when the clock stays low.
+xpr4  rstr    ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
+xpr5  rstr    rq_yb   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
+xnr4  rstr    ck_y    rn    vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+xnr5  rn      rq_yb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
 
 * -----------------------------------------------------------------------------
 * Rows
@@ -234,11 +251,12 @@ xrow15  pa3  pb3  ren  foot  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
 
 * Both are copies of a row. The read replica is addressed by a copy of a
 * predecoder loaded like a predecoder line, and follows wle and ren. The
-* write replica is addressed by clk_b and reset by rstr, so wwlr is high
-* through every precharge phase and falls after the rising edge.
+* write replica is addressed by wrep and reset by rstr, so wwlr is high
+* through every precharge phase, falls after the rising edge, and falls on
+* its own when the clock stays low.
 xpdr    vdd    vdd    wle  pr    vdd   vss  kls_decoder_predecoder
 xrowr   pr     pr     ren  vdd   vwl   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
-xroww   clk_b  clk_b  vss  vss   rstr  rwl_rw  wwlr    vdd  vwl  vss  kls_decoder_row
+xroww   wrep   wrep   vss  vss   rstr  rwl_rw  wwlr    vdd  vwl  vss  kls_decoder_row
 
 * the two rows missing from the replica predecoder line
 xdr1  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74

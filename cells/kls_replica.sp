@@ -45,23 +45,24 @@ cwblr wblr  vss  14f
 * -----------------------------------------------------------------------------
 
 * wrep asks the decoder for wwlr from the falling clock edge until the rising
-* one, but for at most about 7 ns (ff) to 12 ns (ss). A clock stopped low would
+* one, but for at most about 10 ns (ff) to 13 ns (ss). A clock stopped low would
 * otherwise hold wwlr high and lift the replica 1 towards vdd in weak inversion.
-xpe1  wn1   lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xne1  wn1   lo    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpe2  wn2   wn1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xne2  wn2   wn1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpe3  wn3   wn2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xne3  wn3   wn2   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpe4  wn4   wn3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xne4  wn4   wn3   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpe5  wn5   wn4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xne5  wn5   wn4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+* The timer node is recharged at once while the clock is high and discharged
+* slowly through the long pair while it is low, so it recovers within any
+* clock-high phase.
+xpm1  tmr   lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnm1  tmr   lo    tm1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xnm2  tm1   lo    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xcm   tmr   vss   sky130_fd_pr__cap_mim_m3_1  w=3.0  l=3.0
+xpm2  tmb   tmr   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnm3  tmb   tmr   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpm3  wn    tmb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnm4  wn    tmb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 xpq1  wrep_b  lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xpq2  wrep_b  wn5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xpq2  wrep_b  wn    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xnq1  wrep_b  lo    nq   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnq2  nq      wn5   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xnq2  nq      wn    vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xpq3  wrep    wrep_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xnq3  wrep    wrep_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 

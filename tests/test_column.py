@@ -98,6 +98,27 @@ def test_private_kick_known_step_and_both_orders():
     read = column.Read(0, 9e-9, 0b01, (0, 1))
     result = column.measure(waves, [read], VDD)
     names = ("v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
-    assert column.private_kick(waves, [read], result.enable_times, *names) == pytest.approx(-0.012, abs=1e-4)
+    assert column.private_kick(waves, [read], result.enable_times, *names, VDD) == pytest.approx(-0.012, abs=1e-4)
     waves["v(xsense1.refs)"] = np.full_like(time, 1.52) - 0.03 * step
-    assert column.private_kick(waves, [read], result.enable_times, *names) == pytest.approx(-0.03, abs=1e-4)
+    assert column.private_kick(waves, [read], result.enable_times, *names, VDD) == pytest.approx(-0.03, abs=1e-4)
+
+
+def test_private_kick_stops_at_the_decision():
+    waves = bitlines()
+    time = waves["time"]
+    # the inputs move 40 mV from 5.06 ns, after the outputs split at 5.04 ns
+    late = np.clip((time - 5.06e-9) / 20e-12, 0, 1)
+    for bit in (0, 1):
+        waves[f"v(xsense{bit}.rbls)"] = np.full_like(time, 1.2) + 0.04 * late
+        waves[f"v(xsense{bit}.refs)"] = np.full_like(time, 1.5)
+        waves[f"v(xsense{bit}.orbl)"] = np.full_like(time, VDD)
+        waves[f"v(xsense{bit}.oref)"] = VDD - VDD * np.clip((time - 5.03e-9) / 20e-12, 0, 1)
+    read = column.Read(0, 9e-9, 0b01, (0, 1))
+    result = column.measure(waves, [read], VDD)
+    names = ("v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
+    outputs = ("v(xsense{bit}.orbl)", "v(xsense{bit}.oref)")
+    assert abs(column.private_kick(waves, [read], result.enable_times, *names, VDD, outputs)) < 1e-4
+    assert column.private_kick(waves, [read], result.enable_times, *names, VDD) == pytest.approx(-0.04, abs=1e-4)
+    waves["v(xsense1.oref)"] = np.full_like(time, VDD)
+    with pytest.raises(wave.WaveError):
+        column.private_kick(waves, [read], result.enable_times, *names, VDD, outputs)

@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from . import wave
 
 KICK_WINDOW = 100e-12
@@ -85,10 +87,14 @@ def sampled_margin(waves, reads, enable_times, rbl, ref, delay=KICK_WINDOW):
     return worst
 
 
-def private_kick(waves, reads, enable_times, rbl, ref, window=KICK_WINDOW):
-    """Largest change of the latch's input difference over the window after sae.
+def private_kick(waves, reads, enable_times, rbl, ref, vdd, outputs=None,
+                 window=KICK_WINDOW):
+    """Largest change of the latch's input difference after sae, before it decides.
 
-    rbl and ref are formats with {bit} naming the isolated private nodes.
+    rbl and ref are formats with {bit} naming the isolated private nodes. The
+    window runs from sae for 100 ps, or until the latch outputs named by the
+    pair of formats in outputs first differ by a tenth of vdd, whichever is
+    earlier: a change after the decision can no longer turn it.
     """
     time = wave.signal(waves, "time")
     worst = None
@@ -96,12 +102,21 @@ def private_kick(waves, reads, enable_times, rbl, ref, window=KICK_WINDOW):
         for bit in read.columns:
             held_rbl = wave.signal(waves, rbl.format(bit=bit))
             held_ref = wave.signal(waves, ref.format(bit=bit))
+            end = enable + window
+            if outputs is not None:
+                split = np.abs(wave.signal(waves, outputs[0].format(bit=bit))
+                               - wave.signal(waves, outputs[1].format(bit=bit)))
+                decided = wave.crossings(time, split, vdd / 10, "rise")
+                decided = decided[decided > enable]
+                if decided.size == 0:
+                    raise wave.WaveError(f"column {bit} did not decide after sae at {enable:g} s")
+                end = min(end, float(decided[0]))
 
             def difference(moment):
                 return (wave.value_at(time, held_ref, moment)
                         - wave.value_at(time, held_rbl, moment))
 
-            change = difference(enable + window) - difference(enable)
+            change = difference(end) - difference(enable)
             if worst is None or abs(change) > abs(worst):
                 worst = change
     if worst is None:
