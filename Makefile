@@ -10,7 +10,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: logic generated rebuild test signoff check macro-tt
+.PHONY: setup logic generated rebuild test signoff check macro-tt
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -54,6 +54,9 @@ rebuild:
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -26,7 +26,10 @@ The table below lists every finding.
      - Serious
      - Each kls_sense isolates both inputs onto equal private nodes as sae
        rises, and turns its tail on only afterwards.
-     - column.kick_mv (project row kick, at most 20 mV) and the function rows
+     - project row kick (column.kick_mv, at most 20 mV), taken on the
+       latch's private nodes from sae to its decision or 100 ps, because the
+       lines no longer reach the latch once isolated; met at ss, sf and fs,
+       pending at tt and ff; the function rows, met at every corner
    * - DR-2
      - In hold the read device has no channel, the written 1 at ss ends near
        1.05 V and the read overdrive is about 0.2 V.
@@ -57,7 +60,9 @@ The table below lists every finding.
      - The replica cells are rewritten in every clock-low phase through a copy
        of a row's level shifter and driver (wwlr), after being emptied
        (finding R2-1).
-     - column bench prints replica_offset_mv at every corner; margin_one
+     - project row replica_match (column.replica_offset_mv, at most
+       30 mV), 1 to 19 mV at ss, tt and ff, 24 mV at fs, pending at sf with
+       38 mV; margin_one
    * - DR-6
      - The kit's section sf is fast nMOS with slow pMOS, so the first corners
        put the level shifter's worst conditions on its easiest skew.
@@ -91,7 +96,8 @@ The table below lists every finding.
        and the checkerboard toggles every wbl, about 0.43 mW.
      - Moderate
      - Early release of the read wordlines.
-     - power row
+     - power row, pending: 1.77 mW at tt, most of it in the decoder's vwl
+       level shifters and the replica rewrite
    * - DR-11
      - Reads that carry the same data as the one before, and the first read
        after reset, have no output edge, so a crossing count pairs reads with
@@ -109,8 +115,9 @@ The table below lists every finding.
      - Moderate
      - One macro run timed before CI relies on it, offset bisection inside one
        ngspice run, mismatch kept on the column bench.
-     - README gives the CPU time of one macro run at tt; the CI log shows
-       each bench's time
+     - README gives the CPU time of one macro run at tt (8.8 core-minutes)
+       and of the whole sign-off (120 core-minutes); the CI log shows each
+       check's time
    * - R2-1
      - A replica cell rewritten with a 1 every cycle creeps up in weak
        inversion to near vdd, far above a data cell written once, so the
@@ -139,6 +146,8 @@ The table below lists every finding.
      - With the clock stopped low, wwlr stays high and the replica 1 climbs
        towards vdd.
      - Serious
-     - wrep ends the replica rewrite at the rising clock edge or after at most
-       about 12 ns.
-     - retention bench (clock stopped low between its reads)
+     - wrep ends the replica rewrite at the rising clock edge or after 10 to
+       13 ns, from a timer that recovers within any clock-high phase.
+     - column bench through kls_decoder at every corner; the timer alone
+       was run in a scratch deck at five corners. The retention bench drives
+       wwlr from the bench and does not cover it

@@ -62,3 +62,143 @@ abc mapped the read decode of kls_ctrl to an lpflow isolation buffer, which
 needs an extra rail.
 
 Fix: lpflow and probe cells are excluded from dfflibmap and abc.
+
+6. Replica write request that never recovered
+=============================================
+
+With the macro's decoder in the column bench, wwlr never rose at 1.62 V (ss,
+sf and fs), the replica cells were never written, trip never fired and no
+read completed.
+
+Cause: the time limit of wrep was a five-stage chain of long inverters. It
+delays both edges by 7 to 12 ns, so it never settled within a 5 ns
+clock-high phase.
+
+Fix: a timer node recharged at once while the clock is high and discharged
+through a long nMOS pair into a 3 x 3 um MIM while it is low (10 to 13 ns
+over the corners, from a scratch run of the timer alone).
+
+7. Replica compared under bench wordlines
+=========================================
+
+The first column bench drove the wordlines from bench inverters and put the
+replica 86 mV above a data 1 at tt. With the decoder's wordlines the gap
+was 247 mV the other way.
+
+Cause: the data wwl stays high until the decoder's row reset, about 1.6 ns
+into the clock-low phase, and the bench pulses did not follow it.
+
+Fix: the column bench drives the core through kls_decoder. The gap is now
+1 to 38 mV over the corners (item 6 fixed as well).
+
+8. Power over the limit
+=======================
+
+The power bench gave 1.77 mW at tt against 1 mW (0.99 mW from vdd and
+0.78 mW from vwl). This is not fixed yet.
+
+Cause: the decoder takes about 0.95 mW by itself. Its level shifters,
+clock-driven row reset and the replica rewrite switch the vwl rail every
+cycle, and each stored-1 bitline is discharged almost to 0 V before rel.
+
+9. Sense decision slow at ss
+============================
+
+A 4/0.5 um input pair sat near threshold at ss after the tail's kick landed
+on its private gates, and the decision took over 1 ns.
+
+Fix: a minimum-length pair of 13.4/0.15 um (2.0 um2) and a shorter enable
+chain.
+
+10. Output detection late at ss
+===============================
+
+At ss and 0 C, |Vtp| is about 1 V, so weak pull-up detectors and a NAND SR
+latch switched only below about 0.5 V and added 250 ps.
+
+Fix: detectors with strong pull-ups, an SR latch set by nFETs, and done
+taken as sae and a decision.
+
+11. Sense offset too high
+=========================
+
+1/0.15 um latch nFETs gave 8.75 mV of offset sigma at tt (20 mV of sigma Vth
+times a sensitivity of 0.24).
+
+Fix: 2/0.3 um latch nFETs.
+
+12. Long sense-enable pulse
+===========================
+
+The first kls_saegen gave a 1.4 ns sae pulse at tt through nine stages.
+
+Fix: the completion AND folded into the finish-latch gate, with a NAND3 and
+one driver.
+
+13. Aging sensitivities off by a grid step
+==========================================
+
+Bisections of the nominal and the shifted cells on different grids gave a
+false sensitivity of -0.001 on every device, about 0.24 mV in the sum.
+
+Fix: every bisection of one corner shares one grid.
+
+14. Late deselect in the level shifter
+======================================
+
+A cross-coupled level shifter after the row enable released the old row
+about 0.9 ns late on its slow edge.
+
+Fix: a level shifter reset every cycle and pulled down only by the selected
+row.
+
+15. Write wordline late at ss
+=============================
+
+wwl passed vdd + 1 V 1.27 to 1.35 ns after clk at ss, against 1.2 ns.
+
+Fix: flop outputs used directly as the true literals, wle moved into the
+predecoder gate, and a single-stage cascode level shifter. The decoder
+bench now gives 1.19 ns at ss.
+
+16. Negative wle margin in reads
+================================
+
+The rising edge of a dfrtp_1 output is about 60 ps slower than its falling
+edge, and the complement inverter added about 140 ps.
+
+Fix: a complement inverter with a strong pull-down, and the enable chain
+sized on the rising case.
+
+17. Reset contention in the rows
+================================
+
+One global reset line on 16 wide devices released late and slowed wwl by
+about 80 ps at ss.
+
+Fix: each row's reset is gated by its own wwl.
+
+18. Replica read before the replica wordline fell
+=================================================
+
+With a fixed read delay, wwlr fell only 37 ps before rwlr_b at ff.
+
+Fix: the read enable waits until wwlr has fallen.
+
+19. Floating node in the read qualifier
+=======================================
+
+wrlo floated when clk fell and was kicked to 2.28 V.
+
+Fix: a pull-down gated by clk_b.
+
+20. Macro bench past its time-out
+=================================
+
+The first macro run at tt did not finish in 30 minutes.
+
+Cause: ngspice takes the print step as its largest time step, so 20 ps over
+682 ns forced 34,000 points, and reltol was 1e-4.
+
+Fix: KLU, the default reltol and a 100 ps print step. One run at tt now
+takes about 9 minutes of one core, with the same bits, access and margins.
