@@ -3,13 +3,12 @@
 # column_post.py    figures of the column bench from its raw file
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from kls import column, wave  # noqa: E402
+from kls import bench, column, wave  # noqa: E402
 
 # Two reads of the deck: row 0 (0xAAAA) from 22 ns, row 1 (0x5555) from 32 ns
 READS = [column.Read(22e-9, 32e-9, 0xAAAA), column.Read(32e-9, 41.9e-9, 0x5555)]
@@ -20,11 +19,7 @@ BEFORE_READ = 23e-9
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"column_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})")
+    folder, vdd = bench.context("column_post")
     try:
         waves = wave.read_raw(folder / "column.raw")
         result = column.measure(waves, READS, vdd)

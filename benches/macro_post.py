@@ -3,13 +3,12 @@
 # macro_post.py    figures of the macro bench from its raw file
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from kls import reads, sequence, wave  # noqa: E402
+from kls import bench, reads, sequence, wave  # noqa: E402
 
 NAMES = {
     "sae": "v(xmacro.sae)",
@@ -21,11 +20,7 @@ NAMES = {
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"macro_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})")
+    folder, vdd = bench.context("macro_post")
     try:
         waves = wave.read_raw(folder / "macro.raw")
         result = reads.measure(waves, sequence.macro_cycles(), vdd, NAMES)

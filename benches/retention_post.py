@@ -3,13 +3,12 @@
 # retention_post.py    figures of the retention bench from its raw file
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from kls import column, wave  # noqa: E402
+from kls import bench, column, wave  # noqa: E402
 
 # Column 0 holds a 1 and column 1 a 0 under opposite write data; row 0 is read
 # after 10 us and row 1 after 50 us.
@@ -18,11 +17,7 @@ LONG = column.Read(50.022e-6, 50.0319e-6, 0x5555, (0, 1))
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"retention_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})")
+    folder, vdd = bench.context("retention_post")
     try:
         waves = wave.read_raw(folder / "retention.raw")
         short = column.measure(waves, [SHORT], vdd)
