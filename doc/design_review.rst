@@ -116,8 +116,8 @@ The table below lists every finding.
      - One macro run timed before CI relies on it, offset bisection inside one
        ngspice run, mismatch kept on the column bench.
      - README gives the CPU time of one macro run at tt (8.8 core-minutes)
-       and of the whole sign-off (120 core-minutes); the CI log shows each
-       check's time
+       and of the CI run (19 minutes, 136 core-minutes on 8 cores); the CI
+       log shows each check's time
    * - R2-1
      - A replica cell rewritten with a 1 every cycle creeps up in weak
        inversion to near vdd, far above a data cell written once, so the

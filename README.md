@@ -112,7 +112,8 @@ bash .ci/run
 
 One macro run at tt took 8.8 minutes of one core (525 s, `signoff sim
 signoff/kaplinestore.toml macro --corner tt`, KLU, 100 ps print step). The
-whole sign-off took 16 minutes on 8 cores and 120 core-minutes.
+CI run of this landing (`bash .ci/run` in a fresh clone with an empty HOME)
+took 19 minutes on 8 cores and 136 core-minutes, and ended SIGNOFF OPEN.
 
 ## Files
 
