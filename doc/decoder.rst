@@ -41,8 +41,10 @@ never fights a row that is being selected and the shared rst line stays light.
 The two replica rows are copies of a row. The read replica is addressed by a
 copy of a predecoder gate on a line loaded like a predecoder line, and follows
 wle and ren, so rwlr_b falls with the selected rwl_b. The write replica is
-addressed by clk_b and reset by rstr (clk high), so wwlr is high through every
-precharge phase and falls after each rising edge.
+addressed by wrep, the replica write request from the core, and reset by rstr
+while clk is high or wrep is low. wwlr is therefore high through every
+precharge phase, falls after each rising edge, and falls on its own after
+10 to 13 ns when the clock stays low.
 
 2. Ports
 ========
@@ -60,6 +62,7 @@ rwl_b0 to rwl_b15        output    vdd    Read wordlines, low for the selected r
 wwl0 to wwl15            output    vwl    Write wordlines, high for the selected row
 rwlr_b                   output    vdd    Replica read wordline
 wwlr                     output    vwl    Replica write wordline
+wrep                     input     vdd    Replica write request from kls_replica
 vdd, vwl, vss            supply           Core rail, write-wordline rail, ground
 ======================== ========= ====== ===========================================
 
@@ -70,7 +73,7 @@ In a read cycle the selected rwl_b and rwlr_b fall together once wle has risen
 and wwlr has fallen, and rise again when rel rises or clk falls. In a write
 cycle the selected wwl rises once wle has risen and falls after clk falls,
 when the row reset has passed through the clock level shifter. wwlr rises in
-every clock-low phase and falls after every rising edge. In idle cycles no
+every clock-low phase and falls after every rising edge, or when wrep falls. In idle cycles no
 wordline moves.
 
 The following table gives the internal timing, taken from the decoder
@@ -113,8 +116,9 @@ Shared foot pull-down        24 / 0.15          Carries the foot current of the 
 ==========
 
 The following table gives the decoder testbench figures at each corner. Every
-figure comes from the schematic netlist with estimated wire loads, run as
-``signoff sim signoff/kaplinestore.toml decoder --corner CORNER``. The
+figure comes from the schematic netlist with estimated wire loads, in the CI
+run of ``signoff run signoff/kaplinestore.toml`` on 2026-12-25. wrep is
+driven from clk by a kit inverter, as kls_replica gives it at 100 MHz. The
 testbench drives addr_q, rd and wr from sky130_fd_sc_hd__dfrtp_1 flops with
 5 fF of wire each, loads every row with 16 cells whose read devices sink
 about 65 uA each (gate at 1.2 V, drain at vdd), and loads the replica rows with
@@ -123,16 +127,16 @@ about 65 uA each (gate at 1.2 V, drain at vdd), and loads the replica rows with
 =============== ====== ====== ====== ====== ====== =================================
 Figure          tt     ss     ff     sf     fs     Definition
 =============== ====== ====== ====== ====== ====== =================================
-wwl_delay_ns    0.80   1.18   0.63   0.97   0.99   clk rising to wwl past vdd + 1 V
-rwl_delay_ns    0.98   1.28   0.86   1.19   1.09   clk rising to rwl_b below vdd/2
-rwl_rise_mv     24.7   24.3   29.1   30.1   22.9   selected rwl_b above 0 V while sinking
+wwl_delay_ns    0.80   1.19   0.64   0.97   0.99   clk rising to wwl past vdd + 1 V
+rwl_delay_ns    1.01   1.33   0.89   1.23   1.13   clk rising to rwl_b below vdd/2
+rwl_rise_mv     24.6   24.3   29.1   30.1   23.0   selected rwl_b above 0 V while sinking
 release_ns      0.37   0.54   0.30   0.45   0.44   rel rising to rwl_b above vdd/2
-glitch_mv       2.1    1.3    3.7    2.5    1.4    largest excursion of an unselected wordline
-wwlr_fall_ns    0.69   0.84   0.64   0.82   0.72   clk rising to wwlr below vdd/2
+glitch_mv       2.0    1.2    3.8    2.5    1.4    largest excursion of an unselected wordline
+wwlr_fall_ns    0.72   0.89   0.67   0.87   0.77   clk rising to wwlr below vdd/2
 =============== ====== ====== ====== ====== ====== =================================
 
 The write wordline must pass vdd + 1 V within 1.2 ns of clk. At ss it does so
-with 20 ps to spare, and the figure rises by about 50 ps for every further
+with 12 ps to spare, and the figure rises by about 50 ps for every further
 5 fF on each flop output, so the control block must sit beside the decoder.
 
 6. Power
