@@ -131,6 +131,9 @@ xcore clk rwl_b0 rwl_b1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + ref trip wrep vdd vss kls_core
 
+* wrep goes to the decoder's level shifter, which this bench replaces
+cwrep  wrep  vss  5f
+
 * -----------------------------------------------------------------------------
 * Sense amplifiers and sense enable
 * -----------------------------------------------------------------------------

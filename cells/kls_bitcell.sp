@@ -8,8 +8,9 @@
 * Write device
 * -----------------------------------------------------------------------------
 
-* Thick oxide and L 4 um hold the off current into sn near 0.15 pA at ff, 85 C.
-* W 0.5 um lets a 1 settle within the 4 ns write pulse at ss.
+* Thick oxide and L 4 um hold the off current into sn near 0.14 pA at ff, 85 C.
+* W 0.5 um writes a 1 to 1.2 V or more at ss within one write pulse; the node
+* still creeps up slowly at the end of it.
 xwr   wbl  wwl  sn     vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4.0  ad=0.29  as=0.29  pd=2.16  ps=2.16
 
 * -----------------------------------------------------------------------------

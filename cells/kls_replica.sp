@@ -15,7 +15,7 @@
 xplo  lo  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xnlo  lo  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* reset window, about 1.2 ns at ss
+* reset window, about 1.3 ns at ss
 xpd1  dl1   lo   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
 xnd1  dl1   lo   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpd2  dl2   dl1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
@@ -70,10 +70,9 @@ xnq3  wrep    wrep_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12
 * Reference bitline
 * -----------------------------------------------------------------------------
 
-* Four replica cells on about ten times a data bitline's capacitance give about
-* 40% of a stored 1's rate (a 250 fF MIM with the 16 sense inputs). Twelve
-* unwritten cells repeat the data
-* bitline's junction load.
+* Four replica cells on the 250 fF MIM, the 16 sense inputs (180 fF) and the
+* line give ref about 30% of a stored 1's swing at sae (macro bench, tt).
+* Twelve unwritten cells repeat the data bitline's junction load.
 xref0  wwlr  wblr  rwlr_b  ref   vss  kls_bitcell
 xref1  wwlr  wblr  rwlr_b  ref   vss  kls_bitcell
 xref2  wwlr  wblr  rwlr_b  ref   vss  kls_bitcell
@@ -97,8 +96,9 @@ cref  ref   vss  14f
 * Timing bitline
 * -----------------------------------------------------------------------------
 
-* Four replica cells on about 1.3 times a data bitline's capacitance reach the
-* detector threshold when a stored 1 has swung about 450 mV.
+* Four replica cells on a 9 fF MIM and the line trip the detector early in
+* the read. With the delay of the detector and kls_saegen, a stored 1 has
+* swung 0.85 to 1.05 V when sae rises (macro bench, all corners).
 xtim0  wwlr  wblr  rwlr_b  rblt  vss  kls_bitcell
 xtim1  wwlr  wblr  rwlr_b  rblt  vss  kls_bitcell
 xtim2  wwlr  wblr  rwlr_b  rblt  vss  kls_bitcell

@@ -15,8 +15,8 @@ xmn1  mid  din_q  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as
 * Bitline driver
 * -----------------------------------------------------------------------------
 
-* wbl carries 16 write-device drains and about 90 um of metal (25 fF).
-* Four times the input stage moves it within 150 ps at ss.
+* wbl carries 16 write-device drains and 14 fF of metal, about 25 fF in all,
+* so the driver is four times the input stage.
 xmp2  wbl  mid    vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.97  as=0.97  pd=7.3   ps=7.3
 xmn2  wbl  mid    vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
 

@@ -3,7 +3,9 @@ Design failures
 =====================
 
 Each entry records a failure met while the macro was designed, with its
-cause and the fix. Figures name the run that showed them.
+cause and the fix. Figures name the run that showed them. Entries 4, 5 and
+9 to 19 come from scratch runs of the block's own bench, or of synthesis,
+while the block was designed.
 
 1. Read overdrive lost to the read device's gate
 ================================================

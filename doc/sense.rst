@@ -157,8 +157,9 @@ so a positive offset needs rbl above ref to read a 0.
 
 The results are listed in the next table. They were run with
 ``signoff sim signoff/kaplinestore.toml offset --corner tt,ss`` on the
-schematic with 30 fixed-seed mismatch samples. The ff, sf and fs corners were
-not run. The mean of the 30 samples is -2.5 mV at tt and -2.3 mV at ss.
+schematic with 30 fixed-seed mismatch samples. The mean of the 30 samples is
+-2.5 mV at tt and -2.3 mV at ss. The CI run of ``signoff run`` on 2026-12-25
+gave a sigma of 4.61, 4.45, 5.06, 4.65 and 4.49 mV at tt, ss, ff, sf and fs.
 
 +--------+---------+------------+--------------+
 | Corner | Samples | Sigma (mV) | Range (mV)   |
@@ -205,8 +206,9 @@ magnitude of the two.
 
 The results are listed in the next table. They were run with ``signoff sim``
 at tt, ss and ff on the project configuration, with the bench's cells
-extended to kls_sense, kls_saegen and sky130_fd_sc_hd__inv_2 (section 6). The
-sf and fs corners were not run.
+extended to kls_sense, kls_saegen and sky130_fd_sc_hd__inv_2. The CI run of
+``signoff run`` on 2026-12-25 gave offset_shift_mv of 0.63, 0.60, 0.56, 0.70
+and 0.48 mV at tt, ss, ff, sf and fs.
 
 +--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
 | Corner | sae pulse, stored 1 (ns) | sae pulse, stored 0 (ns) | Shift, stored 1 held (mV) | Shift, stored 0 held (mV) | offset_shift_mv |
@@ -276,13 +278,11 @@ by them.
 6. Open items
 -------------
 
-* The aging bench needs kls_saegen and sky130_fd_sc_hd__inv_2 in its netlist,
-  so its configuration entry must list them as cells beside kls_sense.
 * The stress transient runs on budget waveforms. The column's rbl and ref
   replace them once the core is drawn.
 * The sampled stored-1 difference is 70 to 90 mV below the line difference
-  (section 5). The column bench should report the difference on the private
-  nodes, which is what the latch decides on.
+  (section 5). The column bench prints it as sampled_margin_mv, which gates
+  nothing yet.
 * At ss the sae pulse is about 1.4 ns, a duty of 0.14 against the budget of
   0.1. The aging figure includes it.
-* Offset at ff, sf and fs and aging at sf and fs were not run.
+* The kick row of the column bench is missed at tt and ff (signoff/pending).

@@ -73,7 +73,8 @@ in the next table.
 Power, kick (missed at tt and ff) and the replica match (missed at sf) are
 not met. They stand in signoff/pending with their figures and causes,
 together with every part of the specification that is not built yet (the
-drawn core, the model, the logic bench and flow, and three planted faults).
+drawn core, the model, the logic bench and flow, and two more planted
+faults).
 
 ## Ports
 
