@@ -57,8 +57,8 @@ wire loads. The bench that made each figure is named in its row.
 | Power, reads and writes alternating (mW) | power | at most 1 | 1.77 | | | | |
 
 The retention bench, at ff only as the specification sets it, read both
-stored values correctly after 10 us with 278 mV of margin and after 50 us
-(stretch) with 278 mV. The project's own rows from the same run are listed
+stored values correctly after 10 us with 280 mV of margin and after 50 us
+(stretch) with 278 mV (CI run, after wrep was given its load in that bench). The project's own rows from the same run are listed
 in the next table.
 
 | Row | Bench | Limit | Worst | Corner |
@@ -114,7 +114,8 @@ bash .ci/run
 One macro run at tt took 8.8 minutes of one core (525 s, `signoff sim
 signoff/kaplinestore.toml macro --corner tt`, KLU, 100 ps print step). The
 CI run of this landing (`bash .ci/run` in a fresh clone with an empty HOME)
-took 19 minutes on 8 cores and 136 core-minutes, and ended SIGNOFF OPEN.
+took 18 to 19 minutes on 8 cores and about 136 core-minutes, and ended
+SIGNOFF OPEN.
 
 ## Files
 
