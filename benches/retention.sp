@@ -36,15 +36,19 @@ vs_clk  s_clk  0  pwl(0 {vdd} 1.95n {vdd} 2.05n 0 6.95n 0 7.05n {vdd} 11.95n {vd
 xiclk   s_clk     vss vss vdd vdd  clk       sky130_fd_sc_hd__inv_8
 
 * -----------------------------------------------------------------------------
-* Write wordlines: row 0 at 2 ns, row 1 at 12 ns, replica after each falling clock edge
+* Write wordlines: row 0 at 2 ns, row 1 at 12 ns, replica with each of them
 * -----------------------------------------------------------------------------
 
+* As the decoder gives them, wrep empties the replica cells for 2 ns after
+* wwlr rises, and wwlr falls 2 ns after the data wordline.
 vs_wwl0  s_wwl0  0  pwl(0 0 3.15n 0 3.25n {vwl} 6.95n {vwl} 7.05n 0)
 vs_wwl1  s_wwl1  0  pwl(0 0 13.15n 0 13.25n {vwl} 16.95n {vwl} 17.05n 0)
-vs_wwlr  s_wwlr  0  pwl(0 {vwl} 2.25n {vwl} 2.35n 0 7.25n 0 7.35n {vwl} 12.25n {vwl} 12.35n 0
-+ 17.25n 0 17.35n {vwl} 24.25n {vwl} 24.35n 0
-+ 10.01725u 0 10.01735u {vwl} 10.02425u {vwl} 10.02435u 0
-+ 50.02725u 0 50.02735u {vwl} 50.03425u {vwl} 50.03435u 0)
+vs_wwlr  s_wwlr  0  pwl(0 0 3.15n 0 3.25n {vwl} 8.95n {vwl} 9.05n 0
++ 13.15n 0 13.25n {vwl} 18.95n {vwl} 19.05n 0)
+vs_wrep  s_wrep  0  pwl(0 0 3.15n 0 3.25n {vdd} 5.15n {vdd} 5.25n 0
++ 13.15n 0 13.25n {vdd} 15.15n {vdd} 15.25n 0)
+xiwrep  s_wrep  vss vss vdd vdd  wrep  sky130_fd_sc_hd__inv_2
+
 xdw0  s_wwl0  wwl0  vwl  vss  bench_wwl_driver
 xdw1  s_wwl1  wwl1  vwl  vss  bench_wwl_driver
 xdwr  s_wwlr  wwlr  vwl  vss  bench_wwl_driver
@@ -131,8 +135,6 @@ xcore clk rwl_b0 rwl_b1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + ref trip wrep vdd vss kls_core
 
-* wrep goes to the decoder's level shifter, which this bench replaces
-cwrep  wrep  vss  5f
 
 * -----------------------------------------------------------------------------
 * Sense amplifiers and sense enable

@@ -45,22 +45,24 @@ xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=32    l=0.15  n
 
 * WWL level shifter
 * The thin pair sits under a thick cascode whose gate is held at vdd, so the
-* vwl side cannot pull its nodes above vdd. The shared foot is held at vdd outside write
-* cycles. drv_b falls only once pa and pb have both risen, fights nothing but
-* the keeper, and is reset while rst is high.
+* vwl side cannot pull its nodes above vdd. The shared foot is held at vdd
+* outside write cycles. drv_b falls only once pa and pb have both risen,
+* fights nothing but the keeper, and is reset while rst is high.
 xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=40    l=0.5   nf=8  ad=10     as=12.5   pd=44     ps=55
 xn7   cas     pa      smid  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xn8   smid    pb      foot  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
-xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=10    l=0.5         ad=5      as=5      pd=21     ps=21
+xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5         ad=2      as=2      pd=9      ps=9
 
 * WWL reset, only while wwl is high
-* Gating the reset with wwl keeps the large reset device off the shared rst
-* line and keeps it from fighting a row that is being selected.
+* rst is a vdd-level line, so the thin device that takes it sits under a thick
+* cascode held at vdd. The keeper holds rst_b while the row is selected and
+* gives way as soon as drv_b starts to rise.
 xp8   rst_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
-xp9   rst_b   rst     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
-xn9   rst_b   rst     rsm   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.5   l=0.5         ad=0.75   as=0.75   pd=4      ps=4
-xn10  rsm     wwl     vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.5   l=0.5         ad=0.75   as=0.75   pd=4      ps=4
+xp9   rst_b   drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
+xn9   rst_b   wwl     rsm   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+xn10  rsm     vdd     rsc   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+xn12  rsc     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * WWL driver
 * 36 um takes 16 write-device gates and 60 um of wire past vdd + 1 V
@@ -164,21 +166,14 @@ xpe3  foot    wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15   
 xne3  foot    wen     vss   vss  sky130_fd_pr__nfet_01v8       w=24    l=0.15  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
 cwire_foot  foot  vss  10f
 
-* clk high and wwlr low
-* Reads wait for wwlr to fall, so the replica cells have taken their wordline
-* step before the replica read starts. The thick input ratios against the
-* pull-up until wwlr has fallen.
-xpq1  wrlo    clk_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
-xnq1  wrlo    clk_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnq2  wrlo    wwlr    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
-
-* wrlo and rd and not rel, to 17 read row gates
+* clk and rd and not rel, to 17 read row gates
+* The clock term ends the read at once when clk falls, before rel is cleared.
 xpq3  rel_b   rel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnq3  rel_b   rel     vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
-xpq4  ren_b   wrlo    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpq4  ren_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
 xpq5  ren_b   rd      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
 xpq6  ren_b   rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnq4  ren_b   wrlo    qm1   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnq4  ren_b   clk     qm1   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnq5  qm1     rel_b   qm2   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnq6  qm2     rd      vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xpq7  ren     ren_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -186,43 +181,66 @@ xnq7  ren     ren_b   vss   vss  sky130_fd_pr__nfet_01v8       w=6     l=0.15   
 cwire_ren  ren  vss  10f
 
 * -----------------------------------------------------------------------------
-* Level-shifted clock
+* Row reset
 * -----------------------------------------------------------------------------
 
-xpk1  clk_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-xnk1  clk_b   clk     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xnk2  ck_y    clk     vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
-xnk3  ck_yb   clk_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
-xpk2  ck_y    ck_yb   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
-xpk3  ck_yb   ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
-
-* row reset, high while clk is low
-xpk4  ck_r    ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
-xnk4  ck_r    ck_y    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.5   l=0.5         ad=0.25   as=0.25   pd=2      ps=2
-xpk5  rst     ck_r    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
-xnk5  rst     ck_r    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5         ad=2      as=2      pd=9      ps=9
+* rst is high while clk is low, except in read cycles, and stays at vdd level.
+* Write cycles need it to end the write. Idle and reset cycles take it too, so
+* a row left high at power-up is cleared in the first clock-low phase.
+xps1  rst_a   clk     rs1   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xps2  rs1     rd      vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xns1  rst_a   clk     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xns2  rst_a   rd      vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xps3  rst_b   rst_a   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xns3  rst_b   rst_a   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xps4  rst     rst_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xns4  rst     rst_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
 cwire_rst  rst  vss  10f
 
 * -----------------------------------------------------------------------------
-* Level-shifted replica write request
+* Replica write timing
 * -----------------------------------------------------------------------------
 
-* wrep from the replica column is high from the falling clock edge until the
-* rising one, or for at most about 7 to 12 ns with the clock stopped low.
-xpr1  wrep_b  wrep    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnr1  wrep_b  wrep    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xnr2  rq_y    wrep    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
-xnr3  rq_yb   wrep_b  vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5         ad=4      as=4      pd=17     ps=17
-xpr2  rq_y    rq_yb   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
-xpr3  rq_yb   rq_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+* The replica cells are emptied for one window after their row is selected,
+* and the row is reset one window after the data rows. Two equal delay lines
+* set the window, each on a rising edge, so the replica 1 is written from 0
+* for as long as a data 1 at every corner.
 
-* replica reset, high while clk is high or wrep is low
-* The clock term keeps the fast path from the rising edge that the read
-* waits on. The wrep term ends wwlr when the clock stays low.
-xpr4  rstr    ck_y    vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
-xpr5  rstr    rq_yb   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
-xnr4  rstr    ck_y    rn    vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
-xnr5  rn      rq_yb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+* sel, the replica write row selected (pr high in a write cycle)
+xps5  sel_b   pr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xps6  sel_b   wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xns5  sel_b   pr      sm1   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xns6  sm1     wen     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xps7  sel     sel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xns7  sel     sel_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* window after sel, sel_d is sel inverted and delayed
+xpl1  sl1     sel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1           ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl1  sl1     sel     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpl2  sl2     sl1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1           ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl2  sl2     sl1     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpl3  sel_d   sl2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1           ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl3  sel_d   sl2     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* wrep, low from sel rising until sel_d falls, with the replica column's wire
+xpm1  wrep    sel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpm2  wrep    sel_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm1  wrep    sel     wm1   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm2  wm1     sel_d   vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* window after rst, rst_d is rst inverted and delayed
+xpl4  sl4     rst     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl4  sl4     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpl5  sl5     sl4     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl5  sl5     sl4     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpl6  rst_d   sl5     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl6  rst_d   sl5     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* rstr, high from rst_d falling until rst falls
+xpm3  rm1     rst_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpm4  rstr    rst_d   rm1   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm3  rstr    rst_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnm4  rstr    rst_d   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * -----------------------------------------------------------------------------
 * Rows
@@ -249,20 +267,15 @@ xrow15  pa3  pb3  ren  foot  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
 * Replica rows
 * -----------------------------------------------------------------------------
 
-* Both are copies of a row. The read replica is addressed by a copy of a
-* predecoder loaded like a predecoder line, and follows wle and ren. The
-* write replica is addressed by wrep and reset by rstr, so wwlr is high
-* through every precharge phase, falls after the rising edge, and falls on
-* its own when the clock stays low.
+* Both are copies of a row on the replica predecoder line pr, which a copy of
+* a predecoder gate drives with four rows of load like any other line. The
+* read replica follows wle and ren, so rwlr_b falls with the selected rwl_b.
+* The write replica follows wle and the foot, so wwlr rises with the selected
+* wwl of every write cycle, falls one window after it, and never moves in a
+* read.
 xpdr    vdd    vdd    wle  pr    vdd   vss  kls_decoder_predecoder
-xrowr   pr     pr     ren  vdd   vwl   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
-xroww   wrep   wrep   vss  vss   rstr  rwl_rw  wwlr    vdd  vwl  vss  kls_decoder_row
-
-* the two rows missing from the replica predecoder line
-xdr1  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
-xdr2  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
-xdr3  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
-xdr4  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xrowr   pr     pr     ren  vdd   rst   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
+xroww   pr     pr     vss  foot  rstr  rwl_rw  wwlr    vdd  vwl  vss  kls_decoder_row
 cwire_pr  pr  vss  10f
 
 .ends kls_decoder
