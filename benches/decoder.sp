@@ -232,8 +232,9 @@ xrl10  fire_d9  0  0  vdd  vdd  fire_d10  sky130_fd_sc_hd__dlymetal6s6s_1
 xrl11  fire_d10 vdd  clk  0  0  vdd  vdd  rel  sky130_fd_sc_hd__dfrtp_1
 cwire_rel  rel  0  10f
 
-* replica write request, as kls_replica gives it at 100 MHz (high while clk is low)
-xwrep  clk  0  0  vdd  vdd  wrep  sky130_fd_sc_hd__inv_2
+* replica write timing into the input stage of kls_replica and its wire
+xwrep  wrep  0  0  vdd  vdd  wrep_l  sky130_fd_sc_hd__inv_2
+cwire_wrep  wrep  0  15f
 
 * -----------------------------------------------------------------------------
 * Device under test
@@ -273,14 +274,17 @@ xldr   rwlr_b   wwlr   rbl  sn_read  vdd  0  replica_load
 * -----------------------------------------------------------------------------
 
 .tran 20p 75n
-.save v(clk) v(rel) v(fire_d1) v(wwlr) v(vdd)
-+ v(rwl_b0) v(rwl_b1) v(rwl_b2) v(rwl_b3) v(rwl_b4) v(rwl_b5) v(rwl_b6) v(rwl_b7)
-+ v(rwl_b8) v(rwl_b9) v(rwl_b10) v(rwl_b11) v(rwl_b12) v(rwl_b13) v(rwl_b14) v(rwl_b15)
-+ v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
-+ v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
+
+* Every node is kept, because the post script judges each thin-oxide device
+* of the decoder on its own terminals. Batch mode would run the deck a second
+* time after the control block, so it ends with quit.
+.save all
 
 .control
 set num_threads=1
+run
+write decoder.raw
+quit
 .endc
 
 * -----------------------------------------------------------------------------
@@ -370,15 +374,38 @@ set num_threads=1
 .meas tran g_wwl2  param='max(max(max(max(g_w5a, g_w5b), g_w5c), g_w10a), g_w10b)'
 .meas tran glitch_mv  param='max(max(max(max(max(g_rwl0, g_rwl1), g_rwl2), g_wwl0), g_wwl1), g_wwl2)*1e3'
 
-* replica write wordline, falling after each rising edge
-.meas tran t_wr1  when v(wwlr)={vdd/2}  fall=1  from=15n  to=20n
-.meas tran t_wr2  when v(wwlr)={vdd/2}  fall=1  from=25n  to=30n
-.meas tran t_wr3  when v(wwlr)={vdd/2}  fall=1  from=35n  to=40n
-.meas tran t_wr4  when v(wwlr)={vdd/2}  fall=1  from=45n  to=50n
-.meas tran t_wr5  when v(wwlr)={vdd/2}  fall=1  from=55n  to=60n
-.meas tran t_wr6  when v(wwlr)={vdd/2}  fall=1  from=65n  to=70n
-.meas tran wr_max1  param='max(max(t_wr1-t_clk1, t_wr2-t_clk2), t_wr3-t_clk3)'
-.meas tran wr_max2  param='max(max(t_wr4-t_clk4, t_wr5-t_clk5), t_wr6-t_clk6)'
-.meas tran wwlr_fall_ns  param='max(wr_max1, wr_max2)*1e9'
+* write wordlines falling after the clock: row 5, row 10, row 5 again
+.meas tran t_cf1   when v(clk)={vdd/2} fall=2
+.meas tran t_cf4   when v(clk)={vdd/2} fall=5
+.meas tran t_cf5   when v(clk)={vdd/2} fall=6
+.meas tran t_d5    when v(wwl5)={vwl/2}   fall=1  from=20n  to=25n
+.meas tran t_d10   when v(wwl10)={vwl/2}  fall=1  from=50n  to=55n
+.meas tran t_d5b   when v(wwl5)={vwl/2}   fall=1  from=60n  to=65n
+.meas tran wwl_fall_ns  param='max(max(t_d5-t_cf1, t_d10-t_cf4), t_d5b-t_cf5)*1e9'
+
+* replica write: wrep window, wwlr rising with the row and falling one window
+* later, so the replica 1 is written for as long as the data 1
+.meas tran t_u5    when v(wwl5)={vwl/2}   rise=1  from=15n  to=20n
+.meas tran t_u10   when v(wwl10)={vwl/2}  rise=1  from=45n  to=50n
+.meas tran t_u5b   when v(wwl5)={vwl/2}   rise=1  from=55n  to=60n
+.meas tran t_ur1   when v(wwlr)={vwl/2}   rise=1  from=15n  to=20n
+.meas tran t_ur4   when v(wwlr)={vwl/2}   rise=1  from=45n  to=50n
+.meas tran t_ur5   when v(wwlr)={vwl/2}   rise=1  from=55n  to=60n
+.meas tran t_dr1   when v(wwlr)={vwl/2}   fall=1  from=20n  to=25n
+.meas tran t_dr4   when v(wwlr)={vwl/2}   fall=1  from=50n  to=55n
+.meas tran t_dr5   when v(wwlr)={vwl/2}   fall=1  from=60n  to=65n
+.meas tran t_we1   when v(wrep)={vdd/2}   rise=1  from=15n  to=20n
+.meas tran t_we4   when v(wrep)={vdd/2}   rise=1  from=45n  to=50n
+.meas tran t_we5   when v(wrep)={vdd/2}   rise=1  from=55n  to=60n
+.meas tran window_ns  param='max(max(t_we1-t_ur1, t_we4-t_ur4), t_we5-t_ur5)*1e9'
+.meas tran s1  param='(t_dr1-t_we1)-(t_d5-t_u5)'
+.meas tran s4  param='(t_dr4-t_we4)-(t_d10-t_u10)'
+.meas tran s5  param='(t_dr5-t_we5)-(t_d5b-t_u5b)'
+.meas tran replica_skew_ns  param='max(max(abs(s1), abs(s4)), abs(s5))*1e9'
+.meas tran wwlr_low_ns  param='max(max(t_dr1-t_cf1, t_dr4-t_cf4), t_dr5-t_cf5)*1e9'
+
+* wwlr stays low through both reads
+.meas tran g_wr  max v(wwlr)  from=25n  to=45n
+.meas tran read_wwlr_mv  param='g_wr*1e3'
 
 .end

@@ -96,8 +96,12 @@ set num_threads=1
 run
 meas tran current_vdd avg i(vsupply) from=32n to=192n
 meas tran current_vwl avg i(vwordln) from=32n to=192n
-let power_mw = -(vdd_volts * current_vdd + vwl_volts * current_vwl) * 1e3
+let vdd_mw = -vdd_volts * current_vdd * 1e3
+let vwl_mw = -vwl_volts * current_vwl * 1e3
+let power_mw = vdd_mw + vwl_mw
 echo "power_mw = $&power_mw"
+echo "vdd_mw = $&vdd_mw"
+echo "vwl_mw = $&vwl_mw"
 .endc
 
 .end

@@ -48,7 +48,7 @@ xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=32    l=0.15  n
 * vwl side cannot pull its nodes above vdd. The shared foot is held at vdd
 * outside write cycles. drv_b falls only once pa and pb have both risen,
 * fights nothing but the keeper, and is reset while rst is high.
-xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=40    l=0.5   nf=8  ad=10     as=12.5   pd=44     ps=55
+xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=28    l=0.5   nf=8  ad=7      as=8.75   pd=32     ps=40
 xn7   cas     pa      smid  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xn8   smid    pb      foot  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
@@ -65,11 +65,39 @@ xn10  rsm     vdd     rsc   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5    
 xn12  rsc     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * WWL driver
-* 36 um takes 16 write-device gates and 60 um of wire past vdd + 1 V
-* (87 % of vwl at ss) about 150 ps after drv_b falls.
-xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=36    l=0.5   nf=8  ad=9      as=11.25  pd=40     ps=50
+* 24 um takes 16 write-device gates and 60 um of wire past vdd + 1 V (87 %
+* of vwl at ss). A wider driver is no faster, because its gate slows the
+* cascode by as much as it gains, and it costs vwl energy in every write.
+xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=24    l=0.5   nf=8  ad=6      as=7.5    pd=28     ps=35
 xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=6     l=0.5         ad=3      as=3      pd=13     ps=13
 .ends kls_decoder_row
+
+* -----------------------------------------------------------------------------
+* Write replica row
+* -----------------------------------------------------------------------------
+
+* The write path of a row at half its widths, for the eight replica cells,
+* so wwlr has the edges of a data wwl with sixteen.
+.subckt kls_decoder_wrow pa pb foot rst wwl vdd vwl vss
+
+* WWL level shifter
+xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=14    l=0.5   nf=4  ad=3.5    as=5.25   pd=16     ps=24
+xn7   cas     pa      smid  vss  sky130_fd_pr__nfet_01v8       w=5     l=0.15  nf=2  ad=0.725  as=1.45   pd=5.58   ps=11.16
+xn8   smid    pb      foot  vss  sky130_fd_pr__nfet_01v8       w=5     l=0.15  nf=2  ad=0.725  as=1.45   pd=5.58   ps=11.16
+xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
+xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+
+* WWL reset, only while wwl is high
+xp8   rst_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+xp9   rst_b   drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
+xn9   rst_b   wwl     rsm   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+xn10  rsm     vdd     rsc   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
+xn12  rsc     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* WWL driver
+xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=12    l=0.5   nf=4  ad=3      as=4.5    pd=14     ps=21
+xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
+.ends kls_decoder_wrow
 
 * -----------------------------------------------------------------------------
 * Decoder
@@ -267,15 +295,21 @@ xrow15  pa3  pb3  ren  foot  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
 * Replica rows
 * -----------------------------------------------------------------------------
 
-* Both are copies of a row on the replica predecoder line pr, which a copy of
-* a predecoder gate drives with four rows of load like any other line. The
-* read replica follows wle and ren, so rwlr_b falls with the selected rwl_b.
-* The write replica follows wle and the foot, so wwlr rises with the selected
-* wwl of every write cycle, falls one window after it, and never moves in a
-* read.
+* Both hang on the replica predecoder line pr, which a copy of a predecoder
+* gate drives with the load of four rows like any other line. The read
+* replica is a copy of a row and follows wle and ren, so rwlr_b falls with the
+* selected rwl_b. The write replica follows wle and the foot, so wwlr rises
+* with the selected wwl of every write cycle, falls one window after it, and
+* never moves in a read.
 xpdr    vdd    vdd    wle  pr    vdd   vss  kls_decoder_predecoder
 xrowr   pr     pr     ren  vdd   rst   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
-xroww   pr     pr     vss  foot  rstr  rwl_rw  wwlr    vdd  vwl  vss  kls_decoder_row
+xroww   pr     pr     foot  rstr  wwlr    vdd  vwl  vss  kls_decoder_wrow
+
+* the rest of four rows of load on pr
+xdr1  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
+xdr2  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xdr3  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xdr4  vdd     pr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 cwire_pr  pr  vss  10f
 
 .ends kls_decoder

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+# =============================================================================
+# decoder_post.py    thin-oxide stress of the decoder bench
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from kls import bench, stress, wave  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "decoder.sp"
+NETLIST = ROOT / "cells" / "kls_decoder.sp"
+INSTANCE = "xdec"
+
+
+def main():
+    folder, _ = bench.context("decoder_post")
+    try:
+        nets, master = stress.top_instance(DECK.read_text(), INSTANCE)
+        subcircuits = stress.parse_subcircuits(NETLIST.read_text())
+        devices = stress.thin_devices(subcircuits, master, INSTANCE, nets)
+        waves = wave.read_raw(folder / "decoder.raw")
+        worst = stress.largest(waves, devices)
+    except (OSError, wave.WaveError) as error:
+        sys.exit(f"decoder_post: {error}")
+
+    print(f"decoder_post: {len(devices)} thin devices, worst {worst.device} "
+          f"({worst.pair}) at {worst.time * 1e9:.3f} ns", file=sys.stderr)
+    print(f"thin_max_v = {worst.volts:.4f}")
+
+
+if __name__ == "__main__":
+    main()
