@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
 
 from kls import aging, wave  # noqa: E402
 
@@ -24,56 +25,120 @@ COARSE     = (0.0, 0.060, 10)
 FINE       = (0.020, 14)
 
 # -----------------------------------------------------------------------------
-# Stimulus: budget waveforms
+# Column run: the line waveforms of a read
 # -----------------------------------------------------------------------------
 
-# These rbl and ref waveforms come from the read budget, not from the column.
-# Times are from the rising clock edge. The wordline falls at 1.2 ns, trip
-# rises at 2.4 ns (sae follows), the wordline is released at 3.2 ns and the
-# precharge restores both lines from 5.0 to 5.5 ns. Each line is driven
-# through 1 kOhm onto its estimated capacitance, so the kick of the sense
-# amplifiers lands on the line as it would on the column.
-BUDGET_NOTE = ("rbl and ref are budget waveforms (stored 1 450 mV and ref 150 mV "
-               "below vdd at sae), not the column")
-
-STORED_ONE = [(0.0, 0.0), (1.2, 0.0), (2.4, -0.45), (3.2, -0.75), (5.0, -0.75), (5.5, 0.0)]
-REFERENCE  = [(0.0, 0.0), (1.2, 0.0), (2.4, -0.15), (3.2, -0.25), (5.0, -0.25), (5.5, 0.0)]
-STORED_ZERO = [(0.0, 0.0)]
+# Row 0 is written once (1 in even columns, 0 in odd ones) and then read in
+# every cycle. The last read gives the waveforms of rbl0 (stored 1), rbl1
+# (stored 0), ref and trip, which the stress transient repeats in each of its
+# cycles. Clock edges rise at 2 ns + k x 10 ns in both decks, so the cycle is
+# cut from 2 ns before the last read's edge.
+COLUMN_READS = 4
+COLUMN_EDGE  = 2e-9 + COLUMN_READS * PERIOD
+SAMPLE_STEP  = 20e-12
+WAVE_NOTE    = "rbl and ref are the column's own waveforms of the last read, at this corner"
 
 
-def pwl(points):
-    """One PWL source text repeating the cycle, levels relative to vdd."""
-    pairs = []
-    for cycle in range(CYCLES):
-        for time_ns, level in points:
-            pairs.append(f"{cycle * PERIOD * 1e9 + time_ns:g}n {{vdd{level:+g}}}")
-    return "pwl(" + " ".join(pairs) + ")"
+def column_deck(header, netlist, core):
+    columns = range(16)
+    bits = " ".join(f"rbl{c}" for c in columns)
+    words = " ".join(f"wbl{c}" for c in columns)
+    rows_r = " ".join(f"rwl_b{r}" for r in range(16))
+    rows_w = " ".join(f"wwl{r}" for r in range(16))
+    dones = " ".join(f"done{c}" for c in columns)
+    stop = COLUMN_EDGE + PERIOD
+    drivers = []
+    for column in columns:
+        level = "0" if column % 2 == 0 else "{vdd}"
+        drivers.append(f"vs_din{column}  s_din{column}  0  {level}")
+        drivers.append(f"xid{column}  s_din{column}  vss vss vdd vdd  din_q{column}  sky130_fd_sc_hd__inv_2")
+        drivers.append(f"xwdrv{column}  din_q{column}  wbl{column}  vdd  vss  kls_wdrv")
+        drivers.append(f"xsense{column}  rbl{column}  ref  sae  dout{column}  done{column}  vdd  vss  kls_sense")
+        drivers.append(f"cl{column}  dout{column}  0  20f")
+    body = "\n".join(drivers)
+    return f"""kaplinestore aging: column reads of one stored word
+.include {header}
+.include {netlist}
+{core}
+* supplies
+vsupply  vdd_source  0    {{vdd}}
+rsupply  vdd_source  vdd  1
+vwordln  vwl_source  0    {{vwl}}
+rwordln  vwl_source  vwl  1
+vground  vss         0    0
+
+* clock, edges at 2 ns + k x 10 ns
+vs_clk  s_clk  0  pulse({{vdd}} 0 1.95n 100p 100p 4.9n 10n)
+xiclk   s_clk  vss vss vdd vdd  clk  sky130_fd_sc_hd__inv_8
+
+* one write of row 0, then reads of row 0, changing 0.3 ns after the edges
+vs_wr   s_wr   0  pwl(0 {{vdd}} 2.25n {{vdd}} 2.35n 0 12.25n 0 12.35n {{vdd}})
+vs_rd   s_rd   0  pwl(0 {{vdd}} 12.25n {{vdd}} 12.35n 0)
+xiwr    s_wr   vss vss vdd vdd  wr  sky130_fd_sc_hd__inv_2
+xird    s_rd   vss vss vdd vdd  rd  sky130_fd_sc_hd__inv_2
+
+xdecoder clk rd wr rel vss vss vss vss {rows_r} {rows_w} rwlr_b wwlr wrep vdd vwl vss kls_decoder
+xcore clk {rows_r} {rows_w} rwlr_b wwlr {words} {bits} ref trip wrep vdd vss kls_core
+xsaegen clk trip {dones} sae rel vdd vss kls_saegen
+
+* write data, sense amplifiers and loads
+{body}
+
+.tran 50p {stop * 1e9:g}n
+.save v(clk) v(rbl0) v(rbl1) v(ref) v(trip)
+.control
+set num_threads=1
+run
+write column.raw
+.endc
+.end
+"""
 
 
-def stimulus(held):
-    rbl = STORED_ONE if held == 1 else STORED_ZERO
+def core_text(netlist_text):
+    """kls_core from the netlist where it is listed, else from its schematic."""
+    try:
+        aging.subckt_text(netlist_text, "kls_core")
+        return "", "listed"
+    except aging.AgingError:
+        cells = ROOT / "cells"
+        schematic = (cells / "kls_core.sp").read_text()
+        array = (cells / "kls_array.sp").read_text()
+        return array + "\n" + aging.subckt_text(schematic, "kls_core"), "schematic children"
+
+
+def stimulus(waves, held):
+    time = wave.signal(waves, "time")
+    lines = {}
+    for name in ("rbl0", "rbl1", "ref", "trip"):
+        grid, values = aging.cycle_samples(time, wave.signal(waves, f"v({name})"),
+                                           COLUMN_EDGE - 2e-9, PERIOD, SAMPLE_STEP)
+        lines[name] = aging.repeated_pwl(grid, values, CYCLES, PERIOD)
+    column = "rbl0" if held == 1 else "rbl1"
+    other = "rbl1" if held == 1 else "rbl0"
     return f"""
-* clock and trip through kit inverters, 100 ps edges
-vclk   clk0   0      pulse(0 {{vdd}} 0 100p 100p 4.9n 10n)
-xclk1  clk0   vss    vss  vdd  vdd  clkb   sky130_fd_sc_hd__inv_2
-xclk2  clkb   vss    vss  vdd  vdd  clk    sky130_fd_sc_hd__inv_2
-vtrip  trip0  0      pulse(0 {{vdd}} 2.4n 100p 100p 3.1n 10n)
-xtrip1 trip0  vss    vss  vdd  vdd  tripb  sky130_fd_sc_hd__inv_2
-xtrip2 tripb  vss    vss  vdd  vdd  trip   sky130_fd_sc_hd__inv_2
+* clock as in the column run
+vs_clk  s_clk  0      pulse({{vdd}} 0 1.95n 100p 100p 4.9n 10n)
+xiclk   s_clk  vss    vss  vdd  vdd  clk  sky130_fd_sc_hd__inv_8
 
-* column under test, stored {held} every cycle
-vrbl   rbl0   0      {pwl(rbl)}
-rrbl   rbl0   rbl    1k
+* trip from the column, through the detector's output resistance
+vtrip  trip0  0      {lines["trip"]}
+rtrip  trip0  trip   500
+
+* column under test, stored {held} every cycle; the column's own line,
+* through a low resistance so that its waveform reaches the inputs unchanged
+vrbl   rbl0   0      {lines[column]}
+rrbl   rbl0   rbl    100
 crbl   rbl    vss    30f
 
 * reference, with the 14 sense inputs not simulated as 11.4 fF each
-vref   ref0   0      {pwl(REFERENCE)}
-rref   ref0   ref    1k
+vref   ref0   0      {lines["ref"]}
+rref   ref0   ref    100
 cref   ref    vss    190f
 
-* companion column, stored 0, the slower decision
-vrbl1  rbl10  0      {pwl(STORED_ZERO)}
-rrbl1  rbl10  rbl1   1k
+* companion column with the other value
+vrbl1  rbl10  0      {lines[other]}
+rrbl1  rbl10  rbl1   100
 crbl1  rbl1   vss    30f
 """
 
@@ -82,7 +147,7 @@ crbl1  rbl1   vss    30f
 # Decks
 # -----------------------------------------------------------------------------
 
-def stress_deck(held, header, netlist, parts):
+def stress_deck(held, header, netlist, parts, waves):
     dones = " ".join(["done", "done1"] + ["vdd"] * 14)
     saves = ["v(clk)", "v(sae)", "v(dout)"]
     nodes = set()
@@ -103,7 +168,7 @@ rsup   vdd0   vdd    1
 vgnd   vss    0      0
 
 * stimulus
-{stimulus(held)}
+{stimulus(waves, held)}
 * devices under test
 xgen   clk    trip   {dones}  sae  rel  vdd  vss  kls_saegen
 xdut   rbl    ref    sae  dout   done   vdd  vss  {CELL}
@@ -250,16 +315,21 @@ def main():
     aging.subckt_text(text, "kls_saegen")
     parts = aging.devices(block)
 
-    # stress transients and offset bisections, two ngspice at a time
+    core, core_source = core_text(text)
+
+    # column run, stress transients and offset bisections, two ngspice at a time
     jobs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for held in (1, 0):
-            jobs[f"stress{held}"] = pool.submit(
-                ngspice, stress_deck(held, header, netlist, parts), f"stress{held}", folder)
+        column = pool.submit(ngspice, column_deck(header, netlist, core), "column", folder)
         center, half, steps = COARSE
         coarse = pool.submit(ngspice, offset_deck(
             "kls_sense offset, coarse", header, netlist, "", CELL, center, half, steps),
             "coarse", folder)
+        column.result()
+        lines = wave.read_raw(folder / "column.raw")
+        for held in (1, 0):
+            jobs[f"stress{held}"] = pool.submit(
+                ngspice, stress_deck(held, header, netlist, parts, lines), f"stress{held}", folder)
         center = aging.figure(coarse.result(), "offset_mv") / 1e3
 
         # The nominal and every shifted cell share one bisection grid, so that a
@@ -328,7 +398,7 @@ def main():
     sums = {held: aging.offset_shift_mv(sensitivity, {p.name: stats[held, p.name][2] for p in parts})
             for held in (1, 0)}
 
-    print(f"aging at {corner}: {BUDGET_NOTE}")
+    print(f"aging at {corner}: {WAVE_NOTE} (core: {core_source})")
     print(f"nominal offset {nominal:.4f} mV, threshold step {SHIFT_V * 1e3:g} mV, "
           f"sae pulse {stats[1, 'sae'] * 1e9:.3f} ns (stored 1), {stats[0, 'sae'] * 1e9:.3f} ns (stored 0)")
     print("gm/ID in 1/V, stored 1, at integration (en + 50 ps) and regeneration; "

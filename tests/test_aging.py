@@ -267,3 +267,42 @@ def test_bench_needs_signoff(monkeypatch):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(key, raising=False)
     assert bench().main() == 1
+
+
+# -----------------------------------------------------------------------------
+# Line waveforms of one read cycle
+# -----------------------------------------------------------------------------
+
+def test_cycle_samples_of_a_known_ramp():
+    time = np.linspace(0.0, 30e-9, 301)
+    ramp = 0.1e9 * time
+    grid, values = aging.cycle_samples(time, ramp, 12e-9, 10e-9, 0.5e-9)
+    assert grid[0] == 0.0 and grid[-1] == pytest.approx(10e-9)
+    assert len(grid) == 21
+    assert values[0] == pytest.approx(1.2)
+    assert values[-1] == pytest.approx(2.2)
+    assert values[4] == pytest.approx(1.4)
+
+
+def test_cycle_samples_outside_the_run_fail():
+    time = np.linspace(0.0, 20e-9, 201)
+    with pytest.raises(aging.AgingError):
+        aging.cycle_samples(time, time, 12e-9, 10e-9, 0.5e-9)
+
+
+def test_cycle_samples_of_garbled_waves_fail():
+    time = np.linspace(0.0, 30e-9, 301)
+    values = np.ones_like(time)
+    values[40] = np.nan
+    with pytest.raises(aging.AgingError):
+        aging.cycle_samples(time, values, 2e-9, 10e-9, 0.5e-9)
+    with pytest.raises(aging.AgingError):
+        aging.cycle_samples(time, values[:-5], 2e-9, 10e-9, 0.5e-9)
+
+
+def test_repeated_pwl_puts_each_cycle_at_its_period():
+    grid = np.array([0.0, 1e-9, 2e-9])
+    text = aging.repeated_pwl(grid, np.array([1.8, 1.0, 1.8]), 2, 2e-9)
+    assert text == "pwl(0.0000n 1.80000 1.0000n 1.00000 2.0000n 1.80000 3.0000n 1.00000 4.0000n 1.80000)"
+    with pytest.raises(aging.AgingError):
+        aging.repeated_pwl(grid, np.array([1.8, 1.0]), 2, 2e-9)

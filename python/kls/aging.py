@@ -108,6 +108,40 @@ def shifted_cell(block, cell, device, shift_v, name):
 
 
 # -----------------------------------------------------------------------------
+# Line waveforms of one read cycle
+# -----------------------------------------------------------------------------
+
+def cycle_samples(time, values, start, period, step):
+    """One cycle of a waveform on a uniform grid, times relative to start."""
+    time, values = (np.asarray(a, dtype=float) for a in (time, values))
+    if values.shape != time.shape or time.size < 2:
+        raise AgingError("waveforms of unequal or too short length")
+    if not np.all(np.isfinite(values)):
+        raise AgingError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise AgingError("time does not increase")
+    if step <= 0 or period <= step:
+        raise AgingError(f"step {step:g} s does not divide a period of {period:g} s")
+    if not (time[0] <= start and start + period <= time[-1] * (1 + 1e-12)):
+        raise AgingError(f"cycle {start:g} to {start + period:g} s lies outside the run")
+    grid = np.arange(round(period / step) + 1) * step
+    return grid, np.interp(start + grid, time, values)
+
+
+def repeated_pwl(grid, values, cycles, period):
+    """PWL text that repeats one cycle, each cycle starting at k * period."""
+    if len(grid) != len(values) or len(grid) < 2 or cycles < 1:
+        raise AgingError("nothing to repeat")
+    pairs = []
+    for cycle in range(cycles):
+        # the last point of a cycle is the first of the next
+        for moment, value in zip(grid[:-1], values[:-1]):
+            pairs.append(f"{(cycle * period + moment) * 1e9:.4f}n {value:.5f}")
+    pairs.append(f"{(cycles * period) * 1e9:.4f}n {values[-1]:.5f}")
+    return "pwl(" + " ".join(pairs) + ")"
+
+
+# -----------------------------------------------------------------------------
 # Stress from a transient
 # -----------------------------------------------------------------------------
 
