@@ -10,7 +10,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup logic generated rebuild test signoff check macro-tt
+.PHONY: setup logic generated rebuild test signoff check macro-tt margin-100 crossings stopped-clock sweeps
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -68,3 +68,23 @@ check: rebuild test signoff
 
 macro-tt:
 	signoff sim signoff/kaplinestore.toml macro --corner tt
+
+# -----------------------------------------------------------------------------
+# Recorded sweeps outside CI
+# -----------------------------------------------------------------------------
+
+# Each writes its table into build/sweeps/NAME/spec; doc/sweeps.rst records
+# the results.
+margin-100:
+	signoff sim signoff/kaplinestore.toml column --corner ss,fs --samples 100 \
+		--out build/sweeps/margin-100
+
+crossings:
+	signoff sim sweeps/crossings.toml column decoder offset stopped \
+		--corner ss_hot,ff_low,ss_rc_low,ff_rc_high --samples 0 --out build/sweeps/crossings
+
+stopped-clock:
+	signoff sim sweeps/crossings.toml stopped --corner tt,ss,ff,sf,fs \
+		--out build/sweeps/stopped-clock
+
+sweeps: margin-100 crossings stopped-clock
