@@ -10,7 +10,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup logic generated rebuild test signoff check macro-tt
+.PHONY: setup logic generated rebuild layout test signoff check macro-tt
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -50,6 +50,23 @@ rebuild:
 	@mkdir -p build/generated
 	$(PYTHON) cells/gen_array.py > build/generated/kls_array.sp
 	$(PYTHON) benches/gen_stimulus.py --out build/generated
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits 0 after a script error, so the log and the GDS are checked.
+build/layout/kls_core.gds: layout/kls_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kls_core.tcl \
+		< /dev/null > magic.log 2>&1
+	@if grep -q "^Error parsing" build/layout/magic.log || [ ! -s $@ ]; then \
+		grep -A3 "^Error parsing" build/layout/magic.log; rm -f $@; exit 1; fi
+
+layout: build/layout/kls_core.gds
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

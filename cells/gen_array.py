@@ -8,12 +8,6 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads of the array lines, from a 3.0 x 5.6 um cell pitch
-RBL_WIRE_FF = 14.0
-WBL_WIRE_FF = 14.0
-RWL_WIRE_FF = 8.0
-WWL_WIRE_FF = 8.0
-
 
 def bus(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
@@ -37,14 +31,7 @@ def netlist():
                 f"xc{row}_{column} wwl{row} wbl{column} rwl_b{row} rbl{column} vss kls_bitcell"
             )
         lines.append("")
-    lines.append("* estimated wire loads")
-    for column in range(COLUMNS):
-        lines.append(f"crblw{column} rbl{column} vss {RBL_WIRE_FF}f")
-        lines.append(f"cwblw{column} wbl{column} vss {WBL_WIRE_FF}f")
-    for row in range(ROWS):
-        lines.append(f"crwlw{row} rwl_b{row} vss {RWL_WIRE_FF}f")
-        lines.append(f"cwwlw{row} wwl{row} vss {WWL_WIRE_FF}f")
-    lines += ["", ".ends kls_array", ""]
+    lines += [".ends kls_array", ""]
     return "\n".join(lines)
 
 

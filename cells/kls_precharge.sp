@@ -10,12 +10,11 @@
 * -----------------------------------------------------------------------------
 
 * pre_b follows clk, so the lines are restored in every clock-low phase. The
-* last stage drives 24 um of pMOS gate and 100 um of metal (60 fF).
+* last stage drives 22 um of pMOS gate and about 100 um of metal.
 xmpa  clkb   clk   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmna  clkb   clk   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
 xmpb  pre_b  clkb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmnb  pre_b  clkb  vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-cpre  pre_b  vss   20f
 
 * -----------------------------------------------------------------------------
 * Data bitlines

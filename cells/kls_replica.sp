@@ -38,7 +38,6 @@ xnw3  rst    rst_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.15  a
 * wblr charges eight 9 fF storage nodes through their write devices
 xpw4  wblr   rst   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xnw4  wblr   rst   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-cwblr wblr  vss  14f
 
 * -----------------------------------------------------------------------------
 * Replica write request
@@ -53,7 +52,7 @@ cwblr wblr  vss  14f
 xpm1  tmr   lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xnm1  tmr   lo    tm1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xnm2  tm1   lo    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xcm   tmr   vss   sky130_fd_pr__cap_mim_m3_1  w=3.0  l=3.0
+xcm   vss   tmr   sky130_fd_pr__cap_mim_m3_1  w=3.0  l=3.0
 xpm2  tmb   tmr   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xnm3  tmb   tmr   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpm3  wn    tmb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
@@ -89,8 +88,7 @@ xdref8  vss  vss  vdd  ref   vss  kls_bitcell
 xdref9  vss  vss  vdd  ref   vss  kls_bitcell
 xdref10  vss  vss  vdd  ref   vss  kls_bitcell
 xdref11  vss  vss  vdd  ref   vss  kls_bitcell
-xcref ref   vss  sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
-cref  ref   vss  14f
+xcref vss   ref  sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
 
 * -----------------------------------------------------------------------------
 * Timing bitline
@@ -115,8 +113,7 @@ xdtim8  vss  vss  vdd  rblt  vss  kls_bitcell
 xdtim9  vss  vss  vdd  rblt  vss  kls_bitcell
 xdtim10  vss  vss  vdd  rblt  vss  kls_bitcell
 xdtim11  vss  vss  vdd  rblt  vss  kls_bitcell
-xctim rblt  vss  sky130_fd_pr__cap_mim_m3_1  w=2.0   l=2.0
-ctim  rblt  vss  14f
+xctim vss   rblt  sky130_fd_pr__cap_mim_m3_1  w=2.0   l=2.0
 
 * -----------------------------------------------------------------------------
 * Detector
