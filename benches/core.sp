@@ -37,12 +37,17 @@ xiclk   s_clk  vss vss vdd vdd  clk  sky130_fd_sc_hd__inv_8
 * Write wordlines: row 0 in the first cycle, row 1 in the second
 * -----------------------------------------------------------------------------
 
-* wwlr is high through every clock-low phase, as the decoder drives it
-vs_wwl0  s_wwl0  0  pwl(0 0 3.15n 0 3.25n {vwl} 6.95n {vwl} 7.05n 0)
-vs_wwl1  s_wwl1  0  pwl(0 0 13.15n 0 13.25n {vwl} 16.95n {vwl} 17.05n 0)
-vs_wwlr  s_wwlr  0  pwl(0 {vwl} 2.25n {vwl} 2.35n 0 7.25n 0 7.35n {vwl} 12.25n {vwl} 12.35n 0
-+ 17.25n 0 17.35n {vwl} 22.25n {vwl} 22.35n 0 27.25n 0 27.35n {vwl} 32.25n {vwl} 32.35n 0
-+ 37.25n 0 37.35n {vwl})
+* As the decoder gives them: wwl from 0.85 ns after the rising clock edge to
+* 1.55 ns after the falling one, and wwlr with every write until 2 ns after
+* the data wordline. wrep is low for the first 2 ns of wwlr, which empties the
+* replica cells before their 1 is written.
+vs_wwl0  s_wwl0  0  pwl(0 0 2.55n 0 2.65n {vwl} 8.35n {vwl} 8.45n 0)
+vs_wwl1  s_wwl1  0  pwl(0 0 12.55n 0 12.65n {vwl} 18.35n {vwl} 18.45n 0)
+vs_wwlr  s_wwlr  0  pwl(0 0 2.55n 0 2.65n {vwl} 10.35n {vwl} 10.45n 0
++ 12.55n 0 12.65n {vwl} 20.35n {vwl} 20.45n 0)
+vs_wrep  s_wrep  0  pwl(0 0 2.55n 0 2.65n {vdd} 4.55n {vdd} 4.65n 0
++ 12.55n 0 12.65n {vdd} 14.55n {vdd} 14.65n 0)
+xiwrep   s_wrep  vss vss vdd vdd  wrep  sky130_fd_sc_hd__inv_2
 xdw0  s_wwl0  wwl0  vwl  vss  bench_wwl_driver
 xdw1  s_wwl1  wwl1  vwl  vss  bench_wwl_driver
 xdwr  s_wwlr  wwlr  vwl  vss  bench_wwl_driver
@@ -118,9 +123,6 @@ xcore clk rwl_b0 rwl_b1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + ref trip wrep vdd vss kls_core
-
-* wrep feeds the decoder's replica level shifter, a thin input like this one
-xiwrep  wrep  vss vss vdd vdd  wrep_b  sky130_fd_sc_hd__inv_2
 
 * -----------------------------------------------------------------------------
 * Sense amplifiers and sense enable
@@ -223,8 +225,8 @@ cl15  dout15  0  20f
 + min(min(min(rbl_b1,rbl_b3),min(rbl_b5,rbl_b7)),min(min(rbl_b9,rbl_b11),min(rbl_b13,rbl_b15)))-ref_b)'
 .meas tran margin_mv      param='min(margin_one_mv,margin_zero_mv)'
 
-* storage nodes after wwlr has fallen, before the first read
-.meas tran sn_one_v      find v(xcore.xarray.xc0_1.sn)    at=23.1n
-.meas tran replica_sn_v  find v(xcore.xreplica.xref0.sn)  at=23.1n
+* storage nodes before the first read
+.meas tran sn_one_v      find v(xcore.xarray.xc0_1.sn)    at=23n
+.meas tran replica_sn_v  find v(xcore.xreplica.xref0.sn)  at=23n
 
 .end

@@ -28,6 +28,6 @@ xprecharge clk
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + ref rblt vdd vss kls_precharge
 
-xreplica clk rwlr_b wwlr ref rblt trip wrep vdd vss kls_replica
+xreplica rwlr_b wwlr ref rblt trip wrep vdd vss kls_replica
 
 .ends kls_core

@@ -2,68 +2,23 @@
 * kls_replica.sp    replica column: reference, timing line, detector
 * =============================================================================
 
-.subckt kls_replica clk rwlr_b wwlr ref rblt trip wrep vdd vss
+.subckt kls_replica rwlr_b wwlr ref rblt trip wrep vdd vss
 
 * -----------------------------------------------------------------------------
 * Replica write bitline
 * -----------------------------------------------------------------------------
 
-* The replica cells are emptied at the start of every clock-low phase and then
-* written with a 1, so that each read sees a 1 written once from 0, like the
-* weakest data 1. Rewriting a 1 over a 1 every cycle would creep up in weak
+* The replica cells are written in every write cycle through a copy of a
+* row's level shifter and wordline driver. wrep from the decoder is low for
+* the first part of each of these writes, which empties the cells, so every
+* replica 1 is written from 0 like the weakest data 1. Writing a 1 over a 1 would creep up in weak
 * inversion towards vdd, far above any data cell.
-xplo  lo  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnlo  lo  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-* reset window, about 1.3 ns at ss
-xpd1  dl1   lo   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnd1  dl1   lo   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpd2  dl2   dl1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnd2  dl2   dl1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpd3  dl3   dl2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnd3  dl3   dl2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpd4  dl4   dl3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnd4  dl4   dl3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpd5  dl5   dl4  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnd5  dl5   dl4  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-* rst_b is low while lo is high and its delayed, inverted copy dl5 still is
-xpw1  rst_b  lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xpw2  rst_b  dl5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnw1  rst_b  lo    nw   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnw2  nw     dl5   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xpw3  rst    rst_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xnw3  rst    rst_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xpw3  wrep_b   wrep     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnw3  wrep_b   wrep     vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
 
 * wblr charges eight 9 fF storage nodes through their write devices
-xpw4  wblr   rst   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xnw4  wblr   rst   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-
-* -----------------------------------------------------------------------------
-* Replica write request
-* -----------------------------------------------------------------------------
-
-* wrep asks the decoder for wwlr from the falling clock edge until the rising
-* one, but for at most about 10 ns (ff) to 13 ns (ss). A clock stopped low would
-* otherwise hold wwlr high and lift the replica 1 towards vdd in weak inversion.
-* The timer node is recharged at once while the clock is high and discharged
-* slowly through the long pair while it is low, so it recovers within any
-* clock-high phase.
-xpm1  tmr   lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xnm1  tmr   lo    tm1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xnm2  tm1   lo    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8.0   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xcm   vss   tmr   sky130_fd_pr__cap_mim_m3_1  w=3.0  l=3.0
-xpm2  tmb   tmr   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnm3  tmb   tmr   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xpm3  wn    tmb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnm4  wn    tmb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-xpq1  wrep_b  lo    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xpq2  wrep_b  wn    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnq1  wrep_b  lo    nq   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnq2  nq      wn    vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xpq3  wrep    wrep_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xnq3  wrep    wrep_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpw4  wblr     wrep_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xnw4  wblr     wrep_b   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * -----------------------------------------------------------------------------
 * Reference bitline

@@ -271,36 +271,16 @@ via1 $vdd_x [mid $pre_vdd] x
 # diffusions, chosen so that the two devices of a slot hand the channel the
 # same net wherever their stubs line up.
 set slots {
-    {-                                  {xnm2  0.42 8.0  vss lo    tm1}}
-    {-                                  {xnm1  0.42 8.0  tm1 lo    tmr}}
-    {{xplo  0.84 0.15 vdd clk   lo}     {xnlo  0.42 0.15 vss clk   lo}}
-    {{xpm1  1.0  0.15 vdd lo    tmr}    -}
-    {{xpm2  0.84 0.15 vdd tmr   tmb}    {xnm3  0.42 0.15 vss tmr   tmb}}
-    {{xpm3  0.84 0.15 vdd tmb   wn}     {xnm4  0.42 0.15 vss tmb   wn}}
-    {{xpq1  0.84 0.15 vdd lo    wrep_b} {xnq1  0.84 0.15 nq  lo    wrep_b}}
-    {{xpq2  0.84 0.15 vdd wn    wrep_b} {xnq2  0.84 0.15 nq  wn    vss}}
-    {{xpq3  0.84 0.15 vdd wrep_b wrep}  {xnq3  0.42 0.15 vss wrep_b wrep}}
-    {{xpd1  0.84 0.5  vdd lo    dl1}    {xnd1  0.42 0.5  vss lo    dl1}}
-    {{xpd2  0.84 0.5  vdd dl1   dl2}    {xnd2  0.42 0.5  vss dl1   dl2}}
-    {{xpd3  0.84 0.5  vdd dl2   dl3}    {xnd3  0.42 0.5  vss dl2   dl3}}
-    {{xpd4  0.84 0.5  vdd dl3   dl4}    {xnd4  0.42 0.5  vss dl3   dl4}}
-    {{xpd5  0.84 0.5  vdd dl4   dl5}    {xnd5  0.42 0.5  vss dl4   dl5}}
-    {{xpw1  0.84 0.15 vdd lo    rst_b}  {xnw1  0.84 0.15 nw  lo    rst_b}}
-    {{xpw2  0.84 0.15 vdd dl5   rst_b}  {xnw2  0.84 0.15 nw  dl5   vss}}
-    {{xpw3  1.0  0.15 vdd rst_b rst}    {xnw3  0.5  0.15 vss rst_b rst}}
-    {{xpw4  4.0  0.15 vdd rst   wblr}   {xnw4  2.0  0.15 vss rst   wblr}}
-    {{xpt1  1.68 0.15 vdd rblt  tr1}    {xnt1  0.42 0.15 vss rblt  tr1}}
-    {{xpt2  1.68 0.15 vdd tr1   tr2}    {xnt2  0.84 0.15 vss tr1   tr2}}
-    {{xpt3  3.36 0.15 vdd tr2   trip}   {xnt3  1.68 0.15 vss tr2   trip}}
-    {{xmpa  1.0  0.15 vdd clk   clkb}   {xmna  0.5  0.15 vss clk   clkb}}
-    {{xmpb  4.0  0.15 vdd clkb  pre_b}  {xmnb  2.0  0.15 vss clkb  pre_b}}
-    {{xmpr  4.0  0.15 vdd pre_b ref}    -}
-    {{xmpt  2.0  0.15 vdd pre_b rblt}   -}
+    {{xpw3  1.0  0.15 vdd wrep   wrep_b} {xnw3  0.5  0.15 vss wrep   wrep_b}}
+    {{xpw4  4.0  0.15 vdd wrep_b wblr}   {xnw4  2.0  0.15 vss wrep_b wblr}}
+    {{xpt1  1.68 0.15 vdd rblt   tr1}    {xnt1  0.42 0.15 vss rblt   tr1}}
+    {{xpt2  1.68 0.15 vdd tr1    tr2}    {xnt2  0.84 0.15 vss tr1    tr2}}
+    {{xpt3  3.36 0.15 vdd tr2    trip}   {xnt3  1.68 0.15 vss tr2    trip}}
+    {{xmpa  1.0  0.15 vdd clk    clkb}   {xmna  0.5  0.15 vss clk    clkb}}
+    {{xmpb  4.0  0.15 vdd clkb   pre_b}  {xmnb  2.0  0.15 vss clkb   pre_b}}
+    {{xmpr  4.0  0.15 vdd pre_b  ref}    -}
+    {{xmpt  2.0  0.15 vdd pre_b  rblt}   -}
 }
-
-# MIMs of the replica column {name w net}, each hung below its net's line or
-# below the drain of a pFET that has no nFET under it
-set mims {xcref 11 ref - xctim 2 rblt - xcm 3 tmr xpm1}
 
 # diffusion half length, and the terminals of one FET that need the channel
 proc half {spec} { return [expr {[lindex $spec 2] / 2.0 + 0.29}] }
@@ -409,7 +389,6 @@ proc fet {kind spec xc} {
 
     foreach net [list $left $right] side {-1 1} {
         set xs [expr {$xc + $side * ($l / 2.0 + 0.145)}]
-        set ::strip($name,$side) $xs
         if {$net eq $rail} {
             rect m1 [expr {$xs - 0.115}] [expr {min($yc, $rail_y)}] [expr {$xs + 0.115}] [expr {max($yc, $rail_y)}]
         } else {
@@ -468,18 +447,11 @@ foreach net {clk trip wrep} {
 # MIMs of the replica column
 # -----------------------------------------------------------------------------
 
-# Each MIM's bottom plate is its net, reached by via2 between the plate and
-# the kit's own bottom contact, under the net's stub or line. The top plates
-# share a metal4 bar to vss under the largest MIM.
+# Each MIM's bottom plate is its line, reached by via2 between the plate and
+# the kit's own bottom contact. The top plates share a metal4 bar to vss
+# under the larger MIM.
 set bar_top [expr {[lindex $logic_vss 0] - 1.2 - 2 * 5.7 - 0.6}]
-foreach {name w net under} $mims {
-    if {$net eq "ref"} {
-        set plate_x $ref_x
-    } elseif {$net eq "rblt"} {
-        set plate_x $rblt_x
-    } else {
-        set plate_x $strip($under,1)
-    }
+foreach {name w net plate_x} [list xcref 11 ref $ref_x xctim 2 rblt $rblt_x] {
     set x [expr {$plate_x - $w / 2.0 + 0.1}]
     set y [expr {[lindex $logic_vss 0] - 1.2 - $w / 2.0 - 0.2}]
     place [device cap_mim_m3_1 w $w l $w] $name $x $y
@@ -487,7 +459,7 @@ foreach {name w net under} $mims {
     rect m2 [expr {$plate_x - 0.13}] $y [expr {$plate_x + 0.13}] $track($net)
     rect m4 [expr {$x - $w / 2.0 - 0.4}] [expr {$bar_top - 0.8}] [expr {$x + $w / 2.0 - 1.0}] \
         [expr {$y - $w / 2.0 + 0.4}]
-    lappend bar_x [expr {$x - $w / 2.0 - 0.4}] [expr {$x + $w / 2.0 - 1.0}]
+    lappend bar_x [expr {$x - $w / 2.0 - 0.4}]
 }
 rect m4 [tcl::mathfunc::min {*}$bar_x] [expr {$bar_top - 0.8}] [expr {$vss_x + 0.2}] $bar_top
 via3 $vss_x [expr {$bar_top - 0.4}]
