@@ -10,7 +10,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup logic generated rebuild layout test signoff check macro-tt
+.PHONY: setup logic generated rebuild layout layout-png test signoff check macro-tt
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -68,6 +68,12 @@ build/layout/kls_core.gds: layout/kls_core.tcl
 
 layout: build/layout/kls_core.gds
 
+# The committed picture of the core, drawn again by hand after a layout change
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: build/layout/kls_core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/kls_core_layout.png --size 700
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -78,10 +84,12 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/kaplinestore.toml
+# Every configuration is run, even after one fails.
+signoff: layout
+	status=0; for config in signoff/kls_core.toml signoff/kaplinestore.toml; do \
+		signoff run $$config || status=1; done; exit $$status
 
-check: rebuild test signoff
+check: rebuild layout test signoff
 
 macro-tt:
 	signoff sim signoff/kaplinestore.toml macro --corner tt
