@@ -48,6 +48,7 @@ vs_wwlr  s_wwlr  0  pwl(0 0 2.55n 0 2.65n {vwl} 10.35n {vwl} 10.45n 0
 vs_wrep  s_wrep  0  pwl(0 0 2.55n 0 2.65n {vdd} 4.55n {vdd} 4.65n 0
 + 12.55n 0 12.65n {vdd} 14.55n {vdd} 14.65n 0)
 xiwrep   s_wrep  vss vss vdd vdd  wrep  sky130_fd_sc_hd__inv_2
+
 xdw0  s_wwl0  wwl0  vwl  vss  bench_wwl_driver
 xdw1  s_wwl1  wwl1  vwl  vss  bench_wwl_driver
 xdwr  s_wwlr  wwlr  vwl  vss  bench_wwl_driver
