@@ -10,7 +10,8 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: setup logic generated rebuild test signoff check macro-tt
+.PHONY: setup logic generated rebuild layout layout-png test signoff check macro-tt
+.PHONY: margin-100 crossings stopped-clock sweeps
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -52,6 +53,29 @@ rebuild:
 	$(PYTHON) benches/gen_stimulus.py --out build/generated
 
 # -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits 0 after a script error, so the log and the GDS are checked.
+build/layout/kls_core.gds: layout/kls_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kls_core.tcl \
+		< /dev/null > magic.log 2>&1
+	@if grep -q "^Error parsing" build/layout/magic.log || [ ! -s $@ ]; then \
+		grep -A3 "^Error parsing" build/layout/magic.log; rm -f $@; exit 1; fi
+
+layout: build/layout/kls_core.gds
+
+# The committed picture of the core, drawn again by hand after a layout change
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: build/layout/kls_core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/kls_core_layout.png --size 700
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -61,10 +85,32 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/kaplinestore.toml
+# Every configuration is run, even after one fails.
+signoff: layout
+	status=0; for config in signoff/kls_core.toml signoff/kaplinestore.toml; do \
+		signoff run $$config || status=1; done; exit $$status
 
-check: rebuild test signoff
+check: rebuild layout test signoff
 
-macro-tt:
+macro-tt: layout
 	signoff sim signoff/kaplinestore.toml macro --corner tt
+
+# -----------------------------------------------------------------------------
+# Recorded sweeps outside CI
+# -----------------------------------------------------------------------------
+
+# Each writes its table into build/sweeps/NAME/spec; doc/sweeps.rst records
+# the results.
+margin-100: layout
+	signoff sim signoff/kaplinestore.toml column --corner ss,fs --samples 100 \
+		--out build/sweeps/margin-100
+
+crossings: layout
+	signoff sim sweeps/crossings.toml column decoder offset stopped \
+		--corner ss_hot,ff_low,ss_rc_low,ff_rc_high --samples 0 --out build/sweeps/crossings
+
+stopped-clock: layout
+	signoff sim sweeps/crossings.toml stopped --corner tt,ss,ff,sf,fs \
+		--out build/sweeps/stopped-clock
+
+sweeps: margin-100 crossings stopped-clock

@@ -19,7 +19,6 @@ xnw3  wrep_b   wrep     vss  vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.
 * wblr charges eight 9 fF storage nodes through their write devices
 xpw4  wblr     wrep_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xnw4  wblr     wrep_b   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-cwblr wblr  vss  14f
 
 * -----------------------------------------------------------------------------
 * Reference bitline
@@ -44,8 +43,7 @@ xdref8  vss  vss  vdd  ref   vss  kls_bitcell
 xdref9  vss  vss  vdd  ref   vss  kls_bitcell
 xdref10  vss  vss  vdd  ref   vss  kls_bitcell
 xdref11  vss  vss  vdd  ref   vss  kls_bitcell
-xcref ref   vss  sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
-cref  ref   vss  14f
+xcref vss   ref  sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
 
 * -----------------------------------------------------------------------------
 * Timing bitline
@@ -70,8 +68,7 @@ xdtim8  vss  vss  vdd  rblt  vss  kls_bitcell
 xdtim9  vss  vss  vdd  rblt  vss  kls_bitcell
 xdtim10  vss  vss  vdd  rblt  vss  kls_bitcell
 xdtim11  vss  vss  vdd  rblt  vss  kls_bitcell
-xctim rblt  vss  sky130_fd_pr__cap_mim_m3_1  w=2.0   l=2.0
-ctim  rblt  vss  14f
+xctim vss   rblt  sky130_fd_pr__cap_mim_m3_1  w=2.0   l=2.0
 
 * -----------------------------------------------------------------------------
 * Detector
