@@ -75,8 +75,9 @@ The table below lists every finding.
      - Serious
      - kls_ctrl loads din only in write cycles, so wbl moves only then. The
        drawn core will run a vss shield between wbl and rbl.
-     - macro bench complements din at every read edge; the extracted rbl to
-       wbl capacitance is pending with the layout
+     - macro bench complements din at every read edge; in the extracted core
+       each rbl couples 8.4 aF to its own wbl and 11.9 aF to all write
+       bitlines (layout section, signoff run of signoff/kls_core.toml)
    * - DR-8
      - With sae held to the falling edge, the evaluation duty is 0.33 at ff
        and the aging shift reaches about 3 mV.

@@ -76,6 +76,20 @@ together with every part of the specification that is not built yet (the
 drawn core, the model, the logic bench and flow, and two more planted
 faults).
 
+## Stability and start-up
+
+The specification asks that each feedback amplifier be shown stable and each
+self-biased block shown to start up. The macro has neither: the sense
+amplifier is a clocked latch that never runs as a linear loop, and there is no
+bias generator or voltage reference (the reference line is a replica column
+of the data cell). Those rows therefore do not apply. The only bistable
+circuits that must come up in a known state are the write-rail latches of the
+wordline level shifters. The power-up bench (benches/powerup.sp) ramps vdd
+and vwl in both orders with rst_n low, and the project rows powerup_wwl (the
+highest wwl after the first clock-low phase, at most 0.2 V) and powerup_read
+(a word written after reset and read back, 32 bits over both orders) hold it
+at every corner.
+
 ## Ports
 
 The macro's ports follow the naming of the kit's SRAM macros.
