@@ -12,15 +12,15 @@ from kls import bench, stress, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "decoder.sp"
-NETLIST = ROOT / "cells" / "kls_decoder.sp"
 INSTANCE = "xdec"
 
 
 def main():
-    folder, _ = bench.context("decoder_post")
+    folder, vdd = bench.context("decoder_post")
     try:
         nets, master = stress.top_instance(DECK.read_text(), INSTANCE)
-        subcircuits = stress.parse_subcircuits(NETLIST.read_text())
+        # the netlist that was simulated, not the one in cells/
+        subcircuits = stress.parse_subcircuits((folder / "cells.spice").read_text())
         devices = stress.thin_devices(subcircuits, master, INSTANCE, nets)
         waves = wave.read_raw(folder / "decoder.raw")
         worst = stress.largest(waves, devices)
@@ -30,6 +30,7 @@ def main():
     print(f"decoder_post: {len(devices)} thin devices, worst {worst.device} "
           f"({worst.pair}) at {worst.time * 1e9:.3f} ns", file=sys.stderr)
     print(f"thin_max_v = {worst.volts:.4f}")
+    print(f"thin_over_vdd_mv = {(worst.volts - vdd) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -8,24 +8,22 @@ kaplinestore power breakdown: each block on its own supply source
 * Supplies
 * -----------------------------------------------------------------------------
 
-* The nets are those of kls_macro and kls_core, with one source a block and
-* rail.
-vs_ctrl       vdd_ctrl_source  0  {vdd}
-rs_ctrl       vdd_ctrl_source  vdd_ctrl  1
-vs_decoder    vdd_decoder_source  0  {vdd}
-rs_decoder    vdd_decoder_source  vdd_decoder  1
-vs_precharge  vdd_precharge_source  0  {vdd}
-rs_precharge  vdd_precharge_source  vdd_precharge  1
-vs_replica    vdd_replica_source  0  {vdd}
-rs_replica    vdd_replica_source  vdd_replica  1
-vs_wdrv       vdd_wdrv_source  0  {vdd}
-rs_wdrv       vdd_wdrv_source  vdd_wdrv  1
-vs_sense      vdd_sense_source  0  {vdd}
-rs_sense      vdd_sense_source  vdd_sense  1
-vs_saegen     vdd_saegen_source  0  {vdd}
-rs_saegen     vdd_saegen_source  vdd_saegen  1
-vw_decoder   vwl_decoder_source  0  {vwl}
-rw_decoder   vwl_decoder_source  vwl_decoder  1
+* The nets are those of kls_macro, with one source a block and rail. The
+* core is the extracted kls_core, as in the power bench.
+vs_ctrl      vdd_ctrl_source      0              {vdd}
+rs_ctrl      vdd_ctrl_source      vdd_ctrl       1
+vs_decoder   vdd_decoder_source   0              {vdd}
+rs_decoder   vdd_decoder_source   vdd_decoder    1
+vs_core      vdd_core_source      0              {vdd}
+rs_core      vdd_core_source      vdd_core       1
+vs_wdrv      vdd_wdrv_source      0              {vdd}
+rs_wdrv      vdd_wdrv_source      vdd_wdrv       1
+vs_sense     vdd_sense_source     0              {vdd}
+rs_sense     vdd_sense_source     vdd_sense      1
+vs_saegen    vdd_saegen_source    0              {vdd}
+rs_saegen    vdd_saegen_source    vdd_saegen     1
+vw_decoder   vwl_decoder_source   0              {vwl}
+rw_decoder   vwl_decoder_source   vwl_decoder    1
 
 * The input inverters run from their own supply, so only the macro is counted.
 vbench   vdd_bench   0           {vdd}
@@ -68,10 +66,7 @@ vground vss 0 0
 
 .include ../cells/kls_ctrl.sp
 .include ../cells/kls_decoder.sp
-.include ../cells/kls_bitcell.sp
-.include ../cells/kls_array.sp
-.include ../cells/kls_precharge.sp
-.include ../cells/kls_replica.sp
+.include ../cells/kls_core.sp
 .include ../cells/kls_wdrv.sp
 .include ../cells/kls_sense.sp
 .include ../cells/kls_saegen.sp
@@ -89,18 +84,14 @@ xdecoder clk rd wr rel addr_q0 addr_q1 addr_q2 addr_q3
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwlr_b wwlr wrep vdd_decoder vwl_decoder vss kls_decoder
 
-xarray
+xcore clk
++ rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7
++ rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
++ rwlr_b wwlr
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ vss kls_array
-
-xprecharge clk
-+ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ ref rblt vdd_precharge vss kls_precharge
-
-xreplica rwlr_b wwlr ref rblt trip wrep vdd_replica vss kls_replica
++ ref trip wrep vdd_core vss kls_core
 
 xwdrv0   din_q0   wbl0   vdd_wdrv  vss  kls_wdrv
 xwdrv1   din_q1   wbl1   vdd_wdrv  vss  kls_wdrv
@@ -173,7 +164,7 @@ cl15  dout15  0  20f
 * -----------------------------------------------------------------------------
 
 .tran 100p 202n
-.save i(vs_ctrl) i(vs_decoder) i(vs_precharge) i(vs_replica) i(vs_wdrv) i(vs_sense) i(vs_saegen) i(vw_decoder)
+.save i(vs_ctrl) i(vs_decoder) i(vs_core) i(vs_wdrv) i(vs_sense) i(vs_saegen) i(vw_decoder)
 
 .csparam vdd_volts = {vdd}
 .csparam vwl_volts = {vwl}
@@ -183,25 +174,22 @@ set num_threads=1
 run
 meas tran i_ctrl avg i(vs_ctrl) from=32n to=192n
 meas tran i_decoder avg i(vs_decoder) from=32n to=192n
-meas tran i_precharge avg i(vs_precharge) from=32n to=192n
-meas tran i_replica avg i(vs_replica) from=32n to=192n
+meas tran i_core avg i(vs_core) from=32n to=192n
 meas tran i_wdrv avg i(vs_wdrv) from=32n to=192n
 meas tran i_sense avg i(vs_sense) from=32n to=192n
 meas tran i_saegen avg i(vs_saegen) from=32n to=192n
 meas tran i_decoder_vwl avg i(vw_decoder) from=32n to=192n
 let ctrl_mw = -vdd_volts * i_ctrl * 1e3
 let decoder_mw = -vdd_volts * i_decoder * 1e3
-let precharge_mw = -vdd_volts * i_precharge * 1e3
-let replica_mw = -vdd_volts * i_replica * 1e3
+let core_mw = -vdd_volts * i_core * 1e3
 let wdrv_mw = -vdd_volts * i_wdrv * 1e3
 let sense_mw = -vdd_volts * i_sense * 1e3
 let saegen_mw = -vdd_volts * i_saegen * 1e3
 let decoder_vwl_mw = -vwl_volts * i_decoder_vwl * 1e3
-let total_mw = ctrl_mw + decoder_mw + precharge_mw + replica_mw + wdrv_mw + sense_mw + saegen_mw + decoder_vwl_mw
+let total_mw = ctrl_mw + decoder_mw + core_mw + wdrv_mw + sense_mw + saegen_mw + decoder_vwl_mw
 echo "ctrl_mw = $&ctrl_mw"
 echo "decoder_mw = $&decoder_mw"
-echo "precharge_mw = $&precharge_mw"
-echo "replica_mw = $&replica_mw"
+echo "core_mw = $&core_mw"
 echo "wdrv_mw = $&wdrv_mw"
 echo "sense_mw = $&sense_mw"
 echo "saegen_mw = $&saegen_mw"

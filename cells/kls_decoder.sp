@@ -8,7 +8,7 @@
 
 * The literal inputs load the address flops, so their devices are small. wle
 * arrives last and sits next to the output.
-.subckt kls_decoder_predecoder a b wle y vdd vss
+.subckt kls_decoder_predecoder a b wle wle_b y vdd vss
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -16,16 +16,79 @@ xn1   y_b     wle     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 
+* m1 is held at 0 V while wle is low. When both literals fall together their
+* channel charge would otherwise leave it at -0.45 V, 2.2 V below y_b.
+xn9   m1      wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
 * line driver, four rows and 60 um of wire
 xp4   y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
 xn4   y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 .ends kls_decoder_predecoder
 
 * -----------------------------------------------------------------------------
+* Predecoder gate with a write line
+* -----------------------------------------------------------------------------
+
+* yw follows y in write cycles only. Its driver takes its pull-up from wen,
+* which is at 0 V in reads, so the level shifters need no switched foot. y
+* drives only the read row gates here.
+.subckt kls_decoder_wpredecoder a b wle wle_b wen y yw vdd vss
+xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+* The write driver's source rises with wen while y_b is high, so y_b has
+* a stronger pull-up to hold it near vdd.
+xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn1   y_b     wle     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* m1 is held at 0 V while wle is low. When both literals fall together their
+* channel charge would otherwise leave it at -0.45 V, 2.2 V below y_b.
+xn9   m1      wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* read line driver, four read row gates and 60 um of wire
+xp4   y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn4   y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* write line driver, four level-shifter pairs and 60 um of wire
+xp5   yw      y_b     wen   vdd  sky130_fd_pr__pfet_01v8       w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xn5   yw      y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+.ends kls_decoder_wpredecoder
+
+* -----------------------------------------------------------------------------
+* Replica predecoder gate
+* -----------------------------------------------------------------------------
+
+* The replica line pr is loaded like a pa line, so its read driver is full
+* size. sel, its write line, drives the write replica row and the windows.
+.subckt kls_decoder_rpredecoder a b wle wle_b wen y yw vdd vss
+xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+* The write driver's source rises with wen while y_b is high, so y_b has
+* a stronger pull-up to hold it near vdd.
+xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn1   y_b     wle     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* m1 is held at 0 V while wle is low. When both literals fall together their
+* channel charge would otherwise leave it at -0.45 V, 2.2 V below y_b.
+xn9   m1      wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* read line driver, the load of four rows and 60 um of wire
+xp4   y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xn4   y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+
+* write line driver, one half-width pair, the window and wrep
+xp5   yw      y_b     wen   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn5   yw      y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+.ends kls_decoder_rpredecoder
+
+* -----------------------------------------------------------------------------
 * One row
 * -----------------------------------------------------------------------------
 
-.subckt kls_decoder_row pa pb ren foot rst rwl_b wwl vdd vwl vss
+.subckt kls_decoder_row pa pb pw ren rst rwl_b wwl vdd vwl vss
 
 * read row gate
 xp1   rsel_b  pa      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -34,6 +97,8 @@ xp3   rsel_b  ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15   
 xn1   rsel_b  ren     rm1   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
 xn2   rm1     pa      rm2   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
 xn3   rm2     pb      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+xcm1  rm1     vss     sky130_fd_pr__cap_mim_m3_1  w=2.7  l=2.7
+xcm2  rm2     vss     sky130_fd_pr__cap_mim_m3_1  w=2.7  l=2.7
 xp4   rsel    rsel_b  vdd   vdd  sky130_fd_pr__pfet_01v8       w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
 xn4   rsel    rsel_b  vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 
@@ -45,12 +110,12 @@ xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=32    l=0.15  n
 
 * WWL level shifter
 * The thin pair sits under a thick cascode whose gate is held at vdd, so the
-* vwl side cannot pull its nodes above vdd. The shared foot is held at vdd
-* outside write cycles. drv_b falls only once pa and pb have both risen,
-* fights nothing but the keeper, and is reset while rst is high.
+* vwl side cannot pull its nodes above vdd. pw rises only in write cycles.
+* drv_b falls only once pa and pw have both risen, fights nothing but the
+* keeper, and is reset while rst is high.
 xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=28    l=0.5   nf=8  ad=7      as=8.75   pd=32     ps=40
 xn7   cas     pa      smid  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
-xn8   smid    pb      foot  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
+xn8   smid    pw      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
 xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5         ad=2      as=2      pd=9      ps=9
 
@@ -78,12 +143,12 @@ xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=6     l=0.5    
 
 * The write path of a row at half its widths, for the eight replica cells,
 * so wwlr has the edges of a data wwl with sixteen.
-.subckt kls_decoder_wrow pa pb foot rst wwl vdd vwl vss
+.subckt kls_decoder_wrow pa pw rst wwl vdd vwl vss
 
 * WWL level shifter
 xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=14    l=0.5   nf=4  ad=3.5    as=5.25   pd=16     ps=24
 xn7   cas     pa      smid  vss  sky130_fd_pr__nfet_01v8       w=5     l=0.15  nf=2  ad=0.725  as=1.45   pd=5.58   ps=11.16
-xn8   smid    pb      foot  vss  sky130_fd_pr__nfet_01v8       w=5     l=0.15  nf=2  ad=0.725  as=1.45   pd=5.58   ps=11.16
+xn8   smid    pw      vss   vss  sky130_fd_pr__nfet_01v8       w=5     l=0.15  nf=2  ad=0.725  as=1.45   pd=5.58   ps=11.16
 xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
 xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
 
@@ -124,14 +189,14 @@ xpa3  a3_b    addr_q3 vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15   
 xna3  a3_b    addr_q3 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * predecoders
-xpd0  a0_b     a1_b     wle  pa0  vdd  vss  kls_decoder_predecoder
-xpd1  addr_q0  a1_b     wle  pa1  vdd  vss  kls_decoder_predecoder
-xpd2  a0_b     addr_q1  wle  pa2  vdd  vss  kls_decoder_predecoder
-xpd3  addr_q0  addr_q1  wle  pa3  vdd  vss  kls_decoder_predecoder
-xpd4  a2_b     a3_b     wle  pb0  vdd  vss  kls_decoder_predecoder
-xpd5  addr_q2  a3_b     wle  pb1  vdd  vss  kls_decoder_predecoder
-xpd6  a2_b     addr_q3  wle  pb2  vdd  vss  kls_decoder_predecoder
-xpd7  addr_q2  addr_q3  wle  pb3  vdd  vss  kls_decoder_predecoder
+xpd0  a0_b     a1_b     wle  wle_b  pa0  vdd  vss  kls_decoder_predecoder
+xpd1  addr_q0  a1_b     wle  wle_b  pa1  vdd  vss  kls_decoder_predecoder
+xpd2  a0_b     addr_q1  wle  wle_b  pa2  vdd  vss  kls_decoder_predecoder
+xpd3  addr_q0  addr_q1  wle  wle_b  pa3  vdd  vss  kls_decoder_predecoder
+xpd4  a2_b     a3_b     wle  wle_b  wen  pb0  pw0  vdd  vss  kls_decoder_wpredecoder
+xpd5  addr_q2  a3_b     wle  wle_b  wen  pb1  pw1  vdd  vss  kls_decoder_wpredecoder
+xpd6  a2_b     addr_q3  wle  wle_b  wen  pb2  pw2  vdd  vss  kls_decoder_wpredecoder
+xpd7  addr_q2  addr_q3  wle  wle_b  wen  pb3  pw3  vdd  vss  kls_decoder_wpredecoder
 
 * predecoder lines, estimated wire load of 60 um each
 cwire_pa0  pa0  vss  10f
@@ -142,6 +207,10 @@ cwire_pb0  pb0  vss  10f
 cwire_pb1  pb1  vss  10f
 cwire_pb2  pb2  vss  10f
 cwire_pb3  pb3  vss  10f
+cwire_pw0  pw0  vss  10f
+cwire_pw1  pw1  vss  10f
+cwire_pw2  pw2  vss  10f
+cwire_pw3  pw3  vss  10f
 
 * -----------------------------------------------------------------------------
 * Wordline enable
@@ -150,7 +219,7 @@ cwire_pb3  pb3  vss  10f
 * delay chain
 * Ten stages put wle 30 to 80 ps after the last address literal settles at
 * every corner. The chain is thin logic like the flops, so it tracks their
-* clock-to-q delay.
+* clock-to-q delay. The last stage is scaled with the wle_b gate it drives.
 xpc1  c1      clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
 xnc1  c1      clk     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xpc2  c2      c1      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
@@ -169,14 +238,15 @@ xpc8  c8      c7      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15   
 xnc8  c8      c7      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xpc9  c9      c8      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
 xnc9  c9      c8      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
-xpc10 clk_d   c9      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
-xnc10 clk_d   c9      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpc10 clk_d   c9      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.37  l=0.15        ad=0.397  as=0.397  pd=3.32   ps=3.32
+xnc10 clk_d   c9      vss   vss  sky130_fd_pr__nfet_01v8       w=0.68  l=0.15        ad=0.197  as=0.197  pd=1.94   ps=1.94
 
 * wle: clk and clk_d, to the predecoders
-xpw1  wle_b   clk_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpw2  wle_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnw1  wle_b   clk_d   wm    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnw2  wm      clk     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+* wle_b also drives the nine inner-node keepers, so its gate is sized up.
+xpw1  wle_b   clk_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.6   l=0.15        ad=0.464  as=0.464  pd=3.78   ps=3.78
+xpw2  wle_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.6   l=0.15        ad=0.464  as=0.464  pd=3.78   ps=3.78
+xnw1  wle_b   clk_d   wm    vss  sky130_fd_pr__nfet_01v8       w=3.3   l=0.15        ad=0.957  as=0.957  pd=7.18   ps=7.18
+xnw2  wm      clk     vss   vss  sky130_fd_pr__nfet_01v8       w=3.3   l=0.15        ad=0.957  as=0.957  pd=7.18   ps=7.18
 xpw3  wle     wle_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
 xnw3  wle     wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 cwire_wle  wle  vss  10f
@@ -185,14 +255,13 @@ cwire_wle  wle  vss  10f
 * Read and write qualifiers
 * -----------------------------------------------------------------------------
 
-* wr, to the shared foot of the row level shifters
-xpe1  wr_b    wr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
-xne1  wr_b    wr      vss   vss  sky130_fd_pr__nfet_01v8       w=0.75  l=0.15        ad=0.217  as=0.217  pd=2.08   ps=2.08
-xpe2  wen     wr_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+* wr, to the pull-ups of the write line drivers
+* wen supplies the charge of the selected pw line and of sel in each write.
+xpe1  wr_b    wr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xne1  wr_b    wr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpe2  wen     wr_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=48    l=0.15  nf=8  ad=6.96   as=8.7    pd=50.32  ps=62.9
 xne2  wen     wr_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xpe3  foot    wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xne3  foot    wen     vss   vss  sky130_fd_pr__nfet_01v8       w=24    l=0.15  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
-cwire_foot  foot  vss  10f
+cwire_wen  wen  vss  10f
 
 * clk and rd and not rel, to 17 read row gates
 * The clock term ends the read at once when clk falls, before rel is cleared.
@@ -217,6 +286,9 @@ cwire_ren  ren  vss  10f
 * a row left high at power-up is cleared in the first clock-low phase.
 xps1  rst_a   clk     rs1   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xps2  rs1     rd      vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+* rs1 is left at vdd when clk and then rd rise, and their channel charge
+* lifted it 0.15 V above vdd before this capacitor was added.
+xcs1  rs1     vss     sky130_fd_pr__cap_mim_m3_1  w=2.3  l=2.3
 xns1  rst_a   clk     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xns2  rst_a   rd      vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xps3  rst_b   rst_a   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -230,25 +302,20 @@ cwire_rst  rst  vss  10f
 * -----------------------------------------------------------------------------
 
 * The replica cells are emptied for one window after their row is selected,
-* and the row is reset one window after the data rows. Two equal delay lines
-* set the window, each on a rising edge, so the replica 1 is written from 0
-* for as long as a data 1 at every corner.
-
-* sel, the replica write row selected (pr high in a write cycle)
-xps5  sel_b   pr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xps6  sel_b   wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xns5  sel_b   pr      sm1   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xns6  sm1     wen     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xps7  sel     sel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xns7  sel     sel_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+* and the row is reset about one window after the data rows, so the replica 1
+* is written from 0 for about as long as a data 1 at every corner.
 
 * window after sel, sel_d is sel inverted and delayed
-xpl1  sl1     sel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1           ad=0.244  as=0.244  pd=2.26   ps=2.26
-xnl1  sl1     sel     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
-xpl2  sl2     sl1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1           ad=0.244  as=0.244  pd=2.26   ps=2.26
-xnl2  sl2     sl1     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
-xpl3  sel_d   sl2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1           ad=0.244  as=0.244  pd=2.26   ps=2.26
-xnl3  sel_d   sl2     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
+* Each window is one slow node, a capacitor discharged by a long nFET and read
+* by a small inverter. Chains of long inverters here drove each other's large
+* gates and pushed their nodes 0.35 V past the rails.
+xpl1  sd1     sel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl1  sd1     sel     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xcl1  sd1     vss     sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+xpl2  sd2     sd1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xnl2  sd2     sd1     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpl3  sel_d   sd2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl3  sel_d   sd2     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * wrep, low from sel rising until sel_d falls, with the replica column's wire
 xpm1  wrep    sel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -256,13 +323,17 @@ xpm2  wrep    sel_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15   
 xnm1  wrep    sel     wm1   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnm2  wm1     sel_d   vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* window after rst, rst_d is rst inverted and delayed
-xpl4  sl4     rst     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
-xnl4  sl4     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
-xpl5  sl5     sl4     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
-xnl5  sl5     sl4     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
-xpl6  rst_d   sl5     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=1.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
-xnl6  rst_d   sl5     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+* window after rst, rst_d is rst inverted and delayed, built as the one above
+* Its capacitor is smaller. With equal capacitors the replica 1 was written
+* about 85 ps longer than a data 1, because the replica reset also passes
+* rstr, and sat 32 mV above it at ff.
+xpl4  rd1     rst     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl4  rd1     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xcl4  rd1     vss     sky130_fd_pr__cap_mim_m3_1  w=4.4  l=4.4
+xpl5  rd2     rd1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xnl5  rd2     rd1     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpl6  rst_d   rd2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xnl6  rst_d   rd2     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * rstr, high from rst_d falling until rst falls
 xpm3  rm1     rst_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -274,22 +345,22 @@ xnm4  rstr    rst_d   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15   
 * Rows
 * -----------------------------------------------------------------------------
 
-xrow0   pa0  pb0  ren  foot  rst  rwl_b0   wwl0   vdd  vwl  vss  kls_decoder_row
-xrow1   pa1  pb0  ren  foot  rst  rwl_b1   wwl1   vdd  vwl  vss  kls_decoder_row
-xrow2   pa2  pb0  ren  foot  rst  rwl_b2   wwl2   vdd  vwl  vss  kls_decoder_row
-xrow3   pa3  pb0  ren  foot  rst  rwl_b3   wwl3   vdd  vwl  vss  kls_decoder_row
-xrow4   pa0  pb1  ren  foot  rst  rwl_b4   wwl4   vdd  vwl  vss  kls_decoder_row
-xrow5   pa1  pb1  ren  foot  rst  rwl_b5   wwl5   vdd  vwl  vss  kls_decoder_row
-xrow6   pa2  pb1  ren  foot  rst  rwl_b6   wwl6   vdd  vwl  vss  kls_decoder_row
-xrow7   pa3  pb1  ren  foot  rst  rwl_b7   wwl7   vdd  vwl  vss  kls_decoder_row
-xrow8   pa0  pb2  ren  foot  rst  rwl_b8   wwl8   vdd  vwl  vss  kls_decoder_row
-xrow9   pa1  pb2  ren  foot  rst  rwl_b9   wwl9   vdd  vwl  vss  kls_decoder_row
-xrow10  pa2  pb2  ren  foot  rst  rwl_b10  wwl10  vdd  vwl  vss  kls_decoder_row
-xrow11  pa3  pb2  ren  foot  rst  rwl_b11  wwl11  vdd  vwl  vss  kls_decoder_row
-xrow12  pa0  pb3  ren  foot  rst  rwl_b12  wwl12  vdd  vwl  vss  kls_decoder_row
-xrow13  pa1  pb3  ren  foot  rst  rwl_b13  wwl13  vdd  vwl  vss  kls_decoder_row
-xrow14  pa2  pb3  ren  foot  rst  rwl_b14  wwl14  vdd  vwl  vss  kls_decoder_row
-xrow15  pa3  pb3  ren  foot  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
+xrow0   pa0  pb0  pw0  ren  rst  rwl_b0   wwl0   vdd  vwl  vss  kls_decoder_row
+xrow1   pa1  pb0  pw0  ren  rst  rwl_b1   wwl1   vdd  vwl  vss  kls_decoder_row
+xrow2   pa2  pb0  pw0  ren  rst  rwl_b2   wwl2   vdd  vwl  vss  kls_decoder_row
+xrow3   pa3  pb0  pw0  ren  rst  rwl_b3   wwl3   vdd  vwl  vss  kls_decoder_row
+xrow4   pa0  pb1  pw1  ren  rst  rwl_b4   wwl4   vdd  vwl  vss  kls_decoder_row
+xrow5   pa1  pb1  pw1  ren  rst  rwl_b5   wwl5   vdd  vwl  vss  kls_decoder_row
+xrow6   pa2  pb1  pw1  ren  rst  rwl_b6   wwl6   vdd  vwl  vss  kls_decoder_row
+xrow7   pa3  pb1  pw1  ren  rst  rwl_b7   wwl7   vdd  vwl  vss  kls_decoder_row
+xrow8   pa0  pb2  pw2  ren  rst  rwl_b8   wwl8   vdd  vwl  vss  kls_decoder_row
+xrow9   pa1  pb2  pw2  ren  rst  rwl_b9   wwl9   vdd  vwl  vss  kls_decoder_row
+xrow10  pa2  pb2  pw2  ren  rst  rwl_b10  wwl10  vdd  vwl  vss  kls_decoder_row
+xrow11  pa3  pb2  pw2  ren  rst  rwl_b11  wwl11  vdd  vwl  vss  kls_decoder_row
+xrow12  pa0  pb3  pw3  ren  rst  rwl_b12  wwl12  vdd  vwl  vss  kls_decoder_row
+xrow13  pa1  pb3  pw3  ren  rst  rwl_b13  wwl13  vdd  vwl  vss  kls_decoder_row
+xrow14  pa2  pb3  pw3  ren  rst  rwl_b14  wwl14  vdd  vwl  vss  kls_decoder_row
+xrow15  pa3  pb3  pw3  ren  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
 
 * -----------------------------------------------------------------------------
 * Replica rows
@@ -298,15 +369,17 @@ xrow15  pa3  pb3  ren  foot  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
 * Both hang on the replica predecoder line pr, which a copy of a predecoder
 * gate drives with the load of four rows like any other line. The read
 * replica is a copy of a row and follows wle and ren, so rwlr_b falls with the
-* selected rwl_b. The write replica follows wle and the foot, so wwlr rises
+* selected rwl_b. The write replica follows wle and sel, so wwlr rises
 * with the selected wwl of every write cycle, falls one window after it, and
 * never moves in a read.
-xpdr    vdd    vdd    wle  pr    vdd   vss  kls_decoder_predecoder
-xrowr   pr     pr     ren  vdd   rst   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
-xroww   pr     pr     foot  rstr  wwlr    vdd  vwl  vss  kls_decoder_wrow
+xpdr    vdd    vdd    wle  wle_b  wen  pr    sel   vdd   vss  kls_decoder_rpredecoder
+xrowr   pr     pr     vss   ren  rst   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
+xroww   pr     sel    rstr  wwlr  vdd   vwl   vss  kls_decoder_wrow
+cwire_sel  sel  vss  5f
 
 * the rest of four rows of load on pr
 xdr1  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
+xdr5  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=15    l=0.15  nf=6  ad=2.175  as=2.9    pd=16.74  ps=22.32
 xdr2  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
 xdr3  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
 xdr4  vdd     pr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58

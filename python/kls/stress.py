@@ -9,7 +9,9 @@ import numpy as np
 
 from kls import wave
 
-THIN_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+THIN_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+               "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
+               "sky130_fd_pr__pfet_01v8_hvt")
 TERMINALS = ("d", "g", "s", "b")
 GROUND_NETS = ("0", "gnd")
 
