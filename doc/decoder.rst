@@ -22,29 +22,46 @@ soon as clk falls. Every predecoder line is therefore low while the address chan
 and rises only for the addressed pair, which makes every row select glitch-free
 by construction.
 
+A small nFET holds the node under the wle device of each predecoder gate at
+0 V while wle is low. Without it, two literals falling together leave their
+channel charge on that node and pull it below ground while y_b stays at vdd
+(design failures, item 21). The inner nodes of the read row gates carry a
+15 fF capacitor each for the same reason.
+
 Each row contains a read row gate (a three-input NAND of its two predecoder
 lines and ren), a predriver and the RWL driver. ren is rd and not rel, and it
 also waits until wwlr has fallen, so that the replica cells have taken their
 wordline step before any read starts. rel rising, or clk falling, ends the
 read.
 
-The write path of a row is a level shifter built from the row's two predecoder
-lines. Two thin devices gated by the lines sit under a thick cascode whose gate
-is tied to vdd, so the vwl side cannot pull the thin devices above vdd. The cascode pulls
-down drv_b, the gate of the WWL driver, against a small keeper only. The
-bottom of the thin pair is a foot shared by all rows, which is pulled to vss in
-write cycles and held at vdd otherwise. After a write, drv_b is reset by a
-large pfet that is switched on only while the row's own wwl is high and the
-row reset rst (a level-shifted copy of clk low) is asserted, so the reset
-never fights a row that is being selected and the shared rst line stays light.
+The write path of a row is a level shifter driven by the row's pa line and
+by a write line pw. Each pb predecoder has a second line driver whose pull-up
+is wen, the buffered write request, so its pw line follows the pb line in
+write cycles and stays at 0 V in reads. Two thin devices gated by pa and pw
+sit under a thick cascode whose gate is tied to vdd, so the vwl side cannot
+pull the thin devices above vdd. The cascode pulls down drv_b, the gate of
+the WWL driver, against a small keeper only. After a write, drv_b is reset by
+a pfet that is switched on only while the row's own wwl is high and the row
+reset rst (high while clk is low, except in read cycles) is asserted, so the
+reset never fights a row that is being selected and the shared rst line
+stays light.
 
 The two replica rows are copies of a row. The read replica is addressed by a
-copy of a predecoder gate on a line loaded like a predecoder line, and follows
-wle and ren, so rwlr_b falls with the selected rwl_b. The write replica is
-addressed by wrep, the replica write request from the core, and reset by rstr
-while clk is high or wrep is low. wwlr is therefore high through every
-precharge phase, falls after each rising edge, and falls on its own after
-10 to 13 ns when the clock stays low.
+copy of a predecoder gate on a line (pr) loaded like a predecoder line, and
+follows wle and ren, so rwlr_b falls with the selected rwl_b. The write
+replica row, at half the widths of a row for its eight cells, hangs on the
+same line and on its write line sel, so wwlr rises with the selected wwl of
+every write cycle and never moves in a read.
+
+The replica cells are emptied and then written with a 1 in every write
+cycle, so the replica 1 is always written from 0 like the weakest data 1.
+Two equal windows set the timing. wrep is low for one window after the
+replica row is selected, which empties the cells, and the replica row is
+reset one window after the data rows, so the replica 1 is written for as long
+as the data 1. Each window is one node with a MIM capacitor, discharged by a
+0.42/1 um nFET and read by a small inverter, so the two windows track over
+the corners. The end window's capacitor is 4.4 um square against 5 um,
+because the replica reset also passes rstr.
 
 2. Ports
 ========
@@ -72,12 +89,14 @@ vdd, vwl, vss            supply           Core rail, write-wordline rail, ground
 In a read cycle the selected rwl_b and rwlr_b fall together once wle has risen
 and wwlr has fallen, and rise again when rel rises or clk falls. In a write
 cycle the selected wwl rises once wle has risen and falls after clk falls,
-when the row reset has passed through the clock level shifter. wwlr rises in
-every clock-low phase and falls after every rising edge, or when wrep falls. In idle cycles no
-wordline moves.
+when the row reset rst has reached the row. wwlr rises with the selected wwl
+of a write cycle and falls one window after it. In idle cycles no wordline
+moves.
 
 The following table gives the internal timing, taken from the decoder
-testbench with extra probes on the schematic at each corner. The wle margin is
+testbench with extra probes on the schematic at each corner, before the
+changes of design failures, items 21 and 22. The fall of wwl after clk is
+given in section 5. The wle margin is
 measured between 50 % points, and the predecoder gate adds about 100 ps before
 a late literal could raise a wrong line.
 
@@ -86,7 +105,6 @@ Quantity                                    Least        Most
 =========================================== ============ ============
 wle after the last address literal          29 ps (sf)   82 ps (fs)
 wwlr below vdd/2 before rwlr_b falls        0.22 ns (ff) 0.45 ns (ss)
-wwl below vwl/2 after clk falls             1.40 ns (ff) 1.85 ns (ss)
 =========================================== ============ ============
 
 4. Key sizes
@@ -102,57 +120,96 @@ Device                       W / L              Reason
 Address complement inverter  n 1.5, p 1 / 0.15  Light flop load, falls early on a slow rising flop edge
 Predecoder NAND, wle input   4 / 0.15           Last input to arrive, nearest the output
 Predecoder line driver       p 12, n 3 / 0.15   Four rows and 60 um of wire
-Delay chain                  10 x (0.84, 0.42)  Puts wle after the last literal at every corner
+Inner-node keeper            1 / 0.15           Holds the node under wle at 0 V while wle is low
+Delay chain                  10 x (0.84, 0.42)  Puts wle after the last literal; last stage 1.37, 0.68
 RWL driver pull-down         32 / 0.15          16 read devices held within 30 mV of vss at ff
-WWL cascode (thick)          40 / 0.5           Pulls the 90 fF driver gate down in about 180 ps at ss
+WWL cascode (thick)          28 / 0.5           Pulls the 90 fF driver gate down in about 180 ps at ss
 WWL thin pair                10 / 0.15          Low resistance under the cascode
+pw line driver               p 16, n 2 / 0.15   Four pairs and 60 um of wire, pull-up from wen
+wen driver                   p 48 / 0.15        Supplies the pw charge with little droop at ss
 WWL keeper (thick)           0.42 / 1           Holds drv_b of unselected rows, weak against the pair
-WWL reset pfet (thick)       10 / 0.5           wwlr falls within 0.85 ns of clk at ss
-WWL driver pull-up (thick)   36 / 0.5           16 write gates and 60 um of wire past vdd + 1 V in 150 ps
-Shared foot pull-down        24 / 0.15          Carries the foot current of the written row
+WWL reset pfet (thick)       4 / 0.5            Resets drv_b while rst and wwl are high
+WWL driver pull-up (thick)   24 / 0.5           16 write gates and 60 um of wire past vdd + 1 V in 150 ps
+Replica windows              0.42 / 1           50 and 39 fF MIMs, about 1.2 ns at tt
 ============================ ================== =============================================
 
 5. Results
 ==========
 
 The following table gives the decoder testbench figures at each corner. Every
-figure comes from the schematic netlist with estimated wire loads, in the CI
-run of ``signoff run signoff/kaplinestore.toml`` on 2026-12-25. wrep is
-driven from clk by a kit inverter, as kls_replica gives it at 100 MHz. The
-testbench drives addr_q, rd and wr from sky130_fd_sc_hd__dfrtp_1 flops with
-5 fF of wire each, loads every row with 16 cells whose read devices sink
-about 65 uA each (gate at 1.2 V, drain at vdd), and loads the replica rows with
-20 cells.
+figure comes from the schematic netlist with estimated wire loads, in the
+runs of ``signoff sim signoff/kaplinestore.toml decoder --corner C``, one for
+each corner. wrep, which the decoder drives, is loaded with the input
+inverter of kls_replica and 15 fF of wire. The testbench drives addr_q, rd
+and wr from sky130_fd_sc_hd__dfrtp_1 flops with 5 fF of wire each, loads
+every row with 16 cells whose read devices sink about 65 uA each (gate at
+1.2 V, drain at vdd), and loads the replica rows with 20 cells.
 
-=============== ====== ====== ====== ====== ====== =================================
+=============== ====== ====== ====== ====== ====== ==========================================
 Figure          tt     ss     ff     sf     fs     Definition
-=============== ====== ====== ====== ====== ====== =================================
-wwl_delay_ns    0.80   1.19   0.64   0.97   0.99   clk rising to wwl past vdd + 1 V
-rwl_delay_ns    1.01   1.33   0.89   1.23   1.13   clk rising to rwl_b below vdd/2
-rwl_rise_mv     24.6   24.3   29.1   30.1   23.0   selected rwl_b above 0 V while sinking
+=============== ====== ====== ====== ====== ====== ==========================================
+wwl_delay_ns    0.80   1.17   0.64   0.98   0.97   clk rising to wwl past vdd + 1 V
+rwl_delay_ns    0.75   1.13   0.57   0.90   0.93   clk rising to rwl_b below vdd/2
+rwl_rise_mv     24.5   24.3   28.5   30.3   22.8   selected rwl_b above 0 V while sinking
 release_ns      0.37   0.54   0.30   0.45   0.44   rel rising to rwl_b above vdd/2
-glitch_mv       2.0    1.2    3.8    2.5    1.4    largest excursion of an unselected wordline
-wwlr_fall_ns    0.72   0.89   0.67   0.87   0.77   clk rising to wwlr below vdd/2
-=============== ====== ====== ====== ====== ====== =================================
+glitch_mv       2.2    1.6    3.2    2.5    1.8    largest excursion of an unselected wordline
+wwl_fall_ns     0.96   1.24   0.86   1.17   1.11   clk falling to wwl below vwl/2
+replica_skew_ns 0.15   0.29   0.10   0.23   0.14   replica 1 write time against a data 1
+thin_max_v      1.93   1.85   2.13   1.83   1.78   largest voltage across a thin device
+=============== ====== ====== ====== ====== ====== ==========================================
+
+The replica 1 is written 0.10 to 0.29 ns shorter than a data 1. This holds
+the replica storage node within 25 mV of a data 1 at every corner in the
+column bench (design failures, item 22).
 
 The write wordline must pass vdd + 1 V within 1.2 ns of clk. At ss it does so
-with 12 ps to spare, and the figure rises by about 50 ps for every further
+with 33 ps to spare, and the figure rises by about 50 ps for every further
 5 fF on each flop output, so the control block must sit beside the decoder.
 
 6. Power
 ========
 
-With the decoder on its own supplies in the same testbench at tt, one cycle
-costs 10.1 pJ in a write (8.0 pJ from vwl), 8.9 pJ in a read (5.3 pJ from vwl)
-and 7.6 pJ in an idle cycle (5.3 pJ from vwl). The write replica, which
-rewrites 20 cells in every cycle, accounts for about 3.9 pJ of the vwl share.
-The figures are from the schematic and were not run at other corners.
+The decoder takes 0.55 mW of the macro's power at tt, 0.33 mW from vdd and
+0.21 mW from vwl. The block-by-block breakdown and the decoder's own split
+are given in the power section of this datasheet.
 
-7. Schematic
+7. Thin-oxide stress
+====================
+
+Every thin-oxide device (nfet_01v8 and pfet_01v8) of the decoder is held to
+the kit's rating for the 1.8 V FETs, 1.95 V between any two terminals
+(SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET and 1.8V
+PMOS FET, Operating Voltages where SPICE models are valid: V_DS 0 to
+1.95 V, V_GS 0 to 1.95 V, V_BS +0.3 to -1.95 V). The decoder testbench keeps
+every node and benches/decoder_post.py takes the largest difference between
+any two terminals of each device over the whole run (thin_max_v), and how far
+it exceeds the corner's vdd (thin_over_vdd_mv).
+
+The following table gives the largest voltage across any thin device in the
+decoder testbench runs of section 5, with the device and the terminal pair.
+
+====== ============ ================ ====== ============================
+Corner thin_max_v   thin_over_vdd_mv Pair   Device
+====== ============ ================ ====== ============================
+tt     1.927 V      127              ds     xnc8, wle delay chain
+ss     1.847 V      227              ds     xpd6.xn1, predecoder wle
+ff     2.131 V      151              ds     xrow10.xn1, read row gate
+sf     1.828 V      208              ds     xpd6.xn1, predecoder wle
+fs     1.782 V      162              ds     xnc6, wle delay chain
+====== ============ ================ ====== ============================
+
+At ff the core supply is 1.98 V, above the rating, so every device across
+vdd reads at least 1.98 V there and the row cannot be met at that corner.
+Fast edges add 151 mV more on the read row gates and on the testbench's kit
+flop outputs. At the other corners the margin is set by the NAND stacks,
+whose inner nodes are held or loaded as described in section 1, and by
+overshoot in the wle delay chain (design failures, item 21).
+
+8. Schematic
 ============
 
 The schematic is cells/kls_decoder.sp, with estimated wire loads on the
-predecoder, enable, foot and reset lines. The write path of one row is shown
+predecoder, write, enable and reset lines. The write path of one row is shown
 below. The read path is a three-input NAND, an inverter and the RWL driver.
 
 ::
@@ -169,6 +226,6 @@ below. The read path is a three-input NAND, an inverter and the RWL driver.
                         |
                 pa ----| 10 / 0.15
                         |
-                pb ----| 10 / 0.15
+                pw ----| 10 / 0.15
                         |
-                       foot (shared, vss in write cycles, vdd otherwise)
+                       vss

@@ -97,11 +97,31 @@ Fix: the column bench drives the core through kls_decoder. The gap is now
 =======================
 
 The power bench gave 1.77 mW at tt against 1 mW (0.99 mW from vdd and
-0.78 mW from vwl). This is not fixed yet.
+0.78 mW from vwl).
 
-Cause: the decoder takes about 0.95 mW by itself. Its level shifters,
-clock-driven row reset and the replica rewrite switch the vwl rail every
+Cause: the decoder took about 0.95 mW by itself. Its level shifters,
+clock-driven row reset and the replica rewrite switched the vwl rail every
 cycle, and each stored-1 bitline is discharged almost to 0 V before rel.
+
+Attempts, each from ``signoff sim signoff/kaplinestore.toml power --corner
+tt`` on the extracted core:
+
+- The vwl nodes were moved to write cycles only, the row reset gated by its
+  own wwl and the write replica row halved. The bench gave 1.138 mW (vdd
+  0.927 mW, vwl 0.211 mW).
+- A per-block breakdown (doc/power.rst) showed 0.035 mW in the switched foot
+  of the level shifters. Four write predecoder gates in its place, fed from
+  the literals, loaded the flops and the wle chain and put wwl_delay at 1.213
+  to 1.245 ns at ss (decoder bench), so they were withdrawn before a power
+  run.
+- The foot was replaced by write lines driven from the pb predecoders with
+  their pull-up on wen, and the thin-device fixes of item 21 were added. The
+  bench gave 1.173 mW (vdd 0.959 mW, vwl 0.214 mW). The foot's share is gone,
+  but the wen driver, the replica window capacitors and the inner-node
+  keepers and capacitors cost about 0.035 mW.
+
+The rest of the excess lies outside the decoder (doc/power.rst, section 4),
+so the row stays pending at 1.173 mW.
 
 9. Sense decision slow at ss
 ============================
@@ -115,7 +135,7 @@ chain.
 10. Output detection late at ss
 ===============================
 
-At ss and 0 C, |Vtp| is about 1 V, so weak pull-up detectors and a NAND SR
+At ss and 0 C, the pMOS threshold is about -1 V, so weak pull-up detectors and a NAND SR
 latch switched only below about 0.5 V and added 250 ps.
 
 Fix: detectors with strong pull-ups, an SR latch set by nFETs, and done
@@ -204,3 +224,60 @@ Cause: ngspice takes the print step as its largest time step, so 20 ps over
 
 Fix: KLU, the default reltol and a 100 ps print step. One run at tt now
 takes about 9 minutes of one core, with the same bits, access and margins.
+
+21. Thin devices past their rating
+==================================
+
+The decoder bench gave 2.21 V at tt across xdec.xpd2.xn1 (drain to source)
+against the kit's 1.95 V, and 2.0 V at ss across the replica delay lines.
+
+Cause: three mechanisms. When the lower inputs of a NAND stack fall while
+the device above is off, their channel charge is left on the isolated inner
+node, which falls to about -0.45 V, where its junction clamps it, while the
+output sits at vdd. The predecoder gates, the read row gates and the row
+level-shifter pair did this, the pair once its shared foot returned to vdd.
+The foot's falling edge also pulled every pb line below 0 V while the line
+driver's input rose above vdd. Finally, the replica delay lines were chains
+of 1 um inverters driving each other's large gates, and their nodes swung
+0.35 V past the rails.
+
+Fixes, each checked with ``signoff sim signoff/kaplinestore.toml decoder``:
+
+- Each replica window is one capacitor node (5 x 5 um MIM) pulled down by a
+  0.42/1 um nFET and read by a small inverter. ss went from 2.0 V to 1.943 V.
+- The foot is gone. The pair's lower device takes a write line pw, driven
+  from the pb predecoder with its pull-up on wen, so it stays at 0 V in reads.
+- The inner node under wle in every predecoder gate is held at 0 V by a
+  1 um nFET while wle is low, the read row gate's two inner nodes carry a
+  15 fF MIM each, and the pMOS inner node of the rst gate carries a 10 fF MIM.
+
+Moving the early-off input to the bottom of each stack was tried first. It
+pushed the read row gate to 2.30 V at tt, because unselected rows keep the
+top device off, and it slowed wwl at ss, so it was withdrawn. MIMs on the
+predecoder inner nodes slowed wwl to 1.243 ns at ss and were replaced by
+the keeper.
+
+After the fixes the bench gives 1.927 V at tt, 1.847 V at ss, 1.828 V at sf
+and 1.782 V at fs. At ff it gives 2.131 V: vdd is 1.98 V there, above the
+rating, and fast edges add 151 mV (thin_over_vdd_mv) on the read row gates
+and on the kit flop outputs of the bench.
+
+22. Replica written longer than a data 1
+========================================
+
+The column bench, read with the extracted core's node names, put the replica
+storage node 26 mV above a data 1 at tt and 33 mV above at ff, against 30 mV.
+The decoder bench gave replica_skew_ns 0.21 ns at tt and 0.29 ns at ss.
+
+Cause: the window that empties the replica and the window that ends its
+write were two long-inverter chains driven by different edges, so the replica
+1 was written about 0.2 ns longer than the data 1.
+
+Fix: both windows use the same capacitor stage (item 21), and the end window
+has the smaller capacitor (4.4 against 5 um square), because the replica
+reset also passes rstr. With equal capacitors the replica was written about
+85 ps longer than a data 1 at every corner and sat 32 mV above it at ff. Now
+it is written 0.10 to 0.29 ns shorter (replica_skew_ns, decoder bench), and
+the column runs of ``signoff sim signoff/kaplinestore.toml column --corner C
+--samples 0``, read with the extracted names, put it at +6.3 mV (tt),
+-24.5 mV (ss), +23.2 mV (ff), -23.4 mV (sf) and +9.4 mV (fs) from a data 1.
