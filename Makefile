@@ -101,16 +101,18 @@ macro-tt: layout
 
 # Each writes its table into build/sweeps/NAME/spec; doc/sweeps.rst records
 # the results.
+SWEEP_JOBS ?= 2
+
 margin-100: layout
-	signoff sim signoff/kaplinestore.toml column --corner ss,fs --samples 100 \
+	signoff sim signoff/kaplinestore.toml column --corner ss,fs --samples 100 -j $(SWEEP_JOBS) \
 		--out build/sweeps/margin-100
 
 crossings: layout
 	signoff sim sweeps/crossings.toml column decoder offset stopped \
-		--corner ss_hot,ff_low,ss_rc_low,ff_rc_high --samples 0 --out build/sweeps/crossings
+		--corner ss_hot,ff_low,ss_rc_low,ff_rc_high --samples 0 -j $(SWEEP_JOBS) --out build/sweeps/crossings
 
 stopped-clock: layout
-	signoff sim sweeps/crossings.toml stopped --corner tt,ss,ff,sf,fs \
+	signoff sim sweeps/crossings.toml stopped --corner tt,ss,ff,sf,fs -j $(SWEEP_JOBS) \
 		--out build/sweeps/stopped-clock
 
 sweeps: margin-100 crossings stopped-clock

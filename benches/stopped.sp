@@ -19,34 +19,35 @@ vground  vss         0           0
 * -----------------------------------------------------------------------------
 
 * Rising clock edges at 2, 12, 22 and 32 ns, then low from 37 to 142 ns, then
-* edges at 142 and 152 ns. Word 3 takes 0xAAAA and word 4 0x5555 at 12 and
-* 22 ns, word 3 is read at 32 ns, and words 4 and 3 after the stop.
+* edges at 142 and 152 ns. Word 3 takes 0xAAAA at 12 ns and is read at 22 ns.
+* Word 4 takes 0x5555 at 32 ns, the last cycle before the stop, because only a
+* write moves wwlr. Words 4 and 3 are read after the stop.
 vs_clk   s_clk    0  pwl(0 {vdd} 1.95n {vdd} 2.05n 0 6.95n 0 7.05n {vdd} 11.95n {vdd} 12.05n 0 16.95n 0 17.05n {vdd}
 + 21.95n {vdd} 22.05n 0 26.95n 0 27.05n {vdd} 31.95n {vdd} 32.05n 0 36.95n 0 37.05n {vdd}
 + 141.95n {vdd} 142.05n 0 146.95n 0 147.05n {vdd} 151.95n {vdd} 152.05n 0 156.95n 0 157.05n {vdd})
 vs_rst_n s_rst_n  0  pwl(0 {vdd} 0.95n {vdd} 1.05n 0)
 vs_csb   s_csb    0  pwl(0 0 2.25n 0 2.35n {vdd})
-vs_web   s_web    0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
-vs_addr0 s_addr0  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd} 22.25n {vdd} 22.35n 0 32.25n 0 32.35n {vdd} 142.25n {vdd} 142.35n 0)
-vs_addr1 s_addr1  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd} 22.25n {vdd} 22.35n 0 32.25n 0 32.35n {vdd} 142.25n {vdd} 142.35n 0)
-vs_addr2 s_addr2  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0 22.25n 0 22.35n {vdd} 32.25n {vdd} 32.35n 0 142.25n 0 142.35n {vdd})
+vs_web   s_web    0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0 22.25n 0 22.35n {vdd} 32.25n {vdd} 32.35n 0)
+vs_addr0 s_addr0  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd} 142.25n {vdd} 142.35n 0)
+vs_addr1 s_addr1  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd} 142.25n {vdd} 142.35n 0)
+vs_addr2 s_addr2  0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0 142.25n 0 142.35n {vdd})
 vs_addr3 s_addr3  0  {vdd}
-vs_din0  s_din0   0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din1  s_din1   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
-vs_din2  s_din2   0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din3  s_din3   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
-vs_din4  s_din4   0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din5  s_din5   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
-vs_din6  s_din6   0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din7  s_din7   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
-vs_din8  s_din8   0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din9  s_din9   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
-vs_din10 s_din10  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din11 s_din11  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
-vs_din12 s_din12  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din13 s_din13  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
-vs_din14 s_din14  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0)
-vs_din15 s_din15  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd})
+vs_din0  s_din0   0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din1  s_din1   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_din2  s_din2   0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din3  s_din3   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_din4  s_din4   0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din5  s_din5   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_din6  s_din6   0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din7  s_din7   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_din8  s_din8   0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din9  s_din9   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_din10 s_din10  0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din11 s_din11  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_din12 s_din12  0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din13 s_din13  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_din14 s_din14  0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_din15 s_din15  0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
 
 xiclk   s_clk    vss vss vdd vdd  clk    sky130_fd_sc_hd__inv_8
 xirst   s_rst_n  vss vss vdd vdd  rst_n  sky130_fd_sc_hd__inv_2
@@ -125,7 +126,8 @@ cl15   dout15  0  20f
 .control
 set num_threads=1
 run
-meas tran wwlr_end when v(xmacro.wwlr)=1.0 fall=last from=37n to=141n
+meas tran wwlr_end when v(xmacro.wwlr)=1.0 fall=1 from=32n to=141n
+meas tran wwlr_stopped max v(xmacro.wwlr) from=60n to=141n
 meas tran sae_rise when v(xmacro.sae)={vdd_volts / 2} rise=1 from=142n to=147n
 meas tran ref_at find v(xmacro.ref) at=sae_rise
 meas tran one_at find v(xmacro.rbl0) at=sae_rise
@@ -146,7 +148,8 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   unlet level
 end
 let wwlr_ns = (wwlr_end - 37n) * 1e9
-echo "wwlr ends $&wwlr_ns ns after the clock stopped"
+echo "wwlr_end_ns = $&wwlr_ns"
+echo "wwlr_stopped_v = $&wwlr_stopped"
 echo "bits_correct = $&bits"
 echo "margin_mv = $&margin"
 .endc
