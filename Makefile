@@ -107,9 +107,17 @@ margin-100: layout
 	signoff sim signoff/kaplinestore.toml column --corner ss,fs --samples 100 -j $(SWEEP_JOBS) \
 		--out build/sweeps/margin-100
 
+CROSSINGS := ss_hot,ff_low,ss_rc_low,ff_rc_high
+
+# The offset row is a sigma, which --samples 0 would drop without a word, so
+# the offset bench runs on its own with the row's samples.
 crossings: layout
-	signoff sim sweeps/crossings.toml column decoder offset stopped \
-		--corner ss_hot,ff_low,ss_rc_low,ff_rc_high --samples 0 -j $(SWEEP_JOBS) --out build/sweeps/crossings
+	status=0; \
+	signoff sim sweeps/crossings.toml column decoder stopped --corner $(CROSSINGS) \
+		--samples 0 -j $(SWEEP_JOBS) --out build/sweeps/crossings || status=1; \
+	signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) \
+		-j $(SWEEP_JOBS) --out build/sweeps/crossings-offset || status=1; \
+	exit $$status
 
 stopped-clock: layout
 	signoff sim sweeps/crossings.toml stopped --corner tt,ss,ff,sf,fs -j $(SWEEP_JOBS) \
