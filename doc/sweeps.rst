@@ -34,7 +34,7 @@ ff_rc_high   ff      1.98 V 85 C   high     3.6 V    fast transistors, slow pass
 ============ ======= ====== ====== ======== ======== ==============================
 
 Slow and cold is the ss sign-off corner itself (1.62 V, 0 C), so it is covered
-by the stopped-clock and margin sweeps.
+by the stopped-clock sweep and the ss half of the margin sweep.
 
 2. Clock stopped low
 ====================
@@ -232,15 +232,36 @@ A first run of one corner with two samples timed the column bench.
        --out build/sweeps/margin-estimate
 
 Its four runs (nominal, vdd 1.98 V and two samples) took 139 s of wall time
-at -j 2, about 35 s of wall time each. make margin-100 makes 204 runs (100
-samples, the nominal run and the 1.98 V run at each of ss and fs), so it was
-estimated at about 118 minutes at -j 2 and was not run in full. The same
-corrected post script as in section 3.1 was used.
+at -j 2, about 35 s each. make margin-100 makes 204 runs (100 samples, the
+nominal run and the 1.98 V run at each of ss and fs), which was estimated at
+about 118 minutes at -j 2. The target was therefore not run, and the ss half
+was run on its own with the following command.
 
-The two samples gave a margin of 232.8 and 236.2 mV against 236.9 mV
-without mismatch, and the nominal run met kick (5.05 mV), replica_match
-(20.0 mV) and replica_high_vdd (236.0 mV). The 1.98 V run printed a kick of
-117.1 mV and a replica offset of 36.7 mV, which no row judges there.
+.. code-block:: text
+
+   signoff sim signoff/kaplinestore.toml column --corner ss --samples 100 -j 2 \
+       --out build/sweeps/margin-100-ss
+
+It took 2964 s of wall time (5428 core-seconds), so the fs half will take
+about as long. Both runs used the corrected post script of section 3.1. The
+results at ss are listed in the following table.
+
+================ =================================== ============== ======
+Row              Figure                              Limit          Result
+================ =================================== ============== ======
+margin_mismatch  220.5 mV, lowest of 100 (sample 86) at least 80 mV met
+kick             5.05 mV                             at most 20 mV  met
+replica_match    20.0 mV                             at most 30 mV  met
+replica_high_vdd 236.0 mV                            at least 80 mV met
+================ =================================== ============== ======
+
+The 100 margins have a mean of 236.7 mV and a sigma of 5.9 mV, so the
+lowest sample lies 2.7 sigma below the mean and the limit about 26 sigma
+below it. The replica offset, which replica_match judges only without
+mismatch, has a mean of 20.1 mV and a sigma of 5.2 mV over the samples, and
+2 of the 100 samples exceed 30 mV (highest 35.4 mV). The 1.98 V run printed
+a kick of 117.1 mV and a replica offset of 36.7 mV, which no row judges
+there. The fs half has not been run.
 
 5. Where the blocks stop working
 ================================
@@ -259,10 +280,13 @@ here.
   transistors, for example more private-node capacitance against the pair's
   gate charge, or isolation that is complete before the tail conducts.
 * Replica level (kls_decoder write replica and kls_replica). The replica 1
-  ends 29 mV above a data 1 at ss_hot and 44 mV at ff_rc_high, and up to
-  53 mV in the 1.98 V runs. The replica is written for a longer time or loses
-  less to the wwl fall than a data cell, and the gap grows with vdd. The mend
-  is a replica write whose end tracks the data row's end at 1.98 V.
+  ends 29 mV above a data 1 at ss_hot and 44 mV at ff_rc_high, up to 53 mV
+  in the 1.98 V runs, and above 30 mV in 2 of 100 mismatch samples at ss.
+  Part of the gap can come from the column bench itself, where the data
+  cell is written one cycle before the replica and so droops for 10 ns
+  longer. The rest points to a replica write that ends later, or loses less
+  to the wwl fall, than a data write at high vdd, and the mend is a replica
+  write whose end tracks the data row's at 1.98 V.
 * Thin-oxide stress in the decoder. Internal nodes of the predecoder stacks
   undershoot vss when both literals fall with wle low, and the first stage of
   the rst delay line overshoots vdd. A stack ordered so that no node is left
