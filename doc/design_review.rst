@@ -57,12 +57,11 @@ The table below lists every finding.
      - A replica held at a static level misses the wwl step of a real 1,
        passes 1.9 times its current and leaves about 15 mV of stored-1 margin.
      - Serious
-     - The replica cells are rewritten in every clock-low phase through a copy
-       of a row's level shifter and driver (wwlr), after being emptied
-       (finding R2-1).
+     - The replica cells are emptied and rewritten in every write cycle
+       through a half-width copy of a row's level shifter and driver (wwlr),
+       for as long as the data wwl is up (findings R2-1 and FR-8).
      - project row replica_match (column.replica_offset_mv, at most
-       30 mV), 1 to 19 mV at ss, tt and ff, 24 mV at fs, pending at sf with
-       38 mV; margin_one
+       30 mV, every corner); margin_one
    * - DR-6
      - The kit's section sf is fast nMOS with slow pMOS, so the first corners
        put the level shifter's worst conditions on its easiest skew.
@@ -97,8 +96,7 @@ The table below lists every finding.
        and the checkerboard toggles every wbl, about 0.43 mW.
      - Moderate
      - Early release of the read wordlines.
-     - power row, pending: 1.77 mW at tt, most of it in the decoder's vwl
-       level shifters and the replica rewrite
+     - power row, pending (see FR-1)
    * - DR-11
      - Reads that carry the same data as the one before, and the first read
        after reset, have no output edge, so a crossing count pairs reads with
@@ -124,9 +122,10 @@ The table below lists every finding.
        inversion to near vdd, far above a data cell written once, so the
        reference falls too fast and sae fires early.
      - Serious
-     - The replica is emptied at the start of every clock-low phase and then
-       written once, so every read sees a 1 written once from 0. The write
-       request wrep is bounded in time for a clock stopped low (finding S-2).
+     - The replica is emptied by wrep at the start of every write and then
+       written once, so every read sees a 1 written once from 0, like the
+       weakest data 1. No replica write happens in a read or while the clock
+       stands low (finding S-2).
      - column.replica_offset_mv; project row replica_high_vdd
        (column.margin_mv at ss with vdd 1.98 V and vwl 3.0 V)
    * - R2-2
@@ -147,8 +146,10 @@ The table below lists every finding.
      - With the clock stopped low, wwlr stays high and the replica 1 climbs
        towards vdd.
      - Serious
-     - wrep ends the replica rewrite at the rising clock edge or after 10 to
-       13 ns, from a timer that recovers within any clock-high phase.
-     - column bench through kls_decoder at every corner; the timer alone
-       was run in a scratch deck at five corners. The retention bench drives
-       wwlr from the bench and does not cover it
+     - The replica is now written only in write cycles, from the same row
+       select and reset as the data row, so wwlr falls 2.2 to 3.8 ns after
+       the clock edge and stays low through a stopped clock. The timer is
+       gone.
+     - stopped-clock bench (stopped_read, stopped_margin) at the five
+       corners and the four crossings, recorded outside CI in the sweeps
+       section
