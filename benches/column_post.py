@@ -10,12 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from kls import bench, column, wave  # noqa: E402
 
-# Two reads of the deck: row 0 (0xAAAA) from 22 ns, row 1 (0x5555) from 32 ns
-READS = [column.Read(22e-9, 32e-9, 0xAAAA), column.Read(32e-9, 41.9e-9, 0x5555)]
-CELL = "v(xcore.xarray.xc0_1.sn)"
-REPLICA = "v(xcore.xreplica.xref0.sn)"
+# Two reads of row 0: 0xAAAA from 12 ns, 0x5555 from 32 ns
+READS = [column.Read(12e-9, 22e-9, 0xAAAA), column.Read(32e-9, 41.9e-9, 0x5555)]
+CELL = "v(xcore.xarray_xc0_1_sn)"
+REPLICA = "v(xcore.xreplica_xref0_sn)"
 AFTER_WRITE = 12e-9
-BEFORE_READ = 23e-9
+BEFORE_READ = 13e-9
+# every column decides well within this after sae
+DECISION_WINDOW = 1e-9
 
 
 def main():
@@ -32,9 +34,11 @@ def main():
         replica_held = wave.value_at(time, replica, BEFORE_READ)
         sampled = column.sampled_margin(waves, READS, result.enable_times,
                                         "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
-        kick = column.private_kick(waves, READS, result.enable_times,
-                                   "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)", vdd,
-                                   ("v(xsense{bit}.orbl)", "v(xsense{bit}.oref)"))
+        private = ("v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
+        outputs = ("v(xsense{bit}.orbl)", "v(xsense{bit}.oref)")
+        kick = column.private_kick(waves, READS, result.enable_times, *private, vdd, outputs)
+        kick_decision = column.private_kick(waves, READS, result.enable_times, *private, vdd,
+                                            outputs, window=DECISION_WINDOW)
     except wave.WaveError as error:
         sys.exit(f"column_post: {error}")
 
@@ -43,6 +47,7 @@ def main():
     print(f"margin_zero_mv = {result.margin_zero_v * 1e3:.2f}")
     print(f"sampled_margin_mv = {sampled * 1e3:.2f}")
     print(f"kick_mv = {abs(kick) * 1e3:.2f}")
+    print(f"kick_decision_mv = {abs(kick_decision) * 1e3:.2f}")
     print(f"line_kick_mv = {abs(result.line_kick_v) * 1e3:.2f}")
     print(f"sn_written_v = {written:.4f}")
     print(f"sn_held_v = {held:.4f}")

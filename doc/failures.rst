@@ -204,3 +204,53 @@ Cause: ngspice takes the print step as its largest time step, so 20 ps over
 
 Fix: KLU, the default reltol and a 100 ps print step. One run at tt now
 takes about 9 minutes of one core, with the same bits, access and margins.
+
+21. Column post script on the drawn core
+========================================
+
+The first column run on the drawn core (``signoff sim
+signoff/kaplinestore.toml column --corner tt``) gave no figure: the post
+script asked for v(xcore.xarray.xc0_1.sn), which is not in the raw file.
+
+Cause: the extracted core is flat, so its inner nets are named
+xarray_xc0_1_sn and xreplica_xref0_sn inside xcore.
+
+Fix: the post script reads the flat names. The deck keeps the hierarchical
+form, which signoff rewrites.
+
+22. Latch inputs collapse as the tail turns on
+==============================================
+
+The column bench on the drawn core gave kick_mv of 29.8 at tt and 181.3 at
+ff (nominal runs). The kick row stops at 100 ps after sae, so it hides most
+of the loss. Carried on to the decision, the latch input difference fell by
+272 mV at tt, 258 mV at ss and 282 mV at ff, from about 380 mV to 95 mV in a
+stored-1 read at tt.
+
+Cause: the private nodes float while the tail falls from about 1.5 V to
+ground. Each input device then forms its channel from its own gate's charge,
+in proportion to the gate's overdrive, so both gates fall by about 0.9 V and
+their difference shrinks to the ratio of the fixed node capacitance to the
+whole. The drain of the stronger side falls first and pulls its own gate
+further through the overlap.
+
+Fix: a dummy copy of each input device with its channel on en, and a 6 fF
+MIM capacitor from each drain to the opposite gate. The steps were scratch
+runs of the column bench at ff, nominal, with the drawn core.
+
+* Dummies of 13.4/0.15 um on the old en driver: kick 12.6 mV, but en slowed
+  so much that the dummies released their charge about 60 ps before the
+  tail fell. The gates rose to 2.5 V and the difference dipped by 80 mV
+  before it recovered.
+* Dummies of 9/0.15 um on the old en driver: kick 35.8 mV.
+* Dummies on their own inverter from saeb (2 to 6 um pFET): kick 70 to
+  80 mV, now with the dummies late.
+* Dummies on en with a 10/5 um en driver and a 3.36/1.68 um saeb driver:
+  60.1 mV. The remaining dip came from the drain that falls first.
+* The same with 3 fF and 6 fF capacitors from each drain to the opposite
+  gate: 30.3 mV and 13.7 mV. With 6 fF the difference stayed within 16 mV of
+  its sampled value up to the decision.
+
+The kit MIM of 1.6 x 1.6 um gave 12.9 mV at ff (15.9 mV up to the decision).
+The cost is about 17 fF more on each private node while it tracks its line,
+which slows ref and lowers margin_zero (section 6 of the sense path).

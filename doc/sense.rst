@@ -17,12 +17,23 @@ While sae is low the two input switches (pFETs, gate on sae) connect rbl and
 ref to two private nodes, the gates of the input pair, and the latch is held
 in reset. As sae rises the switches open first, so that each sample is held
 on its own node, and two inverter stages later the tail turns on. The kick of
-the input pair lands on the private nodes, which are equal on both sides,
-and not on ref, which carries 16 such inputs. A stored 1 discharges rbl, so
-dout is 1 when rbl is below ref. The latch outputs rest high and one of them
-falls on a decision. Inverters with a raised threshold detect the fall, set
-the SR latch and raise done. done is sae AND a decision, so it is low
-whenever sae is low.
+the input pair lands on the private nodes and not on ref, which carries 16
+such inputs. A stored 1 discharges rbl, so dout is 1 when rbl is below ref.
+The latch outputs rest high and one of them falls on a decision. Inverters
+with a raised threshold detect the fall, set the SR latch and raise done.
+done is sae AND a decision, so it is low whenever sae is low.
+
+The private nodes float while the tail falls, and each input device then
+draws its channel charge from its own gate, in proportion to that gate's
+overdrive. Without a remedy both gates fall by about 0.9 V and their
+difference shrinks to a third of the sampled one before the latch decides.
+Two measures cancel this kick. A dummy copy of each input device sits on
+its private node with its channel on en. It is inverted while en is low and
+returns its channel charge to the gate as en rises, in step with the charge
+that the input device draws. A 6 fF MIM capacitor from each drain of the
+pair to the opposite gate cancels the overlap charge of the drain that
+falls first. en is driven by a larger inverter than before, so that the
+release of the dummies and the fall of the tail stay close together.
 
 kls_saegen raises sae on trip while clk is high. Once all 16 done are high it
 sets a finish latch, which ends sae and raises rel. The finish latch is
@@ -186,17 +197,18 @@ time-dependent stochastic transistor aging (section II) and of the journal
 paper on NBTI and HCI with process variation in a comparator (sections II
 and III).
 
-The aging bench (``benches/aging.py``, a command bench) first runs a stress
-transient of four 100 MHz cycles of kls_saegen with two kls_sense, once with
-a stored 1 and once with a stored 0 read in every cycle, and takes each
-device's duty and \|Vgs\| from the last cycle. The second kls_sense reads a
-stored 0, the slower decision, and ends the sae pulse for the 14 columns that
-are not simulated. rbl and ref are budget waveforms, not the column: they
-start to fall 1.2 ns after clk, stand 450 mV and 150 mV below vdd at trip
-(2.4 ns) and are released at 3.2 ns. Each line is driven through 1 kOhm onto
-its estimated capacitance (rbl 30 fF, ref 190 fF with the 14 sense inputs
-that are not simulated), and sae carries 100 fF for their sae inputs. The
-bench then raises each device's \|Vth\| by 5 mV
+The aging bench (``benches/aging.py``, a command bench) first runs the column
+at the same corner inside the same command: the core, its decoder, kls_saegen
+and 16 kls_sense, with row 0 written once (1 in even columns, 0 in odd ones)
+and then read in every cycle. The last read gives the waveforms of a stored-1
+rbl, a stored-0 rbl, ref and trip. The bench then runs a stress transient of
+four 100 MHz cycles of kls_saegen with two kls_sense, once with a stored 1
+and once with a stored 0 read in every cycle, and takes each device's duty
+and \|Vgs\| from the last cycle. Each cycle repeats the column's waveforms,
+with rbl and ref driven through 100 Ohm onto 30 fF and 190 fF and trip
+through 500 Ohm. The second kls_sense reads the other value and ends the sae
+pulse together with the first, and sae carries 100 fF for the 14 columns
+that are not simulated. The bench then raises each device's \|Vth\| by 5 mV
 in turn, with a source in series with its gate in a renamed copy of the cell,
 and finds the change of offset by bisection. The nominal run and every
 shifted run share one bisection grid of 40 mV halved 14 times, so a device

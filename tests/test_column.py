@@ -2,12 +2,16 @@
 # test_column.py    margins and kick on synthetic bitlines
 # =============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from kls import column, wave
 
 VDD = 1.8
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def bitlines(kick_on_ref=0.0, margins=(0.3, 0.15), slope=0.5e9):
@@ -122,3 +126,19 @@ def test_private_kick_stops_at_the_decision():
     waves["v(xsense1.oref)"] = np.full_like(time, VDD)
     with pytest.raises(wave.WaveError):
         column.private_kick(waves, [read], result.enable_times, *names, VDD, outputs)
+
+
+def test_background_holds_every_unselected_cell_once():
+    deck = (ROOT / "benches" / "column.sp").read_text()
+    start = deck.index("\n.ic")
+    block = deck[start:deck.index("\n\n", start)]
+    cells = re.findall(r"v\(xcore\.xarray\.xc(\d+)_(\d+)\.sn\)=\{vone\}", block)
+    expected = {(str(row), str(column)) for row in range(1, 16) for column in range(16)}
+    assert len(cells) == len(expected)
+    assert set(cells) == expected
+
+
+def test_post_reads_the_extracted_names():
+    post = (ROOT / "benches" / "column_post.py").read_text()
+    for name in re.findall(r'"v\((xcore[^)]*)\)"', post):
+        assert name.count(".") == 1, name
