@@ -25,10 +25,10 @@ xiclk   s_clk     vss vss vdd vdd  clk       sky130_fd_sc_hd__inv_8
 * Registered controls, changing 0.3 ns after each edge like the flops
 * -----------------------------------------------------------------------------
 
-* row 0 written with 0xAAAA and read, then written with 0x5555 and read
-vs_wr     s_wr     0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 12.25n 0 12.35n {vdd} 22.25n {vdd} 22.35n 0 32.25n 0 32.35n {vdd})
-vs_rd     s_rd     0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0 22.25n 0 22.35n {vdd} 32.25n {vdd} 32.35n 0)
-vs_addr0  s_addr0  0  {vdd}
+* writes to rows 0 and 1, then reads of rows 0 and 1
+vs_wr     s_wr     0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0 22.25n 0 22.35n {vdd})
+vs_rd     s_rd     0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
+vs_addr0  s_addr0  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0 22.25n 0 22.35n {vdd} 32.25n {vdd} 32.35n 0)
 xiwr    s_wr      vss vss vdd vdd  wr        sky130_fd_sc_hd__inv_2
 xird    s_rd      vss vss vdd vdd  rd        sky130_fd_sc_hd__inv_2
 xia0    s_addr0   vss vss vdd vdd  addr_q0   sky130_fd_sc_hd__inv_2
@@ -45,55 +45,55 @@ xdecoder clk rd wr rel addr_q0 vss vss vss
 + rwlr_b wwlr wrep vdd vwl vss kls_decoder
 
 * -----------------------------------------------------------------------------
-* Write data through the write drivers (0xAAAA, then 0x5555)
+* Write data through the write drivers (row 0 0xAAAA, row 1 0x5555)
 * -----------------------------------------------------------------------------
 
-vs_din0   s_din0    0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din0   s_din0    0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid0    s_din0    vss vss vdd vdd  din_q0    sky130_fd_sc_hd__inv_2
 xwdrv0    din_q0     wbl0     vdd  vss  kls_wdrv
-vs_din1   s_din1    0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din1   s_din1    0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid1    s_din1    vss vss vdd vdd  din_q1    sky130_fd_sc_hd__inv_2
 xwdrv1    din_q1     wbl1     vdd  vss  kls_wdrv
-vs_din2   s_din2    0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din2   s_din2    0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid2    s_din2    vss vss vdd vdd  din_q2    sky130_fd_sc_hd__inv_2
 xwdrv2    din_q2     wbl2     vdd  vss  kls_wdrv
-vs_din3   s_din3    0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din3   s_din3    0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid3    s_din3    vss vss vdd vdd  din_q3    sky130_fd_sc_hd__inv_2
 xwdrv3    din_q3     wbl3     vdd  vss  kls_wdrv
-vs_din4   s_din4    0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din4   s_din4    0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid4    s_din4    vss vss vdd vdd  din_q4    sky130_fd_sc_hd__inv_2
 xwdrv4    din_q4     wbl4     vdd  vss  kls_wdrv
-vs_din5   s_din5    0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din5   s_din5    0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid5    s_din5    vss vss vdd vdd  din_q5    sky130_fd_sc_hd__inv_2
 xwdrv5    din_q5     wbl5     vdd  vss  kls_wdrv
-vs_din6   s_din6    0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din6   s_din6    0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid6    s_din6    vss vss vdd vdd  din_q6    sky130_fd_sc_hd__inv_2
 xwdrv6    din_q6     wbl6     vdd  vss  kls_wdrv
-vs_din7   s_din7    0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din7   s_din7    0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid7    s_din7    vss vss vdd vdd  din_q7    sky130_fd_sc_hd__inv_2
 xwdrv7    din_q7     wbl7     vdd  vss  kls_wdrv
-vs_din8   s_din8    0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din8   s_din8    0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid8    s_din8    vss vss vdd vdd  din_q8    sky130_fd_sc_hd__inv_2
 xwdrv8    din_q8     wbl8     vdd  vss  kls_wdrv
-vs_din9   s_din9    0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din9   s_din9    0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid9    s_din9    vss vss vdd vdd  din_q9    sky130_fd_sc_hd__inv_2
 xwdrv9    din_q9     wbl9     vdd  vss  kls_wdrv
-vs_din10  s_din10   0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din10  s_din10   0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid10   s_din10   vss vss vdd vdd  din_q10   sky130_fd_sc_hd__inv_2
 xwdrv10   din_q10    wbl10    vdd  vss  kls_wdrv
-vs_din11  s_din11   0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din11  s_din11   0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid11   s_din11   vss vss vdd vdd  din_q11   sky130_fd_sc_hd__inv_2
 xwdrv11   din_q11    wbl11    vdd  vss  kls_wdrv
-vs_din12  s_din12   0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din12  s_din12   0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid12   s_din12   vss vss vdd vdd  din_q12   sky130_fd_sc_hd__inv_2
 xwdrv12   din_q12    wbl12    vdd  vss  kls_wdrv
-vs_din13  s_din13   0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din13  s_din13   0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid13   s_din13   vss vss vdd vdd  din_q13   sky130_fd_sc_hd__inv_2
 xwdrv13   din_q13    wbl13    vdd  vss  kls_wdrv
-vs_din14  s_din14   0  pwl(0 {vdd} 22.55n {vdd} 22.65n 0)
+vs_din14  s_din14   0  pwl(0 {vdd} 12.55n {vdd} 12.65n 0)
 xid14   s_din14   vss vss vdd vdd  din_q14   sky130_fd_sc_hd__inv_2
 xwdrv14   din_q14    wbl14    vdd  vss  kls_wdrv
-vs_din15  s_din15   0  pwl(0 0 22.55n 0 22.65n {vdd})
+vs_din15  s_din15   0  pwl(0 0 12.55n 0 12.65n {vdd})
 xid15   s_din15   vss vss vdd vdd  din_q15   sky130_fd_sc_hd__inv_2
 xwdrv15   din_q15    wbl15    vdd  vss  kls_wdrv
 
@@ -158,14 +158,15 @@ cl15   dout15   0  20f
 * Data background
 * -----------------------------------------------------------------------------
 
-* Rows 1 to 15 hold a 1 in every column, so each read of row 0 sees fifteen
-* unselected 1s. Once rbl falls below sn - Vth they conduct from rwl_b = vdd
-* and slow a stored-1 read. For a stored 0 both rwl_b and rbl stay near vdd,
-* so no unselected cell conducts, whatever it holds. vone lies above the
-* highest held 1 of the five corners.
+* Rows 2 to 15 hold a 1 in every column. Once rbl falls below sn - Vth
+* they conduct from rwl_b = vdd and slow a stored-1 read. The other written
+* row holds the opposite value, because the write of row 1 drives each wbl
+* to the opposite level and couples the held 1 of row 0 down, which costs a
+* stored-1 read far more than one more unselected 1. For a stored 0 both
+* rwl_b and rbl stay near vdd, so no unselected cell conducts, whatever it
+* holds. vone lies above the highest held 1 of the five corners.
 .param vone = 1.3
 .ic
-+ v(xcore.xarray.xc1_0.sn)={vone} v(xcore.xarray.xc1_1.sn)={vone} v(xcore.xarray.xc1_2.sn)={vone} v(xcore.xarray.xc1_3.sn)={vone} v(xcore.xarray.xc1_4.sn)={vone} v(xcore.xarray.xc1_5.sn)={vone} v(xcore.xarray.xc1_6.sn)={vone} v(xcore.xarray.xc1_7.sn)={vone} v(xcore.xarray.xc1_8.sn)={vone} v(xcore.xarray.xc1_9.sn)={vone} v(xcore.xarray.xc1_10.sn)={vone} v(xcore.xarray.xc1_11.sn)={vone} v(xcore.xarray.xc1_12.sn)={vone} v(xcore.xarray.xc1_13.sn)={vone} v(xcore.xarray.xc1_14.sn)={vone} v(xcore.xarray.xc1_15.sn)={vone}
 + v(xcore.xarray.xc2_0.sn)={vone} v(xcore.xarray.xc2_1.sn)={vone} v(xcore.xarray.xc2_2.sn)={vone} v(xcore.xarray.xc2_3.sn)={vone} v(xcore.xarray.xc2_4.sn)={vone} v(xcore.xarray.xc2_5.sn)={vone} v(xcore.xarray.xc2_6.sn)={vone} v(xcore.xarray.xc2_7.sn)={vone} v(xcore.xarray.xc2_8.sn)={vone} v(xcore.xarray.xc2_9.sn)={vone} v(xcore.xarray.xc2_10.sn)={vone} v(xcore.xarray.xc2_11.sn)={vone} v(xcore.xarray.xc2_12.sn)={vone} v(xcore.xarray.xc2_13.sn)={vone} v(xcore.xarray.xc2_14.sn)={vone} v(xcore.xarray.xc2_15.sn)={vone}
 + v(xcore.xarray.xc3_0.sn)={vone} v(xcore.xarray.xc3_1.sn)={vone} v(xcore.xarray.xc3_2.sn)={vone} v(xcore.xarray.xc3_3.sn)={vone} v(xcore.xarray.xc3_4.sn)={vone} v(xcore.xarray.xc3_5.sn)={vone} v(xcore.xarray.xc3_6.sn)={vone} v(xcore.xarray.xc3_7.sn)={vone} v(xcore.xarray.xc3_8.sn)={vone} v(xcore.xarray.xc3_9.sn)={vone} v(xcore.xarray.xc3_10.sn)={vone} v(xcore.xarray.xc3_11.sn)={vone} v(xcore.xarray.xc3_12.sn)={vone} v(xcore.xarray.xc3_13.sn)={vone} v(xcore.xarray.xc3_14.sn)={vone} v(xcore.xarray.xc3_15.sn)={vone}
 + v(xcore.xarray.xc4_0.sn)={vone} v(xcore.xarray.xc4_1.sn)={vone} v(xcore.xarray.xc4_2.sn)={vone} v(xcore.xarray.xc4_3.sn)={vone} v(xcore.xarray.xc4_4.sn)={vone} v(xcore.xarray.xc4_5.sn)={vone} v(xcore.xarray.xc4_6.sn)={vone} v(xcore.xarray.xc4_7.sn)={vone} v(xcore.xarray.xc4_8.sn)={vone} v(xcore.xarray.xc4_9.sn)={vone} v(xcore.xarray.xc4_10.sn)={vone} v(xcore.xarray.xc4_11.sn)={vone} v(xcore.xarray.xc4_12.sn)={vone} v(xcore.xarray.xc4_13.sn)={vone} v(xcore.xarray.xc4_14.sn)={vone} v(xcore.xarray.xc4_15.sn)={vone}

@@ -10,12 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from kls import bench, column, wave  # noqa: E402
 
-# Two reads of row 0: 0xAAAA from 12 ns, 0x5555 from 32 ns
-READS = [column.Read(12e-9, 22e-9, 0xAAAA), column.Read(32e-9, 41.9e-9, 0x5555)]
+# Two reads: row 0 (0xAAAA) from 22 ns, row 1 (0x5555) from 32 ns
+READS = [column.Read(22e-9, 32e-9, 0xAAAA), column.Read(32e-9, 41.9e-9, 0x5555)]
 CELL = "v(xcore.xarray_xc0_1_sn)"
 REPLICA = "v(xcore.xreplica_xref0_sn)"
 AFTER_WRITE = 12e-9
-BEFORE_READ = 13e-9
+BEFORE_READ = 23e-9
 # every column decides well within this after sae
 DECISION_WINDOW = 1e-9
 

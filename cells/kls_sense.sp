@@ -12,13 +12,12 @@
 * and the tail follows two stages later. On the falling edge the switches
 * close before the tail turns off, which only returns the kick to the lines
 * after every column has decided.
-xmpc1  saeb   sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.15  ad=0.97  as=0.97  pd=7.3   ps=7.3
-xmnc1  saeb   sae    vss    vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmpc1  saeb   sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnc1  saeb   sae    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
-* en drives the tail, four reset gates and the channels of the two dummies.
-* A fast edge keeps the dummies' release in step with the tail's fall.
-xmpc2  en     saeb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=0.15  ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=5.0   l=0.15  ad=1.45  as=1.45  pd=10.58 ps=10.58
+* en drives the tail and four reset gates
+xmpc2  en     saeb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * -----------------------------------------------------------------------------
 * Input isolation
@@ -34,7 +33,8 @@ xmpi2  refs   sae    ref    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2
 * -----------------------------------------------------------------------------
 
 * Input pair, 2.0 um2 each for the kit's mismatch (3.4 mV sigma Vth each).
-* gm/ID 12 to 14 at integration (tt, before the dummies were added).
+* Minimum L holds the kicked gates near threshold after the decision, so a
+* held value stresses the pair least. gm/ID 12 to 14 at integration (tt).
 xmn1   prbl   rbls   tail   vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
 xmn2   pref   refs   tail   vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
 * Tail switch in triode, gm/ID 0.7 (tt)
@@ -53,23 +53,6 @@ xmr1   orbl   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2
 xmr2   oref   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmr3   prbl   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmr4   pref   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-
-* -----------------------------------------------------------------------------
-* Kick neutralisation
-* -----------------------------------------------------------------------------
-
-* The private nodes float while the tail falls, so the pair's channels take
-* their charge from them, in proportion to each gate's overdrive. Each dummy
-* is a copy of the input device with its channel on en. It is inverted while
-* en is low and gives its channel charge back to the gate as en rises, which
-* cancels the charge the input device draws as the tail falls.
-xmd1   en     rbls   en     vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
-xmd2   en     refs   en     vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
-
-* The stronger side's drain falls first and pulls its own gate through the
-* overlap. About 6 fF from each drain to the opposite gate cancels it.
-xcn1   refs   prbl   sky130_fd_pr__cap_mim_m3_1  w=1.6  l=1.6
-xcn2   rbls   pref   sky130_fd_pr__cap_mim_m3_1  w=1.6  l=1.6
 
 * -----------------------------------------------------------------------------
 * Decision detect

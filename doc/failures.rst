@@ -234,23 +234,47 @@ their difference shrinks to the ratio of the fixed node capacitance to the
 whole. The drain of the stronger side falls first and pulls its own gate
 further through the overlap.
 
-Fix: a dummy copy of each input device with its channel on en, and a 6 fF
-MIM capacitor from each drain to the opposite gate. The steps were scratch
-runs of the column bench at ff, nominal, with the drawn core.
+Not fixed. The kick row stays pending. The attempts below were scratch runs
+of the column bench at ff, nominal, on the drawn core, unless noted.
 
-* Dummies of 13.4/0.15 um on the old en driver: kick 12.6 mV, but en slowed
-  so much that the dummies released their charge about 60 ps before the
-  tail fell. The gates rose to 2.5 V and the difference dipped by 80 mV
-  before it recovered.
-* Dummies of 9/0.15 um on the old en driver: kick 35.8 mV.
-* Dummies on their own inverter from saeb (2 to 6 um pFET): kick 70 to
-  80 mV, now with the dummies late.
+* Dummy copies of the input device (13.4/0.15 um) on each private node with
+  their channel on en, old en driver: kick 12.6 mV, but en slowed so much
+  that the dummies released their charge about 60 ps before the tail fell.
+  The gates rose to 2.5 V and the difference dipped by 80 mV before it
+  recovered. Dummies of 9/0.15 um: 35.8 mV.
+* Dummies on their own inverter from saeb (2 to 6 um pFET): 70 to 80 mV,
+  with the dummies now late.
 * Dummies on en with a 10/5 um en driver and a 3.36/1.68 um saeb driver:
-  60.1 mV. The remaining dip came from the drain that falls first.
-* The same with 3 fF and 6 fF capacitors from each drain to the opposite
-  gate: 30.3 mV and 13.7 mV. With 6 fF the difference stayed within 16 mV of
-  its sampled value up to the decision.
+  60.1 mV. The rest came from the drain that falls first.
+* The same with 3 fF and 6 fF from each drain to the opposite gate: 30.3 and
+  13.7 mV. With the kit MIM (1.6 x 1.6 um) the signoff runs gave 1.1, 1.0,
+  12.4 and 1.5 mV at tt, ss, ff and sf (20.6 to 23.6 mV over the mismatch
+  samples at ff). MIMs of 1.9 and 2.2 um gave 8.2 and 7.5 mV at ff, but
+  over-compensated at tt, where kick_decision_mv rose from 8.9 to 28.4 and
+  85.6 mV.
+* The offset bench on the 1.6 um version failed at tt and ff: 6 and 14 of 30
+  samples gave no decision change within 60 mV, and the rest spread from
+  -56 to +55 mV. Without the fall of the gates the pair integrates with
+  about 1 V of overdrive and no longer attenuates the latch mismatch. A
+  scratch run of one such sample with the dummies removed gave an offset
+  between -30 and 0 mV, and with the MIMs removed one beyond -200 mV. The
+  change to kls_sense was withdrawn.
 
-The kit MIM of 1.6 x 1.6 um gave 12.9 mV at ff (15.9 mV up to the decision).
-The cost is about 17 fF more on each private node while it tracks its line,
-which slows ref and lowers margin_zero (section 6 of the sense path).
+23. Column reads on a background of 0s
+======================================
+
+The column bench left rows 2 to 15 at 0, and the macro's checkerboard puts
+eight 1s in each column. Unselected cells holding 1 conduct from rwl_b = vdd
+once rbl falls below sn - Vth and slow a stored-1 read.
+
+A first fix wrote row 1 with 0xFFFF and read row 0 twice, with 0xAAAA and
+0x5555, so that every stored 1 was read among fifteen 1s. Its runs at the
+five corners met every column row, but it hid a worse case: the write of row
+1 no longer drove the wbl of a held 1 low. A scratch run at tt with 0s in
+row 1 and rows 2 to 15 lowered the held 1 by 45 mV and the smallest stored-1
+difference from 647 to 519 mV, while the background itself cost 1.6 mV. The
+first fix also gave a replica_offset_mv of 15.5 mV against 29.9 mV with 0s
+in row 1, which eased the replica_match row.
+
+Fix: the original writes and reads (row 0 0xAAAA, row 1 0x5555) with rows 2
+to 15 at 1.3 V, above the highest held 1 of the five corners.

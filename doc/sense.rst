@@ -25,15 +25,13 @@ done is sae AND a decision, so it is low whenever sae is low.
 
 The private nodes float while the tail falls, and each input device then
 draws its channel charge from its own gate, in proportion to that gate's
-overdrive. Without a remedy both gates fall by about 0.9 V and their
-difference shrinks to a third of the sampled one before the latch decides.
-Two measures cancel this kick. A dummy copy of each input device sits on
-its private node with its channel on en. It is inverted while en is low and
-returns its channel charge to the gate as en rises, in step with the charge
-that the input device draws. A 6 fF MIM capacitor from each drain of the
-pair to the opposite gate cancels the overlap charge of the drain that
-falls first. en is driven by a larger inverter than before, so that the
-release of the dummies and the fall of the tail stay close together.
+overdrive. Both gates fall by about 0.9 V, close to threshold, and their
+difference shrinks to about a third of the sampled one before the latch
+decides. The fall also brings the pair to a gm/ID of 12 to 14 at tt for the
+integration, which keeps the latch devices' share of the offset small. The
+offset of section 3 is measured at the lines, so it includes the shrinkage.
+The kick row (section 6) measures the shrinkage over the first 100 ps after
+sae, and the attempt to cancel it is described there.
 
 kls_saegen raises sae on trip while clk is high. Once all 16 done are high it
 sets a finish latch, which ends sae and raises rel. The finish latch is
@@ -267,34 +265,117 @@ gate overlap of the 13.4 um input device behind the switch, so ref carries
 about 180 fF of sense inputs.
 
 While sae is low each private node follows its line through the switch. A
-stored-1 rbl falls at about 375 mV/ns, so its private node lags it, and as
-sae rises the 16 switch gates kick ref up more than one switch kicks rbl.
-Both reduce the stored-1 difference that the latch receives. The next table
-compares the line difference at sae (50 %) with the difference held on the
-private nodes as the tail turns on, in a design run of kls_saegen with 16
-kls_sense on one ref and the budget waveforms of section 4.
+stored-1 rbl falls at up to 1.5 V/ns, and the pFET switch conducts less as
+its line falls, so the private node lags it. As sae rises the 16 switch gates
+kick ref up more than one switch kicks rbl. Both reduce the stored-1
+difference that the latch receives. In design runs with budget waveforms,
+0.42 um switches lost 75 mV of stored-1 difference at tt and 108 mV at ss,
+and with 1.68 um switches the kick on ref grew as much as the lag fell, so
+0.84 um was kept.
 
-+--------+---------------------+------------------------+---------------------+------------------------+
-| Corner | Stored 1, line (mV) | Stored 1, sampled (mV) | Stored 0, line (mV) | Stored 0, sampled (mV) |
-+========+=====================+========================+=====================+========================+
-| tt     | 434                 | 364                    | 115                 | 131                    |
-+--------+---------------------+------------------------+---------------------+------------------------+
-| ss     | 427                 | 341                    | 156                 | 146                    |
-+--------+---------------------+------------------------+---------------------+------------------------+
+6. Column figures
+-----------------
 
-With 0.42 um switches the stored-1 loss was 75 mV at tt and 108 mV at ss, and
-with 1.68 um switches the kick on ref grew as much as the lag fell, so 0.84 um
-was kept. The margin rows measure the lines at sae, so this loss is not seen
-by them.
+The column bench (``benches/column.sp``) runs the drawn core as extracted,
+with its decoder, the write drivers, kls_saegen and 16 kls_sense. Through
+the write path row 0 is written with 0xAAAA and row 1 with 0x5555, and then
+row 0 and row 1 are read, so every column reads both values.
 
-6. Open items
+Rows 2 to 15 start at 1.3 V in every column (an initial condition on their
+storage nodes), above the highest held 1 of the five corners (1.23 V at ff).
+Unselected cells that hold a 1 conduct from rwl_b = vdd once rbl falls below
+their sn - Vth and slow a stored-1 read, and a higher level makes them
+conduct earlier. A stored 1 is therefore read among fourteen unselected 1s
+and the opposite value in the other written row. That row is kept opposite
+because its write drives each wbl to the opposite level and couples the
+held 1 down. In scratch runs at tt of a five-cycle version of the bench, a
+write of 0s into row 1 after row 0 lowered the held 1 by 45 mV and the
+smallest stored-1 difference from 647 to 519 mV, while fifteen unselected 1s
+against fifteen 0s cost 1.6 mV. During a stored-0 read rbl and every
+unselected rwl_b stay near vdd, so no unselected cell conducts, whatever it
+holds. In the same runs margin_zero_mv was 306.18 mV on 1s and 306.12 mV on
+0s, so a stored 0 is read on the same background.
+
+The bench prints the figures in the next table. Every figure is the worst
+over the 16 columns and both reads.
+
++------------------+------------------------------------------------------------------+
+| Figure           | Meaning                                                          |
++==================+==================================================================+
+| margin_one_mv    | ref - rbl at sae (50 %), stored 1                                |
++------------------+------------------------------------------------------------------+
+| margin_zero_mv   | rbl - ref at sae (50 %), stored 0                                |
++------------------+------------------------------------------------------------------+
+| sampled_margin_mv| Difference held on the private nodes 100 ps after sae, either    |
+|                  | value                                                            |
++------------------+------------------------------------------------------------------+
+| kick_mv          | Largest change of the private-node difference from sae until the |
+|                  | latch outputs differ by vdd/10, at most 100 ps                   |
++------------------+------------------------------------------------------------------+
+| kick_decision_mv | The same change with the limit raised to 1 ns, so up to the      |
+|                  | decision in every column                                         |
++------------------+------------------------------------------------------------------+
+| line_kick_mv     | Change of ref - rbl over the 100 ps after sae, less its change   |
+|                  | over the 100 ps before                                           |
++------------------+------------------------------------------------------------------+
+
+The results are listed in the next table, all on the extracted core. tt was
+run with ``signoff sim signoff/kaplinestore.toml column --corner tt -j 1``,
+which gives the nominal run and 10 fixed-seed mismatch samples, and the
+other corners with ``--corner C --samples 0 -j 1``, the nominal run alone.
+The last column is the smallest margin_mv of the samples (the
+margin_mismatch row).
+
++--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
+| Corner | margin_one_mv | margin_zero_mv | sampled_margin_mv | kick_mv | kick_decision_mv | line_kick_mv | Smallest margin_mv, 10 samples |
++========+===============+================+===================+=========+==================+==============+================================+
+| tt     | 529.9         | 306.1          | 225.6             | 29.8    | 271.8            | 34.5         | 304.9                          |
++--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
+| ss     | 429.2         | 236.9          | 204.9             | 5.0     | 257.5            | 13.8         | not run                        |
++--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
+| ff     | 546.0         | 332.0          | 116.2             | 181.1   | 281.8            | 39.2         | not run                        |
++--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
+| sf     | 448.5         | 242.7          | 179.9             | 20.9    | 241.2            | 20.0         | not run                        |
++--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
+| fs     | 457.0         | 264.2          | 224.5             | 7.6     | 272.2            | 25.5         | not run                        |
++--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
+
+The kick row is missed at tt (29.8 mV), ff (181.1 mV) and sf (20.9 mV). At
+ss and fs the tail turns on near the end of the 100 ps window, so the row
+sees only the start of the fall, and over the tt mismatch samples kick_mv
+spreads from 31 to 92 mV for the same reason. Up to the decision the
+difference shrinks by 241 to 282 mV at every corner (kick_decision_mv), so
+the latch decides on about a third of the sampled difference. The
+sampled-margin row (at least 80 mV at every corner) is met with 116 mV at
+ff. It is taken 100 ps after sae and does not see the whole shrinkage
+either.
+
+6.1 Cancelling the kick
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A cancellation was built and withdrawn. A dummy copy of each input device
+(13.4/0.15 um) sat on its private node with its channel on en, so that it
+was inverted while en was low and returned its channel charge to the gate as
+en rose. A 6 fF MIM capacitor (1.6 x 1.6 um) ran from each drain of the pair
+to the opposite gate, and en got a 10/5 um driver. A five-cycle version of
+the column bench gave kick_mv of 1.1, 1.0, 12.4 and 1.5 mV at tt, ss, ff and sf (nominal runs,
+20.6 to 23.6 mV over the mismatch samples at ff), and up to the decision the
+difference stayed within 16 mV of its sampled value at tt and ff. The offset
+bench then failed (``signoff sim signoff/kaplinestore.toml offset --corner
+tt`` and ``--corner ff``). Of 30 samples, 6 at tt and 14 at ff gave no
+decision change within 60 mV, and the rest spread from -56 to +55 mV. With
+the gates held near vdd - 0.15 V the pair integrates with about 1 V of
+overdrive, so the latch devices' mismatch reaches the input with little
+reduction. The dummies also loaded each private node with about 17 fF while
+it tracked, which lowered margin_zero_mv by about 90 mV at tt. A charge
+balance shows that a cancellation of the difference term alone, keeping the
+fall of the common mode, needs a linear capacitor of about 25 fF from each
+private node to a falling node, which would load ref with another 400 fF.
+The design failures list the steps.
+
+7. Open items
 -------------
 
-* The stress transient runs on budget waveforms. The column's rbl and ref
-  replace them once the core is drawn.
-* The sampled stored-1 difference is 70 to 90 mV below the line difference
-  (section 5). The column bench prints it as sampled_margin_mv, which gates
-  nothing yet.
+* The kick row is missed (signoff/pending). Section 6.1 gives the attempt.
 * At ss the sae pulse is about 1.4 ns, a duty of 0.14 against the budget of
   0.1. The aging figure includes it.
-* The kick row of the column bench is missed at tt and ff (signoff/pending).

@@ -133,7 +133,7 @@ def test_background_holds_every_unselected_cell_once():
     start = deck.index("\n.ic")
     block = deck[start:deck.index("\n\n", start)]
     cells = re.findall(r"v\(xcore\.xarray\.xc(\d+)_(\d+)\.sn\)=\{vone\}", block)
-    expected = {(str(row), str(column)) for row in range(1, 16) for column in range(16)}
+    expected = {(str(row), str(column)) for row in range(2, 16) for column in range(16)}
     assert len(cells) == len(expected)
     assert set(cells) == expected
 
