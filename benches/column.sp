@@ -155,6 +155,34 @@ cl14   dout14   0  20f
 cl15   dout15   0  20f
 
 * -----------------------------------------------------------------------------
+* Data background
+* -----------------------------------------------------------------------------
+
+* Rows 2 to 15 hold a 1 in every column. Once rbl falls below sn - Vth
+* they conduct from rwl_b = vdd and slow a stored-1 read. The other written
+* row holds the opposite value, because the write of row 1 drives each wbl
+* to the opposite level and couples the held 1 of row 0 down, which costs a
+* stored-1 read far more than one more unselected 1. For a stored 0 both
+* rwl_b and rbl stay near vdd, so no unselected cell conducts, whatever it
+* holds. vone lies above the highest held 1 of the five corners.
+.param vone = 1.3
+.ic
++ v(xcore.xarray.xc2_0.sn)={vone} v(xcore.xarray.xc2_1.sn)={vone} v(xcore.xarray.xc2_2.sn)={vone} v(xcore.xarray.xc2_3.sn)={vone} v(xcore.xarray.xc2_4.sn)={vone} v(xcore.xarray.xc2_5.sn)={vone} v(xcore.xarray.xc2_6.sn)={vone} v(xcore.xarray.xc2_7.sn)={vone} v(xcore.xarray.xc2_8.sn)={vone} v(xcore.xarray.xc2_9.sn)={vone} v(xcore.xarray.xc2_10.sn)={vone} v(xcore.xarray.xc2_11.sn)={vone} v(xcore.xarray.xc2_12.sn)={vone} v(xcore.xarray.xc2_13.sn)={vone} v(xcore.xarray.xc2_14.sn)={vone} v(xcore.xarray.xc2_15.sn)={vone}
++ v(xcore.xarray.xc3_0.sn)={vone} v(xcore.xarray.xc3_1.sn)={vone} v(xcore.xarray.xc3_2.sn)={vone} v(xcore.xarray.xc3_3.sn)={vone} v(xcore.xarray.xc3_4.sn)={vone} v(xcore.xarray.xc3_5.sn)={vone} v(xcore.xarray.xc3_6.sn)={vone} v(xcore.xarray.xc3_7.sn)={vone} v(xcore.xarray.xc3_8.sn)={vone} v(xcore.xarray.xc3_9.sn)={vone} v(xcore.xarray.xc3_10.sn)={vone} v(xcore.xarray.xc3_11.sn)={vone} v(xcore.xarray.xc3_12.sn)={vone} v(xcore.xarray.xc3_13.sn)={vone} v(xcore.xarray.xc3_14.sn)={vone} v(xcore.xarray.xc3_15.sn)={vone}
++ v(xcore.xarray.xc4_0.sn)={vone} v(xcore.xarray.xc4_1.sn)={vone} v(xcore.xarray.xc4_2.sn)={vone} v(xcore.xarray.xc4_3.sn)={vone} v(xcore.xarray.xc4_4.sn)={vone} v(xcore.xarray.xc4_5.sn)={vone} v(xcore.xarray.xc4_6.sn)={vone} v(xcore.xarray.xc4_7.sn)={vone} v(xcore.xarray.xc4_8.sn)={vone} v(xcore.xarray.xc4_9.sn)={vone} v(xcore.xarray.xc4_10.sn)={vone} v(xcore.xarray.xc4_11.sn)={vone} v(xcore.xarray.xc4_12.sn)={vone} v(xcore.xarray.xc4_13.sn)={vone} v(xcore.xarray.xc4_14.sn)={vone} v(xcore.xarray.xc4_15.sn)={vone}
++ v(xcore.xarray.xc5_0.sn)={vone} v(xcore.xarray.xc5_1.sn)={vone} v(xcore.xarray.xc5_2.sn)={vone} v(xcore.xarray.xc5_3.sn)={vone} v(xcore.xarray.xc5_4.sn)={vone} v(xcore.xarray.xc5_5.sn)={vone} v(xcore.xarray.xc5_6.sn)={vone} v(xcore.xarray.xc5_7.sn)={vone} v(xcore.xarray.xc5_8.sn)={vone} v(xcore.xarray.xc5_9.sn)={vone} v(xcore.xarray.xc5_10.sn)={vone} v(xcore.xarray.xc5_11.sn)={vone} v(xcore.xarray.xc5_12.sn)={vone} v(xcore.xarray.xc5_13.sn)={vone} v(xcore.xarray.xc5_14.sn)={vone} v(xcore.xarray.xc5_15.sn)={vone}
++ v(xcore.xarray.xc6_0.sn)={vone} v(xcore.xarray.xc6_1.sn)={vone} v(xcore.xarray.xc6_2.sn)={vone} v(xcore.xarray.xc6_3.sn)={vone} v(xcore.xarray.xc6_4.sn)={vone} v(xcore.xarray.xc6_5.sn)={vone} v(xcore.xarray.xc6_6.sn)={vone} v(xcore.xarray.xc6_7.sn)={vone} v(xcore.xarray.xc6_8.sn)={vone} v(xcore.xarray.xc6_9.sn)={vone} v(xcore.xarray.xc6_10.sn)={vone} v(xcore.xarray.xc6_11.sn)={vone} v(xcore.xarray.xc6_12.sn)={vone} v(xcore.xarray.xc6_13.sn)={vone} v(xcore.xarray.xc6_14.sn)={vone} v(xcore.xarray.xc6_15.sn)={vone}
++ v(xcore.xarray.xc7_0.sn)={vone} v(xcore.xarray.xc7_1.sn)={vone} v(xcore.xarray.xc7_2.sn)={vone} v(xcore.xarray.xc7_3.sn)={vone} v(xcore.xarray.xc7_4.sn)={vone} v(xcore.xarray.xc7_5.sn)={vone} v(xcore.xarray.xc7_6.sn)={vone} v(xcore.xarray.xc7_7.sn)={vone} v(xcore.xarray.xc7_8.sn)={vone} v(xcore.xarray.xc7_9.sn)={vone} v(xcore.xarray.xc7_10.sn)={vone} v(xcore.xarray.xc7_11.sn)={vone} v(xcore.xarray.xc7_12.sn)={vone} v(xcore.xarray.xc7_13.sn)={vone} v(xcore.xarray.xc7_14.sn)={vone} v(xcore.xarray.xc7_15.sn)={vone}
++ v(xcore.xarray.xc8_0.sn)={vone} v(xcore.xarray.xc8_1.sn)={vone} v(xcore.xarray.xc8_2.sn)={vone} v(xcore.xarray.xc8_3.sn)={vone} v(xcore.xarray.xc8_4.sn)={vone} v(xcore.xarray.xc8_5.sn)={vone} v(xcore.xarray.xc8_6.sn)={vone} v(xcore.xarray.xc8_7.sn)={vone} v(xcore.xarray.xc8_8.sn)={vone} v(xcore.xarray.xc8_9.sn)={vone} v(xcore.xarray.xc8_10.sn)={vone} v(xcore.xarray.xc8_11.sn)={vone} v(xcore.xarray.xc8_12.sn)={vone} v(xcore.xarray.xc8_13.sn)={vone} v(xcore.xarray.xc8_14.sn)={vone} v(xcore.xarray.xc8_15.sn)={vone}
++ v(xcore.xarray.xc9_0.sn)={vone} v(xcore.xarray.xc9_1.sn)={vone} v(xcore.xarray.xc9_2.sn)={vone} v(xcore.xarray.xc9_3.sn)={vone} v(xcore.xarray.xc9_4.sn)={vone} v(xcore.xarray.xc9_5.sn)={vone} v(xcore.xarray.xc9_6.sn)={vone} v(xcore.xarray.xc9_7.sn)={vone} v(xcore.xarray.xc9_8.sn)={vone} v(xcore.xarray.xc9_9.sn)={vone} v(xcore.xarray.xc9_10.sn)={vone} v(xcore.xarray.xc9_11.sn)={vone} v(xcore.xarray.xc9_12.sn)={vone} v(xcore.xarray.xc9_13.sn)={vone} v(xcore.xarray.xc9_14.sn)={vone} v(xcore.xarray.xc9_15.sn)={vone}
++ v(xcore.xarray.xc10_0.sn)={vone} v(xcore.xarray.xc10_1.sn)={vone} v(xcore.xarray.xc10_2.sn)={vone} v(xcore.xarray.xc10_3.sn)={vone} v(xcore.xarray.xc10_4.sn)={vone} v(xcore.xarray.xc10_5.sn)={vone} v(xcore.xarray.xc10_6.sn)={vone} v(xcore.xarray.xc10_7.sn)={vone} v(xcore.xarray.xc10_8.sn)={vone} v(xcore.xarray.xc10_9.sn)={vone} v(xcore.xarray.xc10_10.sn)={vone} v(xcore.xarray.xc10_11.sn)={vone} v(xcore.xarray.xc10_12.sn)={vone} v(xcore.xarray.xc10_13.sn)={vone} v(xcore.xarray.xc10_14.sn)={vone} v(xcore.xarray.xc10_15.sn)={vone}
++ v(xcore.xarray.xc11_0.sn)={vone} v(xcore.xarray.xc11_1.sn)={vone} v(xcore.xarray.xc11_2.sn)={vone} v(xcore.xarray.xc11_3.sn)={vone} v(xcore.xarray.xc11_4.sn)={vone} v(xcore.xarray.xc11_5.sn)={vone} v(xcore.xarray.xc11_6.sn)={vone} v(xcore.xarray.xc11_7.sn)={vone} v(xcore.xarray.xc11_8.sn)={vone} v(xcore.xarray.xc11_9.sn)={vone} v(xcore.xarray.xc11_10.sn)={vone} v(xcore.xarray.xc11_11.sn)={vone} v(xcore.xarray.xc11_12.sn)={vone} v(xcore.xarray.xc11_13.sn)={vone} v(xcore.xarray.xc11_14.sn)={vone} v(xcore.xarray.xc11_15.sn)={vone}
++ v(xcore.xarray.xc12_0.sn)={vone} v(xcore.xarray.xc12_1.sn)={vone} v(xcore.xarray.xc12_2.sn)={vone} v(xcore.xarray.xc12_3.sn)={vone} v(xcore.xarray.xc12_4.sn)={vone} v(xcore.xarray.xc12_5.sn)={vone} v(xcore.xarray.xc12_6.sn)={vone} v(xcore.xarray.xc12_7.sn)={vone} v(xcore.xarray.xc12_8.sn)={vone} v(xcore.xarray.xc12_9.sn)={vone} v(xcore.xarray.xc12_10.sn)={vone} v(xcore.xarray.xc12_11.sn)={vone} v(xcore.xarray.xc12_12.sn)={vone} v(xcore.xarray.xc12_13.sn)={vone} v(xcore.xarray.xc12_14.sn)={vone} v(xcore.xarray.xc12_15.sn)={vone}
++ v(xcore.xarray.xc13_0.sn)={vone} v(xcore.xarray.xc13_1.sn)={vone} v(xcore.xarray.xc13_2.sn)={vone} v(xcore.xarray.xc13_3.sn)={vone} v(xcore.xarray.xc13_4.sn)={vone} v(xcore.xarray.xc13_5.sn)={vone} v(xcore.xarray.xc13_6.sn)={vone} v(xcore.xarray.xc13_7.sn)={vone} v(xcore.xarray.xc13_8.sn)={vone} v(xcore.xarray.xc13_9.sn)={vone} v(xcore.xarray.xc13_10.sn)={vone} v(xcore.xarray.xc13_11.sn)={vone} v(xcore.xarray.xc13_12.sn)={vone} v(xcore.xarray.xc13_13.sn)={vone} v(xcore.xarray.xc13_14.sn)={vone} v(xcore.xarray.xc13_15.sn)={vone}
++ v(xcore.xarray.xc14_0.sn)={vone} v(xcore.xarray.xc14_1.sn)={vone} v(xcore.xarray.xc14_2.sn)={vone} v(xcore.xarray.xc14_3.sn)={vone} v(xcore.xarray.xc14_4.sn)={vone} v(xcore.xarray.xc14_5.sn)={vone} v(xcore.xarray.xc14_6.sn)={vone} v(xcore.xarray.xc14_7.sn)={vone} v(xcore.xarray.xc14_8.sn)={vone} v(xcore.xarray.xc14_9.sn)={vone} v(xcore.xarray.xc14_10.sn)={vone} v(xcore.xarray.xc14_11.sn)={vone} v(xcore.xarray.xc14_12.sn)={vone} v(xcore.xarray.xc14_13.sn)={vone} v(xcore.xarray.xc14_14.sn)={vone} v(xcore.xarray.xc14_15.sn)={vone}
++ v(xcore.xarray.xc15_0.sn)={vone} v(xcore.xarray.xc15_1.sn)={vone} v(xcore.xarray.xc15_2.sn)={vone} v(xcore.xarray.xc15_3.sn)={vone} v(xcore.xarray.xc15_4.sn)={vone} v(xcore.xarray.xc15_5.sn)={vone} v(xcore.xarray.xc15_6.sn)={vone} v(xcore.xarray.xc15_7.sn)={vone} v(xcore.xarray.xc15_8.sn)={vone} v(xcore.xarray.xc15_9.sn)={vone} v(xcore.xarray.xc15_10.sn)={vone} v(xcore.xarray.xc15_11.sn)={vone} v(xcore.xarray.xc15_12.sn)={vone} v(xcore.xarray.xc15_13.sn)={vone} v(xcore.xarray.xc15_14.sn)={vone} v(xcore.xarray.xc15_15.sn)={vone}
+
+* -----------------------------------------------------------------------------
 * Analysis
 * -----------------------------------------------------------------------------
 

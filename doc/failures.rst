@@ -226,7 +226,8 @@ Fix: KLU, the default reltol and a 100 ps print step. One run at tt now
 takes about 9 minutes of one core, with the same bits, access and margins.
 
 21. Thin devices past their rating
-==================================
+===========================
+
 
 The decoder bench gave 2.21 V at tt across xdec.xpd2.xn1 (drain to source)
 against the kit's 1.95 V, and 2.0 V at ss across the replica delay lines.
@@ -281,3 +282,77 @@ it is written 0.10 to 0.29 ns shorter (replica_skew_ns, decoder bench), and
 the column runs of ``signoff sim signoff/kaplinestore.toml column --corner C
 --samples 0``, read with the extracted names, put it at +6.3 mV (tt),
 -24.5 mV (ss), +23.2 mV (ff), -23.4 mV (sf) and +9.4 mV (fs) from a data 1.
+=======
+23. Column post script on the drawn core
+========================================
+
+The first column run on the drawn core (``signoff sim
+signoff/kaplinestore.toml column --corner tt``) gave no figure: the post
+script asked for v(xcore.xarray.xc0_1.sn), which is not in the raw file.
+
+Cause: the extracted core is flat, so its inner nets are named
+xarray_xc0_1_sn and xreplica_xref0_sn inside xcore.
+
+Fix: the post script reads the flat names. The deck keeps the hierarchical
+form, which signoff rewrites.
+
+24. Latch inputs collapse as the tail turns on
+==============================================
+
+The column bench on the drawn core gave kick_mv of 29.8 at tt and 181.3 at
+ff (nominal runs). The kick row stops at 100 ps after sae, so it hides most
+of the loss. Carried on to the decision, the latch input difference fell by
+272 mV at tt, 258 mV at ss and 282 mV at ff, from about 380 mV to 95 mV in a
+stored-1 read at tt.
+
+Cause: the private nodes float while the tail falls from about 1.5 V to
+ground. Each input device then forms its channel from its own gate's charge,
+in proportion to the gate's overdrive, so both gates fall by about 0.9 V and
+their difference shrinks to the ratio of the fixed node capacitance to the
+whole. The drain of the stronger side falls first and pulls its own gate
+further through the overlap.
+
+Not fixed. The kick row stays pending. The attempts below were scratch runs
+of the column bench at ff, nominal, on the drawn core, unless noted.
+
+* Dummy copies of the input device (13.4/0.15 um) on each private node with
+  their channel on en, old en driver: kick 12.6 mV, but en slowed so much
+  that the dummies released their charge about 60 ps before the tail fell.
+  The gates rose to 2.5 V and the difference dipped by 80 mV before it
+  recovered. Dummies of 9/0.15 um: 35.8 mV.
+* Dummies on their own inverter from saeb (2 to 6 um pFET): 70 to 80 mV,
+  with the dummies now late.
+* Dummies on en with a 10/5 um en driver and a 3.36/1.68 um saeb driver:
+  60.1 mV. The rest came from the drain that falls first.
+* The same with 3 fF and 6 fF from each drain to the opposite gate: 30.3 and
+  13.7 mV. With the kit MIM (1.6 x 1.6 um) the signoff runs gave 1.1, 1.0,
+  12.4 and 1.5 mV at tt, ss, ff and sf (20.6 to 23.6 mV over the mismatch
+  samples at ff). MIMs of 1.9 and 2.2 um gave 8.2 and 7.5 mV at ff, but
+  over-compensated at tt, where kick_decision_mv rose from 8.9 to 28.4 and
+  85.6 mV.
+* The offset bench on the 1.6 um version failed at tt and ff: 6 and 14 of 30
+  samples gave no decision change within 60 mV, and the rest spread from
+  -56 to +55 mV. Without the fall of the gates the pair integrates with
+  about 1 V of overdrive and no longer attenuates the latch mismatch. A
+  scratch run of one such sample with the dummies removed gave an offset
+  between -30 and 0 mV, and with the MIMs removed one beyond -200 mV. The
+  change to kls_sense was withdrawn.
+
+25. Column reads on a background of 0s
+======================================
+
+The column bench left rows 2 to 15 at 0, and the macro's checkerboard puts
+eight 1s in each column. Unselected cells holding 1 conduct from rwl_b = vdd
+once rbl falls below sn - Vth and slow a stored-1 read.
+
+A first fix wrote row 1 with 0xFFFF and read row 0 twice, with 0xAAAA and
+0x5555, so that every stored 1 was read among fifteen 1s. Its runs at the
+five corners met every column row, but it hid a worse case: the write of row
+1 no longer drove the wbl of a held 1 low. A scratch run at tt with 0s in
+row 1 and rows 2 to 15 lowered the held 1 by 45 mV and the smallest stored-1
+difference from 647 to 519 mV, while the background itself cost 1.6 mV. The
+first fix also gave a replica_offset_mv of 15.5 mV against 29.9 mV with 0s
+in row 1, which eased the replica_match row.
+
+Fix: the original writes and reads (row 0 0xAAAA, row 1 0x5555) with rows 2
+to 15 at 1.3 V, above the highest held 1 of the five corners.
