@@ -226,8 +226,7 @@ Fix: KLU, the default reltol and a 100 ps print step. One run at tt now
 takes about 9 minutes of one core, with the same bits, access and margins.
 
 21. Thin devices past their rating
-===========================
-
+==================================
 
 The decoder bench gave 2.21 V at tt across xdec.xpd2.xn1 (drain to source)
 against the kit's 1.95 V, and 2.0 V at ss across the replica delay lines.
@@ -282,7 +281,7 @@ it is written 0.10 to 0.29 ns shorter (replica_skew_ns, decoder bench), and
 the column runs of ``signoff sim signoff/kaplinestore.toml column --corner C
 --samples 0``, read with the extracted names, put it at +6.3 mV (tt),
 -24.5 mV (ss), +23.2 mV (ff), -23.4 mV (sf) and +9.4 mV (fs) from a data 1.
-=======
+
 23. Column post script on the drawn core
 ========================================
 
