@@ -295,3 +295,38 @@ here.
   needs its reason checked against the specification.
 * wwl_delay at ss_hot is 1.192 ns against 1.2 ns, so slow and hot at 1.62 V
   is where the write path will stop first.
+
+6. Decoder crossings after the thin-device fixes
+================================================
+
+The decoder of branch power (design failures, items 21 and 22) was merged
+after the sweeps above, so the decoder bench was run again at the four
+crossings on main at commit 65f1a95, with the following command (about 7
+minutes of wall time).
+
+.. code-block:: text
+
+   signoff sim sweeps/crossings.toml decoder \
+       --corner ss_hot,ff_low,ss_rc_low,ff_rc_high -j 2 --out build/xdec
+
+The figures are listed in the following table. thin over vdd is the largest
+thin-device voltage less the corner's vdd.
+
+========== ========= ======== ======== ========= ============= ==========================
+Corner     wwl delay rwl rise glitch   thin max  thin over vdd Worst thin device
+========== ========= ======== ======== ========= ============= ==========================
+ss_hot     1.196 ns  26.7 mV  1.75 mV  1.791 V   171 mV        xdec.xpd6.xn1, drain-source
+ff_low     0.823 ns  30.8 mV  2.43 mV  1.756 V   136 mV        xdec.xpd6.xn1, drain-source
+ss_rc_low  1.167 ns  24.4 mV  1.64 mV  1.847 V   227 mV        xdec.xpd6.xn1, drain-source
+ff_rc_high 0.640 ns  28.9 mV  3.24 mV  2.123 V   143 mV        xdec.xna2, gate-source
+Limit      1.2 ns    50 mV    100 mV   1.95 V
+========== ========= ======== ======== ========= ============= ==========================
+
+Every row is met at ss_hot, ff_low and ss_rc_low. thin_device_voltage is
+missed at ff_rc_high (2.123 V), where vdd is 1.98 V, above the kit's 1.95 V,
+as at the ff sign-off corner. wwl_delay at ss_hot is now 4 ps inside its
+limit, still the closest figure of the decoder. The stack node of predecoder
+6 still undershoots vss by up to 0.23 V, so the thin devices see up to
+227 mV beyond their own rail. The column, offset and stopped-clock crossings
+were not run again after the merge; their figures above stand for commit
+5c19e1f only.
