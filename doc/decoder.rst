@@ -79,7 +79,7 @@ rwl_b0 to rwl_b15        output    vdd    Read wordlines, low for the selected r
 wwl0 to wwl15            output    vwl    Write wordlines, high for the selected row
 rwlr_b                   output    vdd    Replica read wordline
 wwlr                     output    vwl    Replica write wordline
-wrep                     input     vdd    Replica write request from kls_replica
+wrep                     output    vdd    Replica empty window, low while the replica is emptied
 vdd, vwl, vss            supply           Core rail, write-wordline rail, ground
 ======================== ========= ====== ===========================================
 

@@ -48,6 +48,10 @@ Fix: the replica is emptied at the start of every clock-low phase, and the
 write request wrep ends the rewrite after at most about 7 ns (ff) to 12 ns
 (ss), or at the rising clock edge.
 
+This fix was later replaced. The replica is now written only in write
+cycles, through a copy of a data row, so wwlr never moves while the clock
+stands low and the timer is gone (item 22, and the stopped-clock sweep).
+
 4. Flop outputs without drivers in synthesis
 ============================================
 
@@ -79,6 +83,9 @@ clock-high phase.
 Fix: a timer node recharged at once while the clock is high and discharged
 through a long nMOS pair into a 3 x 3 um MIM while it is low (10 to 13 ns
 over the corners, from a scratch run of the timer alone).
+
+The timer was removed with the move of the replica write to write cycles
+(item 3).
 
 7. Replica compared under bench wordlines
 =========================================

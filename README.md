@@ -28,7 +28,7 @@ read wordline. The core runs from 1.62 to 1.98 V and the write wordlines from a
  |                 |-------->+--------------------------------------+
  |                 | rwlr_b  | kls_core                             |
  |                 | wwlr    |  kls_array (16 x 16 kls_bitcell)     |
- +-----------------+<--wrep--|  kls_precharge, kls_replica          |
+ +-----------------+--wrep-->|  kls_precharge, kls_replica          |
         ^                    +--------------------------------------+
         | rel                    rbl[15:0]  ref   trip
  +-----------------+              |          |      |
