@@ -153,3 +153,100 @@ The table below lists every finding.
      - stopped-clock bench (stopped_read, stopped_margin) at the five
        corners and the four crossings, recorded outside CI in the sweeps
        section
+
+Review of the first landing
+===========================
+
+The first landing was read as netlists and run from a fresh clone. Its
+findings FR-1 to FR-8 are listed in the next table with the fix taken and the
+row, bench or run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR-1
+     - Power read 1.77 mW at tt against 1 mW, 0.78 mW of it from vwl, because
+       level-shifted clock nodes, the replica request and its timer toggled
+       on vwl every cycle through ratioed shifters.
+     - Serious
+     - The replica write row follows wle and the shared foot like a data row,
+       so no vwl node moves in a read cycle; the clock and wrep level
+       shifters, the rstr latch and the replica timer are gone. See the
+       decoder section for the block-by-block breakdown.
+     - power row (power.power_mw, power.vdd_mw and power.vwl_mw at tt);
+       pending at 1.17 mW (vdd 0.96 mW, vwl 0.21 mW), three attempts in the design failures, item 8; breakdown in the power section
+   * - FR-2
+     - After isolation the pair's gate charge pulls the latch's private
+       nodes, so the latch holds 70 to 190 mV less than the lines (kick
+       171 mV at ff, sampled stored-1 difference 107 mV).
+     - Serious
+     - Not fixed. Dummy copies of the input devices with their channel on en
+       and drain-to-gate MIMs met the kick row, but removed the gate fall that
+       attenuates the latch's own mismatch, so the offset bench lost its
+       decision in 6 of 30 samples at tt. The change was withdrawn (design
+       failures, item 24).
+     - project rows kick (column.kick_mv, at most 20 mV) and sampled_margin
+       (column.sampled_margin_mv, at least 80 mV) at every corner; the
+       late_isolation fault; kick pending (183 mV at ff); sampled_margin met at every corner, lowest 117 mV at ff; late_isolation pending
+   * - FR-3
+     - The column bench left the unselected cells at 0, so a stored-1 read
+       never met the slowest background.
+     - Moderate
+     - The column bench holds the storage nodes of rows 2 to 15 at 1.3 V,
+       above the highest held 1 of any corner, and writes the opposite value
+       in the row beside the read one, which couples a held 1 down through
+       wbl (design failures, item 25). A stored 0 has no worse background,
+       because rbl and every unselected rwl_b stay near vdd.
+     - margin_mismatch (column.margin_mv, 10 samples at every corner) on
+       that background
+   * - FR-4
+     - With vwl up before vdd, a row's level shifter can hold its wwl at vwl
+       until the first clock-low phase, and rst_n does not reach the row
+       reset.
+     - Moderate
+     - The row reset is taken at vdd level from rst, with no level-shifted
+       clock latch; a power-up bench runs both supply orders with rst_n low.
+     - project rows powerup_wwl (powerup.wwl_max_v, at most 0.2 V) and
+       powerup_read (powerup.bits_correct, 32 bits), at every corner
+   * - FR-5
+     - CI took 24.5 minutes before the drawn core, its extraction and the
+       rest of the specification were added.
+     - Moderate
+     - Each addition is timed; CI runs both configurations whole.
+     - README, section on running the project (the CI time of the last
+       clean-clone run)
+   * - FR-6
+     - At ff with vwl 3.6 V some thin nodes of the decoder overshoot to
+       2.12 V, and signoff does not check voltages across devices.
+     - Moderate
+     - Predecoder stack nodes are held by keepers while wle is low, the read
+       row gates' inner nodes carry small MIMs, the level shifters' foot is
+       replaced by write lines, and the replica windows are single capacitor
+       stages (design failures, item 21).
+     - project row thin_device_voltage (decoder.thin_max_v, at most the
+       kit's 1.95 V), printed by benches/decoder_post.py from every thin
+       device's own terminals; tests/test_stress.py; met at tt, ss, sf and fs; pending at ff (2.13 V), where vdd itself is 1.98 V, above the rating, and 151 mV of overshoot is left
+   * - FR-7
+     - The cell is two transistors and a MIM, and the MIM must stay within
+       the cell's footprint.
+     - Minor
+     - The README and the layout section say 2T1C plainly. The drawn cell
+       holds its 2 x 2 um MIM inside its 5.6 x 3.6 um footprint with the
+       kit's MIM spacing.
+     - drc of signoff/kls_core.toml (zero errors), lvs match; the layout
+       section's cell table
+   * - FR-8
+     - wwl_delay at ss was 1.188 ns against 1.2 ns, and the data wwl stayed up
+       1.6 ns into the clock-low phase, so replica_match read 38 mV at sf.
+     - Minor
+     - Both replica windows use the same capacitor stage, and the end window's
+       capacitor is set so the replica 1 is written 0.10 to 0.29 ns shorter
+       than a data 1 (design failures, item 22).
+     - rows wwl_delay (decoder bench, every corner) and replica_match
+       (column.replica_offset_mv, at most 30 mV, every corner); replica_match met at every corner (at most 24.5 mV, ss); wwl_delay 1.167 ns at ss, and 1.196 ns at the ss_hot crossing (sweeps section)

@@ -4,7 +4,7 @@ kaplinestore is a 16-word by 16-bit gain-cell eDRAM macro on SKY130 (sky130A,
 the kit under `$PDK_ROOT`). It holds pixel lines in the on-chip filter of a
 high-frame-rate image sensor and is read or written once every 10 ns cycle at
 100 MHz, with no refresh within a line time. Each bit is a two-transistor cell
-with a storage capacitor: a thick-oxide nfet_g5v0d10v5 writes the storage node,
+with a storage capacitor (2T1C): a thick-oxide nfet_g5v0d10v5 writes the storage node,
 which is the gate of an nfet_01v8 read device whose source is the active-low
 read wordline. The core runs from 1.62 to 1.98 V and the write wordlines from a
 3.0 to 3.6 V rail.
