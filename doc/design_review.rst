@@ -219,8 +219,9 @@ row, bench or run that covers each one.
        rest of the specification were added.
      - Moderate
      - Each addition is timed; CI runs both configurations whole.
-     - README, section on running the project (the CI time of the last
-       clean-clone run)
+     - README, section on running the project: 28.5 minutes and 200
+       core-minutes on 8 cores for both configurations, from a fresh clone
+       of commit 2de940c
    * - FR-6
      - At ff with vwl 3.6 V some thin nodes of the decoder overshoot to
        2.12 V, and signoff does not check voltages across devices.

@@ -39,42 +39,59 @@ read wordline. The core runs from 1.62 to 1.98 V and the write wordlines from a
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kaplinestore.toml`
-on the netlists of this landing (2026-12-25). All of them are schematic: the
-core is not drawn yet, so no figure is extracted, and the rows that the
-specification sets on the extracted core ran on the schematic with estimated
-wire loads. The bench that made each figure is named in its row.
+Every figure below comes from the CI run of this landing (`bash .ci/run` in a
+fresh clone of commit 2de940c with an empty HOME, 2026-12-25). kls_core is
+drawn: its layout is extracted by Magic (capacitance only) and that netlist is
+simulated in every bench of both configurations, so the rows that the
+specification sets on the extracted core (function, access time and both
+margins) are extracted figures. Every other block is its schematic, which is
+why signoff labels each macro row "on the schematic". The retention row,
+which the specification sets on the schematic, also runs on the extracted
+core. The bench that made each figure is named in its row.
 
 | Row | Bench | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Bits read back correctly | macro | 512 | 512 | 512 | 512 | 512 | 512 |
-| Read access, rwl_b to dout (ns) | macro | at most 5 (stretch 3) | 0.99 | 1.68 | 0.73 | 1.25 | 1.39 |
-| Stored-1 margin at sae (mV) | macro | at least 80 | 715 | 629 | 697 | 618 | 597 |
-| Stored-0 margin at sae (mV) | macro | at least 80 | 321 | 250 | 332 | 254 | 253 |
-| Smaller margin, worst of 10 mismatch samples (mV) | column | at least 80 | 303 | 229 | 312 | 233 | 235 |
+| Bits read back correctly (extracted core) | macro | 512 | 512 | 512 | 512 | 512 | 512 |
+| Read access, rwl_b to dout (ns, extracted core) | macro | at most 5 (stretch 3) | 1.26 | 2.51 | 0.90 | 1.69 | 1.86 |
+| Stored-1 margin at sae (mV, extracted core) | macro | at least 80 | 517 | 399 | 561 | 442 | 449 |
+| Stored-0 margin at sae (mV, extracted core) | macro | at least 80 | 309 | 218 | 344 | 230 | 267 |
+| Smaller margin, worst of 10 mismatch samples (mV) | column | at least 80 | 291 | 210 | 322 | 219 | 251 |
 | Sense offset sigma, 30 samples (mV) | offset | at most 8 | 4.61 | 4.45 | 5.06 | 4.65 | 4.49 |
-| Aging offset shift, one value held (mV) | aging | at most 3 | 0.63 | 0.60 | 0.56 | 0.70 | 0.48 |
-| Power, reads and writes alternating (mW) | power | at most 1 | 1.77 | | | | |
+| Aging offset shift, one value held (mV) | aging | at most 3 | 0.79 | 0.70 | 0.71 | 0.81 | 0.61 |
+| Power, reads and writes alternating (mW) | power | at most 1 | 1.17 | | | | |
+| Core alone, smaller margin at sae (mV, extracted) | core | at least 80 | 274 | 227 | 287 | 223 | 232 |
 
-The retention bench, at ff only as the specification sets it, read both
-stored values correctly after 10 us with 280 mV of margin and after 50 us
-(stretch) with 278 mV (CI run, after wrep was given its load in that bench). The project's own rows from the same run are listed
-in the next table.
+The power row splits into 0.96 mW from vdd and 0.21 mW from vwl; the power
+section of the docs gives the block-by-block breakdown. The retention bench,
+at ff only as the specification sets it, read both stored values correctly
+after 10 us with 259 mV of margin and after 50 us (stretch) with 232 mV.
+
+The drawn core (signoff/kls_core.toml, same CI run) ends SIGNOFF PASS: zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match,
+the storage-via fault caught by LVS, an area of 9587 um2 (105.0 x 91.3 um)
+and 2099 fF of extracted wiring capacitance.
+
+The project's own rows from the same run are listed in the next table.
 
 | Row | Bench | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Latch input change from sae to the decision (kick) | column | at most 20 mV | 171 mV | ff |
-| Margin at ss with vdd 1.98 V and vwl 3.0 V | column | at least 80 mV | 243 mV | ss |
-| Replica storage node against a data 1 | column | at most 30 mV | 38 mV | sf |
-| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.19 ns | ss |
-| Selected rwl_b rise with 16 stored 1s | decoder | at most 50 mV | 30 mV | sf |
-| Unselected row glitch | decoder | at most 100 mV | 3.8 mV | ff |
+| Latch input change from sae to the decision (kick) | column | at most 20 mV | 183 mV | ff |
+| Latch input difference 100 ps after sae (sampled margin) | column | at least 80 mV | 117 mV | ff |
+| Margin at ss with vdd 1.98 V and vwl 3.0 V | column | at least 80 mV | 222 mV | ss |
+| Replica storage node against a data 1 | column | at most 30 mV | 24.5 mV | ss |
+| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.167 ns | ss |
+| Selected rwl_b rise with 16 stored 1s | decoder | at most 50 mV | 30.3 mV | sf |
+| Unselected row glitch | decoder | at most 100 mV | 3.2 mV | ff |
+| Largest voltage across a thin-oxide decoder device | decoder | at most 1.95 V | 2.13 V | ff |
+| Highest wwl after the first clock-low phase at power-up | powerup | at most 0.2 V | 0.9 mV | ff |
+| Word written after reset and read back, both supply orders | powerup | 32 bits | 32 | every corner |
 
-Power, kick (missed at tt and ff) and the replica match (missed at sf) are
-not met. They stand in signoff/pending with their figures and causes,
+Power, kick (missed at tt and ff) and the thin-device voltage (missed at ff,
+where vdd itself is 1.98 V against the kit's 1.95 V) are not met, and the
+late_isolation fault cannot be caught while kick is missed without it. They
+stand in signoff/pending with their figures, causes and recorded attempts,
 together with every part of the specification that is not built yet (the
-drawn core, the model, the logic bench and flow, and two more planted
-faults).
+model, the logic bench and flow, the datasheet and two more planted faults).
 
 ## Stability and start-up
 
@@ -125,11 +142,12 @@ make setup macro-tt
 bash .ci/run
 ```
 
-One macro run at tt took 8.8 minutes of one core (525 s, `signoff sim
-signoff/kaplinestore.toml macro --corner tt`, KLU, 100 ps print step). The
-CI run of this landing (`bash .ci/run` in a fresh clone with an empty HOME)
-took 18 to 19 minutes on 8 cores and about 136 core-minutes, and ended
-SIGNOFF OPEN.
+One macro run at tt took about 10 minutes of one core on the extracted core
+(`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`, 2026-12-25).
+The CI run of this landing (`bash .ci/run` in a fresh clone of commit 2de940c
+with an empty HOME, 8 cores) took 28.5 minutes of wall time and 200
+core-minutes, and ended SIGNOFF PASS for kls_core and SIGNOFF OPEN for the
+macro.
 
 ## Files
 
