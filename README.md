@@ -142,9 +142,10 @@ make setup macro-tt
 bash .ci/run
 ```
 
-One macro run at tt took about 10 minutes of one core on the extracted core
-(`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`, 2026-12-25).
-The CI run of this landing (`bash .ci/run` in a fresh clone of commit 2de940c
+One macro run at tt, on the extracted core, takes one core for 10 to 12
+minutes: 10.0 minutes alone (`signoff sim signoff/kaplinestore.toml macro
+--corner tt -j 1` at commit aadd206, 2026-12-25) and 11.9 minutes inside the
+CI run below, where the five corners ran side by side. The CI run of this landing (`bash .ci/run` in a fresh clone of commit 2de940c
 with an empty HOME, 8 cores) took 28.5 minutes of wall time and 200
 core-minutes, and ended SIGNOFF PASS for kls_core and SIGNOFF OPEN for the
 macro.
