@@ -330,3 +330,40 @@ limit, still the closest figure of the decoder. The stack node of predecoder
 227 mV beyond their own rail. The column, offset and stopped-clock crossings
 were not run again after the merge; their figures above stand for commit
 5c19e1f only.
+
+7. Column crossings on the final circuits
+=========================================
+
+The column bench was run again at the four crossings once the decoder and
+the column bench's data background (design failures, item 25) were merged,
+on main at commit 4a80db7, whose circuits are those of the CI run of commit
+2de940c. The command was the following (3.6 minutes of wall time).
+
+.. code-block:: text
+
+   signoff sim sweeps/crossings.toml column \
+       --corner ss_hot,ff_low,ss_rc_low,ff_rc_high --samples 0 -j 2 --out build/xcol
+
+The figures are listed in the following table. The margin is the smaller
+read-bitline difference from ref of both stored values, and the sampled
+margin the smaller latch input difference 100 ps after sae.
+
+========== ======== ======== ========= ============= =====================
+Corner     margin   sampled  kick      replica match replica_high_vdd run
+========== ======== ======== ========= ============= =====================
+ss_hot     165.7 mV 156.3 mV 6.0 mV    34.4 mV       189.4 mV
+ff_low     214.4 mV 180.5 mV 11.6 mV   4.5 mV        327.6 mV
+ss_rc_low  231.7 mV 209.5 mV 5.3 mV    7.3 mV        235.7 mV
+ff_rc_high 319.1 mV 112.0 mV 198.7 mV  18.0 mV       319.1 mV
+Limit      80 mV    80 mV    20 mV     30 mV         80 mV
+========== ======== ======== ========= ============= =====================
+
+Two rows are missed. kick reads 198.7 mV at ff_rc_high, the same failure as
+at the ff sign-off corner (pending with its attempts). replica_match reads
+34.4 mV at ss_hot (slow process, 1.62 V, 85 C): the replica storage node
+holds 0.983 V against 1.017 V for the data 1. The replica 1 is written 0.10
+to 0.29 ns shorter than a data 1 (decoder section), and on slow, hot
+transistors at 1.62 V the write is still rising when it ends, so the shorter
+write costs most there. Both cases are listed in signoff/pending under crossings. Every
+other row is met, and margin_zero at ss_hot (165.7 mV) is the smallest line
+margin of any crossing.
