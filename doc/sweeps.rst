@@ -362,8 +362,9 @@ Two rows are missed. kick reads 198.7 mV at ff_rc_high, the same failure as
 at the ff sign-off corner (pending with its attempts). replica_match reads
 34.4 mV at ss_hot (slow process, 1.62 V, 85 C): the replica storage node
 holds 0.983 V against 1.017 V for the data 1. The replica 1 is written 0.10
-to 0.29 ns shorter than a data 1 (decoder section), and on slow, hot
-transistors at 1.62 V the write is still rising when it ends, so the shorter
-write costs most there. Both cases are listed in signoff/pending under crossings. Every
+to 0.29 ns shorter than a data 1 (decoder section). That shortfall would
+cost most where the written level is still rising as wwl falls, as on slow,
+hot transistors at 1.62 V, but the waveforms of this run were not examined
+to confirm it. Both cases are listed in signoff/pending under crossings. Every
 other row is met, and margin_zero at ss_hot (165.7 mV) is the smallest line
 margin of any crossing.
