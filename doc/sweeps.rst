@@ -368,3 +368,36 @@ hot transistors at 1.62 V, but the waveforms of this run were not examined
 to confirm it. Both cases are listed in signoff/pending under crossings. Every
 other row is met, and margin_zero at ss_hot (165.7 mV) is the smallest line
 margin of any crossing.
+
+8. Clock stopped low on the final circuits
+==========================================
+
+The stopped-clock bench was run again at the five sign-off corners and the
+four crossings on the same commit as section 7, with the following command
+(8.8 minutes of wall time).
+
+.. code-block:: text
+
+   signoff sim sweeps/crossings.toml stopped \
+       --corner tt,ss,ff,sf,fs,ss_hot,ff_low,ss_rc_low,ff_rc_high -j 2 --out build/xstop
+
+The figures are listed in the following table. wwlr end is counted from the
+falling clock edge that starts the stop, and wwlr in stop is its highest
+level through the stop.
+
+========== ========= ============ ============ ========
+Corner     wwlr end  wwlr in stop Bits correct Margin
+========== ========= ============ ============ ========
+tt         2.16 ns   8 uV         32           314 mV
+ss         3.14 ns   8 uV         32           223 mV
+ff         1.79 ns   9 uV         32           352 mV
+sf         2.78 ns   9 uV         32           234 mV
+fs         2.47 ns   26 uV        32           270 mV
+ss_hot     3.48 ns   7 uV         32           170 mV
+ff_low     2.18 ns   20 uV        32           227 mV
+ss_rc_low  2.77 ns   10 uV        32           238 mV
+ff_rc_high 2.03 ns   16 uV        32           342 mV
+Limit                             32           80 mV
+========== ========= ============ ============ ========
+
+Both rows are met everywhere. The smallest margin is 170 mV at ss_hot.
