@@ -401,3 +401,35 @@ Limit                             32           80 mV
 ========== ========= ============ ============ ========
 
 Both rows are met everywhere. The smallest margin is 170 mV at ss_hot.
+
+9. Column margin with 100 samples at fs
+=======================================
+
+The fs half of the margin sweep was run on the final circuits (commit
+4a80db7, the circuits of the CI run of commit 2de940c) with the following
+command. It took 22.4 minutes of wall time and 127 core-minutes.
+
+.. code-block:: text
+
+   signoff sim signoff/kaplinestore.toml column --corner fs --samples 100 -j 6 \
+       --out build/sweeps/margin-100-fs
+
+The results are listed in the following table.
+
+================ =================================== ============== ======
+Row              Figure                              Limit          Result
+================ =================================== ============== ======
+margin_mismatch  236.2 mV, lowest of 100 (sample 69) at least 80 mV met
+kick             7.8 mV                              at most 20 mV  met
+sampled_margin   215.7 mV                            at least 80 mV met
+replica_match    9.4 mV                              at most 30 mV  met
+replica_high_vdd 351.9 mV                            at least 80 mV met
+================ =================================== ============== ======
+
+The 100 margins have a mean of 256.6 mV and a sigma of 5.4 mV. Over the
+samples the kick stays at or below 10.1 mV and the sampled margin at or
+above 199.1 mV. The replica offset, which replica_match judges only on the
+nominal run, has a mean of 14.6 mV and a sigma of 11.9 mV, and 12 of the
+100 samples exceed 30 mV (highest 52.9 mV). This is listed in
+signoff/pending. The ss half (section 4) ran on the earlier commit 5c19e1f
+and was not repeated.
