@@ -336,7 +336,7 @@ were not run again after the merge; their figures above stand for commit
 
 The column bench was run again at the four crossings once the decoder and
 the column bench's data background (design failures, item 25) were merged,
-on main at commit 4a80db7, whose circuits are those of the CI run of commit
+on main at commit be3f83b, whose circuits are those of the CI run of commit
 2de940c. The command was the following (3.6 minutes of wall time).
 
 .. code-block:: text
