@@ -97,6 +97,8 @@ xp3   rsel_b  ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15   
 xn1   rsel_b  ren     rm1   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
 xn2   rm1     pa      rm2   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
 xn3   rm2     pb      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94
+* About 15 fF on each inner node keeps the charge that pa and pb leave there
+* from pulling it below vss while rsel_b sits at vdd.
 xcm1  rm1     vss     sky130_fd_pr__cap_mim_m3_1  w=2.7  l=2.7
 xcm2  rm2     vss     sky130_fd_pr__cap_mim_m3_1  w=2.7  l=2.7
 xp4   rsel    rsel_b  vdd   vdd  sky130_fd_pr__pfet_01v8       w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
@@ -113,10 +115,14 @@ xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=32    l=0.15  n
 * vwl side cannot pull its nodes above vdd. pw rises only in write cycles.
 * drv_b falls only once pa and pw have both risen, fights nothing but the
 * keeper, and is reset while rst is high.
+* The 28 um cascode pulls the 24 um driver's gate down fast enough for
+* wwl_delay at ss (1.167 ns against 1.2 ns).
 xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=28    l=0.5   nf=8  ad=7      as=8.75   pd=32     ps=40
 xn7   cas     pa      smid  vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xn8   smid    pw      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
+* 4 um returns drv_b to vwl within the clock-low phase. A wider reset
+* overlaps the driver's nFET longer, which costs vwl charge in every write.
 xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5         ad=2      as=2      pd=9      ps=9
 
 * WWL reset, only while wwl is high
@@ -377,7 +383,9 @@ xrowr   pr     pr     vss   ren  rst   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decode
 xroww   pr     sel    rstr  wwlr  vdd   vwl   vss  kls_decoder_wrow
 cwire_sel  sel  vss  5f
 
-* the rest of four rows of load on pr
+* the rest of a pa line's load of four rows, less the gates of xrowr and
+* xroww: 25 um for the level-shifter inputs (xdr1, xdr5), two read row gates
+* and one pFET gate, one pFET gate short of a pa line
 xdr1  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=10    l=0.15  nf=4  ad=1.45   as=2.175  pd=11.16  ps=16.74
 xdr5  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=15    l=0.15  nf=6  ad=2.175  as=2.9    pd=16.74  ps=22.32
 xdr2  vss     pr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15        ad=0.487  as=0.487  pd=3.94   ps=3.94

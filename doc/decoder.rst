@@ -139,7 +139,7 @@ Replica windows              0.42 / 1           50 and 39 fF MIMs, about 1.2 ns 
 The following table gives the decoder testbench figures at each corner. Every
 figure comes from the schematic netlist with estimated wire loads, in the
 runs of ``signoff sim signoff/kaplinestore.toml decoder --corner C``, one for
-each corner. wrep, which the decoder drives, is loaded with the input
+each corner, which gave the same figures as the CI run of commit 2de940c. wrep, which the decoder drives, is loaded with the input
 inverter of kls_replica and 15 fF of wire. The testbench drives addr_q, rd
 and wr from sky130_fd_sc_hd__dfrtp_1 flops with 5 fF of wire each, loads
 every row with 16 cells whose read devices sink about 65 uA each (gate at

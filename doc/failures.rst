@@ -305,8 +305,10 @@ form, which signoff rewrites.
 24. Latch inputs collapse as the tail turns on
 ==============================================
 
-The column bench on the drawn core gave kick_mv of 29.8 at tt and 181.3 at
-ff (nominal runs). The kick row stops at 100 ps after sae, so it hides most
+The column bench on the drawn core (``signoff sim signoff/kaplinestore.toml
+column``, on branch sense before the decoder of item 21 was merged) gave
+kick_mv of 29.8 at tt and 181.3 at ff (nominal runs). The CI run of commit
+2de940c gives 58.9 mV at tt and 183.1 mV at ff. The kick row stops at 100 ps after sae, so it hides most
 of the loss. Carried on to the decision, the latch input difference fell by
 272 mV at tt, 258 mV at ss and 282 mV at ff, from about 380 mV to 95 mV in a
 stored-1 read at tt.

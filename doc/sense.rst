@@ -319,36 +319,34 @@ over the 16 columns and both reads.
 |                  | over the 100 ps before                                           |
 +------------------+------------------------------------------------------------------+
 
-The results are listed in the next table, all on the extracted core. tt was
-run with ``signoff sim signoff/kaplinestore.toml column --corner tt -j 1``,
-which gives the nominal run and 10 fixed-seed mismatch samples, and the
-other corners with ``--corner C --samples 0 -j 1``, the nominal run alone.
-The last column is the smallest margin_mv of the samples (the
-margin_mismatch row).
+The results are listed in the next table, all on the extracted core, from
+the CI run of commit 2de940c (``bash .ci/run``, nominal run and 10
+fixed-seed mismatch samples at every corner). The last column is the
+smallest margin_mv of the samples (the margin_mismatch row).
 
 +--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
 | Corner | margin_one_mv | margin_zero_mv | sampled_margin_mv | kick_mv | kick_decision_mv | line_kick_mv | Smallest margin_mv, 10 samples |
 +========+===============+================+===================+=========+==================+==============+================================+
-| tt     | 529.9         | 306.1          | 225.6             | 29.8    | 271.8            | 34.5         | 304.9                          |
+| tt     | 598.5         | 296.6          | 187.1             | 58.9    | 311.1            | 34.1         | 290.8                          |
 +--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| ss     | 429.2         | 236.9          | 204.9             | 5.0     | 257.5            | 13.8         | not run                        |
+| ss     | 555.1         | 217.1          | 193.5             | 5.1     | 311.5            | 15.9         | 210.0                          |
 +--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| ff     | 546.0         | 332.0          | 116.2             | 181.1   | 281.8            | 39.2         | not run                        |
+| ff     | 566.8         | 327.6          | 116.7             | 183.1   | 302.6            | 37.8         | 321.9                          |
 +--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| sf     | 448.5         | 242.7          | 179.9             | 20.9    | 241.2            | 20.0         | not run                        |
+| sf     | 528.3         | 224.9          | 191.9             | 2.5     | 272.3            | 20.6         | 218.7                          |
 +--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| fs     | 457.0         | 264.2          | 224.5             | 7.6     | 272.2            | 25.5         | not run                        |
+| fs     | 494.3         | 255.4          | 215.7             | 7.8     | 285.9            | 25.2         | 250.9                          |
 +--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
 
-The kick row is missed at tt (29.8 mV), ff (181.1 mV) and sf (20.9 mV). At
-ss and fs the tail turns on near the end of the 100 ps window, so the row
-sees only the start of the fall, and over the tt mismatch samples kick_mv
-spreads from 31 to 92 mV for the same reason. Up to the decision the
-difference shrinks by 241 to 282 mV at every corner (kick_decision_mv), so
-the latch decides on about a third of the sampled difference. The
-sampled-margin row (at least 80 mV at every corner) is met with 116 mV at
-ff. It is taken 100 ps after sae and does not see the whole shrinkage
-either.
+The kick row is missed at tt (58.9 mV) and ff (183.1 mV). At ss, sf and fs
+the tail turns on near the end of the 100 ps window, so the row sees only
+the start of the fall, and over the mismatch samples kick_mv spreads from
+54 to 109 mV at tt and from 7 to 44 mV at sf for the same reason. Up to the
+decision the difference shrinks by 272 to 312 mV at every corner
+(kick_decision_mv), so the latch decides on about a third of the sampled
+difference. The sampled-margin row (at least 80 mV at every corner) is met
+with 117 mV at ff. It is taken 100 ps after sae and does not see the whole
+shrinkage either.
 
 6.1 Cancelling the kick
 ~~~~~~~~~~~~~~~~~~~~~~~
