@@ -80,7 +80,7 @@ layout-png: build/layout/kls_core.gds
 # -----------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy spicelib matplotlib
 
 test:
 	$(PYTHON) -m pytest -q tests

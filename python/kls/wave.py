@@ -1,8 +1,10 @@
 # =============================================================================
-# wave.py    ngspice raw-file reader and waveform measures
+# wave.py    ngspice raw files and waveform measures
 # =============================================================================
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 
 
 class WaveError(Exception):
@@ -16,76 +18,38 @@ class WaveError(Exception):
 def read_raw(path):
     """Return {name: array} for the first plot of an ngspice raw file."""
     try:
-        with open(path, "rb") as handle:
-            data = handle.read()
-    except OSError as error:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    except FileNotFoundError as error:
         raise WaveError(f"cannot read {path}: {error}") from error
+    except (SpiceReadException, KeyError, ValueError, IndexError, OSError) as error:
+        raise WaveError(f"{path}: truncated or garbled raw file ({error})") from error
 
-    header = {}
-    names = []
-    position = 0
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise WaveError(f"{path}: header ends before the data")
-        line = data[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
-        if line.startswith("Variables:"):
-            count = int(header.get("no. variables", "0"))
-            for _ in range(count):
-                end = data.find(b"\n", position)
-                if end < 0:
-                    raise WaveError(f"{path}: variable list is cut short")
-                fields = data[position:end].decode("latin-1").split()
-                position = end + 1
-                if len(fields) < 3:
-                    raise WaveError(f"{path}: garbled variable line {fields}")
-                names.append(fields[1].lower())
-            continue
-        if line.startswith("Binary:") or line.startswith("Values:"):
-            kind = line.split(":")[0]
-            break
-        if ":" in line:
-            key, value = line.split(":", 1)
-            header[key.strip().lower()] = value.strip()
-
-    try:
-        variables = int(header["no. variables"])
-        points = int(header["no. points"])
-    except (KeyError, ValueError) as error:
-        raise WaveError(f"{path}: header lacks its sizes") from error
-    if variables < 2 or points < 2 or len(names) != variables:
-        raise WaveError(f"{path}: {variables} variables, {points} points, {len(names)} names")
-    if "complex" in header.get("flags", ""):
+    flags = str(raw.get_raw_property("Flags")).lower()
+    if "complex" in flags:
         raise WaveError(f"{path}: complex data is not a transient")
+    names = raw.get_trace_names()
+    try:
+        points = int(raw.get_raw_property("No. Points"))
+    except (KeyError, ValueError) as error:
+        raise WaveError(f"{path}: header lacks its point count") from error
+    if len(names) < 2 or points < 2:
+        raise WaveError(f"{path}: {len(names)} variables, {points} points")
 
-    if kind == "Binary":
-        needed = 8 * variables * points
-        block = data[position:position + needed]
-        if len(block) != needed:
-            raise WaveError(f"{path}: {len(block)} of {needed} data bytes (truncated)")
-        values = np.frombuffer(block, dtype="<f8").reshape(points, variables)
-    else:
-        tokens = data[position:].decode("latin-1").split()
-        values = np.empty((points, variables))
-        index = 0
+    waves = {}
+    for name in names:
         try:
-            for point in range(points):
-                if int(tokens[index]) != point:
-                    raise WaveError(f"{path}: point {point} out of order")
-                index += 1
-                for variable in range(variables):
-                    values[point, variable] = float(tokens[index])
-                    index += 1
-        except (IndexError, ValueError) as error:
-            raise WaveError(f"{path}: ASCII data is truncated or garbled") from error
+            values = np.asarray(raw.get_trace(name).get_wave(0), dtype=float)
+        except (SpiceReadException, ValueError, IndexError, OSError) as error:
+            raise WaveError(f"{path}: truncated or garbled data ({error})") from error
+        if values.size != points:
+            raise WaveError(f"{path}: {name} holds {values.size} of {points} points")
+        waves[name.lower()] = values.copy()
 
-    if not np.all(np.isfinite(values)):
+    if not all(np.all(np.isfinite(values)) for values in waves.values()):
         raise WaveError(f"{path}: data holds NaN or infinity")
-    time = values[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(waves[names[0].lower()]) <= 0):
         raise WaveError(f"{path}: time does not increase")
-    return {name: values[:, column].copy() for column, name in enumerate(names)}
+    return waves
 
 
 def signal(waves, name):

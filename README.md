@@ -157,7 +157,7 @@ macro.
 | cells/ | One SPICE file a block. kls_array.sp is typed out by gen_array.py and kls_ctrl.sp by `make logic` |
 | rtl/, logic/ | kls_ctrl in SystemVerilog, its Yosys script and the writer of its kit-cell netlist |
 | benches/ | ngspice decks, their post scripts, the aging command bench and the stimulus generator |
-| python/kls/ | Raw-file reader and the read, column, aging and gm/ID measures |
+| python/kls/ | Raw files (read with spicelib) and the read, column, aging and gm/ID measures |
 | tests/ | pytest suite; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Block sections (sense, decoder, logic), the design review record and the design failures |
