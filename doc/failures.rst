@@ -364,3 +364,19 @@ in row 1, which eased the replica_match row.
 
 Fix: the original writes and reads (row 0 0xAAAA, row 1 0x5555) with rows 2
 to 15 at 1.3 V, above the highest held 1 of the five corners.
+
+26. dout unknown after reset
+============================
+
+The reset test of the macro model (``signoff sim signoff/kaplinestore.toml
+logic --corner tt``, commit 6dbcb0a) counts 64 unknown output bits, which
+are the 16 dout bits in each of its four cases. Every output of kls_ctrl is
+known under reset and after its release.
+
+Cause: rst_n reaches only kls_ctrl. dout is driven by the SR output latches
+of kls_sense, which only a read sets, so after power-up dout holds whatever
+state each latch took until the first read. The model shows that state as x.
+
+Not fixed. The row logic_reset stays pending. A fix belongs in kls_sense
+(for example a pull-down on q gated by the inverted rst_n, so that dout is 0
+under reset), and the model would then clear dout when rst_n falls.

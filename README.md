@@ -91,7 +91,7 @@ where vdd itself is 1.98 V against the kit's 1.95 V) are not met, and the
 late_isolation fault cannot be caught while kick is missed without it. They
 stand in signoff/pending with their figures, causes and recorded attempts,
 together with every part of the specification that is not built yet (the
-model, the logic bench and flow, the datasheet and two more planted faults).
+model, the logic flow, the datasheet and one more planted fault).
 
 ## Stability and start-up
 
@@ -126,7 +126,7 @@ The macro's ports follow the naming of the kit's SRAM macros.
 
 ## Running it
 
-The project needs ngspice, Yosys (with read_slang) and the sign-off tool
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog and the sign-off tool
 `signoff`, which judges every figure against the specification's limits and
 prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which is
@@ -155,8 +155,8 @@ macro.
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE file a block. kls_array.sp is typed out by gen_array.py and kls_ctrl.sp by `make logic` |
-| rtl/, logic/ | kls_ctrl in SystemVerilog, its Yosys script and the writer of its kit-cell netlist |
-| benches/ | ngspice decks, their post scripts, the aging command bench and the stimulus generator |
+| rtl/, logic/ | kls_ctrl in SystemVerilog, the behavioural model of the macro for Icarus, the Yosys script and the writer of the kit-cell netlist |
+| benches/ | ngspice decks, their post scripts, the aging and logic command benches, the Icarus testbenches and the stimulus generator |
 | python/kls/ | Raw-file reader and the read, column, aging and gm/ID measures |
 | tests/ | pytest suite; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
