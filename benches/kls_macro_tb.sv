@@ -152,14 +152,14 @@ module kls_macro_tb;
     // Reset
     // -------------------------------------------------------------------------
 
-    // rst_n falls 3 ns into a low phase and rises 3 ns into a later one,
-    // 2 ns ahead of the edge that loads the first command. The array, dout
-    // and the command registers must stay still while every input is driven
-    // at random.
     task automatic random_cycle;
         cycle(1'($random(seed)), 1'($random(seed)), 4'($random(seed)), 16'($random(seed)));
     endtask
 
+    // rst_n falls 3 ns into a low phase and rises 3 ns into a later one,
+    // 2 ns ahead of the edge that loads the first command. The array, dout
+    // and the command registers must stay still while every input is driven
+    // at random.
     task automatic reset_phase(input int count);
         logic [15:0] array_before [0:15];
         logic [15:0] dout_before;
