@@ -186,7 +186,11 @@ cl15   dout15   0  20f
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 50p 42n
+* The kick and the margins are taken within 100 ps of sae, where the default
+* truncation-error tolerance left errors of up to 50 mV at a 50 ps step. With
+* trtol 1 every figure is within 3 mV of a 5 ps run, at 1.4 times the time.
+.option trtol=1
+.tran 100p 42n
 
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xreplica.xref0.sn)

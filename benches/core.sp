@@ -173,7 +173,11 @@ cl15  dout15  0  20f
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 50p 42n
+* The margins are taken at the sae edge, whose timing the default
+* truncation-error tolerance left up to 20 mV off at a 50 ps step. trtol 1
+* matches a 5 ps run within 3 mV on the column bench.
+.option trtol=1
+.tran 100p 42n
 
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7)
 + v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)

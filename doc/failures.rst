@@ -380,3 +380,36 @@ state each latch took until the first read. The model shows that state as x.
 Not fixed. The row logic_reset stays pending. A fix belongs in kls_sense
 (for example a pull-down on q gated by the inverted rst_n, so that dout is 0
 under reset), and the model would then clear dout when rst_n falls.
+
+27. Column figures set by the time step
+=======================================
+
+The column bench ran ``.tran 50p 42n`` at ngspice's default truncation-error
+tolerance (trtol 7). The same nominal run at tt (``signoff sim
+signoff/kaplinestore.toml column --corner tt --samples 0`` on scratch copies
+of commit 554fd14, one step size each) gave the figures in the next table.
+
+========== ========== ========== ========= =============== ==============
+Step       margin_one margin_zero kick      kick, vdd 1.98  user time, s
+========== ========== ========== ========= =============== ==============
+100 ps     613.3      308.2      142.5     164.5           88
+50 ps      598.5      296.6      58.9      100.8           99
+25 ps      578.2      293.8      27.5      113.9           118
+10 ps      576.1      292.3      8.8       98.5            290
+5 ps       575.3      292.1      9.0       98.5            (longer)
+50 ps,     576.4      292.5      8.3       102.1           164
+trtol 1
+100 ps,    575.7      292.6      8.1       101.9           141
+trtol 1
+========== ========== ========== ========= =============== ==============
+
+Cause: the kick is the change of the latch input difference within 100 ps of
+sae, and the margins are read at the sae edge. At the default tolerance the
+solver steps over the tail's turn-on and the sae edge, so the kick at tt was
+mostly numerical error and the stored-1 margin was 23 mV high.
+
+Fix: the column and core benches run ``.option trtol=1`` with a 100 ps
+step, within 3 mV of the 5 ps run at 1.4 times the time of the old setting.
+The CI figures of the earlier landings (kick 58.9 mV at tt, margins) came
+from the old setting. The kick at vdd 1.98 V stays near 100 mV, so the row
+is still missed where vdd is high.
