@@ -1,0 +1,111 @@
+.. =============================================================================
+.. datasheet.rst    kaplinestore datasheet
+.. =============================================================================
+
+kaplinestore datasheet
+======================
+
+1. Description
+--------------
+
+kaplinestore is a 16-word by 16-bit gain-cell eDRAM macro for SKY130
+(sky130A). It stores pixel lines for the on-chip filter of a high-frame-rate
+image sensor and is read or written once in every 10 ns cycle at 100 MHz. A
+read takes one clock-high phase, from the rising edge to the latched data,
+and the data stays on dout until the next read. No refresh is needed within
+a line time, because a stored bit keeps its read margin for far longer than
+one line (section 9).
+
+The macro contains the array and its read path as transistors (kls_core,
+drawn in Magic from the PDK's device generators), the decoder with its
+level-shifted write-wordline drivers, 16 StrongARM sense amplifiers, 16
+write drivers, the sense-enable generator and the input registers
+(kls_ctrl, synthesised to sky130_fd_sc_hd cells).
+
+2. Bit cell
+-----------
+
+Each bit is a two-transistor cell with a storage capacitor (2T1C). A
+thick-oxide nfet_g5v0d10v5 writes the storage node from the write bitline
+when its write wordline is raised to vwl. The storage node is the gate of a
+thin-oxide nfet_01v8 read device, whose source is the active-low read
+wordline and whose drain is the read bitline. A MIM capacitor
+(cap_mim_m3_1) on the storage node holds the charge against the off current
+of the write device and the coupling of both wordlines. A stored 1
+discharges its read bitline when the row is read, and a stored 0 leaves it
+at vdd. A replica column of the same cells, written with a 1 in every write
+cycle, gives the reference bitline, which falls at about a third of the rate
+of a stored 1, and the timing of the sense enable.
+
+3. Ports
+--------
+
+The ports are listed in the next table. The behavioural model
+(``rtl/kls_macro.sv``) has the same signal ports and leaves out the
+supplies.
+
+========== ========= ===================================================
+Port       Direction Description
+========== ========= ===================================================
+clk        input     Clock, 100 MHz. The rising edge starts a cycle
+rst_n      input     Asynchronous reset, active low. Holds the macro idle
+csb        input     Chip select, active low
+web        input     Write enable, active low
+addr[3:0]  input     Word address
+din[15:0]  input     Write data, registered in write cycles only
+dout[15:0] output    Read data, held from one read to the next
+vdd        supply    Core supply
+vwl        supply    Write-wordline rail
+vss        ground
+========== ========= ===================================================
+
+4. Operation and timing
+-----------------------
+
+csb, web, addr and din are registered at the rising edge of clk. The
+clock-high half of the cycle is the access phase, and the clock-low half
+restores the bitlines. In a read the selected read wordline falls once the
+registered address has settled, the read bitlines and the reference move
+apart, the replica timing line raises sae, every sense amplifier decides and
+its output latch drives dout, and the end of the sae pulse releases the
+wordline. In a write the selected write wordline rises to vwl and falls
+before the clock falls. The following diagram shows a write followed by a
+read.
+
+.. code-block:: text
+
+                 write cycle                 read cycle
+             |<------ 10 ns ------>|<------ 10 ns ------>|
+   clk     __/~~~~~~~~~~\__________/~~~~~~~~~~\__________/~~
+   csb     ~~\_____________________________________________/~
+   web     ~~\_____________________/~~~~~~~~~~~~~~~~~~~~~~~~~
+   addr    ==X==== word A =========X==== word B ============
+   din     ==X==== data ===========X========================
+   wwl A   _____/~~~~~~~\_______________________________________
+   rwl_b B ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______/~~~~~~~~~~~~~~~~
+   sae     _________________________________/\___________________
+   dout    ================== old data ======X== word B ========
+
+Setup and hold of the inputs to clk are those of the sky130_fd_sc_hd
+flops in kls_ctrl, and the routed timing of kls_ctrl is in the logic
+section. Read access is timed from the falling read wordline to the
+latched dout, as the specification defines it.
+
+5. Operating conditions
+-----------------------
+
+The macro is specified over the conditions in the next table. Every row of
+section 6 is judged at the five corners of the following table.
+
+======= ======= ====== ====== ============ ==========================
+Corner  Process vdd V  vwl V  Temperature  Parasitics
+======= ======= ====== ====== ============ ==========================
+tt      tt      1.80   3.3    27 C         typical
+ss      ss      1.62   3.0    0 C          high resistance and cap
+ff      ff      1.98   3.6    85 C         low resistance and cap
+sf      sf      1.62   3.0    85 C         typical
+fs      fs      1.62   3.6    0 C          typical
+======= ======= ====== ====== ============ ==========================
+
+The clock runs at 100 MHz with a 50% duty cycle. vdd and vwl may come up in
+either order while rst_n is held low.
