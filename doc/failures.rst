@@ -396,7 +396,7 @@ Step       margin_one margin_zero kick      kick, vdd 1.98  user time, s
 50 ps      598.5      296.6      58.9      100.8           99
 25 ps      578.2      293.8      27.5      113.9           118
 10 ps      576.1      292.3      8.8       98.5            290
-5 ps       575.3      292.1      9.0       98.5            (longer)
+5 ps       575.3      292.1      9.0       98.5            476
 50 ps,     576.4      292.5      8.3       102.1           164
 trtol 1
 100 ps,    575.7      292.6      8.1       101.9           141
