@@ -2,10 +2,11 @@
 # Makefile    build and check targets of kaplinestore
 # =============================================================================
 
-PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
-YOSYS    ?= yosys
-LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PDK_ROOT  ?= /opt/pdk
+PYTHON    ?= python3
+YOSYS     ?= yosys
+LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 export PDK_ROOT
 
@@ -24,9 +25,9 @@ build/logic/kls_ctrl.v: rtl/kls_ctrl.sv logic/synth.tcl
 	TERM=xterm TMPDIR=/tmp $(YOSYS) -q -l build/logic/synth.log -c logic/synth.tcl -- \
 		rtl/kls_ctrl.sv $(LIBERTY) $@
 
-build/logic/kls_ctrl.sp: build/logic/kls_ctrl.v logic/verilog_to_spice.py
-	$(PYTHON) logic/verilog_to_spice.py $< -o $@ --top kls_ctrl \
-		--source rtl/kls_ctrl.sv --command "make logic"
+build/logic/kls_ctrl.sp: build/logic/kls_ctrl.v logic/spice.tcl
+	$(YOSYS) -q -l build/logic/spice.log -c logic/spice.tcl -- \
+		$< kls_ctrl $(KIT_SPICE) $(LIBERTY) rtl/kls_ctrl.sv $@
 
 cells/kls_ctrl.sp: build/logic/kls_ctrl.sp
 	cp $< $@

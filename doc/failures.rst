@@ -364,3 +364,16 @@ in row 1, which eased the replica_match row.
 
 Fix: the original writes and reads (row 0 0xAAAA, row 1 0x5555) with rows 2
 to 15 at 1.3 V, above the highest held 1 of the five corners.
+
+26. Cells lost by the SPICE step
+================================
+
+A scratch run of the first ``logic/spice.tcl`` on the test netlists wrote no
+instance for a gate whose output drove nothing, and none for a fill cell.
+
+Cause: the step ran opt_clean -purge before write_spice, to fold net aliases.
+It removes every black-box instance whose outputs are unused, so the SPICE
+netlist would have differed from the synthesised Verilog without a warning.
+
+Fix: the SPICE step changes no cell. synth.tcl already cleans the netlist,
+and an alias left between two ports now stops the step.

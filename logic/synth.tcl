@@ -34,6 +34,10 @@ set excluded {-dont_use *lpflow* -dont_use *probe*}
 
 dfflibmap -liberty $liberty {*}$excluded
 abc -liberty $liberty {*}$excluded
+
+# A constant left in the netlist is driven by a tie cell, because the SPICE
+# step refuses a pin tied straight to a rail.
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
 # -----------------------------------------------------------------------------

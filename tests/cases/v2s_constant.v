@@ -1,10 +1,11 @@
 // =============================================================================
-// v2s_fill.v    fill cell placed in a logic netlist
+// v2s_constant.v    constants on a gate pin and an output
 // =============================================================================
 
-module filled(a, y);
+module constants(a, y, lo);
   input a;
   output y;
-  sky130_fd_sc_hd__inv_1 _1_ (.A(a), .Y(y));
-  sky130_fd_sc_hd__fill_1 _2_ ();
+  output lo;
+  assign lo = 1'h0;
+  sky130_fd_sc_hd__nand2_1 _1_ (.A(a), .B(1'b1), .Y(y));
 endmodule

@@ -1,11 +1,10 @@
 // =============================================================================
-// v2s_tie.v    constants on a gate pin and an output
+// v2s_undriven.v    gate input on a net that nothing drives
 // =============================================================================
 
-module tie(a, y, lo);
+module undriven(a, y);
   input a;
   output y;
-  output lo;
-  assign lo = 1'h0;
-  sky130_fd_sc_hd__nand2_1 _1_ (.A(a), .B(1'b1), .Y(y));
+  wire floating;
+  sky130_fd_sc_hd__nand2_1 _1_ (.A(a), .B(floating), .Y(y));
 endmodule

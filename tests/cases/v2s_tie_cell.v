@@ -1,11 +1,11 @@
 // =============================================================================
-// v2s_dangling.v    gate output that drives nothing
+// v2s_tie_cell.v    tie cell with its spare output left open
 // =============================================================================
 
-module dangling(a, y);
+module tied(a, y);
   input a;
   output y;
-  wire spare;
-  sky130_fd_sc_hd__inv_1 _1_ (.A(a), .Y(y));
-  sky130_fd_sc_hd__inv_1 _2_ (.A(a), .Y(spare));
+  wire one;
+  sky130_fd_sc_hd__conb_1 _1_ (.HI(one));
+  sky130_fd_sc_hd__nand2_1 _2_ (.A(a), .B(one), .Y(y));
 endmodule

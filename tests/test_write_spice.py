@@ -1,0 +1,105 @@
+# =============================================================================
+# test_write_spice.py    gate-level netlist to kit-cell SPICE
+# =============================================================================
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "logic" / "spice.tcl"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+KIT_SPICE = KIT / "spice" / "sky130_fd_sc_hd.spice"
+LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def run(tmp_path, case, top, kit=KIT_SPICE):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    output = tmp_path / f"{top}.sp"
+    result = subprocess.run(
+        ["yosys", "-q", "-c", str(SCRIPT), "--", str(CASES / case), top, str(kit),
+         str(LIBERTY), f"tests/cases/{case}", str(output)],
+        capture_output=True, text=True, check=False, cwd=tmp_path)
+    return result, output
+
+
+def instances(text, cell):
+    return [line.split()[1:-1] for line in text.splitlines()
+            if line.startswith("X") and line.split()[-1] == cell]
+
+
+# -----------------------------------------------------------------------------
+# Good netlists
+# -----------------------------------------------------------------------------
+
+def test_known_answer(tmp_path):
+    result, output = run(tmp_path, "v2s_known.v", "pair")
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (CASES / "v2s_known.sp").read_text()
+
+
+def test_pins_follow_kit_order(tmp_path):
+    result, output = run(tmp_path, "v2s_pin_order.v", "shuffled")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert instances(text, "sky130_fd_sc_hd__mux2_1") == [
+        ["a", "b", "sel", "vss", "vss", "vdd", "vdd", "next"]]
+    assert instances(text, "sky130_fd_sc_hd__dfrtp_1") == [
+        ["clk", "next", "rst_n", "vss", "vss", "vdd", "vdd", "q"]]
+
+
+def test_spare_tie_output_stays_open(tmp_path):
+    result, output = run(tmp_path, "v2s_tie_cell.v", "tied")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert instances(text, "sky130_fd_sc_hd__conb_1") == [
+        ["vss", "vss", "vdd", "vdd", "one", "open_0"]]
+    assert instances(text, "sky130_fd_sc_hd__nand2_1") == [
+        ["a", "one", "vss", "vss", "vdd", "vdd", "y"]]
+
+
+def test_committed_netlist_ports():
+    text = (ROOT / "cells" / "kls_ctrl.sp").read_text()
+    assert text.splitlines()[3].startswith("* Generated from rtl/kls_ctrl.sv by Yosys write_spice")
+    header = text[text.lower().index(".subckt"):].split("\n")[0]
+    expected = (["clk", "rst_n", "csb", "web"] + [f"addr{i}" for i in range(4)]
+                + [f"din{i}" for i in range(16)] + ["rd", "wr"]
+                + [f"addr_q{i}" for i in range(4)] + [f"din_q{i}" for i in range(16)]
+                + ["vdd", "vss"])
+    assert header.split() == [".SUBCKT", "kls_ctrl"] + expected
+
+
+# -----------------------------------------------------------------------------
+# Netlists that must fail
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, top, message", [
+    ("v2s_missing_pin.v", "missing", "input pin B of a sky130_fd_sc_hd__nand2_1 is open"),
+    ("v2s_extra_pin.v", "extra", "does not have a port named 'B'"),
+    ("v2s_unknown_cell.v", "unknown", "sky130_fd_sc_hd__nand7_1' referenced in module"),
+    ("v2s_truncated.v", "pair", "syntax error"),
+    ("v2s_undriven.v", "undriven", "floating is used but has no driver"),
+    ("v2s_constant.v", "constants", "pin B of a sky130_fd_sc_hd__nand2_1 is tied to a constant"),
+    ("v2s_undefined.v", "undefined", "u is driven by a constant or an undefined value"),
+    ("v2s_known.v", "other", "Module `other' not found"),
+    ("v2s_absent.v", "pair", "no such file"),
+])
+def test_bad_netlist_fails(tmp_path, case, top, message):
+    result, output = run(tmp_path, case, top)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert not output.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_kit_fails(tmp_path):
+    result, output = run(tmp_path, "v2s_known.v", "pair", kit=tmp_path / "nokit.spice")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert "nokit.spice" in result.stderr
+    assert not output.exists()
