@@ -69,13 +69,119 @@ Note that the write decode drives the 16 multiplexer selects (about 56 fF)
 from one nor2_1, so csb and web need a longer setup time than addr.
 
 ``make logic`` rebuilds the netlist from the RTL. It runs Yosys with
-``logic/synth.tcl``, which maps to the typical library and keeps the
-low-power (lpflow) and probe cells out, and then
-``logic/verilog_to_spice.py``, which orders the pins of every instance by
-the cell's own ``.subckt`` line in the PDK's sky130_fd_sc_hd.spice and ties
-VGND and VNB to vss and VPWR and VPB to vdd. The writer stops with an error
-on an unknown cell, a missing or extra pin, a net that reaches only one pin,
-a constant that no tie cell can drive, or a missing PDK folder.
-``make check-logic`` rebuilds the netlist under ``build/logic/`` and fails if
-it differs from the committed one. The netlist holds no date or path, so two
-builds give identical files.
+``logic/synth.tcl``, which maps to the typical library, keeps the low-power
+(lpflow) and probe cells out and drives any constant from a conb_1 tie cell.
+A second Yosys run, ``logic/spice.tcl``, then writes the subcircuit with
+Yosys's own write_spice. It reads every ``.subckt`` line of the PDK's
+sky130_fd_sc_hd.spice and makes each kit cell a black box whose ports follow
+that line, with directions from the typical Liberty view, so write_spice gives
+the pins of every instance in the kit's own order. VGND and VNB are tied to
+vss and VPWR and VPB to vdd, and the bus ports are split into one port a bit
+(addr0 to addr3), so the port order is the one that kls_macro.sp uses.
+
+The SPICE step stops with an error on a cell that the kit lacks, a pin that
+the cell does not have, an input pin left open, a net that nothing drives, a
+pin or port tied to a constant, two ports joined into one net, a truncated
+netlist or a missing PDK file. An unused output, such as the spare pin of a
+tie cell, is left open on its own net (open_0 and up). ``make rebuild``
+writes the netlist again under ``build/logic/``, and the sign-off
+configuration fails if it differs from the committed one. The netlist holds
+no date or path, so two builds give identical files. Instance names are
+write_spice's own (X0 and up), and internal nets keep their names from the
+synthesised Verilog.
+
+The netlist written this way was compared with the one that the earlier
+Python writer gave from the same synthesised Verilog. netgen (``netgen -batch
+lvs``, kit cells as black boxes) reported that the circuits match uniquely,
+every instance has its pins on nets of the same names, and the ``.subckt``
+line lists the same 49 ports in the same order.
+
+4. Place and route
+------------------
+
+``benches/flow.py`` takes ``rtl/kls_ctrl.sv`` through the stock
+OpenROAD-flow-scripts flow of the PDK (``$FLOW_HOME``, platform sky130hd) to
+a routed and extracted layout. The flow synthesises the RTL on its own, so
+the routed netlist contains buffers and hold cells that the SPICE netlist of
+section 3 does not. The run is the command bench flow of
+``signoff/kaplinestore.toml``, which runs once because the flow times its own
+corners. Every result, log and report goes under the bench's run folder
+(``orfs/`` below ``$SIGNOFF_DIR``), and nothing is written to the flow's own
+tree or the repository.
+
+The settings are in ``flow/config.mk`` and ``flow/constraint.sdc`` and are
+listed in the next table.
+
++------------------------+-----------------------------------------------------+
+| Setting                | Value                                               |
++========================+=====================================================+
+| Corners                | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,       |
+|                        | 1.95 V) Liberty views of sky130_fd_sc_hd            |
++------------------------+-----------------------------------------------------+
+| Clock                  | clk, 10 ns, propagated after the tree is built      |
++------------------------+-----------------------------------------------------+
+| Derate                 | 0.95 early and 1.05 late, on cells and nets         |
++------------------------+-----------------------------------------------------+
+| Input delay            | 5.0 ns max and 0 ns min, from the mean clock        |
+|                        | arrival at the registers                            |
++------------------------+-----------------------------------------------------+
+| Output delay           | 8.0 ns max and 0 ns min, into 15 fF                 |
++------------------------+-----------------------------------------------------+
+| Input drive            | sky130_fd_sc_hd__inv_2 (clk inv_8)                  |
++------------------------+-----------------------------------------------------+
+| Die and core           | 70 x 70 um die, core from (5.52, 5.44) to           |
+|                        | (64.4, 64.6) um, placement density 0.45             |
++------------------------+-----------------------------------------------------+
+| Timing repair          | hold margin 0.1 ns, repair after the clock tree in  |
+|                        | ``flow/post_cts.tcl``                               |
++------------------------+-----------------------------------------------------+
+| Threads                | 2 (NUM_CORES)                                       |
++------------------------+-----------------------------------------------------+
+
+The two Liberty views are the slowest and the fastest of the PDK that bracket
+the core supply (1.62 to 1.98 V) and the temperature range (0 to 85 C). The
+input delay follows the benches, which set every input half a period before
+its edge and toggle din at a read edge. The output delay leaves 2 ns after
+the edge, because the decoder and the write drivers use 3 ns of the 5 ns
+clock-high phase at ss.
+
+The flow's own repair after clock tree synthesis is skipped. In its place,
+``flow/post_cts.tcl`` marks the tree as built, reads the SDC again (from
+KLS_CTRL_SDC, since the flow drops SDC_FILE before this step) so that the
+port delays count from the mean clock arrival, repairs setup and hold, and
+places the cells again. conb_1 gets one site of padding on each side before
+every legalisation (``flow/padding.tcl``), because the cell beside some
+others breaks the npc.2 rule, although the present netlist has no conb_1.
+
+After the final report, ``flow/slack.tcl`` writes the worst setup and hold
+slack of each corner, on parasitics that OpenRCX extracted from the routed
+layout, to ``6_kls_slack.rpt``. The bench prints the smaller of the two
+corners for each check. Its violations are the detailed router's DRC count
+plus the nets that break the antenna rule (``5_2_route.json``). It also
+checks that the final SDC still holds both derates, and it exits non-zero
+when the flow fails or a report, a corner or a number is missing.
+
+The results are given in the next table. They come from ``signoff sim
+signoff/kaplinestore.toml flow --corner tt --out build/simflow`` on commit
+64db3d2 (no corner applies, and tt only names the run).
+
++-------------------------------+----------+----------+------------+
+| Figure                        | slow     | fast     | Limit      |
++===============================+==========+==========+============+
+| Worst setup slack (ns)        | 0.623    | 1.550    | at least 0 |
++-------------------------------+----------+----------+------------+
+| Worst hold slack (ns)         | 0.326    | 0.109    | at least 0 |
++-------------------------------+----------+----------+------------+
+| Routing violations            | 0                   | 0          |
++-------------------------------+---------------------+------------+
+
+The routed block contains 138 instances with 1355.0 um2 of cell area, which
+is 40 % of the core. Of these, 22 are dfrtp_1 flops, 18 are logic gates, 46
+are tap cells, 4 are clock buffers and inverters and 48 are repair buffers,
+of which 45 are clkdlybuf4s15_1 hold cells on the input paths, because the
+min input delay is 0 ns. The worst setup path is an output path at the slow
+corner, and the worst hold path an input path at the fast corner.
+
+The run took 40.1 s of wall time and 47.2 s of CPU time (user and system) on
+this machine, with at most two threads (``/usr/bin/time -v`` around the
+command above).
