@@ -381,7 +381,20 @@ Not fixed. The row logic_reset stays pending. A fix belongs in kls_sense
 (for example a pull-down on q gated by the inverted rst_n, so that dout is 0
 under reset), and the model would then clear dout when rst_n falls.
 
-27. Column figures set by the time step
+27. Cells lost by the SPICE step
+================================
+
+A scratch run of the first ``logic/spice.tcl`` on the test netlists wrote no
+instance for a gate whose output drove nothing, and none for a fill cell.
+
+Cause: the step ran opt_clean -purge before write_spice, to fold net aliases.
+It removes every black-box instance whose outputs are unused, so the SPICE
+netlist would have differed from the synthesised Verilog without a warning.
+
+Fix: the SPICE step changes no cell. synth.tcl already cleans the netlist,
+and an alias left between two ports now stops the step.
+
+28. Column figures set by the time step
 =======================================
 
 The column bench ran ``.tran 50p 42n`` at ngspice's default truncation-error
@@ -389,19 +402,17 @@ tolerance (trtol 7). The same nominal run at tt (``signoff sim
 signoff/kaplinestore.toml column --corner tt --samples 0`` on scratch copies
 of commit 554fd14, one step size each) gave the figures in the next table.
 
-========== ========== ========== ========= =============== ==============
-Step       margin_one margin_zero kick      kick, vdd 1.98  user time, s
-========== ========== ========== ========= =============== ==============
-100 ps     613.3      308.2      142.5     164.5           88
-50 ps      598.5      296.6      58.9      100.8           99
-25 ps      578.2      293.8      27.5      113.9           118
-10 ps      576.1      292.3      8.8       98.5            290
-5 ps       575.3      292.1      9.0       98.5            476
-50 ps,     576.4      292.5      8.3       102.1           164
-trtol 1
-100 ps,    575.7      292.6      8.1       101.9           141
-trtol 1
-========== ========== ========== ========= =============== ==============
+================ ========== =========== ====== ============== ============
+Step             margin_one margin_zero kick   kick, vdd 1.98 user time, s
+================ ========== =========== ====== ============== ============
+100 ps           613.3      308.2       142.5  164.5          88
+50 ps            598.5      296.6       58.9   100.8          99
+25 ps            578.2      293.8       27.5   113.9          118
+10 ps            576.1      292.3       8.8    98.5           290
+5 ps             575.3      292.1       9.0    98.5           476
+50 ps, trtol 1   576.4      292.5       8.3    102.1          164
+100 ps, trtol 1  575.7      292.6       8.1    101.9          141
+================ ========== =========== ====== ============== ============
 
 Cause: the kick is the change of the latch input difference within 100 ps of
 sae, and the margins are read at the sae edge. At the default tolerance the
