@@ -424,3 +424,21 @@ step, within 3 mV of the 5 ps run at 1.4 times the time of the old setting.
 The CI figures of the earlier landings (kick 58.9 mV at tt, margins) came
 from the old setting. The kick at vdd 1.98 V stays near 100 mV, so the row
 is still missed where vdd is high.
+
+The same check at ff (``--corner ff``) showed a second effect that trtol
+does not remove. The held storage nodes move with the step, because the
+write device keeps conducting for part of the falling wwl edge. The next
+table gives the ff figures.
+
+================ ========== =========== ====== ======== ===============
+Run at ff        margin_one margin_zero kick   sn_held  replica_offset
+================ ========== =========== ====== ======== ===============
+100 ps, trtol 1  714.4      318.1       235.3  1.358    97.7
+10 ps            714.3      317.0       219.7  1.373    110.4
+5 ps             711.4      316.6       236.3  1.409    133.2
+================ ========== =========== ====== ======== ===============
+
+The margins and the kick hold within 3 mV and 17 mV, but the replica offset
+grows as the step shrinks. replica_match, met in the earlier landings at
+ff, is missed there and stands in signoff/pending. The storage-node levels
+at ff are quoted with this table beside them.
