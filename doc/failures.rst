@@ -442,3 +442,12 @@ The margins and the kick hold within 3 mV and 17 mV, but the replica offset
 grows as the step shrinks. replica_match, met in the earlier landings at
 ff, is missed there and stands in signoff/pending. The storage-node levels
 at ff are quoted with this table beside them.
+
+The macro bench was checked in the same way at tt (``signoff sim
+signoff/kaplinestore.toml macro --corner tt -j 1`` on a scratch copy of
+commit 2cc8cfb with ``.option trtol=1``). It gave 512 bits, an access of
+1.202 ns and margins of 502.4 mV (stored 1) and 300.2 mV (stored 0), against
+1.26 ns, 517 and 309 mV at the default tolerance, and took 22.7 minutes of one
+core against about 10. The macro bench keeps the default tolerance, because
+the tighter one would not fit the five corners into CI. Its access time
+reads about 0.06 ns long and its margins about 15 mV high at tt.
