@@ -24,6 +24,11 @@ WORKERS    = 2
 COARSE     = (0.0, 0.060, 10)
 FINE       = (0.020, 14)
 
+# Ports of xdut and the nets they meet in the stress transient, where rst_n
+# is tied high
+PORTS = {"rbl": "rbl", "ref": "ref", "sae": "sae", "rst_n": "vdd", "dout": "dout",
+         "done": "done", "vdd": "vdd", "vss": "vss"}
+
 # -----------------------------------------------------------------------------
 # Column run: the line waveforms of a read
 # -----------------------------------------------------------------------------
@@ -53,7 +58,7 @@ def column_deck(header, netlist, core):
         drivers.append(f"vs_din{column}  s_din{column}  0  {level}")
         drivers.append(f"xid{column}  s_din{column}  vss vss vdd vdd  din_q{column}  sky130_fd_sc_hd__inv_2")
         drivers.append(f"xwdrv{column}  din_q{column}  wbl{column}  vdd  vss  kls_wdrv")
-        drivers.append(f"xsense{column}  rbl{column}  ref  sae  dout{column}  done{column}  vdd  vss  kls_sense")
+        drivers.append(f"xsense{column}  rbl{column}  ref  sae  vdd  dout{column}  done{column}  vdd  vss  kls_sense")
         drivers.append(f"cl{column}  dout{column}  0  20f")
     body = "\n".join(drivers)
     return f"""kaplinestore aging: column reads of one stored word
@@ -155,8 +160,7 @@ def stress_deck(held, header, netlist, parts, waves):
         nodes.update((part.gate, part.drain, part.source))
         for quantity in ("vth", "gm", "id"):
             saves.append(f"@m.xdut.{part.name}.m{part.model}[{quantity}]")
-    ports = {"rbl", "ref", "sae", "dout", "done", "vdd", "vss"}
-    saves += [f"v({n})" if n in ports else f"v(xdut.{n})" for n in sorted(nodes)]
+    saves += sorted({f"v({PORTS[n]})" if n in PORTS else f"v(xdut.{n})" for n in nodes})
     save_lines = "\n".join(f".save {s}" for s in saves)
     return f"""kls_sense stress transient, stored {held} held
 .include {header}
@@ -171,8 +175,8 @@ vgnd   vss    0      0
 {stimulus(waves, held)}
 * devices under test
 xgen   clk    trip   {dones}  sae  rel  vdd  vss  kls_saegen
-xdut   rbl    ref    sae  dout   done   vdd  vss  {CELL}
-xcol   rbl1   ref    sae  dout1  done1  vdd  vss  {CELL}
+xdut   rbl    ref    sae  vdd  dout   done   vdd  vss  {CELL}
+xcol   rbl1   ref    sae  vdd  dout1  done1  vdd  vss  {CELL}
 
 * loads
 cdout  dout   vss    20f
@@ -219,7 +223,7 @@ cref   ref    vss    30f
 crbl   rbl    vss    30f
 
 * device under test
-xdut   rbl    ref    sae  dout  done  vdd  vss  {cell}
+xdut   rbl    ref    sae  vdd  dout  done  vdd  vss  {cell}
 
 * loads
 cdout  dout   vss    20f
@@ -353,10 +357,8 @@ def main():
         sensitivity[part.name] = (moved - nominal) / (SHIFT_V * 1e3)
 
     start, stop = (CYCLES - 1) * PERIOD, CYCLES * PERIOD
-    ports = {"rbl", "ref", "sae", "dout", "done", "vdd", "vss"}
-
     def node(waves, name):
-        return wave.signal(waves, f"v({name})" if name in ports else f"v(xdut.{name})")
+        return wave.signal(waves, f"v({PORTS[name]})" if name in PORTS else f"v(xdut.{name})")
 
     def model(waves, part, quantity):
         name = f"@m.xdut.{part.name}.m{part.model}[{quantity}]"

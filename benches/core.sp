@@ -132,22 +132,22 @@ xcore clk rwl_b0 rwl_b1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 .include ../cells/kls_sense.sp
 .include ../cells/kls_saegen.sp
 
-xsense0   rbl0   ref  sae  dout0   done0   vdd  vss  kls_sense
-xsense1   rbl1   ref  sae  dout1   done1   vdd  vss  kls_sense
-xsense2   rbl2   ref  sae  dout2   done2   vdd  vss  kls_sense
-xsense3   rbl3   ref  sae  dout3   done3   vdd  vss  kls_sense
-xsense4   rbl4   ref  sae  dout4   done4   vdd  vss  kls_sense
-xsense5   rbl5   ref  sae  dout5   done5   vdd  vss  kls_sense
-xsense6   rbl6   ref  sae  dout6   done6   vdd  vss  kls_sense
-xsense7   rbl7   ref  sae  dout7   done7   vdd  vss  kls_sense
-xsense8   rbl8   ref  sae  dout8   done8   vdd  vss  kls_sense
-xsense9   rbl9   ref  sae  dout9   done9   vdd  vss  kls_sense
-xsense10  rbl10  ref  sae  dout10  done10  vdd  vss  kls_sense
-xsense11  rbl11  ref  sae  dout11  done11  vdd  vss  kls_sense
-xsense12  rbl12  ref  sae  dout12  done12  vdd  vss  kls_sense
-xsense13  rbl13  ref  sae  dout13  done13  vdd  vss  kls_sense
-xsense14  rbl14  ref  sae  dout14  done14  vdd  vss  kls_sense
-xsense15  rbl15  ref  sae  dout15  done15  vdd  vss  kls_sense
+xsense0   rbl0   ref  sae  vdd  dout0   done0   vdd  vss  kls_sense
+xsense1   rbl1   ref  sae  vdd  dout1   done1   vdd  vss  kls_sense
+xsense2   rbl2   ref  sae  vdd  dout2   done2   vdd  vss  kls_sense
+xsense3   rbl3   ref  sae  vdd  dout3   done3   vdd  vss  kls_sense
+xsense4   rbl4   ref  sae  vdd  dout4   done4   vdd  vss  kls_sense
+xsense5   rbl5   ref  sae  vdd  dout5   done5   vdd  vss  kls_sense
+xsense6   rbl6   ref  sae  vdd  dout6   done6   vdd  vss  kls_sense
+xsense7   rbl7   ref  sae  vdd  dout7   done7   vdd  vss  kls_sense
+xsense8   rbl8   ref  sae  vdd  dout8   done8   vdd  vss  kls_sense
+xsense9   rbl9   ref  sae  vdd  dout9   done9   vdd  vss  kls_sense
+xsense10  rbl10  ref  sae  vdd  dout10  done10  vdd  vss  kls_sense
+xsense11  rbl11  ref  sae  vdd  dout11  done11  vdd  vss  kls_sense
+xsense12  rbl12  ref  sae  vdd  dout12  done12  vdd  vss  kls_sense
+xsense13  rbl13  ref  sae  vdd  dout13  done13  vdd  vss  kls_sense
+xsense14  rbl14  ref  sae  vdd  dout14  done14  vdd  vss  kls_sense
+xsense15  rbl15  ref  sae  vdd  dout15  done15  vdd  vss  kls_sense
 
 xsaegen clk trip done0 done1 done2 done3 done4 done5 done6 done7 done8 done9 done10
 + done11 done12 done13 done14 done15 sae rel vdd vss kls_saegen

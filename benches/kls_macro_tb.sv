@@ -74,10 +74,12 @@ module kls_macro_tb;
             fail($sformatf("wbl moved to %h outside a write edge", dut.wbl));
     end
 
-    // dout may move only ACCESS_DELAY after the edge of a read cycle
+    // dout may move only ACCESS_DELAY after the edge of a read cycle, or to 0
+    // under reset
     always @(dout) begin
         checks++;
-        if (!(cycle_read && $abs($realtime - edge_time - ACCESS_DELAY) < 0.0005))
+        if (!(cycle_read && $abs($realtime - edge_time - ACCESS_DELAY) < 0.0005)
+                && !(rst_n === 1'b0 && dout === 16'h0000))
             fail($sformatf("dout moved to %h outside a read access", dout));
     end
 
@@ -157,12 +159,11 @@ module kls_macro_tb;
     endtask
 
     // rst_n falls 3 ns into a low phase and rises 3 ns into a later one,
-    // 2 ns ahead of the edge that loads the first command. The array, dout
-    // and the command registers must stay still while every input is driven
-    // at random.
+    // 2 ns ahead of the edge that loads the first command. dout must clear
+    // and stay 0 until the first read, and the array and the command
+    // registers must stay still, while every input is driven at random.
     task automatic reset_phase(input int count);
         logic [15:0] array_before [0:15];
-        logic [15:0] dout_before;
 
         fork
             begin
@@ -170,9 +171,9 @@ module kls_macro_tb;
                 rst_n = 1'b0;
                 #0.001;
                 wbl_expected = '0;
+                dout_held    = '0;
                 foreach (array_before[word])
                     array_before[word] = dut.mem[word];
-                dout_before = dout;
             end
             random_cycle();
         join
@@ -183,7 +184,7 @@ module kls_macro_tb;
             foreach (array_before[word])
                 check(dut.mem[word] === array_before[word],
                       $sformatf("word %0d changed to %h under reset", word, dut.mem[word]));
-            check(dout === dout_before, $sformatf("dout changed to %h under reset", dout));
+            check(dout === 16'h0000, $sformatf("dout is %h under reset, not 0", dout));
         end
 
         fork

@@ -37,7 +37,7 @@ crbl   rbl   vss   30f
 * Device under test
 * -----------------------------------------------------------------------------
 
-xdut   rbl   ref   sae  dout  done  vdd  vss  kls_sense
+xdut   rbl   ref   sae  vdd  dout  done  vdd  vss  kls_sense
 
 * -----------------------------------------------------------------------------
 * Loads

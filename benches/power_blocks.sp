@@ -110,22 +110,28 @@ xwdrv13  din_q13  wbl13  vdd_wdrv  vss  kls_wdrv
 xwdrv14  din_q14  wbl14  vdd_wdrv  vss  kls_wdrv
 xwdrv15  din_q15  wbl15  vdd_wdrv  vss  kls_wdrv
 
-xsense0   rbl0   ref  sae  dout0   done0   vdd_sense  vss  kls_sense
-xsense1   rbl1   ref  sae  dout1   done1   vdd_sense  vss  kls_sense
-xsense2   rbl2   ref  sae  dout2   done2   vdd_sense  vss  kls_sense
-xsense3   rbl3   ref  sae  dout3   done3   vdd_sense  vss  kls_sense
-xsense4   rbl4   ref  sae  dout4   done4   vdd_sense  vss  kls_sense
-xsense5   rbl5   ref  sae  dout5   done5   vdd_sense  vss  kls_sense
-xsense6   rbl6   ref  sae  dout6   done6   vdd_sense  vss  kls_sense
-xsense7   rbl7   ref  sae  dout7   done7   vdd_sense  vss  kls_sense
-xsense8   rbl8   ref  sae  dout8   done8   vdd_sense  vss  kls_sense
-xsense9   rbl9   ref  sae  dout9   done9   vdd_sense  vss  kls_sense
-xsense10  rbl10  ref  sae  dout10  done10  vdd_sense  vss  kls_sense
-xsense11  rbl11  ref  sae  dout11  done11  vdd_sense  vss  kls_sense
-xsense12  rbl12  ref  sae  dout12  done12  vdd_sense  vss  kls_sense
-xsense13  rbl13  ref  sae  dout13  done13  vdd_sense  vss  kls_sense
-xsense14  rbl14  ref  sae  dout14  done14  vdd_sense  vss  kls_sense
-xsense15  rbl15  ref  sae  dout15  done15  vdd_sense  vss  kls_sense
+xsense0   rbl0   ref  sae  rst_n_sense  dout0   done0   vdd_sense  vss  kls_sense
+xsense1   rbl1   ref  sae  rst_n_sense  dout1   done1   vdd_sense  vss  kls_sense
+xsense2   rbl2   ref  sae  rst_n_sense  dout2   done2   vdd_sense  vss  kls_sense
+xsense3   rbl3   ref  sae  rst_n_sense  dout3   done3   vdd_sense  vss  kls_sense
+xsense4   rbl4   ref  sae  rst_n_sense  dout4   done4   vdd_sense  vss  kls_sense
+xsense5   rbl5   ref  sae  rst_n_sense  dout5   done5   vdd_sense  vss  kls_sense
+xsense6   rbl6   ref  sae  rst_n_sense  dout6   done6   vdd_sense  vss  kls_sense
+xsense7   rbl7   ref  sae  rst_n_sense  dout7   done7   vdd_sense  vss  kls_sense
+xsense8   rbl8   ref  sae  rst_n_sense  dout8   done8   vdd_sense  vss  kls_sense
+xsense9   rbl9   ref  sae  rst_n_sense  dout9   done9   vdd_sense  vss  kls_sense
+xsense10  rbl10  ref  sae  rst_n_sense  dout10  done10  vdd_sense  vss  kls_sense
+xsense11  rbl11  ref  sae  rst_n_sense  dout11  done11  vdd_sense  vss  kls_sense
+xsense12  rbl12  ref  sae  rst_n_sense  dout12  done12  vdd_sense  vss  kls_sense
+xsense13  rbl13  ref  sae  rst_n_sense  dout13  done13  vdd_sense  vss  kls_sense
+xsense14  rbl14  ref  sae  rst_n_sense  dout14  done14  vdd_sense  vss  kls_sense
+xsense15  rbl15  ref  sae  rst_n_sense  dout15  done15  vdd_sense  vss  kls_sense
+
+* reset buffer of the sense amplifiers, counted with them
+xmpr1  reset        rst_n  vdd_sense  vdd_sense  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmnr1  reset        rst_n  vss        vss        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmpr2  rst_n_sense  reset  vdd_sense  vdd_sense  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnr2  rst_n_sense  reset  vss        vss        sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 xsaegen clk trip
 + done0 done1 done2 done3 done4 done5 done6 done7
@@ -133,10 +139,11 @@ xsaegen clk trip
 + sae rel vdd_saegen vss kls_saegen
 
 * wire loads of kls_macro
-csae   sae   vss  12f
-crel   rel   vss  20f
-ctrip  trip  vss  10f
-cref   ref   vss  12f
+csae   sae          vss  12f
+crst   rst_n_sense  vss  12f
+crel   rel          vss  20f
+ctrip  trip         vss  10f
+cref   ref          vss  12f
 
 * -----------------------------------------------------------------------------
 * Output loads

@@ -74,22 +74,33 @@ xwdrv15  din_q15  wbl15  vdd  vss  kls_wdrv
 * Sense amplifiers
 * -----------------------------------------------------------------------------
 
-xsense0   rbl0   ref  sae  dout0   done0   vdd  vss  kls_sense
-xsense1   rbl1   ref  sae  dout1   done1   vdd  vss  kls_sense
-xsense2   rbl2   ref  sae  dout2   done2   vdd  vss  kls_sense
-xsense3   rbl3   ref  sae  dout3   done3   vdd  vss  kls_sense
-xsense4   rbl4   ref  sae  dout4   done4   vdd  vss  kls_sense
-xsense5   rbl5   ref  sae  dout5   done5   vdd  vss  kls_sense
-xsense6   rbl6   ref  sae  dout6   done6   vdd  vss  kls_sense
-xsense7   rbl7   ref  sae  dout7   done7   vdd  vss  kls_sense
-xsense8   rbl8   ref  sae  dout8   done8   vdd  vss  kls_sense
-xsense9   rbl9   ref  sae  dout9   done9   vdd  vss  kls_sense
-xsense10  rbl10  ref  sae  dout10  done10  vdd  vss  kls_sense
-xsense11  rbl11  ref  sae  dout11  done11  vdd  vss  kls_sense
-xsense12  rbl12  ref  sae  dout12  done12  vdd  vss  kls_sense
-xsense13  rbl13  ref  sae  dout13  done13  vdd  vss  kls_sense
-xsense14  rbl14  ref  sae  dout14  done14  vdd  vss  kls_sense
-xsense15  rbl15  ref  sae  dout15  done15  vdd  vss  kls_sense
+xsense0   rbl0   ref  sae  rst_n_sense  dout0   done0   vdd  vss  kls_sense
+xsense1   rbl1   ref  sae  rst_n_sense  dout1   done1   vdd  vss  kls_sense
+xsense2   rbl2   ref  sae  rst_n_sense  dout2   done2   vdd  vss  kls_sense
+xsense3   rbl3   ref  sae  rst_n_sense  dout3   done3   vdd  vss  kls_sense
+xsense4   rbl4   ref  sae  rst_n_sense  dout4   done4   vdd  vss  kls_sense
+xsense5   rbl5   ref  sae  rst_n_sense  dout5   done5   vdd  vss  kls_sense
+xsense6   rbl6   ref  sae  rst_n_sense  dout6   done6   vdd  vss  kls_sense
+xsense7   rbl7   ref  sae  rst_n_sense  dout7   done7   vdd  vss  kls_sense
+xsense8   rbl8   ref  sae  rst_n_sense  dout8   done8   vdd  vss  kls_sense
+xsense9   rbl9   ref  sae  rst_n_sense  dout9   done9   vdd  vss  kls_sense
+xsense10  rbl10  ref  sae  rst_n_sense  dout10  done10  vdd  vss  kls_sense
+xsense11  rbl11  ref  sae  rst_n_sense  dout11  done11  vdd  vss  kls_sense
+xsense12  rbl12  ref  sae  rst_n_sense  dout12  done12  vdd  vss  kls_sense
+xsense13  rbl13  ref  sae  rst_n_sense  dout13  done13  vdd  vss  kls_sense
+xsense14  rbl14  ref  sae  rst_n_sense  dout14  done14  vdd  vss  kls_sense
+xsense15  rbl15  ref  sae  rst_n_sense  dout15  done15  vdd  vss  kls_sense
+
+* -----------------------------------------------------------------------------
+* Sense amplifier reset
+* -----------------------------------------------------------------------------
+
+* Two inverters carry rst_n to the 16 output latch clears (about 50 fF of
+* gate and 12 fF of wire), so the port sees 2 fF more than kls_ctrl alone.
+xmpr1  reset        rst_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmnr1  reset        rst_n  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmpr2  rst_n_sense  reset  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnr2  rst_n_sense  reset  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * -----------------------------------------------------------------------------
 * Sense enable
@@ -104,10 +115,11 @@ xsaegen clk trip
 * Estimated wire loads
 * -----------------------------------------------------------------------------
 
-* sae, done and rel run along the 16 sense amplifiers (about 60 um each)
-csae   sae   vss  12f
-crel   rel   vss  20f
-ctrip  trip  vss  10f
-cref   ref   vss  12f
+* sae, done, rel and rst_n_sense run along the 16 sense amplifiers (about 60 um each)
+csae   sae          vss  12f
+crst   rst_n_sense  vss  12f
+crel   rel          vss  20f
+ctrip  trip         vss  10f
+cref   ref          vss  12f
 
 .ends kls_macro

@@ -2,7 +2,7 @@
 * kls_sense.sp    StrongARM sense amplifier for one column
 * =============================================================================
 
-.subckt kls_sense rbl ref sae dout done vdd vss
+.subckt kls_sense rbl ref sae rst_n dout done vdd vss
 
 * -----------------------------------------------------------------------------
 * Enable sequencing
@@ -78,6 +78,11 @@ xmpk1  q      qb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3
 xmnk1  q      qb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xmpk2  qb     q      vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
 xmnk2  qb     q      vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Reset clear, dout low while rst_n is low. The pFET must overpower the
+* keeper nFET that holds qb low, and 1.2 um was the smallest width that did
+* so at sf, so 2.0 um is used. It only adds drain capacitance to qb.
+xmpr5  qb     rst_n  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * -----------------------------------------------------------------------------
 * Output buffer

@@ -80,6 +80,20 @@ module kls_macro #(
             dout <= 'x;
     end
 
+    // -------------------------------------------------------------------------
+    // Output latch reset
+    // -------------------------------------------------------------------------
+
+    // rst_n low clears the output latches asynchronously. An unknown rst_n
+    // may or may not clear them, so a bit already 0 stays 0 and the rest
+    // become unknown.
+    always @(rst_n) begin
+        if (rst_n === 1'b0)
+            dout <= '0;
+        else if (rst_n !== 1'b1)
+            dout <= dout & 'x;
+    end
+
 endmodule
 
 `default_nettype wire
