@@ -1,7 +1,7 @@
 kaplinestore power-up bench: both supply orders with reset asserted
 
 * =============================================================================
-* powerup.sp    start-up of the write-rail latches, both supply orders
+* powerup.sp    start-up of write-rail and output latches, both supply orders
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -26,11 +26,13 @@ vground  vss         0           0
 * clock from the start, rising edges at 2 ns + k x 10 ns
 vs_clk   s_clk    0  pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
 
-* reset held until 100.3 ns, after the clock-low phase from 67 to 72 ns
-vs_rst_n s_rst_n  0  pwl(0 {vdd} 100.25n {vdd} 100.35n 0)
+* reset held until 100.3 ns, after the clock-low phase from 67 to 72 ns, and
+* asserted again at 133.3 ns, in the idle cycle after the read
+vs_rst_n s_rst_n  0  pwl(0 {vdd} 100.25n {vdd} 100.35n 0 133.25n 0 133.35n {vdd})
 
-* idle, then a write of 0xA5C3 to word 5 at 112 ns and its read at 122 ns
-vs_csb   s_csb    0  pwl(0 0 102.25n 0 102.35n {vdd})
+* idle, then a write of 0xA5C3 to word 5 at 112 ns, its read at 122 ns and
+* idle again from 132 ns
+vs_csb   s_csb    0  pwl(0 0 102.25n 0 102.35n {vdd} 122.25n {vdd} 122.35n 0)
 vs_web   s_web    0  pwl(0 0 102.25n 0 102.35n {vdd} 112.25n {vdd} 112.35n 0)
 vs_addr0 s_addr0  0  0
 vs_addr1 s_addr1  0  {vdd}
@@ -115,7 +117,7 @@ cl15  dout15  0  20f
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 100p 132n
+.tran 100p 140n
 .save v(vdd) v(vwl) v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
@@ -124,12 +126,16 @@ cl15  dout15  0  20f
 * -----------------------------------------------------------------------------
 
 * The highest wwl is taken from the end of the first clock-low phase with both
-* supplies up (72 ns) to the write edge, and dout at the end of the read cycle.
+* supplies up (72 ns) to the write edge, and dout at the end of the read
+* cycle. The highest dout under reset is taken from the end of the vdd ramp
+* to the release of rst_n (100.3 ns), and from 1 ns after rst_n falls again
+* (133.3 ns), when the read has left eight dout bits high, to the end.
 .csparam vdd_volts = {vdd}
 .csparam word = 42435
 .control
 set num_threads=1
 let wwl_max = 0
+let dout_max = 0
 let bits = 0
 let runs = 0
 foreach first 1 0
@@ -143,6 +149,23 @@ foreach first 1 0
       let wwl_max = wwl_peak
     end
     unlet wwl_peak
+  end
+  let vdd_up = 20e-9 + 40e-9 * (1 - $first)
+  let order_dout = 0
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran dout_peak max v(dout$bit) from=$&vdd_up to=100.2n
+    if dout_peak > order_dout
+      let order_dout = dout_peak
+    end
+    unlet dout_peak
+    meas tran dout_peak max v(dout$bit) from=134.3n to=140n
+    if dout_peak > order_dout
+      let order_dout = dout_peak
+    end
+    unlet dout_peak
+  end
+  if order_dout > dout_max
+    let dout_max = order_dout
   end
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran level find v(dout$bit) at=131.5n
@@ -162,10 +185,11 @@ foreach first 1 0
     end
     unlet wwl_peak
   end
-  echo "order vdd_first $first: at 30 ns vdd $&vdd_mid V and vwl $&vwl_mid V, highest wwl before 72 ns $&early V"
+  echo "order vdd_first $first: at 30 ns vdd $&vdd_mid V and vwl $&vwl_mid V, highest wwl before 72 ns $&early V, highest dout under reset $&order_dout V"
   unlet vdd_mid vwl_mid
 end
 echo "wwl_max_v = $&wwl_max"
+echo "dout_reset_max_v = $&dout_max"
 echo "bits_correct = $&bits"
 .endc
 

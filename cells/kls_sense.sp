@@ -82,7 +82,7 @@ xmnk2  qb     q      vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Reset clear, dout low while rst_n is low. The pFET must overpower the
 * keeper nFET that holds qb low, and 1.2 um was the smallest width that did
 * so at sf, so 2.0 um is used. It only adds drain capacitance to qb.
-xmpr5  qb     rst_n  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmpclr qb     rst_n  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * -----------------------------------------------------------------------------
 * Output buffer
