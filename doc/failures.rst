@@ -377,6 +377,16 @@ Cause: rst_n reaches only kls_ctrl. dout is driven by the SR output latches
 of kls_sense, which only a read sets, so after power-up dout holds whatever
 state each latch took until the first read. The model shows that state as x.
 
-Not fixed. The row logic_reset stays pending. A fix belongs in kls_sense
-(for example a pull-down on q gated by the inverted rst_n, so that dout is 0
-under reset), and the model would then clear dout when rst_n falls.
+Fix: a pFET from vdd to qb in each kls_sense, gated by rst_n through two
+inverters in kls_macro, clears the output latch while rst_n is low, so dout
+is 0 from reset until the first read (sense path, section 1.1). The model
+clears dout asynchronously when rst_n falls, and the macro testbench checks
+that dout is 0 under reset. The same logic command at commit a8979f9 gave
+0 unknown outputs and 0 failures.
+
+The power-up bench alone did not show the fault. With the clear device
+removed, its run at tt still gave dout below 1 mV under reset, because in
+simulation every output latch powers up with dout low. The bench therefore
+also asserts rst_n after a read that leaves eight dout bits high. Without
+the clear device that run gave a highest dout of 1.80 V under reset at tt,
+and with it 0.12 mV (sense path, section 1.1).

@@ -39,8 +39,9 @@ high together.
 --------
 
 rst_n is asserted low asynchronously and clears every register at once,
-without a clock edge. While it is low the macro is idle, so no wordline moves
-and sae stays low. Its release must meet the recovery time of the flops
+without a clock edge. It also reaches the output latches of the 16 sense
+amplifiers, which clear dout to 0 (sense path, section 1.1). While it is low
+the macro is idle, so no wordline moves and sae stays low. Its release must meet the recovery time of the flops
 before a rising edge, and the first edge after the release loads the first
 command.
 
@@ -105,7 +106,8 @@ table.
 +------------+-----------+-------------------------------------------------+
 | din[15:0]  | input     | Write data, registered in write cycles only     |
 +------------+-----------+-------------------------------------------------+
-| dout[15:0] | output    | Read data, held from one read to the next       |
+| dout[15:0] | output    | Read data, held from one read to the next, 0    |
+|            |           | under reset                                     |
 +------------+-----------+-------------------------------------------------+
 
 A write cycle stores wbl in the addressed word at the falling clock edge,
@@ -129,10 +131,11 @@ high phase of clk is ended by the falling edge in the transistor macro, so
 the model then sets dout to x. An unknown rd, wr, rst_n or address makes the
 affected words or dout unknown in the same way.
 
-Note that dout has no reset. It is held by the output latches of the sense
-amplifiers, which only a read sets, so it is x in the model from power-up
-until the first read. Retention, margins and supply levels are not
-modelled.
+rst_n low clears dout to 0 at once, as the output latch clear of kls_sense
+does in the circuit, and dout stays 0 until the first read after the
+release. An unknown rst_n may or may not clear the latches, so the model
+then keeps the bits that are already 0 and makes the others x. Retention,
+margins and supply levels are not modelled.
 
 kls_ctrl has no timescale of its own, so ``rtl/kls_macro.sv`` is read ahead
 of ``rtl/kls_ctrl.sv`` on the compiler's command line and lends it its
@@ -155,9 +158,9 @@ the low phase of a 10 ns clock, and outside write cycles din is inverted
 it checks rd, wr, addr_q and wbl, and either the word read against a
 scoreboard or that dout has held. Two monitors fail the bench when wbl moves
 other than at a write edge or under reset, and when dout moves other than
-ACCESS_DELAY after a read edge. Under reset it also checks that no word of
-the array and no bit of dout changes while csb, web, addr and din are driven
-at random. The sequences are listed in the next table, in the order in which
+ACCESS_DELAY after a read edge or to 0 under reset. Under reset it also
+checks that dout is 0 and that no word of the array changes while csb, web,
+addr and din are driven at random. The sequences are listed in the next table, in the order in which
 they run.
 
 +----------------------------------------------+--------+------------------------------------------+
@@ -210,18 +213,20 @@ bits a case, at the last falling edge under reset and again 1 ns after rst_n
 rises, before the next edge. A bit unknown at either sample counts once.
 
 The results in the next table come from ``signoff sim
-signoff/kaplinestore.toml logic --corner tt`` at commit 6dbcb0a.
+signoff/kaplinestore.toml logic --corner tt`` at commit a8979f9.
 
 +-------------+-----------------+-------+--------+-----------------------------------------+
 | Row         | Figure          | Limit | Result | Note                                    |
 +=============+=================+=======+========+=========================================+
-| logic_bench | failures        | 0     | 0      | 4824 cycles, 2425 reads, 28185 checks   |
+| logic_bench | failures        | 0     | 0      | 4824 cycles, 2425 reads, 28188 checks   |
 +-------------+-----------------+-------+--------+-----------------------------------------+
-| logic_reset | unknown_outputs | 0     | 64     | Missed. The 16 dout bits in each case   |
+| logic_reset | unknown_outputs | 0     | 0      | 152 bits checked                        |
 +-------------+-----------------+-------+--------+-----------------------------------------+
 
-Every output of kls_ctrl is known in every case. The missed row stands in
-signoff/pending, and design failures item 26 gives its cause. The planted
-fault din_every_cycle drops the write-cycle enable of din_q. On a patched
-copy the same command gave 6783 failures, the first of them a move of wbl
-in the read that follows the first reset.
+Before the output latch clear (commit 6dbcb0a) the reset test counted 64
+unknown bits, the 16 dout bits in each case (design failures, item 26). The
+model of that commit, run against the present testbenches, gives 48
+failures, the first of them dout x under reset. The planted fault
+din_every_cycle drops the write-cycle enable of din_q. On a patched copy
+the same command gave 6783 failures, the first of them a move of wbl in the
+read that follows the first reset.

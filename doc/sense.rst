@@ -50,7 +50,11 @@ The ports of both cells are listed in the next table.
 +------------+-------------------------+-----------+------------------------------------------+
 | kls_sense  | sae                     | input     | Sense enable, active high                |
 +------------+-------------------------+-----------+------------------------------------------+
-| kls_sense  | dout                    | output    | 1 when rbl < ref, held until next read   |
+| kls_sense  | rst_n                   | input     | Reset, active low. Clears the output     |
+|            |                         |           | latch                                    |
++------------+-------------------------+-----------+------------------------------------------+
+| kls_sense  | dout                    | output    | 1 when rbl < ref, held until next read,  |
+|            |                         |           | 0 while rst_n is low                     |
 +------------+-------------------------+-----------+------------------------------------------+
 | kls_sense  | done                    | output    | High once the latch has decided in this  |
 |            |                         |           | evaluation, low while sae is low         |
@@ -66,6 +70,81 @@ The ports of both cells are listed in the next table.
 | kls_saegen | rel                     | output    | Wordline release, high from completion   |
 |            |                         |           | until clk falls                          |
 +------------+-------------------------+-----------+------------------------------------------+
+
+1.1 Output latch reset
+~~~~~~~~~~~~~~~~~~~~~~
+
+Only a read sets the SR output latch, so without a reset dout would hold an
+arbitrary value from power-up until the first read. A pFET (xmpclr,
+2.0/0.15 um) from vdd to qb, gated by rst_n, clears the latch while rst_n is
+low, and dout is then 0. It must overpower the keeper nFET (xmnk2,
+0.42/0.15 um) that holds qb low while dout is 1. The smallest width that
+cleared the latch was 1.2 um at sf and 1.1 um at tt and ss, while 1.0 um
+already cleared it at ff and fs. The 2.0 um device is about 1.7 times the
+width needed at the worst corner. With rst_n high the device is off, and it adds only its
+drain capacitance to qb. The StrongARM latch, the input switches and the
+decision detect carry no load from it. In reset no path conducts once the
+latch has flipped, because the keeper nFET turns off with q.
+
+A reset asserted during a read contends with the set device on qb until sae
+falls, and dout is 0 once sae is low. kls_macro drives rst_n of the 16
+columns from its own rst_n port through two inverters (net rst_n_sense).
+That net carries 36 fF of gates and an estimated 12 fF of wire, and the
+port sees 1.6 fF more than kls_ctrl alone (charge drawn over a full swing in
+a design run at tt).
+
+The next table gives the time from rst_n (50 %) to dout (50 %) with dout
+held at 1, and the delay from sae to dout with and without the device. All
+come from design runs of kls_sense alone, not from a signoff bench. sae came
+through two kit inverters, rbl and ref through 5 kOhm onto 30 fF with
+80 mV of input at a common mode of vdd - 0.15 V, and dout drove 20 fF. The
+same deck was run on the cell without the device.
+
++--------+------------+---------------------------+---------------------------+
+| Corner | Clear (ps) | dout rise, without / with | dout fall, without / with |
+|        |            | (ps)                      | (ps)                      |
++========+============+===========================+===========================+
+| tt     | 136        | 382 / 384                 | 386 / 391                 |
++--------+------------+---------------------------+---------------------------+
+| ss     | 205        | 650 / 653                 | 589 / 597                 |
++--------+------------+---------------------------+---------------------------+
+| ff     | 107        | 281 / 283                 | 298 / 301                 |
++--------+------------+---------------------------+---------------------------+
+| sf     | 176        | 464 / 467                 | 461 / 468                 |
++--------+------------+---------------------------+---------------------------+
+| fs     | 158        | 570 / 572                 | 526 / 532                 |
++--------+------------+---------------------------+---------------------------+
+
+The device costs 2 to 3 ps on the rise of dout and 3 to 8 ps on its fall.
+
+The project row powerup_dout holds the reset in the whole macro. The
+power-up bench ramps vdd and vwl in both orders with rst_n low and prints
+the highest dout under reset (powerup.dout_reset_max_v, at most 0.2 V). It
+is taken from the end of the vdd ramp until rst_n rises, and again from
+1 ns after rst_n falls in the idle cycle that follows the read of 0xA5C3,
+which leaves eight dout bits high. In simulation the output latches power
+up with dout low even without the clear, so only the second window sees a
+missing clear. The results are listed in the next table, from ``signoff sim
+signoff/kaplinestore.toml powerup --corner tt -j 1`` and ``--corner ff`` at
+commit 0bfbb1d (extracted core).
+
++-----------------------------+------------------------+------------------------+
+| Cell                        | dout_reset_max_v, tt   | dout_reset_max_v, ff   |
++=============================+========================+========================+
+| kls_sense                   | 0.12 mV                | 0.25 mV                |
++-----------------------------+------------------------+------------------------+
+| kls_sense without xmpclr    | 1.80 V (missed)        | not run                |
++-----------------------------+------------------------+------------------------+
+
+The run without xmpclr was made on a copy of the project with that line
+removed. Every run read back all 32 bits (powerup_read).
+
+The clear leaves the decision path as it was. On the same commit the column
+bench at tt (``--samples 0``, extracted core) gave margin_one_mv 598.5,
+margin_zero_mv 296.6, sampled_margin_mv 186.8 and kick_mv 58.9, against
+598.5, 296.6, 187.1 and 58.9 in the CI run of commit 2de940c (section 6). The
+nominal offset at tt (offset bench, ``--samples 0``) was 0.029 mV with and
+without xmpclr.
 
 2. Sizes and operating points
 -----------------------------
@@ -260,6 +339,7 @@ line), not from a signoff bench. The macro bench gives the access time.
 | fs     | 0.54           | 0.59           | 0.09           | 11.6                   |
 +--------+----------------+----------------+----------------+------------------------+
 
+The output latch clear of section 1.1 adds 2 to 8 ps to the dout delays.
 One kls_sense presents 7.2 fF on sae. The input capacitance is mostly the
 gate overlap of the 13.4 um input device behind the switch, so ref carries
 about 180 fF of sense inputs.

@@ -99,13 +99,15 @@ The specification asks that each feedback amplifier be shown stable and each
 self-biased block shown to start up. The macro has neither: the sense
 amplifier is a clocked latch that never runs as a linear loop, and there is no
 bias generator or voltage reference (the reference line is a replica column
-of the data cell). Those rows therefore do not apply. The only bistable
-circuits that must come up in a known state are the write-rail latches of the
-wordline level shifters. The power-up bench (benches/powerup.sp) ramps vdd
-and vwl in both orders with rst_n low, and the project rows powerup_wwl (the
-highest wwl after the first clock-low phase, at most 0.2 V) and powerup_read
-(a word written after reset and read back, 32 bits over both orders) hold it
-at every corner.
+of the data cell). Those rows therefore do not apply. The bistable circuits
+that must come up in a known state are the write-rail latches of the
+wordline level shifters and the output latches of the sense amplifiers,
+which rst_n clears so that dout is 0. The power-up bench (benches/powerup.sp)
+ramps vdd and vwl in both orders with rst_n low, and three project rows hold
+it at every corner: powerup_wwl (the highest wwl after the first clock-low
+phase, at most 0.2 V), powerup_dout (the highest dout under reset, at most
+0.2 V) and powerup_read (a word written after reset and read back, 32 bits
+over both orders).
 
 ## Ports
 
@@ -119,7 +121,7 @@ The macro's ports follow the naming of the kit's SRAM macros.
 | web | input | Write enable, active low |
 | addr[3:0] | input | Word address |
 | din[15:0] | input | Write data, registered in write cycles only |
-| dout[15:0] | output | Read data, held from one read to the next |
+| dout[15:0] | output | Read data, held from one read to the next, 0 under reset |
 | vdd | supply | Core supply, 1.62 to 1.98 V |
 | vwl | supply | Write-wordline rail, 3.0 to 3.6 V |
 | vss | ground | |
