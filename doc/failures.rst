@@ -384,9 +384,10 @@ clears dout asynchronously when rst_n falls, and the macro testbench checks
 that dout is 0 under reset. The same logic command at commit a8979f9 gave
 0 unknown outputs and 0 failures.
 
-The power-up bench alone did not show the fault. With the clear device
-removed, its run at tt still gave dout below 1 mV under reset, because in
-simulation every output latch powers up with dout low. The bench therefore
-also asserts rst_n after a read that leaves eight dout bits high. Without
-the clear device that run gave a highest dout of 1.80 V under reset at tt,
-and with it 0.12 mV (sense path, section 1.1).
+A first power-up figure, the highest dout from the end of the vdd ramp
+until rst_n rises, did not see the fault. On a copy of the project with the
+clear device removed, ``signoff sim signoff/kaplinestore.toml powerup
+--corner tt`` still gave 0.12 mV, because in simulation every output latch
+powers up with dout low. The bench now also asserts rst_n after a read that
+leaves eight dout bits high. The same command then gave 1.80 V without the
+clear device and 0.12 mV with it (sense path, section 1.1).
