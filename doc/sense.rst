@@ -144,7 +144,10 @@ bench at tt (``--samples 0``, extracted core) gave margin_one_mv 598.5,
 margin_zero_mv 296.6, sampled_margin_mv 186.8 and kick_mv 58.9, against
 598.5, 296.6, 187.1 and 58.9 in the CI run of commit 2de940c (section 6). The
 nominal offset at tt (offset bench, ``--samples 0``) was 0.029 mV with and
-without xmpclr.
+without xmpclr. The macro bench at tt (``signoff sim
+signoff/kaplinestore.toml macro --corner tt -j 1``, extracted core) read
+512 bits correctly with an access time of 1.256 ns and margins of 517.3 and
+308.9 mV, as in the CI run of commit 2de940c (1.26 ns, 517 and 309 mV).
 
 2. Sizes and operating points
 -----------------------------
