@@ -228,6 +228,12 @@ rise of the device's \|Vth\|, in magnitude.
 +----------------+--------------+-----------+-------------------------+-----------------+
 | Input switches | xmpi1, xmpi2 | 0.84/0.15 | off                     | 0.03            |
 +----------------+--------------+-----------+-------------------------+-----------------+
+| Output clear   | xmpclr       | 2.0/0.15  | off                     | 0               |
++----------------+--------------+-----------+-------------------------+-----------------+
+
+The output clear row comes from ``signoff sim signoff/kaplinestore.toml
+aging --corner tt -j 1`` at commit 0bfbb1d, which gave offset_shift_mv
+0.79 mV with the clear never stressed (duty 0) and its sensitivity exactly 0.
 
 ``python/kls/gmid.py`` prints the gm/ID table of the kit's 1.8 V devices at
 any L and corner, for example ``python3 python/kls/gmid.py n 0.15 --gmid 10
