@@ -107,12 +107,12 @@ def core_text(netlist_text):
         return array + "\n" + aging.subckt_text(schematic, "kls_core"), "schematic children"
 
 
-def stimulus(waves, held):
+def stimulus(waves, held, start=COLUMN_EDGE - 2e-9):
     time = wave.signal(waves, "time")
     lines = {}
     for name in ("rbl0", "rbl1", "ref", "trip"):
         grid, values = aging.cycle_samples(time, wave.signal(waves, f"v({name})"),
-                                           COLUMN_EDGE - 2e-9, PERIOD, SAMPLE_STEP)
+                                           start, PERIOD, SAMPLE_STEP)
         lines[name] = aging.repeated_pwl(grid, values, CYCLES, PERIOD)
     column = "rbl0" if held == 1 else "rbl1"
     other = "rbl1" if held == 1 else "rbl0"
@@ -147,7 +147,7 @@ crbl1  rbl1   vss    30f
 # Decks
 # -----------------------------------------------------------------------------
 
-def stress_deck(held, header, netlist, parts, waves):
+def stress_deck(held, header, netlist, parts, waves, start=COLUMN_EDGE - 2e-9):
     dones = " ".join(["done", "done1"] + ["vdd"] * 14)
     saves = ["v(clk)", "v(sae)", "v(dout)"]
     nodes = set()
@@ -168,7 +168,7 @@ rsup   vdd0   vdd    1
 vgnd   vss    0      0
 
 * stimulus
-{stimulus(waves, held)}
+{stimulus(waves, held, start)}
 * devices under test
 xgen   clk    trip   {dones}  sae  rel  vdd  vss  kls_saegen
 xdut   rbl    ref    sae  dout   done   vdd  vss  {CELL}
@@ -282,6 +282,37 @@ end
 
 
 # -----------------------------------------------------------------------------
+# Stress of each device
+# -----------------------------------------------------------------------------
+
+PORTS = {"rbl", "ref", "sae", "dout", "done", "vdd", "vss"}
+
+
+def node(waves, name):
+    return wave.signal(waves, f"v({name})" if name in PORTS else f"v(xdut.{name})")
+
+
+def quantity(waves, part, name):
+    key = f"@m.xdut.{part.name}.m{part.model}[{name}]"
+    for candidate in (key, f"v({key})", f"i({key})"):
+        if candidate in waves:
+            return wave.signal(waves, candidate)
+    return wave.signal(waves, key)
+
+
+def device_stress(waves, parts, start, stop):
+    """{device: (duty, mean |Vgs|, guard shift in mV)} over one stress window."""
+    time = wave.signal(waves, "time")
+    stats = {}
+    for part in parts:
+        vth = quantity(waves, part, "vth")
+        duty, vgs = aging.stress(time, node(waves, part.gate), node(waves, part.drain),
+                                 node(waves, part.source), vth, part.kind, start, stop)
+        stats[part.name] = (duty, vgs, aging.guard_shift_mv(duty, vgs))
+    return stats
+
+
+# -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
 
@@ -353,27 +384,12 @@ def main():
         sensitivity[part.name] = (moved - nominal) / (SHIFT_V * 1e3)
 
     start, stop = (CYCLES - 1) * PERIOD, CYCLES * PERIOD
-    ports = {"rbl", "ref", "sae", "dout", "done", "vdd", "vss"}
-
-    def node(waves, name):
-        return wave.signal(waves, f"v({name})" if name in ports else f"v(xdut.{name})")
-
-    def model(waves, part, quantity):
-        name = f"@m.xdut.{part.name}.m{part.model}[{quantity}]"
-        for key in (name, f"v({name})", f"i({name})"):
-            if key in waves:
-                return wave.signal(waves, key)
-        return wave.signal(waves, name)
-
     stats = {}
     for held in (1, 0):
         waves = wave.read_raw(folder / f"stress{held}.raw")
         time = wave.signal(waves, "time")
-        for part in parts:
-            vth = model(waves, part, "vth")
-            duty, vgs = aging.stress(time, node(waves, part.gate), node(waves, part.drain),
-                                     node(waves, part.source), vth, part.kind, start, stop)
-            stats[held, part.name] = (duty, vgs, aging.guard_shift_mv(duty, vgs))
+        for name, values in device_stress(waves, parts, start, stop).items():
+            stats[held, name] = values
         sae = wave.signal(waves, "v(sae)")
         vdd = float(np.max(sae[time >= start]))
         rise = wave.crossing(time, sae, vdd / 2, "rise", start, stop)
@@ -391,7 +407,7 @@ def main():
             raise aging.AgingError(f"stored {held}: no latch output falls after the tail turns on")
         regen = min(falls)
         for part in parts:
-            gm, current = model(waves, part, "gm"), model(waves, part, "id")
+            gm, current = quantity(waves, part, "gm"), quantity(waves, part, "id")
             stats[held, part.name, "gmid"] = tuple(
                 aging.gm_over_id(time, gm, current, instant) for instant in (enable + 50e-12, regen))
 
