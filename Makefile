@@ -11,7 +11,7 @@ export PDK_ROOT
 
 .DELETE_ON_ERROR:
 .PHONY: setup logic generated rebuild layout layout-png test signoff check macro-tt
-.PHONY: margin-100 crossings stopped-clock sweeps
+.PHONY: margin-100 crossings stopped-clock retention-curve sweeps
 
 # -----------------------------------------------------------------------------
 # Control logic
@@ -80,7 +80,7 @@ layout-png: build/layout/kls_core.gds
 # -----------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -123,4 +123,13 @@ stopped-clock: layout
 	signoff sim sweeps/crossings.toml stopped --corner tt,ss,ff,sf,fs -j $(SWEEP_JOBS) \
 		--out build/sweeps/stopped-clock
 
-sweeps: margin-100 crossings stopped-clock
+# The model bench at ff with holds of 10 us to 10 ms, beside a transistor read
+# after each hold. The bench runs two ngspice processes itself.
+CURVE_DIR := build/sweeps/retention-curve
+
+retention-curve: layout
+	signoff sim sweeps/retention.toml retention_curve --corner ff -j 1 --out $(CURVE_DIR)
+	cp $(CURVE_DIR)/spec/retention_curve/ff/retention-curve.csv $(CURVE_DIR)/retention-curve.csv
+	cat $(CURVE_DIR)/retention-curve.csv
+
+sweeps: margin-100 crossings stopped-clock retention-curve

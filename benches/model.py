@@ -226,10 +226,14 @@ class Names:
     def replica(self):
         return storage.replica_node(self.flat)
 
+    def detector(self):
+        return "xreplica_tr1" if self.flat else "xreplica.tr1"
+
 
 def column_saves(names, rows):
-    saves = ["v(clk)", "v(wwl0)", "v(rwl_b0)", "v(rwl_b1)", "v(sae)", "v(ref)", "v(trip)",
-             "v(wbl0)", "v(wbl1)", "v(dout0)", "v(dout1)", f"v(xcore.{names.replica()})"]
+    saves = ["v(clk)", "v(wwl0)", "v(rwl_b0)", "v(rwl_b1)", "v(rwlr_b)", "v(sae)", "v(ref)", "v(trip)",
+             "v(wbl0)", "v(wbl1)", "v(dout0)", "v(dout1)", f"v(xcore.{names.replica()})",
+             f"v(xcore.{names.detector()})"]
     saves += [f"v(rbl{c})" for c in range(16)]
     saves += [f"v(xcore.{names.node(r, c)})" for r in rows for c in range(16)]
     return saves
@@ -278,7 +282,7 @@ class Read:
         self.waves = waves
         self.time = wave.signal(waves, "time")
         self.enable = wave.crossing(self.time, wave.signal(waves, "v(sae)"), vdd / 2, "rise",
-                                    edge, edge + AFTER_READ)
+                                    edge, edge + AFTER_READ - 0.5e-9)
         self.start = wave.crossing(self.time, wave.signal(waves, f"v(rwl_b{row})"), 0.95 * vdd,
                                    "fall", edge, self.enable)
 
@@ -290,6 +294,9 @@ class Read:
 
     def sense(self, name):
         return self.at(name, self.enable)
+
+    def rate(self, name, span=20e-12):
+        return (self.at(name, self.enable + span) - self.at(name, self.enable - span)) / (2 * span)
 
 
 def baseline(waves, names, vdd, vwl):
@@ -310,8 +317,17 @@ def baseline(waves, names, vdd, vwl):
         after_wwl = read.at(node, settled)
         result[value] = model.Baseline(written_v=written, wwl_step_v=after_wwl - written,
                                        wbl_step_v=read.before(node) - after_wwl,
-                                       sae_v=read.sense(node), bitline_v=read.sense(f"v(rbl{column})"))
-    return result, read
+                                       sae_v=read.sense(node), bitline_v=read.sense(f"v(rbl{column})"),
+                                       bitline_rate=read.rate(f"v(rbl{column})"))
+    replica = f"v(xcore.{names.replica()})"
+    wordline = wave.crossing(read.time, wave.signal(waves, "v(rwlr_b)"), vdd / 2, "fall",
+                             READ_EDGE, read.enable)
+    detector = wave.crossing(read.time, wave.signal(waves, f"v(xcore.{names.detector()})"), vdd / 2,
+                             "rise", wordline, read.enable)
+    sense = model.Sense(start_v=read.before("v(ref)"), reference_v=read.sense("v(ref)"),
+                        reference_rate=read.rate("v(ref)"), discharge_s=detector - wordline,
+                        replica_held_v=read.before(replica), replica_sae_v=read.sense(replica))
+    return result, sense, read
 
 
 def table(waves, names, vdd, bases):
@@ -350,27 +366,31 @@ def transistor_read(waves, vdd, hold_s):
 # -----------------------------------------------------------------------------
 
 def hold_level(net):
-    """DC level of a net around the two cells in the hold."""
-    if net == f"wbl{ZERO}" or net == "vdd":
+    """DC level of a net around the three cells in the hold."""
+    if net in (f"wbl{ZERO}", "vdd", "xreplica_wblr", "wblr", "rwlr_b"):
         return "{vdd}"
     if net.startswith(("rbl", "rwl_b", "ref", "rblt")):
         return "{vdd}"
     return "0"
 
 
+STORAGE = ("sn1", "sn0", "snr")
+
+
 def storage_elements(netlist_text, core_block, names):
-    one, zero = names.node(0, ONE), names.node(0, ZERO)
+    """Elements of the stored 1, the stored 0 and the first reference replica cell."""
+    one, zero, replica = names.node(0, ONE), names.node(0, ZERO), names.replica()
     if names.flat:
-        elements = storage.around(core_block, {one, zero})
-        rename = {one: "sn1", zero: "sn0"}
-        return elements, rename
+        elements = storage.around(core_block, {one, zero, replica})
+        return elements, {one: "sn1", zero: "sn0", replica: "snr"}
     schematic = (ROOT / "cells" / "kls_bitcell.sp").read_text()
     elements = []
-    for column, net in ((ONE, "sn1"), (ZERO, "sn0")):
-        ports = {"wwl": "wwl0", "wbl": f"wbl{column}", "rwl_b": "rwl_b0", "rbl": f"rbl{column}",
-                 "vss": "vss", "sn": net}
-        for element in storage.bitcell(netlist_text, schematic, ports):
-            elements.append(storage.Element(f"{element.name}c{column}", element.nodes, element.rest))
+    cells = (("c0", {"wwl": "wwl0", "wbl": f"wbl{ONE}", "rwl_b": "rwl_b0", "rbl": f"rbl{ONE}", "sn": "sn1"}),
+             ("c1", {"wwl": "wwl0", "wbl": f"wbl{ZERO}", "rwl_b": "rwl_b0", "rbl": f"rbl{ZERO}", "sn": "sn0"}),
+             ("r0", {"wwl": "wwlr", "wbl": "wblr", "rwl_b": "rwlr_b", "rbl": "ref", "sn": "snr"}))
+    for suffix, nets in cells:
+        for element in storage.bitcell(netlist_text, schematic, dict(nets, vss="vss")):
+            elements.append(storage.Element(f"{element.name}{suffix}", element.nodes, element.rest))
     return elements, {}
 
 
@@ -387,8 +407,8 @@ def cell_circuit(elements, rename, free, drive):
 
 
 def hold_deck_cells(header, elements, rename, vdd, vwl):
-    body, sources, nets = cell_circuit(elements, rename, ("sn1", "sn0"), drive=())
-    for needed in ("wwl0", f"wbl{ONE}", f"wbl{ZERO}"):
+    body, sources, nets = cell_circuit(elements, rename, STORAGE, drive=())
+    for needed in ("wwl0", f"wbl{ONE}", f"wbl{ZERO}", "wwlr"):
         if needed not in nets:
             raise BenchError(f"the storage nodes meet no {needed}")
     low, high, points = LEAK_FROM * vdd, LEAK_TO * vdd, LEAK_POINTS
@@ -402,11 +422,12 @@ def hold_deck_cells(header, elements, rename, vdd, vwl):
             lines.append(f"dc {source} {low:.6g} {high:.6g} {increment:.6g}")
             lines.append(f"write leak_{cell}_{label}.raw i({source})")
     lines.append("alter @vn_wwl0[dc] = 0")
+    lines.append(f"dc vsnr {low:.6g} {high:.6g} {increment:.6g}")
+    lines.append("write leak_replica_nominal.raw i(vsnr)")
 
-    # capacitance of each node, and between them, at 1 MHz
-    for cell, driven, other in (("one", "vsn1", "vsn0"), ("zero", "vsn0", "vsn1")):
-        lines.append(f"alter @{driven}[acmag] = 1")
-        lines.append(f"alter @{other}[acmag] = 0")
+    # capacitance of each node, and between the two data nodes, at 1 MHz
+    for cell, driven, other in (("one", "vsn1", "vsn0"), ("zero", "vsn0", "vsn1"), ("replica", "vsnr", "vsn1")):
+        lines += [f"alter @{source}[acmag] = {int(source == driven)}" for source in ("vsn1", "vsn0", "vsnr")]
         for index, fraction in enumerate(CAP_LEVELS):
             lines += [f"alter @{driven}[dc] = {fraction * vdd:.6g}",
                       f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
@@ -434,6 +455,7 @@ def hold_deck_cells(header, elements, rename, vdd, vwl):
 {sources}
 vsn1  sn1  0  dc {0.75 * vdd:.6g}  ac 0
 vsn0  sn0  0  dc 0  ac 0
+vsnr  snr  0  dc {0.75 * vdd:.6g}  ac 0
 
 * The off current is far below the default current tolerance and gmin.
 .option gmin=1e-15 abstol=1e-18
@@ -483,7 +505,7 @@ echo "ktc_v = $&total"
 def leakage_curve(folder, cell, label):
     waves = wave.read_raw(folder / f"leak_{cell}_{label}.raw")
     level = wave.signal(waves, "v(v-sweep)")
-    current = wave.signal(waves, f"i(vsn{1 if cell == 'one' else 0})")
+    current = wave.signal(waves, f"i(vsn{dict(one='1', zero='0', replica='r')[cell]})")
     return level, current
 
 
@@ -647,6 +669,15 @@ def simulate(run):
             job.result()
 
 
+def scientific(log10_value):
+    """A probability from its decimal logarithm, written out even below 1e-308."""
+    exponent = math.floor(log10_value)
+    mantissa = 10 ** (log10_value - exponent)
+    if mantissa >= 9.9995:
+        mantissa, exponent = mantissa / 10, exponent + 1
+    return f"{mantissa:.3f}e{exponent:+04d}"
+
+
 def read_log(folder, name):
     try:
         return (folder / f"{name}.log").read_text()
@@ -663,18 +694,19 @@ def evaluate(run):
     on_resistance = aging.figure(cells_log, "ron")
 
     # written levels, steps and read of the block run
-    bases, base_read = baseline(block, run.names, vdd, run.vwl)
+    bases, sense, base_read = baseline(block, run.names, vdd, run.vwl)
     rwl_step, bitline = table(block, run.names, vdd, bases)
-    reference_v = base_read.sense("v(ref)")
 
-    # leakage and capacitance of the two storage nodes in hold
+    # leakage and capacitance of the three storage nodes in hold
     leak, gate = {}, {}
-    for cell in ("one", "zero"):
+    for cell in ("one", "zero", "replica"):
         level, current = leakage_curve(folder, cell, "nominal")
         leak[cell] = model.Curve(level, current, f"{cell} leakage")
-        gate[cell] = (level, leakage_curve(folder, cell, "up")[1], leakage_curve(folder, cell, "down")[1])
+    for cell in ("one", "zero"):
+        gate[cell] = (leakage_curve(folder, cell, "nominal")[0], leakage_curve(folder, cell, "up")[1],
+                      leakage_curve(folder, cell, "down")[1])
     capacitance = {cell: model.Curve(CAP_LEVELS * vdd, figure_series(cells_log, f"cap_{cell}", len(CAP_LEVELS)),
-                                     f"{cell} capacitance", clamp=True) for cell in ("one", "zero")}
+                                     f"{cell} capacitance", clamp=True) for cell in ("one", "zero", "replica")}
     coupling = float(np.median(np.concatenate([figure_series(cells_log, f"coupling_{cell}", len(CAP_LEVELS))
                                                for cell in ("one", "zero")])))
     ktc_v = aging.figure(read_log(folder, "ktc"), "ktc_v")
@@ -684,6 +716,8 @@ def evaluate(run):
         pair = [model.Node(start, leak[cell], capacitance[cell](start))
                 for start, cell in zip(starts, ("one", "zero"))]
         return model.droop(pair, [[0.0, coupling], [coupling, 0.0]], hold_s)
+
+    replica = model.Node(sense.replica_held_v, leak["replica"], capacitance["replica"](sense.replica_held_v))
 
     # sense offset: sensitivities, the kit's mismatch and the guard drift
     nominal = aging.figure(read_log(folder, "nominal"), "offset_mv")
@@ -704,16 +738,19 @@ def evaluate(run):
     rows = []
     for index, hold in enumerate(run.holds):
         one_v, zero_v = hold_pair(hold)
-        terms = {1: model.predict(1, bases[1], one_v, rwl_step, bitline, reference_v, vdd),
-                 0: model.predict(0, bases[0], zero_v, rwl_step, bitline, reference_v, vdd)}
+        replica_v = model.single_droop(replica, hold)
+        reference_v, shift = model.sense_shift(sense, replica_v, rwl_step, bitline, vdd)
+        terms = {1: model.predict(1, bases[1], one_v, rwl_step, bitline, reference_v, vdd, shift),
+                 0: model.predict(0, bases[0], zero_v, rwl_step, bitline, reference_v, vdd, shift)}
         measured_one, measured_zero, bits, read = transistor_read(
             wave.read_raw(folder / f"hold{index}.raw"), vdd, hold)
         held = (read.before(f"v(xcore.{run.names.node(0, ONE)})"),
-                read.before(f"v(xcore.{run.names.node(0, ZERO)})"))
-        rows.append((hold, terms, measured_one, measured_zero, bits, held))
-    hold, terms, measured_one, measured_zero, bits, held = next(
+                read.before(f"v(xcore.{run.names.node(0, ZERO)})"),
+                read.before(f"v(xcore.{run.names.replica()})"))
+        rows.append((hold, terms, measured_one, measured_zero, bits, held, (replica_v, reference_v, shift)))
+    hold, terms, measured_one, measured_zero, bits, held, (replica_v, reference_v, shift) = next(
         (row for row in rows if row[0] == SPEC_HOLD), rows[0])
-    error_mv = 1e3 * max(abs(terms[1].margin - measured_one), abs(terms[0].margin - measured_zero))
+    error_mv = 1e3 * aging.worst_magnitude(terms[1].margin - measured_one, terms[0].margin - measured_zero)
 
     # ten-year bit error at this hold
     write_part, read_part = cell_devices(run.elements, run.rename)
@@ -742,12 +779,11 @@ def evaluate(run):
         def margin_at(factor, value=value, base=base, path=path):
             level = path.level(hold, factor)
             return model.predict(value, base, level, clamped_step, clamped_line, reference_v, vdd,
-                                 aging_v=drift_v).margin
+                                 shift, aging_v=drift_v).margin
 
         def spread_at(factor, base=base, path=path):
             level = path.level(hold, factor)
-            at_sae = level + base.rwl_step_v + clamped_step(level) - clamped_step(base.held_v)
-            slope = abs(clamped_line.slope(at_sae))
+            slope = abs(clamped_line.slope(model.at_sense(base.held_v, base.sae_v, level, clamped_step)))
             return math.sqrt(offset_v ** 2 + (slope * sigma_read) ** 2 + (slope * ktc_v) ** 2)
 
         log_bits[value] = model.log_bit_error(margin_at, spread_at, sigma_ln[value], *TAIL)
@@ -756,19 +792,21 @@ def evaluate(run):
     # report
     lines = [
         f"table: {len(bitline.x)} levels at sae from {bitline.x[0]:.3f} to {bitline.x[-1]:.3f} V; "
-        f"ref at sae {reference_v:.4f} V; sae {1e9 * (base_read.enable - READ_EDGE):.3f} ns after the edge",
+        f"block run ref at sae {sense.reference_v:.4f} V; sae {1e9 * (base_read.enable - READ_EDGE):.3f} ns "
+        f"after the edge, detector {1e9 * sense.discharge_s:.3f} ns after rwlr_b",
         f"storage capacitance {1e15 * capacitance['one'](bases[1].held_v):.2f} fF (1), "
         f"{1e15 * capacitance['zero'](bases[0].held_v):.2f} fF (0), between them {1e18 * coupling:.1f} aF; "
         f"current in at the held levels {1e12 * leak['one'](bases[1].held_v):.4g} pA (1), "
         f"{1e12 * leak['zero'](bases[0].held_v):.4g} pA (0)",
         f"{'term (mV)':14s} {'one':>9s} {'zero':>9s}"]
-    for label in ("written", "wwl_step", "wbl_step", "droop", "rwl_step", "swing", "reference",
+    for label in ("written", "wwl_step", "wbl_step", "droop", "rwl_step", "timing", "swing", "reference",
                   "offset", "aging", "margin"):
         lines.append(f"{label:14s} {1e3 * getattr(terms[1], label):9.2f} {1e3 * getattr(terms[0], label):9.2f}")
     lines += [
         f"storage nodes before the read after {hold * 1e6:g} us: transistors {held[0]:.4f} V (1), "
-        f"{held[1]:.4f} V (0); model {bases[1].held_v + terms[1].droop:.4f} V, "
-        f"{bases[0].held_v + terms[0].droop:.4f} V",
+        f"{held[1]:.4f} V (0), {held[2]:.4f} V (replica); model {bases[1].held_v + terms[1].droop:.4f} V, "
+        f"{bases[0].held_v + terms[0].droop:.4f} V, {replica_v:.4f} V; "
+        f"sae {1e12 * shift:.1f} ps later, ref at sae {reference_v:.4f} V",
         "sense device, offset sensitivity, kit threshold sigma (mV), guard shift with 1 and with 0 held (mV)"]
     for part in run.parts:
         lines.append(f"  {part.name:8s} {sensitivity[part.name]:8.4f} {sigmas[part.name]:8.3f} "
@@ -785,7 +823,7 @@ def evaluate(run):
         lines.append(f"{'hold_s':>10s} {'model_one':>10s} {'model_zero':>10s} {'trans_one':>10s} "
                      f"{'trans_zero':>10s} {'bits':>5s}")
         table_lines = ["hold_s,model_one_mv,model_zero_mv,transistor_one_mv,transistor_zero_mv,transistor_bits"]
-        for hold_s, row_terms, one, zero, row_bits, _ in rows:
+        for hold_s, row_terms, one, zero, row_bits, _, _ in rows:
             lines.append(f"{hold_s:10.3g} {1e3 * row_terms[1].margin:10.2f} {1e3 * row_terms[0].margin:10.2f} "
                          f"{1e3 * one:10.2f} {1e3 * zero:10.2f} {row_bits:5d}")
             table_lines.append(f"{hold_s:g},{1e3 * row_terms[1].margin:.2f},{1e3 * row_terms[0].margin:.2f},"
@@ -802,7 +840,7 @@ def evaluate(run):
         f"aging_drift_mv = {drift_mv:.4f}",
         f"offset_sigma_mv = {offset_sigma_mv:.3f}",
         f"ktc_estimate_uv = {1e6 * ktc_v:.1f}",
-        f"bit_error_10y = {math.exp(log_array):.3e}",
+        f"bit_error_10y = {scientific(log_array / math.log(10))}",
         f"bit_error_10y_log10 = {log_array / math.log(10):.2f}"]
     return lines
 

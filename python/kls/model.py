@@ -96,7 +96,8 @@ def droop(nodes, coupling_f, hold_s, scale=None):
     coupling = np.asarray(coupling_f, dtype=float).reshape(count, count)
     if hold_s < 0 or not np.isfinite(hold_s):
         raise ModelError(f"hold of {hold_s} s")
-    if np.any(coupling < 0) or not np.allclose(coupling, coupling.T) or np.any(np.diag(coupling) != 0):
+    if np.any(coupling < 0) or not np.allclose(coupling, coupling.T, rtol=1e-9, atol=0) \
+            or np.any(np.diag(coupling) != 0):
         raise ModelError("coupling must be symmetric, non-negative and zero on its diagonal")
     matrix = -coupling.copy()
     for index, node in enumerate(nodes):
@@ -161,11 +162,12 @@ class DroopPath:
 @dataclass
 class Baseline:
     """One column of the block run, read just after its write."""
-    written_v:  float     # storage node as wwl starts to fall
-    wwl_step_v: float     # change as wwl falls
-    wbl_step_v: float     # change as wbl takes the opposite data
-    sae_v:      float     # storage node at sae
-    bitline_v:  float     # rbl at sae
+    written_v:    float   # storage node as wwl starts to fall
+    wwl_step_v:   float   # change as wwl falls
+    wbl_step_v:   float   # change as wbl takes the opposite data
+    sae_v:        float   # storage node at sae
+    bitline_v:    float   # rbl at sae
+    bitline_rate: float   # slope of rbl at sae, V/s
 
     @property
     def held_v(self):
@@ -177,6 +179,17 @@ class Baseline:
 
 
 @dataclass
+class Sense:
+    """Reference and timing lines of the block run's read."""
+    start_v:        float   # ref before the read
+    reference_v:    float   # ref at sae
+    reference_rate: float   # slope of ref at sae, V/s
+    discharge_s:    float   # replica read wordline falling to the detector's first stage switching
+    replica_held_v: float   # replica storage node before the read
+    replica_sae_v:  float   # replica storage node at sae
+
+
+@dataclass
 class Terms:
     """Every term of one prediction, in volts."""
     written:   float
@@ -184,6 +197,7 @@ class Terms:
     wbl_step:  float
     droop:     float
     rwl_step:  float
+    timing:    float
     swing:     float
     reference: float
     offset:    float
@@ -191,13 +205,49 @@ class Terms:
     margin:    float
 
 
+def current_ratio(swing_v, base_swing_v, floor_v=0.05):
+    """Read current against the block run's, from the swings at sae.
+
+    A line that has barely moved (a stored 0) keeps its own slope.
+    """
+    if base_swing_v < floor_v:
+        return 1.0
+    return max(swing_v, 0.0) / base_swing_v
+
+
+def at_sense(held_v, sae_v, after_v, rwl_step):
+    """Level at sae of a node that was at held_v in the block run and is now at after_v."""
+    return sae_v + (after_v - held_v) + rwl_step(after_v) - rwl_step(held_v)
+
+
+def sense_shift(sense, replica_after_v, rwl_step, bitline, vdd):
+    """ref at sae and the sae delay change once the replica cells have moved.
+
+    Each replica cell is a data cell, so its read current scales as the swing
+    that the table gives a data cell at the same level. The reference swing
+    scales with that current. The timing line's cells hold the same level, so
+    its discharge to the detector's threshold takes longer by the inverse
+    ratio, while the detector and sense-enable delays stay.
+    """
+    before = sense.replica_sae_v
+    after = at_sense(sense.replica_held_v, before, replica_after_v, rwl_step)
+    ratio = (vdd - bitline(after)) / (vdd - bitline(before))
+    if not ratio > 0:
+        raise ModelError(f"replica read current ratio {ratio}")
+    shift = sense.discharge_s * (1 / ratio - 1)
+    reference = sense.start_v - ratio * (sense.start_v - sense.reference_v) + sense.reference_rate * shift
+    return reference, shift
+
+
 def predict(value, baseline, after_v, rwl_step, bitline, reference_v, vdd,
-            offset_v=0.0, aging_v=0.0):
+            sae_shift_s=0.0, offset_v=0.0, aging_v=0.0):
     """Read margin of a stored value whose storage node has reached after_v.
 
     The table curves move the block run's own read of the column by the
     change that the hold makes: rwl_step(level) is the read-wordline step of a
     node held at level, bitline(level) the rbl at sae of a node at level at sae.
+    sae_shift_s moves sae along the column's own rbl slope, scaled by the
+    change of its read current.
     """
     if value not in (0, 1):
         raise ModelError(f"stored value {value}")
@@ -205,14 +255,17 @@ def predict(value, baseline, after_v, rwl_step, bitline, reference_v, vdd,
     wwl_step  = baseline.wwl_step_v
     wbl_step  = baseline.wbl_step_v
     droop     = after_v - baseline.held_v
-    step      = baseline.rwl_step_v + rwl_step(after_v) - rwl_step(baseline.held_v)
-    at_sae    = after_v + step
-    line      = baseline.bitline_v + bitline(at_sae) - bitline(baseline.sae_v)
+    sae_level = at_sense(baseline.held_v, baseline.sae_v, after_v, rwl_step)
+    step      = sae_level - after_v
+    line      = baseline.bitline_v + bitline(sae_level) - bitline(baseline.sae_v)
+    timing    = baseline.bitline_rate * sae_shift_s * current_ratio(vdd - line, vdd - baseline.bitline_v)
+    line      = line + timing
     swing     = vdd - line
     reference = vdd - reference_v
     sign      = 1.0 if value == 1 else -1.0
     margin    = sign * (swing - reference) - offset_v - aging_v
-    return Terms(written, wwl_step, wbl_step, droop, step, swing, reference, offset_v, aging_v, margin)
+    return Terms(written, wwl_step, wbl_step, droop, step, timing, swing, reference, offset_v, aging_v,
+                 margin)
 
 
 # -----------------------------------------------------------------------------

@@ -75,11 +75,11 @@ def around(core_block, nets):
     return list(found.values())
 
 
-def bitcell(netlist_text, schematic_text, ports):
-    """Elements of one schematic kls_bitcell, its ports mapped to nets outside.
+def bitcell(netlist_text, schematic_text, nets):
+    """Elements of one schematic kls_bitcell, its nodes renamed by nets.
 
-    ports maps wwl, wbl, rwl_b, rbl and vss to the nets the cell meets, and
-    its inner node sn keeps that name.
+    nets maps every port (wwl, wbl, rwl_b, rbl and vss) to the net the cell
+    meets outside, and may rename the inner storage node sn too.
     """
     try:
         block = aging.subckt_text(netlist_text, "kls_bitcell")
@@ -87,8 +87,10 @@ def bitcell(netlist_text, schematic_text, ports):
         block = aging.subckt_text(schematic_text, "kls_bitcell")
     header = block.splitlines()[0].split()
     order = header[2:]
-    if sorted(order) != sorted(ports):
-        raise StorageError(f"kls_bitcell ports {order} are not {sorted(ports)}")
+    missing = [port for port in order if port not in nets]
+    if missing:
+        raise StorageError(f"kls_bitcell ports {missing} are not mapped")
+    ports = nets
     elements = []
     for line in block.splitlines()[1:-1]:
         fields = line.split()
