@@ -35,7 +35,6 @@ KIT_MODELS  = Path("sky130A/libs.tech/combined/continuous")
 # Timing of the column runs
 # -----------------------------------------------------------------------------
 
-PERIOD      = 10e-9
 WRITE_EDGE  = 2e-9
 FLIP        = 9.5e-9
 SETUP       = 1e-9
@@ -62,7 +61,7 @@ BACKGROUND  = 1.3
 MERGE       = 2e-3
 
 # -----------------------------------------------------------------------------
-# Hold runs of the two storage nodes
+# Hold runs of the storage nodes
 # -----------------------------------------------------------------------------
 
 LEAK_FROM   = -0.5
@@ -155,8 +154,8 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
     else:
         settings = f""".include {nodeset}
 
-* gmin puts 1 pA/V across every junction, ten times the write device's off
-* current at ff, so it is lowered for the hold. At 1e-15 the operating point
+* gmin puts 1 pA/V across every junction, several times the write device's
+* off current at ff, so it is lowered for the hold. At 1e-15 the operating point
 * needs 30 s of gmin stepping, so it starts from the nodesets of a run at
 * 1e-10 and converges directly. trtol=1 lets the truncation error rather than
 * the maximum step set the step: with the default, a 20 ns maximum step moved
@@ -195,7 +194,9 @@ xdecoder clk rd wr rel addr_q0 vss vss vss {rows_r} {rows_w} rwlr_b wwlr wrep vd
 xcore clk {rows_r} {rows_w} rwlr_b wwlr {words} {bits} ref trip wrep vdd vss kls_core
 xsaegen clk trip {dones} sae rel vdd vss kls_saegen
 
-* write data 0x5555, then 0xAAAA from {FLIP * 1e9:g} ns; sense amplifiers and loads
+* write data 0x5555, sense amplifiers and loads
+* wbl takes the opposite data 0xAAAA at {FLIP * 1e9:g} ns, with the clock low, as in the
+* retention bench. In the macro a write to another row would set it.
 {body}
 
 * row 1 table levels and the background rows
@@ -254,6 +255,8 @@ def hold_edge(hold_s):
 
 
 def hold_deck(header, netlist, names, hold_s, raw, nodeset):
+    # The clock stands low through the hold, so the largest step grows with
+    # it. trtol=1 still sets the steps of the read that follows.
     edge = hold_edge(hold_s)
     return column_deck(f"kaplinestore model: transistor read after a {hold_s * 1e6:g} us hold",
                        header, netlist, names, [WRITE_EDGE, edge], None, edge + AFTER_READ,
