@@ -157,10 +157,11 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
 * gmin puts 1 pA/V across every junction, several times the write device's
 * off current at ff, so it is lowered for the hold. At 1e-15 the operating point
 * needs 30 s of gmin stepping, so it starts from the nodesets of a run at
-* 1e-10 and converges directly. trtol=1 lets the truncation error rather than
-* the maximum step set the step: with the default, a 20 ns maximum step moved
-* ref at sae by 13 mV against a 50 ps one (tt).
-.option gmin=1e-15 trtol=1"""
+* 1e-10 and converges directly. trtol=2 lets the truncation error rather than
+* the maximum step set the step: with the default of 7, a 20 ns maximum step
+* moved ref at sae by 13 mV against a 50 ps one (tt), and trtol=1 costs a
+* third more time for 2 mV.
+.option gmin=1e-15 trtol=2"""
         analysis = f".tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {tmax * 1e9:.6g}n"
 
     return f"""{title}
@@ -256,7 +257,7 @@ def hold_edge(hold_s):
 
 def hold_deck(header, netlist, names, hold_s, raw, nodeset):
     # The clock stands low through the hold, so the largest step grows with
-    # it. trtol=1 still sets the steps of the read that follows.
+    # it. trtol still sets the steps of the read that follows.
     edge = hold_edge(hold_s)
     return column_deck(f"kaplinestore model: transistor read after a {hold_s * 1e6:g} us hold",
                        header, netlist, names, [WRITE_EDGE, edge], None, edge + AFTER_READ,
