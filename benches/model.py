@@ -147,8 +147,9 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
     body = "\n".join(columns)
     if nodeset is None:
         # The operating point alone, at a gmin where Newton converges directly
-        # at every corner (at the default 1e-12 it needed gmin stepping at fs).
-        settings = ".option gmin=1e-10"
+        # at every corner (from 1e-12 to 1e-10 it needed gmin stepping at fs
+        # or sf).
+        settings = ".option gmin=1e-8"
         analysis = f".tran {STEP * 1e12:g}p {2 * STEP * 1e12:g}p"
         save_lines = ""
     else:
@@ -157,7 +158,7 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
 * gmin puts 1 pA/V across every junction, several times the write device's
 * off current at ff, so it is lowered for the hold. At 1e-15 the operating point
 * needs 30 s of gmin stepping, so it starts from the nodesets of a run at
-* 1e-10 and converges directly. trtol=2 lets the truncation error rather than
+* 1e-8 and converges directly. trtol=2 lets the truncation error rather than
 * the maximum step set the step: with the default of 7, a 20 ns maximum step
 * moved ref at sae by 13 mV against a 50 ps one (tt), and trtol=1 costs a
 * third more time for 2 mV.

@@ -185,6 +185,8 @@ def test_bit_error_adds_the_log_normal_term():
 def test_array_error_known():
     assert math.exp(model.log_array_error(math.log(1e-3), 256)) == pytest.approx(1 - 0.999 ** 256)
     assert model.log_array_error(math.log(1e-200), 256) == pytest.approx(math.log(256e-200))
+    assert model.log_array_error(-1000.0, 256) == pytest.approx(-1000.0 + math.log(256))
+    assert math.exp(model.log_array_error(-29.0, 256)) == pytest.approx(256 * math.exp(-29.0), rel=1e-9)
     with pytest.raises(model.ModelError):
         model.log_array_error(0.1, 256)
 

@@ -322,7 +322,10 @@ def log_array_error(log_bit, bits):
     """Natural log of the probability that any of bits reads wrong."""
     if bits < 1 or log_bit > 0:
         raise ModelError(f"{bits} bits, log probability {log_bit}")
-    # 1 - (1 - p)^n, kept accurate for a tiny p
+    # Below exp(-30), 1 - (1 - p)^n is n p to a part in 1e10, and exp(log_bit)
+    # may no longer be a double.
+    if log_bit < -30:
+        return math.log(bits) + log_bit
     return float(np.log(-np.expm1(bits * np.log1p(-np.exp(log_bit)))))
 
 
