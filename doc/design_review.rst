@@ -251,3 +251,63 @@ row, bench or run that covers each one.
        than a data 1 (design failures, item 22).
      - rows wwl_delay (decoder bench, every corner) and replica_match
        (column.replica_offset_mv, at most 30 mV, every corner); replica_match met at every corner (at most 24.5 mV, ss); wwl_delay 1.167 ns at ss, and 1.196 ns at the ss_hot crossing (sweeps section)
+
+Review of the second landing
+============================
+
+The model, the logic testbenches and the stock flow were run on the macro
+as it stood after the first landing, and the column bench was checked
+against finer time steps. The findings SL-1 to SL-5 are listed in the next
+table with the fix taken and the row, bench or run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SL-1
+     - The reset test counted 64 unknown output bits, every dout bit, because
+       rst_n reached only kls_ctrl and the output latches of kls_sense held
+       their power-up state until the first read.
+     - Major
+     - A pFET in each kls_sense pulls qb to vdd while rst_n is low, so dout
+       is 0 under reset, and the behavioural model does the same (design
+       failures, item 26).
+     - rows logic_reset and logic_bench (logic bench), project row
+       powerup_dout (powerup bench, every corner), which reads 1.80 V with
+       the clear device removed
+   * - SL-2
+     - The kick read 58.9 mV at tt at a 50 ps step and 9.0 mV at 5 ps, and the
+       stored-1 margin 23 mV high, because the default truncation tolerance
+       stepped over the sae edge.
+     - Major
+     - The column and core benches run at trtol 1, within 3 mV of a 5 ps
+       run. The macro bench keeps the default tolerance for CPU time, and its
+       error at tt is recorded (design failures, item 28).
+     - column bench (kick, sampled_margin, margins); the step table of
+       design failures item 28
+   * - SL-3
+     - With the finer step, the replica storage node sits 98 mV (trtol 1)
+       to 133 mV (5 ps) below a data 1 at ff, so replica_match, reported met,
+       is missed there.
+     - Moderate
+     - See the replica entry of signoff/pending and design failures for the
+       attempts.
+     - project row replica_match (column bench, every corner)
+   * - SL-4
+     - Reading each trace of a raw file separately through spicelib ran the
+       decoder post script out of memory.
+     - Moderate
+     - Every trace is read in one pass.
+     - decoder bench at every corner; tests/test_wave.py
+   * - SL-5
+     - With the wwl-driver rail fault planted, the model bench stopped on a
+       bit-error probability a rounding step above 1 instead of printing it.
+     - Minor
+     - The sum over the grid is held at 1 within rounding, and a clearly
+       larger sum still stops the bench.
+     - tests/test_model.py; the wwl_driver_rail fault
