@@ -42,6 +42,7 @@ READ_EDGE   = 12e-9
 TABLE_EDGE  = 22e-9
 AFTER_READ  = 5.5e-9
 STEP        = 50e-12
+START_GMINS = (1e-8, 1e-10, 1e-7, 1e-9, 1e-6)
 BLOCK_TMAX  = 20e-9
 SPEC_HOLD   = 10e-6
 
@@ -111,7 +112,8 @@ def step_source(moment, before, after):
     return pwl([(0, before), (moment - 0.05e-9, before), (moment + 0.05e-9, after)])
 
 
-def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, raw, saves, nodeset=None):
+def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, raw, saves, nodeset=None,
+                start_gmin=None, stepping=False):
     rows_r = " ".join(f"rwl_b{r}" for r in range(16))
     rows_w = " ".join(f"wwl{r}" for r in range(16))
     words = " ".join(f"wbl{c}" for c in range(16))
@@ -146,10 +148,11 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
     save_lines = "\n".join(".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8))
     body = "\n".join(columns)
     if nodeset is None:
-        # The operating point alone, at a gmin where Newton converges directly
-        # at every corner (from 1e-12 to 1e-10 it needed gmin stepping at fs
-        # or sf).
-        settings = ".option gmin=1e-8"
+        # The operating point alone. Without stepping a failed Newton falls
+        # back to a transient operating point, which the bench rejects.
+        settings = f".option gmin={start_gmin:g}"
+        if not stepping:
+            settings += " gminsteps=0 srcsteps=0"
         analysis = f".tran {STEP * 1e12:g}p {2 * STEP * 1e12:g}p"
         save_lines = ""
     else:
@@ -242,14 +245,31 @@ def column_saves(names, rows):
     return saves
 
 
-def block_deck(header, netlist, names, nodeset=None):
+def block_deck(header, netlist, names, nodeset=None, start_gmin=None, stepping=False):
     edges = [WRITE_EDGE, READ_EDGE, TABLE_EDGE]
     title = "write of row 0, reads of row 0 and the table row"
     if nodeset is None:
         title = "operating point of the column runs"
     return column_deck(f"kaplinestore model: {title}", header, netlist, names, edges, TABLE_EDGE,
                        TABLE_EDGE + AFTER_READ, BLOCK_TMAX, "block.raw" if nodeset else "start.raw",
-                       column_saves(names, (0, 1)), nodeset)
+                       column_saves(names, (0, 1)), nodeset, start_gmin, stepping)
+
+
+def operating_point(run):
+    """Node voltages of the column runs at t = 0, as .nodeset lines.
+
+    Whether Newton converges directly at a given gmin changes from corner to
+    corner with no pattern (1e-12 to 1e-6 each failed somewhere), and gmin
+    stepping costs 30 to 90 s. Each gmin of the list is tried without
+    stepping, and only if all fail is the operating point stepped.
+    """
+    attempts = [(gmin, False) for gmin in START_GMINS] + [(START_GMINS[0], True)]
+    for gmin, stepping in attempts:
+        log = ngspice(block_deck(run.header, run.netlist, run.names, start_gmin=gmin, stepping=stepping),
+                      "start", run.folder)
+        if "transient op started" not in log.lower():
+            return nodesets(wave.read_raw(run.folder / "start.raw"))
+    raise BenchError("the operating point of the column runs did not converge")
 
 
 def hold_edge(hold_s):
@@ -533,7 +553,7 @@ def ngspice(deck, name, folder):
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     log = (folder / f"{name}.log").read_text()
     bad = [line for line in log.splitlines()
            if line.lower().startswith("error") or "interrupted due to error" in line
@@ -631,12 +651,11 @@ def simulate(run):
     """Every ngspice run of the bench, two at a time, into the run folder."""
     header, netlist, folder = run.header, run.netlist, run.folder
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        start = pool.submit(ngspice, block_deck(header, netlist, run.names), "start", folder)
+        start = pool.submit(operating_point, run)
         cells = pool.submit(ngspice, hold_deck_cells(header, run.elements, run.rename, run.vdd, run.vwl),
                             "cells", folder)
-        start.result()
         nodeset = folder / "nodeset.inc"
-        nodeset.write_text(nodesets(wave.read_raw(folder / "start.raw")))
+        nodeset.write_text(start.result())
         jobs = [pool.submit(ngspice, block_deck(header, netlist, run.names, nodeset), "block", folder)]
         for index, hold in enumerate(run.holds):
             jobs.append(pool.submit(ngspice, hold_deck(header, netlist, run.names, hold, f"hold{index}.raw",
