@@ -364,3 +364,91 @@ in row 1, which eased the replica_match row.
 
 Fix: the original writes and reads (row 0 0xAAAA, row 1 0x5555) with rows 2
 to 15 at 1.3 V, above the highest held 1 of the five corners.
+
+26. Row 0 rewritten at the start of a read
+==========================================
+
+The first model bench changed wr and rd 0.3 ns after each clock edge, as the
+column bench does, and put the opposite data on wbl after the write. In a
+scratch run at ff the stored 0 of row 0 rose from -0.45 V to +0.17 V within
+0.5 ns of the read edge, and wwl0 reached 3.38 V in the read cycle.
+
+Cause: at ff the decoder's wordline enable rises before the bench's wr
+falls, so the first 0.3 ns of the read cycle write the last row with the
+data on wbl. The column and aging benches rewrite the same data there, so
+they do not show it. The macro bench takes its controls from kls_ctrl.
+
+Fix: the model bench settles its controls 1 ns before each edge.
+
+27. Reference at sense enable set by the maximum step
+=====================================================
+
+Scratch runs of one block deck at tt with maximum steps of 50 ps and 20 ns
+put ref at sae at 1.5346 and 1.5211 V, and the stored-1 margin at 670 and
+659 mV. A 20 ps step gave 1.5377 V and 663 mV.
+
+Cause: with the default trtol of 7 the truncation error allows long steps
+while the replica cells are written, and their 1 creeps up in weak
+inversion, so the written replica level follows the step.
+
+Fix: trtol=1 gave 1.5375 V with the 20 ns step, so the truncation error
+rather than the step limit sets the step, and both column runs of the model
+bench take the same setting. trtol=2 is used, because trtol=1 took a third
+more time. With trtol=1 the five corners agreed within 1.0 to 3.5 mV, and
+with trtol=2 within the figures of the model section.
+
+28. gmin against the write device's off current
+===============================================
+
+The default gmin of 1e-12 S puts 1 pA/V across every junction, 1.5 pA out of
+a stored 1 at 1.5 V, against 0.23 pA of real current into it at ff (cells run
+of the model bench).
+
+Fix: gmin=1e-15 in the column runs of the model bench. Their operating point
+then took 32 s of gmin stepping at tt (620 iterations), in each of two runs.
+It now starts from the nodesets of a separate operating-point run at a
+larger gmin and converges directly in about 3 s. That run needed gmin
+stepping itself (25 to 90 s) at some corner for every gmin from 1e-13 to
+1e-6, with no pattern: 1e-13 at ss, 1e-12 at fs, 1e-10 at sf, 1e-9 and 1e-8
+at tt, 1e-7 at ss and 1e-6 at ff. It therefore runs without stepping and
+tries 1e-8, 1e-10, 1e-7, 1e-9 and 1e-6 in turn, rejecting any run whose
+Newton fell back to a transient operating point. Such a fallback at tt left
+one node 1.8 V from the stepped solution.
+
+29. kT/C estimate refused by KLU
+================================
+
+The first noise run stopped with "Noise simulation is not (yet) supported
+with 'option KLU'", which the header sets.
+
+Fix: the noise deck sets the sparse solver.
+
+30. Stored 0 below the table
+============================
+
+The first model run at tt stopped because the stored 0, held at -0.513 V,
+lay below the lowest level of the read-wordline step table (-0.503 V).
+
+Cause: row-1 levels below about -0.5 V are pulled up by the forward-biased
+junction in the 20 ns before the table read, so three of the eight low
+levels landed together near -0.5 V.
+
+Fix: the low levels start at -0.25 vdd, and the two compared cells' own
+reads of row 0 join the table, so that each curve passes through the
+baseline it is moved from.
+
+31. Reference line after long holds
+===================================
+
+The first retention curve of the model (ff, trtol=1) put the stored-1
+margin at 10 ms 95 mV below the transistors (298 against 393 mV) and the
+stored-0 margin 30 mV above (318 against 288 mV).
+
+Cause: the replica cells had drooped by 76 mV, so ref fell more slowly and
+sae came 45 ps later, and the model held both.
+
+Fix: the replica term of the model section. Scaling the whole trip delay
+with the replica current gave 440 and 327 mV. Scaling only the timing line's
+discharge to the detector, and the column's own rbl slope with its cell
+current, gave 379 and 314 mV. The remaining error at 10 ms comes from the
+replica's current ratio, which the model takes from a data line's swing.

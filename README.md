@@ -91,7 +91,8 @@ where vdd itself is 1.98 V against the kit's 1.95 V) are not met, and the
 late_isolation fault cannot be caught while kick is missed without it. They
 stand in signoff/pending with their figures, causes and recorded attempts,
 together with every part of the specification that is not built yet (the
-model, the logic bench and flow, the datasheet and two more planted faults).
+logic bench and flow, the datasheet and two more planted faults). The model
+bench and its figures are described in the model section of the docs.
 
 ## Stability and start-up
 
@@ -156,8 +157,8 @@ macro.
 |---|---|
 | cells/ | One SPICE file a block. kls_array.sp is typed out by gen_array.py and kls_ctrl.sp by `make logic` |
 | rtl/, logic/ | kls_ctrl in SystemVerilog, its Yosys script and the writer of its kit-cell netlist |
-| benches/ | ngspice decks, their post scripts, the aging command bench and the stimulus generator |
-| python/kls/ | Raw-file reader and the read, column, aging and gm/ID measures |
+| benches/ | ngspice decks, their post scripts, the aging and model command benches and the stimulus generator |
+| python/kls/ | Raw-file reader, the read, column, aging and gm/ID measures, and the read-margin model |
 | tests/ | pytest suite; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Block sections (sense, decoder, logic), the design review record and the design failures |
+| doc/ | Block sections (sense, decoder, logic), the read-margin model, the design review record and the design failures |
