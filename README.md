@@ -157,9 +157,9 @@ macro.
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE file a block. kls_array.sp is typed out by gen_array.py and kls_ctrl.sp by `make logic` |
-| rtl/, logic/ | kls_ctrl in SystemVerilog, the behavioural model of the macro for Icarus, the Yosys script and the writer of the kit-cell netlist |
-| benches/ | ngspice decks, their post scripts, the aging and logic command benches, the Icarus testbenches and the stimulus generator |
-| python/kls/ | Raw files (read with spicelib) and the read, column, aging and gm/ID measures |
+| rtl/, logic/ | kls_ctrl in SystemVerilog, the behavioural model of the macro for Icarus, the Yosys script and the SPICE writing step |
+| benches/ | ngspice decks, their post scripts, the aging, model, logic and flow command benches, the Icarus testbenches and the stimulus generator |
+| python/kls/ | Raw files (read with spicelib), the read, column, aging and gm/ID measures, and the read-margin model |
 | tests/ | pytest suite; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Block sections (sense, decoder, logic), the design review record and the design failures |
+| doc/ | Block sections (sense, decoder, logic), the read-margin model, the design review record and the design failures |
