@@ -17,8 +17,10 @@ class WaveError(Exception):
 
 def read_raw(path):
     """Return {name: array} for the first plot of an ngspice raw file."""
+    # Every trace is read in one pass. Asked for one at a time, spicelib reads
+    # the whole data section again for each and keeps every copy alive.
     try:
-        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
     except FileNotFoundError as error:
         raise WaveError(f"cannot read {path}: {error}") from error
     except (SpiceReadException, KeyError, ValueError, IndexError, OSError) as error:
