@@ -29,30 +29,38 @@ xn4   y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15   
 * Predecoder gate with a write line
 * -----------------------------------------------------------------------------
 
-* yw follows y in write cycles only. Its driver takes its pull-up from wen,
-* which is at 0 V in reads, so the level shifters need no switched foot. y
-* drives only the read row gates here.
-.subckt kls_decoder_wpredecoder a b wle wle_b wen y yw vdd vss
+* yw follows y in write cycles only. A second NAND takes the write enable
+* wlew in place of wle and shares the literal stack, so the level shifters need
+* no switched foot. y drives only the read row gates here.
+.subckt kls_decoder_wpredecoder a b wle wle_b wlew y yw vdd vss
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-* The write driver's source rises with wen while y_b is high, so y_b has
-* a stronger pull-up to hold it near vdd.
-xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xn1   y_b     wle     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+* In a write both NANDs discharge through this stack. The 3 um bottom device
+* keeps wwl_delay at ss within 5 ps of the single-NAND gate. A 3 um device
+* on a as well coupled more of m2's rise onto that literal, whose flop output
+* then rose to 2.17 V at ff.
+xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * m1 is held at 0 V while wle is low. When both literals fall together their
 * channel charge would otherwise leave it at -0.45 V, 2.2 V below y_b.
 xn9   m1      wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* write NAND on the same literal stack
+xp6   yw_b    a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp7   yw_b    b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp8   yw_b    wlew    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn6   yw_b    wlew    m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * read line driver, four read row gates and 60 um of wire
 xp4   y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn4   y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * write line driver, four level-shifter pairs and 60 um of wire
-xp5   yw      y_b     wen   vdd  sky130_fd_pr__pfet_01v8       w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
-xn5   yw      y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xp5   yw      yw_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 .ends kls_decoder_wpredecoder
 
 * -----------------------------------------------------------------------------
@@ -61,27 +69,32 @@ xn5   yw      y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15   
 
 * The replica line pr is loaded like a pa line, so its read driver is full
 * size. sel, its write line, drives the write replica row and the windows.
-.subckt kls_decoder_rpredecoder a b wle wle_b wen y yw vdd vss
+.subckt kls_decoder_rpredecoder a b wle wle_b wlew y yw vdd vss
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-* The write driver's source rises with wen while y_b is high, so y_b has
-* a stronger pull-up to hold it near vdd.
-xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xp3   y_b     wle     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xn1   y_b     wle     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+* stack as in the write predecoder, so sel keeps step with the pw lines
+xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * m1 is held at 0 V while wle is low. When both literals fall together their
 * channel charge would otherwise leave it at -0.45 V, 2.2 V below y_b.
 xn9   m1      wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* write NAND on the same literal stack
+xp6   yw_b    a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp7   yw_b    b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xp8   yw_b    wlew    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn6   yw_b    wlew    m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * read line driver, the load of four rows and 60 um of wire
 xp4   y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
 xn4   y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * write line driver, one half-width pair, the window and wrep
-xp5   yw      y_b     wen   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xn5   yw      y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xp5   yw      yw_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 .ends kls_decoder_rpredecoder
 
 * -----------------------------------------------------------------------------
@@ -199,10 +212,10 @@ xpd0  a0_b     a1_b     wle  wle_b  pa0  vdd  vss  kls_decoder_predecoder
 xpd1  addr_q0  a1_b     wle  wle_b  pa1  vdd  vss  kls_decoder_predecoder
 xpd2  a0_b     addr_q1  wle  wle_b  pa2  vdd  vss  kls_decoder_predecoder
 xpd3  addr_q0  addr_q1  wle  wle_b  pa3  vdd  vss  kls_decoder_predecoder
-xpd4  a2_b     a3_b     wle  wle_b  wen  pb0  pw0  vdd  vss  kls_decoder_wpredecoder
-xpd5  addr_q2  a3_b     wle  wle_b  wen  pb1  pw1  vdd  vss  kls_decoder_wpredecoder
-xpd6  a2_b     addr_q3  wle  wle_b  wen  pb2  pw2  vdd  vss  kls_decoder_wpredecoder
-xpd7  addr_q2  addr_q3  wle  wle_b  wen  pb3  pw3  vdd  vss  kls_decoder_wpredecoder
+xpd4  a2_b     a3_b     wle  wle_b  wlew  pb0  pw0  vdd  vss  kls_decoder_wpredecoder
+xpd5  addr_q2  a3_b     wle  wle_b  wlew  pb1  pw1  vdd  vss  kls_decoder_wpredecoder
+xpd6  a2_b     addr_q3  wle  wle_b  wlew  pb2  pw2  vdd  vss  kls_decoder_wpredecoder
+xpd7  addr_q2  addr_q3  wle  wle_b  wlew  pb3  pw3  vdd  vss  kls_decoder_wpredecoder
 
 * predecoder lines, estimated wire load of 60 um each
 cwire_pa0  pa0  vss  10f
@@ -244,15 +257,17 @@ xpc8  c8      c7      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15   
 xnc8  c8      c7      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xpc9  c9      c8      vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
 xnc9  c9      c8      vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
-xpc10 clk_d   c9      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.37  l=0.15        ad=0.397  as=0.397  pd=3.32   ps=3.32
-xnc10 clk_d   c9      vss   vss  sky130_fd_pr__nfet_01v8       w=0.68  l=0.15        ad=0.197  as=0.197  pd=1.94   ps=1.94
+xpc10 clk_d   c9      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.8   l=0.15        ad=0.522  as=0.522  pd=3.98   ps=3.98
+xnc10 clk_d   c9      vss   vss  sky130_fd_pr__nfet_01v8       w=0.9   l=0.15        ad=0.261  as=0.261  pd=2.38   ps=2.38
 
 * wle: clk and clk_d, to the predecoders
-* wle_b also drives the nine inner-node keepers, so its gate is sized up.
-xpw1  wle_b   clk_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.6   l=0.15        ad=0.464  as=0.464  pd=3.78   ps=3.78
-xpw2  wle_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.6   l=0.15        ad=0.464  as=0.464  pd=3.78   ps=3.78
-xnw1  wle_b   clk_d   wm    vss  sky130_fd_pr__nfet_01v8       w=3.3   l=0.15        ad=0.957  as=0.957  pd=7.18   ps=7.18
-xnw2  wm      clk     vss   vss  sky130_fd_pr__nfet_01v8       w=3.3   l=0.15        ad=0.957  as=0.957  pd=7.18   ps=7.18
+* wle_b also drives the nine inner-node keepers and the 16 um top of the wlew
+* gate, so its gate is sized up. The 3 um clk pull-up ends every write soon
+* after clk falls, since the write lines fight the row reset until they fall.
+xpw1  wle_b   clk_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpw2  wle_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnw1  wle_b   clk_d   wm    vss  sky130_fd_pr__nfet_01v8       w=4.5   l=0.15        ad=1.305  as=1.305  pd=9.58   ps=9.58
+xnw2  wm      clk     vss   vss  sky130_fd_pr__nfet_01v8       w=4.5   l=0.15        ad=1.305  as=1.305  pd=9.58   ps=9.58
 xpw3  wle     wle_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
 xnw3  wle     wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 cwire_wle  wle  vss  10f
@@ -261,13 +276,22 @@ cwire_wle  wle  vss  10f
 * Read and write qualifiers
 * -----------------------------------------------------------------------------
 
-* wr, to the pull-ups of the write line drivers
-* wen supplies the charge of the selected pw line and of sel in each write.
+* wlew: wle and wr, to the write NANDs
+* wr_b settles one small gate after its flop, like the address complements,
+* so it is at its level before wle_b falls and wlew never rises in a read or
+* idle cycle. Write lines that took their pull-up from a buffered wr, which
+* settled about 0.2 ns after wr, rose in the first read after a write at ff
+* and raised the read row's wwl (design failures, item 29).
+* en1 is cut off at vdd when wle_b rises after a read, and the gate charge of
+* the 16 um device lifted it 0.14 V above vdd at tt before xce1 was added.
 xpe1  wr_b    wr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xne1  wr_b    wr      vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
-xpe2  wen     wr_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=48    l=0.15  nf=8  ad=6.96   as=8.7    pd=50.32  ps=62.9
-xne2  wen     wr_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-cwire_wen  wen  vss  10f
+xpe2  en1     wle_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xpe3  wlew    wr_b    en1   vdd  sky130_fd_pr__pfet_01v8       w=20    l=0.15  nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
+xce1  en1     vss     sky130_fd_pr__cap_mim_m3_1  w=2.3  l=2.3
+xne2  wlew    wle_b   vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xne3  wlew    wr_b    vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+cwire_wlew  wlew  vss  10f
 
 * clk and rd and not rel, to 17 read row gates
 * The clock term ends the read at once when clk falls, before rel is cleared.
@@ -375,10 +399,10 @@ xrow15  pa3  pb3  pw3  ren  rst  rwl_b15  wwl15  vdd  vwl  vss  kls_decoder_row
 * Both hang on the replica predecoder line pr, which a copy of a predecoder
 * gate drives with the load of four rows like any other line. The read
 * replica is a copy of a row and follows wle and ren, so rwlr_b falls with the
-* selected rwl_b. The write replica follows wle and sel, so wwlr rises
-* with the selected wwl of every write cycle, falls one window after it, and
-* never moves in a read.
-xpdr    vdd    vdd    wle  wle_b  wen  pr    sel   vdd   vss  kls_decoder_rpredecoder
+* selected rwl_b. The write replica takes pr and sel, which follows wlew, so
+* wwlr rises with the selected wwl of every write cycle, falls one window
+* after it, and never moves in a read.
+xpdr    vdd    vdd    wle  wle_b  wlew  pr    sel   vdd   vss  kls_decoder_rpredecoder
 xrowr   pr     pr     vss   ren  rst   rwlr_b  wwl_rr  vdd  vwl  vss  kls_decoder_row
 xroww   pr     sel    rstr  wwlr  vdd   vwl   vss  kls_decoder_wrow
 cwire_sel  sel  vss  5f
