@@ -437,9 +437,8 @@ from the old setting. The kick at vdd 1.98 V stays near 100 mV, so the row
 is still missed where vdd is high.
 
 The same check at ff (``--corner ff``) showed a second effect that trtol
-does not remove. The held storage nodes move with the step, because the
-write device keeps conducting for part of the falling wwl edge. The next
-table gives the ff figures.
+does not remove. The held storage nodes move with the step. The next table
+gives the ff figures, and item 29 gives the cause.
 
 ================ ========== =========== ====== ======== ===============
 Run at ff        margin_one margin_zero kick   sn_held  replica_offset
@@ -451,8 +450,7 @@ Run at ff        margin_one margin_zero kick   sn_held  replica_offset
 
 The margins and the kick hold within 3 mV and 17 mV, but the replica offset
 grows as the step shrinks. replica_match, met in the earlier landings at
-ff, is missed there and stands in signoff/pending. The storage-node levels
-at ff are quoted with this table beside them.
+ff, was missed there until the fix of item 29.
 
 The macro bench was checked in the same way at tt (``signoff sim
 signoff/kaplinestore.toml macro --corner tt -j 1`` on a scratch copy of
@@ -462,3 +460,87 @@ commit 2cc8cfb with ``.option trtol=1``). It gave 512 bits, an access of
 core against about 10. The macro bench keeps the default tolerance, because
 the tighter one would not fit the five corners into CI. Its access time
 reads about 0.06 ns long and its margins about 15 mV high at tt.
+
+29. Write wordline raised in a read after a write
+=================================================
+
+Scratch runs of the column bench at ff on commit 9817403 (extracted core,
+nominal, ``signoff sim signoff/kaplinestore.toml column --corner ff
+--samples 0`` with the decoder's write nodes added to the saves) showed wwl0
+rising in the first read cycle from 22.45 ns and reaching 3.34 V by 25 ns.
+Row 0 was then written with the write bitlines of the previous write. Its
+stored 1 in column 1 fell to 0 V by 28 ns and its stored 0 in column 0 rose
+to 1.88 V by 32 ns. The read of row 0 still decided correctly, because sae
+came first. replica_offset_mv is taken at 23 ns, on the steep part of this
+rise, where wwl0 couples the data storage node up, so the figure followed
+the step. At 22 ns the replica and the data 1 were 17.8 mV apart at trtol 1
+and 18.1 mV apart at 5 ps, and the 5 ps run showed the same rise of wwl0.
+
+Cause: the write lines pw0 to pw3 and sel took their pull-up from wen, wr
+buffered by a 3 um inverter and the 48 um wen driver. wen fell about 0.2 ns
+after wr, while wle rises 30 to 80 ps after the last address literal. In the
+column bench, whose registered controls change 0.3 ns after each clock edge,
+wr fell at 22.32 ns and the pb0 gate's y_b fell at 22.42 ns with wen still
+at 1.9 V. pw0 rose to 1.1 V and was left floating near 0.6 V once wen had
+fallen, because its driver's pull-down was off. With pa0 high, the level
+shifter of row 0 pulled drv_b down against its keeper, and no row reset
+comes in a read cycle. sel rose in the same way and wrep dipped to about 1.1
+V. In the decoder bench, whose kit flops switch wr about 0.2 ns after clk at
+ff, wen had fallen to 1.1 V when pb2 began to rise, and pw2 stayed within 40
+mV of 0 V. An idle cycle after a write has the same race.
+
+The attempts are listed in the following table. Each was checked with the
+column bench at ff, with a copy of it whose wr falls 50 ps later, and with
+the decoder bench at ss.
+
+======= ========================================== ==============================================
+Attempt Change                                     Result
+======= ========================================== ==============================================
+1       wr_b inverter 8 and 4 um, wen pull-down    wwl0 held low, replica_offset_mv 24.8 mV at
+        12 um, 1 um nFETs from every write line    ff, but wwl_delay 1.195 ns at ss against
+        to vss on wr_b                             1.167 ns, since the wider inverter slowed the
+                                                   wr flop; withdrawn
+2       wr buffered to wen by four inverters,      wwl_delay 1.168 ns at ss, but 0.28 pJ more
+        same nFETs                                 for each write and read pair at tt (about
+                                                   14 uW in the power bench), and wwl0 rose to
+                                                   0.70 V with wr 50 ps late; withdrawn
+3       write enable wlew, below                   met at every corner
+======= ========================================== ==============================================
+
+Fix: each write predecoder has a second NAND on its literal stack, gated by
+a write enable wlew in place of wle, and its pw driver pulls up to vdd. wlew
+is wle and wr, built as a NOR of wle_b and wr_b. wr_b settles one small gate
+after its flop, like the address complements, so the write request has its
+level before wle_b falls, and wlew never rises in a read or idle cycle. wen
+and its driver are gone. The first sizing gave wwl_delay 1.196 ns at ss. A
+wider NOR pull-up (16 and 20 um), a wider wle_b gate, a last delay-chain
+stage of 1.8 and 0.9 um and a 3 um bottom device in the shared literal stack
+brought it to 1.173 ns. A 3 um upper literal device as well gave 1.159 ns
+but coupled the literal's flop output up to 2.17 V at ff, so it was left at
+2 um. The inner node of the NOR pull-up was lifted 0.14 V above vdd at tt
+when wle_b rose after a read, and a 2.3 um MIM now holds it. The wle_b
+pull-up from clk is 3 um, which ends each write about 80 ps sooner than with
+2 um and keeps the vwl power as it was.
+
+The runs of commit 75ab520 give the figures in the next table. Column rows
+come from ``signoff sim signoff/kaplinestore.toml column --corner
+tt,ss,ff,sf,fs --samples 0 -j 2`` (extracted core, trtol 1), decoder rows
+from the same command with ``decoder``, and the power from ``power --corner
+tt``.
+
+=================== ====== ====== ====== ====== ======
+Figure              tt     ss     ff     sf     fs
+=================== ====== ====== ====== ====== ======
+replica_offset_mv   9.1    20.3   26.2   20.7   3.7
+margin_mv           293.6  217.5  320.3  225.2  254.7
+sampled_margin_mv   239.6  193.6  92.2   195.7  219.8
+wwl_delay_ns        0.81   1.17   0.65   0.98   0.98
+thin_max_v          1.93   1.83   2.13   1.81   1.78
+=================== ====== ====== ====== ====== ======
+
+A copy of the ff column run with a 5 ps step gave 26.5 mV, sn_held_v 1.2237
+V against 1.2238 V, and wlew stayed below 0.07 V in the read after the
+write. margin_one_mv at ff fell from 714 to 553 mV, because the rise of wwl0
+had lifted the stored 1 during the read. The power bench gave 1.180 mW
+against 1.177 mW for commit 36a5406 with the previous decoder. wwl_fall_ns
+at ss is 1.22 ns against 1.24 ns.

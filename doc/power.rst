@@ -39,7 +39,9 @@ Total       0.962    0.214    1.176 mW in all
 The power bench itself gave 1.173 mW (vdd 0.959 mW, vwl 0.214 mW) from
 ``signoff sim signoff/kaplinestore.toml power --corner tt``, against the
 limit of 1 mW. The design as handed to this landing gave 1.138 mW on the
-same bench.
+same bench. The write enable wlew, which replaced wen (design failures,
+item 29), gives 1.180 mW (vdd 0.967 mW, vwl 0.213 mW) on commit 75ab520,
+against 1.177 mW for its parent on the same command.
 
 3. Energy per cycle
 -------------------
