@@ -546,5 +546,5 @@ against 1.177 mW for commit 36a5406 with the previous decoder. wwl_fall_ns
 at ss is 1.22 ns against 1.24 ns.
 
 The macro bench at ff (``signoff sim signoff/kaplinestore.toml macro
---corner ff -j 1``, same commit) read all 512 bits, with an access of 0.889
-ns and margins of 551.5 mV (stored 1) and 342.7 mV (stored 0).
+--corner ff -j 1``, same commit) read all 512 bits, with an access of
+0.889 ns and margins of 551.5 mV (stored 1) and 342.7 mV (stored 0).
