@@ -155,6 +155,11 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
             settings += " gminsteps=0 srcsteps=0"
         analysis = f".tran {STEP * 1e12:g}p {2 * STEP * 1e12:g}p"
         save_lines = ""
+
+        # ngspice's own fallback, a 10 us transient from the supplies, took
+        # over 8 minutes where Newton failed, so it is cut to 2 ns. The run is
+        # rejected all the same and the next gmin is tried.
+        control = f"optran 1 {1 if stepping else 0} 0 50p 2n 0\n"
     else:
         settings = f""".include {nodeset}
 
@@ -167,6 +172,7 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
 * third more time for 2 mV.
 .option gmin=1e-15 trtol=2"""
         analysis = f".tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {tmax * 1e9:.6g}n"
+        control = ""
 
     return f"""{title}
 .include {header}
@@ -213,7 +219,7 @@ xsaegen clk trip {dones} sae rel vdd vss kls_saegen
 {save_lines}
 .control
 set num_threads=1
-run
+{control}run
 write {raw}
 .endc
 .end

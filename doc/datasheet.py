@@ -101,12 +101,18 @@ def margin(spec, value):
     return min(margins) if margins else None
 
 
-def where_keys(spec, corner):
-    """Keys of values.csv that hold a row at one corner, conditions included."""
-    where = corner
-    if "at" in spec:
-        where += " " + " ".join(f"{key}={value:g}" for key, value in spec["at"].items())
-    return where
+def corner_figures(spec, values):
+    """{corner: figure} of one row; the worst sample where a row has samples."""
+    found = {}
+    for (row, where), (value, _) in values.items():
+        if row != spec["name"]:
+            continue
+        corner = where.split()[0].rstrip(",")
+        if corner not in CORNERS:
+            continue
+        found.setdefault(corner, []).append(value)
+    worst = max if spec.get("max") is not None and spec.get("min") is None else min
+    return {corner: worst(figures) for corner, figures in found.items()}
 
 
 def table(rows, values, run_name, out):
@@ -123,11 +129,7 @@ def table(rows, values, run_name, out):
     ] + [f"     - {corner}" for corner in CORNERS] + ["     - Least margin"]
     for spec in rows:
         bench = spec["figure"].split(".")[0]
-        figures = {}
-        for corner in CORNERS:
-            key = (spec["name"], where_keys(spec, corner))
-            if key in values:
-                figures[corner] = values[key][0]
+        figures = corner_figures(spec, values)
         if not figures:
             continue
         margins = [margin(spec, value) for value in figures.values()]
@@ -219,7 +221,7 @@ def offset_plot(run, run_name, out):
 
 def aging_plot(run, run_name, out):
     """Offset shift of each sense device after the ten-year guard at tt."""
-    log = run / "spec" / "aging" / "tt" / "run.log"
+    log = run / "spec" / "aging" / "tt" / "command.log"
     if not log.is_file():
         raise DatasheetError(f"{log} is missing")
     names, held_one, held_zero = [], [], []
@@ -260,7 +262,7 @@ def retention_plot(curve, run_name, out):
     except (KeyError, ValueError) as error:
         raise DatasheetError(f"{curve}: unreadable column ({error})") from error
 
-    fig, axis = figure(f"Read margin against hold at ff (model and extracted core, {run_name})")
+    fig, axis = figure(f"Read margin against hold at ff ({run_name})")
     axis.semilogx(hold, model_one, color="tab:blue", label="stored 1, model")
     axis.semilogx(hold, model_zero, color="tab:orange", label="stored 0, model")
     axis.semilogx(hold, sim_one, "o", color="tab:blue", label="stored 1, transistors")

@@ -191,3 +191,24 @@ its title.
 .. figure:: kls_core_layout.png
 
    The drawn core (``layout/kls_core.tcl``), as Magic writes it.
+
+10. Limits not met
+------------------
+
+The following rows of section 6 are missed in the run named there, and
+each stands in signoff/pending with its cause and recorded attempts.
+
+========================= ========== ========== ================================
+Row                       Limit      Figure     Where
+========================= ========== ========== ================================
+power                     1 mW       1.18 mW    tt, the only corner of the row
+kick                      20 mV      234 mV     ff (met at tt, ss, sf and fs)
+thin_device_voltage       1.95 V     2.13 V     ff, where vdd is 1.98 V
+========================= ========== ========== ================================
+
+replica_match reads 97.6 mV at ff in the table of section 6. That run
+preceded the decoder's write enable (design failures, item 35), which ends a
+rewrite of the row being read after a write. On the new decoder the column
+bench gives at most 26.2 mV (ff, commit 75ab520). The sampled margin, which
+the kick reduces, is 90.6 mV at ff against its limit of 80 mV. The stretch rows are
+met: 50 us retention (232 mV at ff) and 3 ns access (2.52 ns at ss).
