@@ -145,7 +145,7 @@ The power bench runs the macro at tt (1.8 V, 3.3 V, 27 C) with reads and
 writes alternating at 100 MHz and averages both supply currents over 16
 cycles. The breakdown by block in the next table comes from the same
 stimulus with one supply source for each block and rail (power section of
-the docs).
+the docs). It was run before the decoder's write enable, which added 3 uW.
 
 =========== ======== ========
 Block       vdd (mW) vwl (mW)
@@ -202,13 +202,10 @@ each stands in signoff/pending with its cause and recorded attempts.
 Row                       Limit      Figure     Where
 ========================= ========== ========== ================================
 power                     1 mW       1.18 mW    tt, the only corner of the row
-kick                      20 mV      234 mV     ff (met at tt, ss, sf and fs)
+kick                      20 mV      209 mV     ff (met at tt, ss, sf and fs)
 thin_device_voltage       1.95 V     2.13 V     ff, where vdd is 1.98 V
 ========================= ========== ========== ================================
 
-replica_match reads 97.6 mV at ff in the table of section 6. That run
-preceded the decoder's write enable (design failures, item 35), which ends a
-rewrite of the row being read after a write. On the new decoder the column
-bench gives at most 26.2 mV (ff, commit 75ab520). The sampled margin, which
-the kick reduces, is 90.6 mV at ff against its limit of 80 mV. The stretch rows are
-met: 50 us retention (232 mV at ff) and 3 ns access (2.52 ns at ss).
+The sampled margin, which the kick reduces, is 92.2 mV at ff against its
+limit of 80 mV. The stretch rows are met: 50 us retention (232 mV at ff)
+and 3 ns access (2.51 ns at ss).

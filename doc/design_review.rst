@@ -250,7 +250,7 @@ row, bench or run that covers each one.
        capacitor is set so the replica 1 is written 0.10 to 0.29 ns shorter
        than a data 1 (design failures, item 22).
      - rows wwl_delay (decoder bench, every corner) and replica_match
-       (column.replica_offset_mv, at most 30 mV, every corner); replica_match met at every corner (at most 24.5 mV, ss); wwl_delay 1.167 ns at ss, and 1.196 ns at the ss_hot crossing (sweeps section)
+       (column.replica_offset_mv, at most 30 mV, every corner); replica_match met at every corner at the old step (at most 24.5 mV, ss), missed at ff once the step was resolved, and met again after SL-3 (at most 26.2 mV, ff); wwl_delay 1.167 ns at ss (1.173 ns after SL-3), and 1.196 ns at the ss_hot crossing (sweeps section)
 
 Review of the second landing
 ============================
@@ -291,13 +291,16 @@ table with the fix taken and the row, bench or run that covers each one.
      - column bench (kick, sampled_margin, margins); the step table of
        design failures item 28
    * - SL-3
-     - With the finer step, the replica storage node sits 98 mV (trtol 1)
-       to 133 mV (5 ps) below a data 1 at ff, so replica_match, reported met,
-       is missed there.
-     - Moderate
-     - See the replica entry of signoff/pending and design failures for the
-       attempts.
-     - project row replica_match (column bench, every corner)
+     - With the finer step, the replica storage node read 98 mV (trtol 1)
+       to 133 mV (5 ps) below a data 1 at ff. The cause was a late write
+       request, which let the decoder raise the last-written row's wwl in the
+       read after a write and rewrite the row being read.
+     - Major
+     - The write lines are selected by a write enable timed like wle, so
+       they cannot rise in a read or idle cycle (design failures, item 35,
+       with the two withdrawn attempts).
+     - project row replica_match (column bench, every corner), at most 26.2
+       mV on the new decoder (ff, commit 75ab520)
    * - SL-4
      - Reading each trace of a raw file separately through spicelib ran the
        decoder post script out of memory.

@@ -40,7 +40,7 @@ read wordline. The core runs from 1.62 to 1.98 V and the write wordlines from a
 ## Results
 
 Every figure below comes from the CI run of this landing (`bash .ci/run` in a
-fresh clone of commit b0f7fbf with an empty HOME, 2026-12-25). kls_core is
+fresh clone of commit bebda36 with an empty HOME, 2026-12-25). kls_core is
 drawn: its layout is extracted by Magic (capacitance only) and that netlist is
 simulated in every bench that contains the core, so the rows that the
 specification sets on the extracted core (function, access time and both
@@ -52,14 +52,14 @@ datasheet lists every row at every corner with its source and margin.
 | Row | Bench | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Bits read back correctly (extracted core) | macro | 512 | 512 | 512 | 512 | 512 | 512 |
-| Read access, rwl_b to dout (ns, extracted core) | macro | at most 5 (stretch 3) | 1.26 | 2.52 | 0.90 | 1.69 | 1.87 |
-| Stored-1 margin at sae (mV, extracted core) | macro | at least 80 | 517 | 405 | 559 | 442 | 449 |
-| Stored-0 margin at sae (mV, extracted core) | macro | at least 80 | 309 | 218 | 344 | 230 | 267 |
-| Smaller margin, worst of 10 mismatch samples (mV) | column | at least 80 | 288 | 210 | 201 | 219 | 248 |
+| Read access, rwl_b to dout (ns, extracted core) | macro | at most 5 (stretch 3) | 1.24 | 2.51 | 0.89 | 1.67 | 1.85 |
+| Stored-1 margin at sae (mV, extracted core) | macro | at least 80 | 504 | 394 | 551 | 426 | 438 |
+| Stored-0 margin at sae (mV, extracted core) | macro | at least 80 | 312 | 219 | 343 | 232 | 268 |
+| Smaller margin, worst of 10 mismatch samples (mV) | column | at least 80 | 286 | 208 | 315 | 218 | 249 |
 | Sense offset sigma, 30 samples (mV) | offset | at most 8 | 4.61 | 4.45 | 5.06 | 4.65 | 4.49 |
-| Aging offset shift, one value held (mV, model) | aging | at most 3 | 0.79 | 0.70 | 0.71 | 0.81 | 0.61 |
-| Model margin against the transistor read (mV) | model | at most 10 | 1.60 | 5.23 | 1.82 | 2.94 | 2.66 |
-| Ten-year bit-error estimate, 256 bits (model) | model | printed | 1e-140 | 2e-82 | below 1e-300 | 5e-85 | 1e-102 |
+| Aging offset shift, one value held (mV, model) | aging | at most 3 | 0.80 | 0.70 | 0.71 | 0.82 | 0.62 |
+| Model margin against the transistor read (mV) | model | at most 10 | 2.85 | 3.28 | 1.65 | 2.67 | 5.70 |
+| Ten-year bit-error estimate, 256 bits (model) | model | printed | 8e-133 | 2e-96 | 2e-221 | 8e-78 | 1e-84 |
 | Power, reads and writes alternating (mW) | power | at most 1 | 1.18 | | | | |
 | Core alone, smaller margin at sae (mV, extracted) | core | at least 80 | 267 | 225 | 280 | 221 | 229 |
 
@@ -67,9 +67,7 @@ The macro bench runs at ngspice's default truncation tolerance to fit CI. A
 run at trtol 1 at tt gave an access of 1.20 ns and margins 15 and 9 mV lower
 (design failures, item 28). The retention bench, at ff only as the
 specification sets it, read both stored values correctly after 10 us with 259
-mV of margin and after 50 us (stretch) with 232 mV. The model bench prints
-the ff bit-error estimate in full (about 1e-371), below what signoff's figure
-can hold.
+mV of margin and after 50 us (stretch) with 232 mV.
 
 The logic rows come from the same run. The self-checking Icarus testbench of
 the behavioural macro model found 0 failures, the reset test 0 unknown
@@ -86,32 +84,24 @@ The project's own rows from the same run are listed in the next table.
 
 | Row | Bench | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Latch input change from sae to the decision (kick) | column | at most 20 mV | 234 mV | ff |
-| Latch input difference 100 ps after sae (sampled margin) | column | at least 80 mV | 90.6 mV | ff |
-| Margin at ss with vdd 1.98 V and vwl 3.0 V | column | at least 80 mV | 221 mV | ss |
-| Replica storage node against a data 1 | column | at most 30 mV | 97.6 mV | ff |
-| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.167 ns | ss |
+| Latch input change from sae to the decision (kick) | column | at most 20 mV | 209 mV | ff |
+| Latch input difference 100 ps after sae (sampled margin) | column | at least 80 mV | 92.2 mV | ff |
+| Margin at ss with vdd 1.98 V and vwl 3.0 V | column | at least 80 mV | 222 mV | ss |
+| Replica storage node against a data 1 | column | at most 30 mV | 26.2 mV | ff |
+| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.173 ns | ss |
 | Selected rwl_b rise with 16 stored 1s | decoder | at most 50 mV | 30.3 mV | sf |
-| Unselected row glitch | decoder | at most 100 mV | 3.2 mV | ff |
+| Unselected row glitch | decoder | at most 100 mV | 3.4 mV | ff |
 | Largest voltage across a thin-oxide decoder device | decoder | at most 1.95 V | 2.13 V | ff |
 | Highest wwl after the first clock-low phase at power-up | powerup | at most 0.2 V | 1.0 mV | ff |
 | Highest dout under reset | powerup | at most 0.2 V | 0.25 mV | ff |
 | Word written after reset and read back, both supply orders | powerup | 32 bits | 32 | every corner |
 | Model margin after a 10 us hold | model | at least 80 mV | 322 mV | ff |
 
-The replica match was missed at ff in that run because a late write request
-let the decoder raise the last-written row's wwl in the read that followed a
-write, which rewrote the row being read. The decoder's write enable (design
-failures, item 35) landed after the run and ends it. On that decoder (commit
-75ab520, `signoff sim signoff/kaplinestore.toml column --corner
-tt,ss,ff,sf,fs --samples 0`) the replica offset is 9.1, 20.3, 26.2, 20.7 and
-3.7 mV at tt, ss, ff, sf and fs, the kick 209.5 mV at ff and the smaller
-margin 320.3 mV at ff. The decoder bench gives a wwl delay of 1.173 ns at ss,
-and the power bench 1.180 mW at tt.
-
 Power, the kick (missed at ff only) and the thin-device voltage (missed at
-ff, where vdd itself is 1.98 V against the kit's 1.95 V) are not met. They stand in signoff/pending with their figures,
-causes and recorded attempts, together with the findings that are still open.
+ff, where vdd itself is 1.98 V against the kit's 1.95 V) are not met, and
+the late_isolation fault counts as not caught while the kick is missed at ff. They
+stand in signoff/pending with their figures, causes and recorded attempts,
+together with the findings that are still open.
 
 ## Stability and start-up
 
@@ -168,7 +158,8 @@ One macro run at tt, on the extracted core, takes one core for 10 to 12
 minutes (`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`).
 CI does not fit its aim of 30 minutes on 8 cores. In the CI run of commit
 b0f7fbf the benches of the macro configuration alone took 36 minutes of wall
-time (2156 s), with two other simulations sharing the machine. The column
+time (2156 s), with two other simulations sharing the machine, and the CI
+run of commit bebda36 took 47.3 minutes in all (40.3 minutes of benches and 5.5 of planted faults). The column
 bench at trtol 1, the model bench and the new planted faults added about 50
 core-minutes to the 190 of the previous landing. This stands in
 signoff/pending.
