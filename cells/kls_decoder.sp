@@ -281,7 +281,9 @@ cwire_wle  wle  vss  10f
 * so it is at its level before wle_b falls and wlew never rises in a read or
 * idle cycle. Write lines that took their pull-up from a buffered wr, which
 * settled about 0.2 ns after wr, rose in the first read after a write at ff
-* and raised the read row's wwl (design failures, item 29).
+* and raised the read row's wwl (design failures, item 35).
+* The 16 and 20 um pull-up is the width that brought wwl_delay at ss back
+* to 1.173 ns from 1.196 ns with the first sizing.
 * en1 is cut off at vdd when wle_b rises after a read, and the gate charge of
 * the 16 um device lifted it 0.14 V above vdd at tt before xce1 was added.
 xpe1  wr_b    wr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
