@@ -145,6 +145,10 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
     for row in range(2, 16):
         levels += [f"v(xcore.{names.node(row, column)})={BACKGROUND}" for column in range(16)]
     initial = "\n".join(".ic " + " ".join(levels[i:i + 8]) for i in range(0, len(levels), 8))
+    if nodeset is None:
+        # gmin stepping left every output latch at its metastable point
+        latches = [f"v(xsense{column}.q)=0 v(xsense{column}.qb)={{vdd}}" for column in range(16)]
+        initial += "\n" + "\n".join(".nodeset " + " ".join(latches[i:i + 4]) for i in range(0, 16, 4))
     save_lines = "\n".join(".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8))
     body = "\n".join(columns)
     if nodeset is None:
@@ -266,10 +270,14 @@ def operating_point(run):
 
     Whether Newton converges directly at a given gmin changes from corner to
     corner with no pattern (1e-12 to 1e-6 each failed somewhere), and gmin
-    stepping costs 30 to 90 s. Each gmin of the list is tried without
-    stepping, and only if all fail is the operating point stepped.
+    stepping costs 30 to 90 s, so ngspice steps only where Newton fails at
+    the first gmin. The others are tried directly only after that. A failed
+    direct attempt falls into ngspice's transient operating point, which
+    never advanced on the decoder with its wwl pull-up on vdd (10 minutes at
+    ff).
     """
-    attempts = [(gmin, False) for gmin in START_GMINS] + [(START_GMINS[0], True)]
+    first = START_GMINS[0]
+    attempts = [(first, True)] + [(gmin, False) for gmin in START_GMINS[1:]]
     for gmin, stepping in attempts:
         log = ngspice(block_deck(run.header, run.netlist, run.names, start_gmin=gmin, stepping=stepping),
                       "start", run.folder)

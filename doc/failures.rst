@@ -636,3 +636,36 @@ at ss is 1.22 ns against 1.24 ns.
 The macro bench at ff (``signoff sim signoff/kaplinestore.toml macro
 --corner ff -j 1``, same commit) read all 512 bits, with an access of
 0.889 ns and margins of 551.5 mV (stored 1) and 342.7 mV (stored 0).
+
+36. Model bench stuck in the transient operating point
+======================================================
+
+With tests/faults/wwl_driver_rail.patch applied to a copy, the model bench
+at ff never finished its operating-point run. Newton failed at 1e-8 S, and
+at 1e-10 S ngspice fell back to its transient operating point, which made no
+progress in 25 minutes (2 ns at a 50 ps step) nor in 10 minutes with a 10 ps
+stop. The CI run of commit b0f7fbf was stopped in the same place.
+
+Cause: every attempt without gmin stepping ends in that fallback when Newton
+fails, and the bench tried four more gmin values directly before stepping.
+Gmin stepping from 1e-8 S found the operating point of the patched copy in
+27 s.
+
+Fix: the bench tries Newton at 1e-8 S with gmin stepping allowed, and only
+then the other values directly. The patched copy then ran whole at ff in
+2 minutes, and the fault is listed on model_hold_margin (model document,
+section 6). A first version tried Newton at 1e-8 S without stepping before
+stepping, and with the latch nodesets below that attempt also hung in the
+transient operating point of the patched copy.
+
+The stepped operating point left all 16 sense output latches at their
+metastable point (q and qb near 0.9 V, dout near 0.5 V) at tt. The start run
+now sets nodesets on each latch (q low, qb high), and at tt Newton then
+converged at 1e-8 S directly, in 10 s instead of 31 s. At tt the start used
+to converge only at 1e-10 S. The model's stored-1 margin moved from 617.2 to
+614.9 mV and margin_error_mv from 2.85 to 5.19 mV, while the transistor
+margin stayed at 620.1 mV (``signoff sim signoff/kaplinestore.toml model
+--corner tt -j 1`` on a copy of this change, against the CI run of commit
+bebda36). The two starting points differ mainly in nodes that float at t = 0
+(the cascode node of each decoder row and the sense tails). Which of them
+moves the block run was not traced.

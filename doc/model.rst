@@ -159,9 +159,13 @@ Both runs share their setup, so that they differ only after the write:
   fallen, as in the retention bench.
 * gmin is 1e-15 S. The default puts 1 pA/V across every junction, several
   times the write device's off current at ff. The operating point at that
-  gmin starts from nodesets (file nodeset.inc) of an operating-point run
-  without gmin stepping, at the first of 1e-8, 1e-10, 1e-7, 1e-9 and 1e-6 S
-  at which Newton converges, because gmin stepping took 30 s of each run.
+  gmin starts from nodesets (file nodeset.inc) of an operating-point run.
+  That run tries Newton at 1e-8 S and, where Newton fails, gmin stepping to
+  1e-8 S (30 to 90 s), and only then Newton at 1e-10, 1e-7, 1e-9 and 1e-6 S.
+  A failed Newton without stepping falls into ngspice's transient operating
+  point, which made no progress in 10 minutes on the decoder of section 6
+  (ff). Nodesets hold each sense output latch low, because gmin stepping
+  left them at their metastable point.
 * trtol is 2, so that the truncation error, not the 20 ns largest step, sets
   the step in both runs. The hold run's largest step is a 500th of the hold.
 
@@ -314,7 +318,41 @@ by several decades with the margins' last millivolts (tt gave 1e-151 with
 trtol=1). Values below 1e-308, as at ff, print correctly in the bench's
 output, and signoff reads them as 0.
 
-6. Run time
+6. Planted fault
+----------------
+
+The fault tests/faults/wwl_driver_rail.patch draws the source of each row's
+wwl pull-up in kls_decoder on vdd instead of vwl, so a written 1 is passed
+about a threshold below vdd. It is listed as a [[fault]] on the project row
+model_hold_margin. The model takes its parameters from the patched netlist,
+so the fault shows in its figures. The next table compares the clean bench
+(CI run of commit bebda36) with a patched copy of commit c259e31 (``signoff
+sim signoff/kaplinestore.toml model --corner ff -j 1``, with the operating
+point of section 2).
+
++---------------------------+--------------+---------------+
+| Figure at ff              | Clean        | Fault planted |
++===========================+==============+===============+
+| Model margin, stored 1    | 623.5 mV     | -317.4 mV     |
++---------------------------+--------------+---------------+
+| Transistors, stored 1     | 625.2 mV     | -318.5 mV     |
++---------------------------+--------------+---------------+
+| Model margin, stored 0    | 322.2 mV     | 314.8 mV      |
++---------------------------+--------------+---------------+
+| margin_hold_mv            | 322.2 mV     | -317.4 mV     |
++---------------------------+--------------+---------------+
+| margin_error_mv           | 1.65 mV      | 2.31 mV       |
++---------------------------+--------------+---------------+
+| bit_error_10y             | 1.7e-221     | 1             |
++---------------------------+--------------+---------------+
+| Bits read by transistors  | 2 of 2       | 1 of 2        |
++---------------------------+--------------+---------------+
+
+The model and the transistors agree within 2.3 mV with the fault planted,
+so the model follows the faulty circuit rather than a fixed set of
+parameters.
+
+7. Run time
 -----------
 
 The bench runs two ngspice processes at a time. Its ngspice CPU time,

@@ -80,6 +80,18 @@ DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match,
 the storage-via fault caught by LVS, and an area of 9587 um2 (105.0 x 91.3
 um).
 
+The macro configuration plants four faults, each a patch from tests/faults
+applied to a copy. The wwl_driver_rail row is from a patched copy of commit
+c259e31 with the operating-point change of design failures item 36, run at ff alone (model document, section 6), the others from the
+same CI run.
+
+| Patch | Slip | Row that must fail | Result |
+|---|---|---|---|
+| small_input_pair | sense input pair 2 um wide instead of 13.4 um | offset_sigma | caught |
+| late_isolation | sense input switches driven by the tail enable instead of sae | kick | not counted, kick missed at ff without it |
+| wwl_driver_rail | wwl pull-up source on vdd instead of vwl | model_hold_margin | caught, -317 mV at ff |
+| din_every_cycle | kls_ctrl loads din in every cycle | logic_bench | caught |
+
 The project's own rows from the same run are listed in the next table.
 
 | Row | Bench | Limit | Worst | Corner |
