@@ -257,7 +257,7 @@ Review of the second landing
 
 The model, the logic testbenches and the stock flow were run on the macro
 as it stood after the first landing, and the column bench was checked
-against finer time steps. The findings SL-1 to SL-5 are listed in the next
+against finer time steps. The findings SL-1 to SL-6 are listed in the next
 table with the fix taken and the row, bench or run that covers each one.
 
 .. list-table::
@@ -314,3 +314,14 @@ table with the fix taken and the row, bench or run that covers each one.
      - The sum over the grid is held at 1 within rounding, and a clearly
        larger sum still stops the bench.
      - tests/test_model.py; the wwl_driver_rail fault
+   * - SL-6
+     - With the wwl-driver rail fault planted, the model bench hung in
+       ngspice's transient operating point at ff, and where gmin stepping
+       found the operating point it left every sense output latch
+       metastable.
+     - Moderate
+     - The operating-point run steps gmin at its first value before trying
+       others, and nodesets hold each output latch low (design failures,
+       item 36).
+     - the wwl_driver_rail fault on model_hold_margin; model bench at every
+       corner
