@@ -51,6 +51,8 @@ cdout  dout  vss   20f
 
 .csparam vddc = {vdd}
 
+* A largest step of 10 ps keeps each offset within one halving (0.06 mV) of a
+* 1 ps run, where 5 ps takes 40% longer for the same figure.
 .control
 set num_threads=1
 save v(dout)
@@ -61,7 +63,7 @@ let hi    = 0.06
 * bracket
 alterparam vin = $&lo
 reset
-tran 5p 7n
+tran 5p 7n 0 10p
 let last = v(dout)[length(time) - 1]
 set level = $&last
 destroy all
@@ -70,7 +72,7 @@ let declo = $level
 
 alterparam vin = $&hi
 reset
-tran 5p 7n
+tran 5p 7n 0 10p
 let last = v(dout)[length(time) - 1]
 set level = $&last
 destroy all
@@ -90,7 +92,7 @@ if bracket = 1
     let mid = (lo + hi) / 2
     alterparam vin = $&mid
     reset
-    tran 5p 7n
+    tran 5p 7n 0 10p
     let last = v(dout)[length(time) - 1]
     set level = $&last
     destroy all

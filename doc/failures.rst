@@ -669,3 +669,19 @@ margin stayed at 620.1 mV (``signoff sim signoff/kaplinestore.toml model
 bebda36). The two starting points differ mainly in nodes that float at t = 0
 (the cascode node of each decoder row and the sense tails). Which of them
 moves the block run was not traced.
+
+37. Offset bisection at a needlessly fine step
+==============================================
+
+The offset bench ran its 13 transients at a 5 ps step (``tran 5p 7n``), so
+the largest step was 5 ps, and its 150 runs with the 150 of the
+small_input_pair fault took about 1800 core-seconds of CI. With a largest
+step of 10 ps the same 4 samples at tt and 6 at ff (``signoff sim
+signoff/kaplinestore.toml offset --corner C --samples N -j 1`` on a copy of
+commit 5ea46ef) took 30% less time. Against a 1 ps run, which gave exactly
+the 5 ps figures, the 10 ps offsets matched in all 4 samples at tt and in 4 of
+6 at ff. The other two were one halving (0.06 mV) less negative (-8.115
+against -8.174 mV, -6.709 against -6.768 mV). A 20 ps step moved the tt
+offsets by up to 0.12 mV.
+
+Fix: the bench runs ``tran 5p 7n 0 10p``.
