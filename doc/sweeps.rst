@@ -433,3 +433,51 @@ nominal run, has a mean of 14.6 mV and a sigma of 11.9 mV, and 12 of the
 100 samples exceed 30 mV (highest 52.9 mV). This is listed in
 signoff/pending. The ss half (section 4) ran on the earlier commit 5c19e1f
 and was not repeated.
+
+10. Crossings on the circuits with the write enable
+===================================================
+
+The whole crossing sweep was run again once the decoder's write enable
+(design failures, item 35) was in, on a clone of commit c32372d with the
+following command, in 17 minutes of wall time.
+
+.. code-block:: text
+
+   make crossings SWEEP_JOBS=2
+
+The column figures are listed in the following table. The runs at 1.98 V
+are the replica_high_vdd runs of each crossing.
+
+========== ======== ======== ============= =============== ================
+Corner     margin   kick     replica match replica at 1.98 kick at 1.98
+========== ======== ======== ============= =============== ================
+ss_hot     166.5 mV 6.1 mV   28.8 mV       187.7 mV        8.3 mV
+ff_low     213.4 mV 6.1 mV   2.1 mV        320.3 mV        209.5 mV
+ss_rc_low  231.9 mV 5.2 mV   2.0 mV        232.9 mV        9.5 mV
+ff_rc_high 313.1 mV 228.3 mV 21.5 mV       313.1 mV        228.3 mV
+Limit               20 mV    30 mV         80 mV
+========== ======== ======== ============= =============== ================
+
+The decoder and offset figures are listed in the next table.
+
+========== ========= ======== ========= ============= ==================== ============
+Corner     wwl delay rwl rise thin max  thin over vdd Worst thin device    Offset sigma
+========== ========= ======== ========= ============= ==================== ============
+ss_hot     1.206 ns  26.8 mV  1.777 V   157 mV        xdec.xpd6.xn1, d-s   4.52 mV
+ff_low     0.833 ns  31.2 mV  1.759 V   139 mV        xdec.xpd6.xn1, d-s   4.79 mV
+ss_rc_low  1.172 ns  24.4 mV  1.832 V   212 mV        xdec.xpd2.xn1, d-s   4.45 mV
+ff_rc_high 0.648 ns  28.3 mV  2.120 V   140 mV        xdec.xna0, g-s       5.06 mV
+Limit      1.2 ns    50 mV    1.95 V                                       8 mV
+========== ========= ======== ========= ============= ==================== ============
+
+The unselected-row glitch lay between 1.6 and 3.5 mV. The stopped-clock
+bench read all 32 bits at every crossing, with its smallest margin 170.7 mV
+at ss_hot, and wwlr stayed below 16 uV through the stop.
+
+Three rows are missed. The kick is missed at ff_rc_high (228.3 mV) as at
+the ff sign-off corner, and at vdd 1.98 V on ff_low. thin_device_voltage is
+missed at ff_rc_high, where vdd is 1.98 V. wwl_delay at ss_hot is 1.206 ns,
+6 ps over its limit. It was 1.196 ns in section 6, before the write enable,
+which also moved the ss sign-off figure from 1.167 to 1.173 ns. replica_match is now met at
+every crossing (28.8 mV at ss_hot against 34.4 mV before), and the make
+target exits with an error because of the three missed rows.
