@@ -250,7 +250,7 @@ row, bench or run that covers each one.
        capacitor is set so the replica 1 is written 0.10 to 0.29 ns shorter
        than a data 1 (design failures, item 22).
      - rows wwl_delay (decoder bench, every corner) and replica_match
-       (column.replica_offset_mv, at most 30 mV, every corner); replica_match met at every corner at the old step (at most 24.5 mV, ss), missed at ff once the step was resolved, and met again after SL-3 (at most 26.2 mV, ff); wwl_delay 1.167 ns at ss (1.173 ns after SL-3), and 1.196 ns at the ss_hot crossing (sweeps section)
+       (column.replica_offset_mv, at most 30 mV, every corner); replica_match met at every corner at the old step (at most 24.5 mV, ss), missed at ff once the step was resolved, and met again after SL-3 (at most 26.2 mV, ff); wwl_delay 1.167 ns at ss (1.173 ns after SL-3), and 1.196 ns at the ss_hot crossing before SL-3, 1.206 ns after it (sweeps, section 10, listed in signoff/pending)
 
 Review of the second landing
 ============================
