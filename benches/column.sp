@@ -188,9 +188,32 @@ cl15   dout15   0  20f
 
 * The kick and the margins are taken within 100 ps of sae, where the default
 * truncation-error tolerance left errors of up to 50 mV at a 50 ps step. With
-* trtol 1 every figure is within 3 mV of a 5 ps run, at 1.4 times the time.
+* trtol 1 every figure is within 3 mV of a 10 ps run. A 1 ns maximum step
+* saved no time, and trtol 7 through the writes saved 8 % but moved the kick
+* at ff by 10 mV.
 .option trtol=1
 .tran 100p 42n
+
+* Operating point
+* Each forced node of the .ic above costs a search of the whole matrix in
+* every iteration of the operating point, so an iteration there costs about
+* six of the transient. Gmin stepping took up to 1700 of them, two thirds of
+* the run at tt. Guesses for the stacked nodes of the decoder and the sense
+* amplifiers and for the output latches let the direct iteration converge in
+* under 80, and itl1 leaves room for that. Only the output latch settles
+* elsewhere, with q low instead of metastable, and it drives no figure.
+.option itl1=300
+.nodeset
++ v(xsense0.q)=0 v(xsense1.q)=0 v(xsense2.q)=0 v(xsense3.q)=0 v(xsense4.q)=0 v(xsense5.q)=0 v(xsense6.q)=0 v(xsense7.q)=0 v(xsense8.q)=0 v(xsense9.q)=0 v(xsense10.q)=0 v(xsense11.q)=0 v(xsense12.q)=0 v(xsense13.q)=0 v(xsense14.q)=0 v(xsense15.q)=0
++ v(xsense0.qb)={vdd} v(xsense1.qb)={vdd} v(xsense2.qb)={vdd} v(xsense3.qb)={vdd} v(xsense4.qb)={vdd} v(xsense5.qb)={vdd} v(xsense6.qb)={vdd} v(xsense7.qb)={vdd} v(xsense8.qb)={vdd} v(xsense9.qb)={vdd} v(xsense10.qb)={vdd} v(xsense11.qb)={vdd} v(xsense12.qb)={vdd} v(xsense13.qb)={vdd} v(xsense14.qb)={vdd} v(xsense15.qb)={vdd}
++ v(xsense0.tail)={vdd-0.3} v(xsense1.tail)={vdd-0.3} v(xsense2.tail)={vdd-0.3} v(xsense3.tail)={vdd-0.3} v(xsense4.tail)={vdd-0.3} v(xsense5.tail)={vdd-0.3} v(xsense6.tail)={vdd-0.3} v(xsense7.tail)={vdd-0.3} v(xsense8.tail)={vdd-0.3} v(xsense9.tail)={vdd-0.3} v(xsense10.tail)={vdd-0.3} v(xsense11.tail)={vdd-0.3} v(xsense12.tail)={vdd-0.3} v(xsense13.tail)={vdd-0.3} v(xsense14.tail)={vdd-0.3} v(xsense15.tail)={vdd-0.3}
++ v(xsense0.donen)=0 v(xsense1.donen)=0 v(xsense2.donen)=0 v(xsense3.donen)=0 v(xsense4.donen)=0 v(xsense5.donen)=0 v(xsense6.donen)=0 v(xsense7.donen)=0 v(xsense8.donen)=0 v(xsense9.donen)=0 v(xsense10.donen)=0 v(xsense11.donen)=0 v(xsense12.donen)=0 v(xsense13.donen)=0 v(xsense14.donen)=0 v(xsense15.donen)=0
++ v(xdecoder.xrow0.cas)={vdd-0.3} v(xdecoder.xrow1.cas)={vdd-0.3} v(xdecoder.xrow2.cas)={vdd-0.3} v(xdecoder.xrow3.cas)={vdd-0.3} v(xdecoder.xrow4.cas)={vdd-0.3} v(xdecoder.xrow5.cas)={vdd-0.3} v(xdecoder.xrow6.cas)={vdd-0.3} v(xdecoder.xrow7.cas)={vdd-0.3}
++ v(xdecoder.xrow8.cas)={vdd-0.3} v(xdecoder.xrow9.cas)={vdd-0.3} v(xdecoder.xrow10.cas)={vdd-0.3} v(xdecoder.xrow11.cas)={vdd-0.3} v(xdecoder.xrow12.cas)={vdd-0.3} v(xdecoder.xrow13.cas)={vdd-0.3} v(xdecoder.xrow14.cas)={vdd-0.3} v(xdecoder.xrow15.cas)={vdd-0.3} v(xdecoder.xrowr.cas)={vdd-0.3}
++ v(xdecoder.xrow0.smid)=0 v(xdecoder.xrow0.rsm)=0 v(xdecoder.xrow0.rsc)=0 v(xdecoder.xrow1.smid)=0 v(xdecoder.xrow1.rsm)=0 v(xdecoder.xrow1.rsc)=0 v(xdecoder.xrow2.smid)=0 v(xdecoder.xrow2.rsm)=0 v(xdecoder.xrow2.rsc)=0 v(xdecoder.xrow3.smid)=0 v(xdecoder.xrow3.rsm)=0 v(xdecoder.xrow3.rsc)=0 v(xdecoder.xrow4.smid)=0 v(xdecoder.xrow4.rsm)=0 v(xdecoder.xrow4.rsc)=0 v(xdecoder.xrow5.smid)=0 v(xdecoder.xrow5.rsm)=0 v(xdecoder.xrow5.rsc)=0 v(xdecoder.xrow6.smid)=0 v(xdecoder.xrow6.rsm)=0 v(xdecoder.xrow6.rsc)=0 v(xdecoder.xrow7.smid)=0 v(xdecoder.xrow7.rsm)=0 v(xdecoder.xrow7.rsc)=0
++ v(xdecoder.xrow8.smid)=0 v(xdecoder.xrow8.rsm)=0 v(xdecoder.xrow8.rsc)=0 v(xdecoder.xrow9.smid)=0 v(xdecoder.xrow9.rsm)=0 v(xdecoder.xrow9.rsc)=0 v(xdecoder.xrow10.smid)=0 v(xdecoder.xrow10.rsm)=0 v(xdecoder.xrow10.rsc)=0 v(xdecoder.xrow11.smid)=0 v(xdecoder.xrow11.rsm)=0 v(xdecoder.xrow11.rsc)=0 v(xdecoder.xrow12.smid)=0 v(xdecoder.xrow12.rsm)=0 v(xdecoder.xrow12.rsc)=0 v(xdecoder.xrow13.smid)=0 v(xdecoder.xrow13.rsm)=0 v(xdecoder.xrow13.rsc)=0 v(xdecoder.xrow14.smid)=0 v(xdecoder.xrow14.rsm)=0 v(xdecoder.xrow14.rsc)=0 v(xdecoder.xrow15.smid)=0 v(xdecoder.xrow15.rsm)=0 v(xdecoder.xrow15.rsc)=0 v(xdecoder.xrowr.smid)=0 v(xdecoder.xrowr.rsm)=0 v(xdecoder.xrowr.rsc)=0
++ v(xdecoder.xrow0.rm1)=0 v(xdecoder.xrow0.rm2)=0 v(xdecoder.xrow1.rm1)=0 v(xdecoder.xrow1.rm2)=0 v(xdecoder.xrow2.rm1)=0 v(xdecoder.xrow2.rm2)=0 v(xdecoder.xrow3.rm1)=0 v(xdecoder.xrow3.rm2)=0 v(xdecoder.xrow4.rm1)=0 v(xdecoder.xrow4.rm2)=0 v(xdecoder.xrow5.rm1)=0 v(xdecoder.xrow5.rm2)=0 v(xdecoder.xrow6.rm1)=0 v(xdecoder.xrow6.rm2)=0 v(xdecoder.xrow7.rm1)=0 v(xdecoder.xrow7.rm2)=0
++ v(xdecoder.xrow8.rm1)=0 v(xdecoder.xrow8.rm2)=0 v(xdecoder.xrow9.rm1)=0 v(xdecoder.xrow9.rm2)=0 v(xdecoder.xrow10.rm1)=0 v(xdecoder.xrow10.rm2)=0 v(xdecoder.xrow11.rm1)=0 v(xdecoder.xrow11.rm2)=0 v(xdecoder.xrow12.rm1)=0 v(xdecoder.xrow12.rm2)=0 v(xdecoder.xrow13.rm1)=0 v(xdecoder.xrow13.rm2)=0 v(xdecoder.xrow14.rm1)=0 v(xdecoder.xrow14.rm2)=0 v(xdecoder.xrow15.rm1)=0 v(xdecoder.xrow15.rm2)=0 v(xdecoder.xrowr.rm1)=0 v(xdecoder.xrowr.rm2)=0
 
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xreplica.xref0.sn)

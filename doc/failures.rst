@@ -452,6 +452,30 @@ The margins and the kick hold within 3 mV and 17 mV, but the replica offset
 grows as the step shrinks. replica_match, met in the earlier landings at
 ff, was missed there until the fix of item 35.
 
+Two lighter time-step settings were tried on commit c259e31, each on a
+scratch copy of the deck that ``signoff sim signoff/kaplinestore.toml column
+--corner tt --samples 0`` wrote (extracted core), run by ngspice directly,
+and likewise at ff. A 1 ns maximum step (``.tran 100p 42n 0 1n``) cut the
+accepted points from 1176 to 987 at tt but took 63 s of CPU against 59 s,
+and moved the figures by up to 1.6 mV from the reference below. trtol 7
+until 21.5 ns, then trtol 1 (``stop``, ``option trtol=1``, ``resume`` in the
+control block, which was checked on a small RC deck to take effect), took
+8 % less CPU but moved the kick at ff by 10.4 mV and replica_offset_mv by
+3.8 mV, because the stored levels are set in the writes. method gear took
+92 s at tt and bypass 64 s, against 59 s. These runs carried the nodesets
+of item 36. The bench keeps trtol 1 and ``.tran 100p 42n``.
+
+The reference is ``.tran 10p 42n`` with trtol 1 on the same decks. The next
+table gives the largest difference of any figure that the bench prints
+(sn_*_v in mV) from it, with the bench's settings before and after item 36.
+
+=========== ============ ============ =================================
+Corner      Before, mV   After, mV    Largest after
+=========== ============ ============ =================================
+tt          0.59         0.55         line_kick_mv 36.65 against 37.20
+ff          1.75         1.96         kick_mv 209.67 against 207.71
+=========== ============ ============ =================================
+
 The macro bench was checked in the same way at tt (``signoff sim
 signoff/kaplinestore.toml macro --corner tt -j 1`` on a scratch copy of
 commit 2cc8cfb with ``.option trtol=1``). It gave 512 bits, an access of
@@ -636,3 +660,53 @@ at ss is 1.22 ns against 1.24 ns.
 The macro bench at ff (``signoff sim signoff/kaplinestore.toml macro
 --corner ff -j 1``, same commit) read all 512 bits, with an access of
 0.889 ns and margins of 551.5 mV (stored 1) and 342.7 mV (stored 0).
+
+36. Operating point of the column bench
+=======================================
+
+The CI run of commit bebda36 spent about 141 s of CPU on each of the 56
+column runs. ngspice's rusage on scratch copies of the tt deck of commit
+c259e31 (``signoff sim signoff/kaplinestore.toml column --corner tt
+--samples 0``, extracted core) showed that 106 s of the 164 s went to the
+operating point, in 1645 iterations, and the transient itself took 58 s. At
+ff the operating point took 26 s in 409 iterations.
+
+Cause: the data background forces 224 storage nodes with ``.ic``. In every
+iteration of the transient's operating point ngspice clears each forced row
+by looking up every node of the 11088 in the matrix, so such an iteration
+took about 60 ms against 10 ms in the transient. The direct iteration
+failed within 100 iterations, and dynamic gmin stepping then needed up to
+1500 more. Without nodesets the direct iteration also failed at ff and sf
+with itl1 1000. The node dump of a failed operating point at ff, without
+gmin or source stepping, showed cas of an unselected write level shifter at
+7387 V. Gmin stepping left the sense amplifiers' output latches (q, qb)
+metastable.
+
+Fix: the bench gives nodesets for the stacked nodes of the decoder rows
+(cas, smid, rsm, rsc, rm1, rm2), the sense tails and donen, and puts q low
+in every output latch, with itl1 300. The direct iteration then converged in
+47 to 75 iterations at the five corners, at mismatch sample 1 at ff, and
+with seed 2 at tt, ss and sf. The corner decks other than tt and ff, and
+the seed 2 decks, were made from the tt deck with each corner's header.
+Nodesets only guide the iteration. At ff the solution matched a
+gmin-stepped one with the same latch guesses within 0.03 mV. At tt q, qb
+and dout now start resolved, and every other node moved by at most 0.9 mV,
+the drop that the current of the 16 metastable latches had put on vdd
+through its 1 ohm. The transient settings are those of item 28.
+
+The CPU times in the next table come from ``/usr/bin/time`` on ngspice
+runs of the same decks, old and new side by side under the same load.
+
+================= ========== ========== ======== ============================
+Run               Before, s  After, s   Change   Largest figure change, mV
+================= ========== ========== ======== ============================
+tt                159.3      56.3       -65 %    0.50 (margin_one_mv)
+ff                88.4       68.3       -23 %    0.21 (kick_mv)
+ff, sample 1      78.4       52.2       -33 %    0.20 (margin_one_mv)
+================= ========== ========== ======== ============================
+
+The same runs through ``signoff sim signoff/kaplinestore.toml column
+--corner tt,ff --samples 0 -j 2`` printed the same figures, and no run fell
+back to gmin stepping. The nominal ff run stays short of the 30 % aimed for,
+because its operating point was only about a quarter of the run and the
+transient time was not reduced without moving the figures (item 28).
