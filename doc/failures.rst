@@ -686,7 +686,7 @@ Fix: the bench gives nodesets for the stacked nodes of the decoder rows
 (cas, smid, rsm, rsc, rm1, rm2), the sense tails and donen, and puts q low
 in every output latch, with itl1 300. The direct iteration then converged in
 47 to 75 iterations at the five corners, at mismatch sample 1 at ff, and
-with seed 2 at tt, ss and sf. The corner decks other than tt and ff, and
+with seed 2 at tt, ss, sf and fs. The corner decks other than tt and ff, and
 the seed 2 decks, were made from the tt deck with each corner's header.
 Nodesets only guide the iteration. At ff the solution matched a
 gmin-stepped one with the same latch guesses within 0.03 mV. At tt q, qb
@@ -703,7 +703,18 @@ Run               Before, s  After, s   Change   Largest figure change, mV
 tt                159.3      56.3       -65 %    0.50 (margin_one_mv)
 ff                88.4       68.3       -23 %    0.21 (kick_mv)
 ff, sample 1      78.4       52.2       -33 %    0.20 (margin_one_mv)
+ss                60.2       61.3       +2 %     0.28 (margin_one_mv)
+sf                71.8       61.1       -15 %    0.41 (kick_decision_mv)
+fs                64.3       66.4       +3 %     0.66 (line_kick_mv)
+tt, seed 2        143.4      62.5       -56 %    0.06 (kick_decision_mv)
+ss, seed 2        60.9       57.9       -5 %     0.45 (line_kick_mv)
+fs, seed 2        140.7      55.5       -61 %    1.67 (line_kick_mv)
+Sum of the nine   867.4      541.5      -38 %
 ================= ========== ========== ======== ============================
+
+At ss and fs, and at ss with seed 2, the old direct iteration already
+converged within 100 iterations, so those runs keep their time, within the spread of about 5 %
+between equal runs on the shared machine.
 
 The same runs through ``signoff sim signoff/kaplinestore.toml column
 --corner tt,ff --samples 0 -j 2`` printed the same figures, and no run fell
