@@ -476,6 +476,11 @@ tt          0.59         0.55         line_kick_mv 36.65 against 37.20
 ff          1.75         1.96         kick_mv 209.67 against 207.71
 =========== ============ ============ =================================
 
+A 5 ps run at ff put the 10 ps reference itself within 1.9 mV (kick_mv
+207.71 against 209.60). Against the 5 ps run the bench's largest difference
+at ff is kick_decision_mv, 3.00 mV before item 36 and 3.03 mV after, so the
+time step, not the operating point, sets the bench's error there.
+
 The macro bench was checked in the same way at tt (``signoff sim
 signoff/kaplinestore.toml macro --corner tt -j 1`` on a scratch copy of
 commit 2cc8cfb with ``.option trtol=1``). It gave 512 bits, an access of
