@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -197,7 +198,67 @@ write stress{held}.raw
 """
 
 
-def offset_deck(title, header, netlist, extra, cell, center, half, steps):
+def trial(value, indent=""):
+    """One read at rbl = ref + value, leaving dout's last level in $level."""
+    lines = [f"alterparam vin = {value}", "reset", "tran 5p 7n",
+             "let last = v(dout)[length(time) - 1]", "set level = $&last",
+             "destroy all", "setplot const"]
+    return "".join(f"{indent}{line}\n" for line in lines)
+
+
+def offset_deck(title, header, netlist, extra, cell, center, half, steps, report_step=False, first_step=None):
+    """Bisection of the input offset on the grid that center, half and steps set.
+
+    report_step prints the two ends of the last step as the trials applied
+    them. A shifted cell given first_step, the nominal's last step, is tried
+    at its two ends first. Where it decides as the nominal at both, every
+    trial of its bisection would decide as the nominal's did, so it prints
+    same_step = 1 in place of a bisection.
+    """
+    search = f"""let bracket = 1
+
+{trial("$&lo")}if $level < vhalf
+  let bracket = 0
+end
+
+{trial("$&hi")}if $level > vhalf
+  let bracket = 0
+end
+
+if bracket = 1
+  repeat {steps}
+    let mid = (lo + hi) / 2
+{trial("$&mid", "    ")}    if $level > vhalf
+      let lo = mid
+    else
+      let hi = mid
+    end
+  end
+  let offset = 1000 * (lo + hi) / 2
+  echo "offset_mv = $&offset"
+""" + ("""  echo "step_lo = $&lo"
+  echo "step_hi = $&hi"
+""" if report_step else "") + """else
+  echo "no decision change in the bracket"
+end
+"""
+    if first_step is not None:
+        low, high = first_step
+        body = "\n".join("  " + line if line else line for line in search.rstrip("\n").split("\n"))
+        search = f"""let same = 0
+{trial(low)}if $level > vhalf
+{trial(high, "  ")}  let same = 1
+  if $level > vhalf
+    let same = 0
+  end
+end
+
+if same = 1
+  echo "same_step = 1"
+else
+{body}
+end
+"""
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -235,52 +296,7 @@ save v(dout)
 let vhalf = vddc / 2
 let lo    = {center - half:.6g}
 let hi    = {center + half:.6g}
-let bracket = 1
-
-alterparam vin = $&lo
-reset
-tran 5p 7n
-let last = v(dout)[length(time) - 1]
-set level = $&last
-destroy all
-setplot const
-if $level < vhalf
-  let bracket = 0
-end
-
-alterparam vin = $&hi
-reset
-tran 5p 7n
-let last = v(dout)[length(time) - 1]
-set level = $&last
-destroy all
-setplot const
-if $level > vhalf
-  let bracket = 0
-end
-
-if bracket = 1
-  repeat {steps}
-    let mid = (lo + hi) / 2
-    alterparam vin = $&mid
-    reset
-    tran 5p 7n
-    let last = v(dout)[length(time) - 1]
-    set level = $&last
-    destroy all
-    setplot const
-    if $level > vhalf
-      let lo = mid
-    else
-      let hi = mid
-    end
-  end
-  let offset = 1000 * (lo + hi) / 2
-  echo "offset_mv = $&offset"
-else
-  echo "no decision change in the bracket"
-end
-.endc
+{search}.endc
 .end
 """
 
@@ -332,6 +348,25 @@ def ngspice(deck, name, folder):
     return log
 
 
+def step_text(log, name):
+    """An end of the nominal's last step, exactly as its trial applied it."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise aging.AgingError(f"{name} printed {len(found)} times, not once")
+    if not np.isfinite(aging.figure(log, name)):
+        raise aging.AgingError(f"{name} is not finite")
+    return found[0]
+
+
+def same_step(log):
+    """True where a shifted cell decided as the nominal at both ends of its last step."""
+    same = len(re.findall(r"^\s*same_step\s*=\s*1\s*$", log, re.MULTILINE))
+    bisected = len(re.findall(r"^\s*offset_mv\s*=", log, re.MULTILINE))
+    if same + bisected != 1:
+        raise aging.AgingError(f"shifted run printed same_step {same} and offset_mv {bisected} times")
+    return same == 1
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -357,31 +392,36 @@ def main():
         coarse = pool.submit(ngspice, offset_deck(
             "kls_sense offset, coarse", header, netlist, "", CELL, center, half, steps),
             "coarse", folder)
-        column.result()
-        lines = wave.read_raw(folder / "column.raw")
-        for held in (1, 0):
-            jobs[f"stress{held}"] = pool.submit(
-                ngspice, stress_deck(held, header, netlist, parts, lines), f"stress{held}", folder)
         center = aging.figure(coarse.result(), "offset_mv") / 1e3
 
         # The nominal and every shifted cell share one bisection grid, so that a
         # device with no effect gives exactly zero.
         half, steps = FINE
-        jobs["nominal"] = pool.submit(ngspice, offset_deck(
-            "kls_sense offset, nominal", header, netlist, "", CELL, center, half, steps),
-            "nominal", folder)
+        nominal_log = ngspice(offset_deck("kls_sense offset, nominal", header, netlist, "", CELL,
+                                          center, half, steps, report_step=True), "nominal", folder)
+        step = (step_text(nominal_log, "step_lo"), step_text(nominal_log, "step_hi"))
         for part in parts:
             name = f"{CELL}_{part.name}"
             extra = aging.shifted_cell(block, CELL, part, SHIFT_V, name)
             deck = offset_deck(f"kls_sense offset, {part.name} |Vth| + {SHIFT_V * 1e3:g} mV",
-                               header, netlist, extra, name, center, half, steps)
+                               header, netlist, extra, name, center, half, steps, first_step=step)
             jobs[part.name] = pool.submit(ngspice, deck, f"shift_{part.name}", folder)
+
+        column.result()
+        lines = wave.read_raw(folder / "column.raw")
+        for held in (1, 0):
+            jobs[f"stress{held}"] = pool.submit(
+                ngspice, stress_deck(held, header, netlist, parts, lines), f"stress{held}", folder)
         logs = {key: job.result() for key, job in jobs.items()}
 
-    nominal = aging.figure(logs["nominal"], "offset_mv")
-    sensitivity = {}
+    nominal = aging.figure(nominal_log, "offset_mv")
+    sensitivity, same = {}, []
     for part in parts:
-        moved = aging.figure(logs[part.name], "offset_mv")
+        if same_step(logs[part.name]):
+            same.append(part.name)
+            moved = nominal
+        else:
+            moved = aging.figure(logs[part.name], "offset_mv")
         sensitivity[part.name] = (moved - nominal) / (SHIFT_V * 1e3)
 
     start, stop = (CYCLES - 1) * PERIOD, CYCLES * PERIOD
@@ -418,6 +458,8 @@ def main():
     print(f"aging at {corner}: {WAVE_NOTE} (core: {core_source})")
     print(f"nominal offset {nominal:.4f} mV, threshold step {SHIFT_V * 1e3:g} mV, "
           f"sae pulse {stats[1, 'sae'] * 1e9:.3f} ns (stored 1), {stats[0, 'sae'] * 1e9:.3f} ns (stored 0)")
+    print(f"sensitivity 0 without a bisection, since the shifted cell decided as the nominal at both "
+          f"ends of its last step: {', '.join(same) or 'none'}")
     print("gm/ID in 1/V, stored 1, at integration (en + 50 ps) and regeneration; "
           "- where |ID| < 1 nA")
     print(f"{'device':8s} {'kind':4s} {'sens':>8s} {'duty1':>7s} {'vgs1_V':>7s} {'shift1_mV':>9s} "

@@ -273,7 +273,11 @@ xldr   rwlr_b   wwlr   rbl  sn_read  vdd  0  replica_load
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 20p 75n
+* trtol 1 under a 100 ps step limit stays closer to a run at trtol 1 and 10 ps
+* than the former 20 ps limit at the default trtol, in less time (design
+* failures, item 36).
+.option trtol=1
+.tran 20p 75n 0 100p
 
 * Every node is kept, because the post script judges each thin-oxide device
 * of the decoder on its own terminals. Batch mode would run the deck a second

@@ -26,14 +26,16 @@ vground  vss         0           0
 * clock from the start, rising edges at 2 ns + k x 10 ns
 vs_clk   s_clk    0  pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
 
-* reset held until 100.3 ns, after the clock-low phase from 67 to 72 ns, and
-* asserted again at 133.3 ns, in the idle cycle after the read
-vs_rst_n s_rst_n  0  pwl(0 {vdd} 100.25n {vdd} 100.35n 0 133.25n 0 133.35n {vdd})
+* Reset is held through the clock-low phase from 67 to 72 ns, the first with
+* both supplies up, and the edge at 72 ns, and released at 80.3 ns, so the
+* edge at 82 ns is the first without it. It is asserted again at 113.3 ns, in
+* the idle cycle after the read.
+vs_rst_n s_rst_n  0  pwl(0 {vdd} 80.25n {vdd} 80.35n 0 113.25n 0 113.35n {vdd})
 
-* idle, then a write of 0xA5C3 to word 5 at 112 ns, its read at 122 ns and
-* idle again from 132 ns
-vs_csb   s_csb    0  pwl(0 0 102.25n 0 102.35n {vdd} 122.25n {vdd} 122.35n 0)
-vs_web   s_web    0  pwl(0 0 102.25n 0 102.35n {vdd} 112.25n {vdd} 112.35n 0)
+* idle at 82 ns, then a write of 0xA5C3 to word 5 at 92 ns, its read at
+* 102 ns and idle again from 112 ns
+vs_csb   s_csb    0  pwl(0 0 82.25n 0 82.35n {vdd} 102.25n {vdd} 102.35n 0)
+vs_web   s_web    0  pwl(0 0 82.25n 0 82.35n {vdd} 92.25n {vdd} 92.35n 0)
 vs_addr0 s_addr0  0  0
 vs_addr1 s_addr1  0  {vdd}
 vs_addr2 s_addr2  0  0
@@ -117,7 +119,10 @@ cl15  dout15  0  20f
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 100p 140n
+* The run ends 5.7 ns after the reset that follows the read. A 200 ps step
+* limit leaves every figure within 0.25 mV of a run at trtol 1 and 20 ps
+* (design failures, item 36).
+.tran 100p 120n 0 200p
 .save v(vdd) v(vwl) v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
@@ -128,8 +133,8 @@ cl15  dout15  0  20f
 * The highest wwl is taken from the end of the first clock-low phase with both
 * supplies up (72 ns) to the write edge, and dout at the end of the read
 * cycle. The highest dout under reset is taken from the end of the vdd ramp
-* to the release of rst_n (100.3 ns), and from 1 ns after rst_n falls again
-* (133.3 ns), when the read has left eight dout bits high, to the end.
+* to the release of rst_n (80.3 ns), and from 1 ns after rst_n falls again
+* (113.3 ns), when the read has left eight dout bits high, to the end.
 .csparam vdd_volts = {vdd}
 .csparam word = 42435
 .control
@@ -144,7 +149,7 @@ foreach first 1 0
   run
   let runs = runs + 1
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran wwl_peak max v(xmacro.wwl$row) from=72n to=111.9n
+    meas tran wwl_peak max v(xmacro.wwl$row) from=72n to=91.9n
     if wwl_peak > wwl_max
       let wwl_max = wwl_peak
     end
@@ -153,12 +158,12 @@ foreach first 1 0
   let vdd_up = 20e-9 + 40e-9 * (1 - $first)
   let order_dout = 0
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran dout_peak max v(dout$bit) from=$&vdd_up to=100.2n
+    meas tran dout_peak max v(dout$bit) from=$&vdd_up to=80.2n
     if dout_peak > order_dout
       let order_dout = dout_peak
     end
     unlet dout_peak
-    meas tran dout_peak max v(dout$bit) from=134.3n to=140n
+    meas tran dout_peak max v(dout$bit) from=114.3n to=120n
     if dout_peak > order_dout
       let order_dout = dout_peak
     end
@@ -168,7 +173,7 @@ foreach first 1 0
     let dout_max = order_dout
   end
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran level find v(dout$bit) at=131.5n
+    meas tran level find v(dout$bit) at=111.5n
     let expected = floor(word / 2^$bit) - 2 * floor(word / 2^($bit + 1))
     if (level > vdd_volts / 2) = expected
       let bits = bits + 1

@@ -168,6 +168,12 @@ replica_skew_ns 0.10   0.21   0.06   0.16   0.09   replica 1 write time against 
 thin_max_v      1.93   1.83   2.13   1.81   1.78   largest voltage across a thin device
 =============== ====== ====== ====== ====== ====== ==========================================
 
+The table was run with a 20 ps step limit at the default trtol. The
+testbench now runs at trtol 1 with a 100 ps limit. At tt and ff this brings
+the four row figures (wwl_delay_ns, rwl_rise_mv, glitch_mv and thin_max_v)
+closer to a run at trtol 1 and 10 ps, and moves no figure by more than
+10 ps, 0.36 mV or, for thin_max_v, 4.4 mV (design failures, item 36).
+
 The replica 1 is written 0.06 to 0.21 ns shorter than a data 1. This holds
 the replica storage node within 27 mV of a data 1 at every corner in the
 column bench (design failures, items 22 and 29).

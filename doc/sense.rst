@@ -298,9 +298,14 @@ that are not simulated. The bench then raises each device's \|Vth\| by 5 mV
 in turn, with a source in series with its gate in a renamed copy of the cell,
 and finds the change of offset by bisection. The nominal run and every
 shifted run share one bisection grid of 40 mV halved 14 times, so a device
-with no effect gives exactly zero. The offset shift for each held value is
-the sum of sensitivity times guard shift, and the figure is the larger
-magnitude of the two.
+with no effect gives exactly zero. Each shifted cell is first read at the two
+ends of the nominal's last step. Where it decides there as the nominal did,
+every trial of its bisection would decide as the nominal's did, since the
+decision is monotonic in the input, so its sensitivity is zero and the
+bisection is not run. The bench prints the
+devices found in this way. The offset shift for each held value is the sum of
+sensitivity times guard shift, and the figure is the larger magnitude of the
+two.
 
 The results are listed in the next table. They were run with ``signoff sim``
 at tt, ss and ff on the project configuration, with the bench's cells

@@ -269,6 +269,47 @@ def test_bench_needs_signoff(monkeypatch):
     assert bench().main() == 1
 
 
+def test_plain_bisection_has_no_step_check():
+    deck = bench().offset_deck("t", "h.sp", "n.sp", "", "cell", 0.001, 0.02, 14)
+    assert "same_step" not in deck and "step_lo" not in deck
+    assert deck.count("tran 5p 7n") == 3
+
+
+def test_step_check_comes_before_the_bisection():
+    deck = bench().offset_deck("t", "h.sp", "n.sp", "", "cell", 0.001, 0.02, 14,
+                               first_step=("3.41859E-05", "3.66273E-05"))
+    control = deck[deck.index(".control"):]
+    assert control.index("alterparam vin = 3.41859E-05") < control.index("alterparam vin = 3.66273E-05")
+    assert control.index('echo "same_step = 1"') < control.index("alterparam vin = $&lo")
+    assert control.count("tran 5p 7n") == 5
+
+
+def test_nominal_reports_its_last_step():
+    deck = bench().offset_deck("t", "h.sp", "n.sp", "", "cell", 0.001, 0.02, 14, report_step=True)
+    assert 'echo "step_lo = $&lo"' in deck and 'echo "step_hi = $&hi"' in deck
+
+
+def test_step_text_is_kept_as_printed():
+    log = "offset_mv = 0.0354066\nstep_lo = 3.41859E-05\nstep_hi = 3.66273E-05\n"
+    assert bench().step_text(log, "step_lo") == "3.41859E-05"
+    with pytest.raises(aging.AgingError):
+        bench().step_text(log + "step_lo = 1e-05\n", "step_lo")
+    with pytest.raises(aging.AgingError):
+        bench().step_text("offset_mv = 1.0\n", "step_hi")
+
+
+@pytest.mark.parametrize("log, same", [("same_step = 1\n", True), ("offset_mv = 4.80591\n", False)])
+def test_same_step_or_bisection(log, same):
+    assert bench().same_step(log) is same
+
+
+@pytest.mark.parametrize("log", ["", "no decision change in the bracket\n",
+                                 "same_step = 1\noffset_mv = 4.8\n"])
+def test_neither_or_both_fail(log):
+    with pytest.raises(aging.AgingError):
+        bench().same_step(log)
+
+
 # -----------------------------------------------------------------------------
 # Line waveforms of one read cycle
 # -----------------------------------------------------------------------------
