@@ -119,9 +119,9 @@ cl15  dout15  0  20f
 * Analysis
 * -----------------------------------------------------------------------------
 
-* The run ends 5.7 ns after the reset that follows the read. A 200 ps step
-* limit leaves every figure within 0.25 mV of a run at trtol 1 and 20 ps
-* (design failures, item 36).
+* The run ends 5.7 ns after the reset that follows the read. Under a 200 ps
+* step limit the figures stay within 0.3 mV, and the wwl before 72 ns within
+* 1.3 mV, of a run at trtol 1 and 20 ps (design failures, item 36).
 .tran 100p 120n 0 200p
 .save v(vdd) v(vwl) v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

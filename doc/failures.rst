@@ -636,3 +636,95 @@ at ss is 1.22 ns against 1.24 ns.
 The macro bench at ff (``signoff sim signoff/kaplinestore.toml macro
 --corner ff -j 1``, same commit) read all 512 bits, with an access of
 0.889 ns and margins of 551.5 mV (stored 1) and 342.7 mV (stored 0).
+
+36. Smaller benches over the CI time aim
+========================================
+
+The CI run of commit bebda36 took 41 to 47 minutes against the aim of 30.
+The powerup, aging, decoder and power benches took about 320, 300, 130 and
+365 CPU seconds a run there. Each was checked alone, at tt and at ff, on
+scratch copies of its run folder from ``signoff sim
+signoff/kaplinestore.toml BENCH --corner tt,ff`` on commit c259e31. CPU time
+is the user time of ``/usr/bin/time``, with each old and new run made one
+after the other under the same load. The reference runs use trtol 1 and the
+step limit given below.
+
+Decoder. The 20 ps step limit at the default trtol set the step. A 100 ps
+limit alone took 36 s at tt but put wwl_delay_ns 45 ps and thin_max_v 48 mV
+from the reference, and gear integration gave no gain. trtol 1 with a
+100 ps limit brings the four row figures and the three delays closer to the
+reference (trtol 1, 10 ps). The write-window figures (replica_skew_ns,
+window_ns and wwlr_low_ns) move up to 5 ps from it, against 3.5 ps before.
+The figures are listed in the next table.
+
+=================== ========= ========= ========= ========= ========= =========
+Figure              tt ref    tt old    tt new    ff ref    ff old    ff new
+=================== ========= ========= ========= ========= ========= =========
+wwl_delay_ns        0.7999    0.8075    0.8028    0.6365    0.6471    0.6395
+rwl_delay_ns        0.7466    0.7532    0.7492    0.5695    0.5812    0.5710
+release_ns          0.3673    0.3691    0.3671    0.2968    0.2987    0.2967
+rwl_rise_mv         24.525    24.882    24.526    28.801    28.940    28.805
+glitch_mv           2.213     2.187     2.212     3.371     3.440     3.436
+wwl_fall_ns         0.9480    0.9488    0.9486    0.8460    0.8480    0.8467
+replica_skew_ns     0.0987    0.0956    0.0937    0.0556    0.0558    0.0541
+thin_max_v          1.9440    1.9329    1.9373    2.1339    2.1326    2.1337
+CPU time, s         153       84        55        127       66        62
+=================== ========= ========= ========= ========= ========= =========
+
+The new setting holds the times within 5 ps, the millivolt figures within
+0.07 mV and thin_max_v within 7 mV of the reference. At ff trtol 1 rejects
+about one step in four (605 of 2731), so the time falls by only 6 to 21 %
+there (a second pair of runs gave 72 and 57 s). The decoder bench misses the
+aim of 30 % at ff.
+
+Powerup. After the first clock-low phase with both supplies up (67 to
+72 ns), rst_n was held through the edges at 72, 82 and 92 ns and released at
+100.3 ns. It is now released at 80.3 ns, so the edge at 72 ns still comes
+under reset and the edge at 82 ns is the idle one, as 102 ns was before. The
+write, the read, the second reset and the end of the run each come 20 ns
+earlier, so the run ends at 120 ns with the same 5.7 ns window on dout.
+With a 200 ps step limit the run took 121 s at tt and 118 s at ff, against
+189 and 177 s. A 500 ps limit took 115 s at tt, and trtol 1 with a 500 ps
+limit took 215 s. The figures are listed in the next table, where the
+reference is the old schedule at trtol 1 with a 20 ps limit.
+
+================================ ======= ======= ======= ======= ======= ======= ========
+Figure                           tt ref  tt old  tt new  ff ref  ff old  ff new  ff ref 2
+================================ ======= ======= ======= ======= ======= ======= ========
+wwl_max_v, mV                    0.710   0.930   0.952   0.763   1.028   1.107   0.835
+dout_reset_max_v, mV             0.1151  0.1144  0.1142  0.1888  0.2467  0.2480  0.1888
+bits_correct                     32      32      32      32      32      32      32
+wwl before 72 ns, vdd first, mV  302.5   303.1   303.1   241.9   241.9   241.9   241.9
+wwl before 72 ns, vwl first, mV  251.3   251.0   250.7   271.3   271.0   270.0   271.3
+CPU time, s                      538     189     121     527     177     118     479
+================================ ======= ======= ======= ======= ======= ======= ========
+
+The last column is the new schedule at trtol 1 with a 20 ps limit. Against
+the reference of its own schedule, wwl_max_v and dout_reset_max_v stay as
+close as the old setting was to the old reference (0.27 and 0.06 mV at ff),
+so the shorter hold before the release moves the converged wwl_max_v by
+0.07 mV and the step limit adds nothing. The highest wwl before 72 ns, which
+the bench prints but no row judges, moves from 0.3 to 1.2 mV of the
+reference at ff under the 200 ps limit, during the supply ramps. Every
+printed figure stays within 0.3 mV of its reference and the wwl before 72 ns
+within 1.3 mV.
+
+Aging. The 39 offset bisections (16 transients each) took about three fifths
+of the bench, and the column run about a fifth. Skipping the bisection of
+every device with no guard shift at either held value would skip only
+xmpclr, at every corner of the CI run of commit bebda36. Each shifted cell
+is now read first at the two ends of the nominal's last step, and its
+bisection runs only where it decides there unlike the nominal (Sense path,
+section 4). At tt 23 of the 38 devices and at ff 22 stop after those two
+reads. The bench was run through its own command with one worker on the
+netlists of that CI run. Its printed tables and offset_shift_* figures equal
+those of the old bench at tt and ff, and those of the CI run at tt, ff, ss
+and fs. It took 168 s of CPU at tt and 169 s at ff, against 263 and 235 s
+for the old bench, so it misses the aim at ff by 2 %.
+
+Power. The run takes 2875 steps and 376 rejections at the 100 ps limit,
+against 2020 steps that the limit alone would set, so the circuit rather
+than the limit sets its step. At tt a 200 ps limit took 202 s against 206 s
+and moved the power from 1.1802 to 1.1828 mW, against 1.1751 mW at trtol 1
+and 20 ps (618 s). trtol 1 with a 200 ps limit gave 1.1762 mW in 374 s. The
+power bench is left as it was and misses the aim.
