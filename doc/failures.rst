@@ -673,9 +673,11 @@ CPU time, s         153       84        55        127       66        62
 
 The new setting holds the times within 5 ps, the millivolt figures within
 0.07 mV and thin_max_v within 7 mV of the reference. At ff trtol 1 rejects
-about one step in four (605 of 2731), so the time falls by only 6 to 21 %
-there (a second pair of runs gave 72 and 57 s). The decoder bench misses the
-aim of 30 % at ff.
+about one step in four (605 of 2731). The CPU time moved with the load of
+the machine. Two more pairs at ff gave 72 against 57 s and, run side by
+side, 83 against 61 s, and a pair at tt run side by side gave 80 against
+65 s. The saving is therefore 6 to 35 %, about a fifth on average, and the
+decoder bench misses the aim of 30 %.
 
 Powerup. After the first clock-low phase with both supplies up (67 to
 72 ns), rst_n was held through the edges at 72, 82 and 92 ns and released at
@@ -684,7 +686,8 @@ under reset and the edge at 82 ns is the idle one, as 102 ns was before. The
 write, the read, the second reset and the end of the run each come 20 ns
 earlier, so the run ends at 120 ns with the same 5.7 ns window on dout.
 With a 200 ps step limit the run took 121 s at tt and 118 s at ff, against
-189 and 177 s. A 500 ps limit took 115 s at tt, and trtol 1 with a 500 ps
+189 and 177 s, and a pair at ff run side by side took 133 against 190 s. A
+500 ps limit took 115 s at tt, and trtol 1 with a 500 ps
 limit took 215 s. The figures are listed in the next table, where the
 reference is the old schedule at trtol 1 with a 20 ps limit.
 
@@ -720,7 +723,8 @@ reads. The bench was run through its own command with one worker on the
 netlists of that CI run. Its printed tables and offset_shift_* figures equal
 those of the old bench at tt and ff, and those of the CI run at tt, ff, ss
 and fs. It took 168 s of CPU at tt and 169 s at ff, against 263 and 235 s
-for the old bench, so it misses the aim at ff by 2 %.
+for the old bench, and a pair at ff run side by side took 177 against 250 s.
+The bench therefore misses the aim at ff by 1 to 2 %.
 
 Power. The run takes 2875 steps and 376 rejections at the 100 ps limit,
 against 2020 steps that the limit alone would set, so the circuit rather
