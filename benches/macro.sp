@@ -82,6 +82,9 @@ cl15  dout15  0  20f
 * Analysis (68 cycles; python/kls/sequence.py holds the schedule)
 * -----------------------------------------------------------------------------
 
+* At ngspice's default truncation-error tolerance sae rises up to 0.11 ns late,
+* so access reads 0.05 ns long and the margins up to 27 mV high. trtol 1
+* removes this but takes twice the iterations, so CI keeps the default.
 .tran 100p 682n
 
 * -----------------------------------------------------------------------------

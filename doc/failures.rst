@@ -452,14 +452,66 @@ The margins and the kick hold within 3 mV and 17 mV, but the replica offset
 grows as the step shrinks. replica_match, met in the earlier landings at
 ff, was missed there until the fix of item 35.
 
-The macro bench was checked in the same way at tt (``signoff sim
-signoff/kaplinestore.toml macro --corner tt -j 1`` on a scratch copy of
-commit 2cc8cfb with ``.option trtol=1``). It gave 512 bits, an access of
-1.202 ns and margins of 502.4 mV (stored 1) and 300.2 mV (stored 0), against
-1.26 ns, 517 and 309 mV at the default tolerance, and took 22.7 minutes of one
-core against about 10. The macro bench keeps the default tolerance, because
-the tighter one would not fit the five corners into CI. Its access time
-reads about 0.06 ns long and its margins about 15 mV high at tt.
+The macro bench runs ``.tran 100p 682n`` at the default tolerance. It was
+checked against trtol 1 on commit c259e31 with the drawn core extracted.
+``signoff sim signoff/kaplinestore.toml macro --corner C -j 1`` gave the
+run.sp of each corner. Each setting then ran that deck in ngspice under
+``/usr/bin/time -v``, with only the analysis line and its options changed,
+and macro_post.py read the raw file. The next table gives the full runs,
+with the transient Newton iterations that ngspice's rusage counted. Every run
+read 512 bits. The runs shared the machine with other simulations, so the
+iterations compare more exactly than the times.
+
+================= ====== ========= ========== =========== ====== ==========
+Run               Corner access_ns margin_one margin_zero user s iterations
+================= ====== ========= ========== =========== ====== ==========
+default, 100 ps   tt     1.2419    503.65     312.02      639    48,552
+trtol 1, 100 ps   tt     1.1904    482.23     301.38      1309   93,911
+trtol 1, 1 ns     tt     1.1897    482.40     302.13      1204   86,555
+trtol 3, 1 ns     tt     1.1967    490.28     299.77      745    58,862
+trtol 5, 1 ns     tt     1.2114    496.23     308.50      600    46,138
+default, 100 ps   ff     0.8885    551.45     342.71
+trtol 1, 100 ps   ff     0.8390    524.89     330.38      1264   92,066
+trtol 3, 1 ns     ff     0.8423    527.34     332.24      681    54,291
+================= ====== ========= ========== =========== ====== ==========
+
+The default run at ff is the signoff sim run itself, which counts no
+iterations. At trtol 1 the 1 ns step moved no figure by more than 0.001 ns
+and 0.8 mV, so the maximum step no longer sets the figures there. No run
+finer than trtol 1 was made.
+
+Cause: at the default tolerance sae rises 0.06 to 0.11 ns late in every
+measured read, so the access time reads 0.05 ns long and the margins 11 to
+27 mV high at tt and ff. The trtol 1 run at tt spent 72% of its time loading
+devices, and 24% of its 24,386 timepoints were rejected by the truncation
+error test. Newton rejected none, because itl4=50 left every count of the
+first 232 ns unchanged. The time goes into the active part of each cycle,
+and the points that the 100 ps step forces in the quiet part are cheap.
+
+Settings were also compared at tt on the first 232 ns, which hold the
+writes of every word and the reads of words 0 to 3. The next table gives the
+largest difference of one read from the trtol 1 run at 100 ps, and the cost
+of the window.
+
+================= ========= ========== =========== ============ ==========
+Run, first 232 ns access_ns margin_one margin_zero user time, s iterations
+================= ========= ========== =========== ============ ==========
+default, 100 ps   0.053     32.6       12.6        229          15,521
+default, 1 ns     0.047     17.5       18.1        196          12,794
+trtol 3, 1 ns     0.016     8.6        3.5         266          18,670
+gear, 1 ns        0.023     25.4       7.3         269          18,673
+trtol 1, 1 ns     0.004     2.7        0.8         392          27,338
+================= ========= ========== =========== ============ ==========
+
+No setting tried cut the time by 30% without moving a figure further from
+trtol 1. The 1 ns step at the default tolerance saves 18% of the iterations
+in the window but moves the stored-0 margin further off. trtol 5 with the
+1 ns step saves 5% and brings every figure at tt at least a third closer
+(ff not run). trtol 3 with the 1 ns step brings every figure within
+0.007 ns and 8.1 mV at tt and within 0.004 ns and 2.5 mV at ff, for 21% more
+iterations at tt. Gear puts sae right but lowers ref by up to 8 mV. The
+macro bench keeps ``.tran 100p 682n`` at the default tolerance, and its CPU
+time stays pending.
 
 29. Row 0 rewritten at the start of a read
 ==========================================
