@@ -476,7 +476,8 @@ trtol 3, 1 ns     ff     0.8423    527.34     332.24      681    54,291
 ================= ====== ========= ========== =========== ====== ==========
 
 The default run at ff is the signoff sim run itself, which counts no
-iterations. At trtol 1 the 1 ns step moved no figure by more than 0.001 ns
+iterations. Run again side by side at tt, the default and trtol 3 with the
+1 ns step took 680 and 836 s with the same figures and iterations. At trtol 1 the 1 ns step moved no figure by more than 0.001 ns
 and 0.8 mV, so the maximum step no longer sets the figures there. No run
 finer than trtol 1 was made.
 
