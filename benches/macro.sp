@@ -82,10 +82,12 @@ cl15  dout15  0  20f
 * Analysis (68 cycles; python/kls/sequence.py holds the schedule)
 * -----------------------------------------------------------------------------
 
-* At ngspice's default truncation-error tolerance sae rises up to 0.11 ns late,
-* so access reads 0.05 ns long and the margins up to 27 mV high. trtol 1
-* removes this but takes twice the iterations, so CI keeps the default.
-.tran 100p 682n
+* At ngspice's default truncation-error tolerance sae rose up to 0.11 ns late,
+* so access read 0.05 ns long and the margins up to 27 mV high. trtol 1
+* removes this but takes twice the iterations. trtol 5 with a 1 ns largest
+* step halves the error at tt and ff for slightly less time than the default.
+.option trtol=5
+.tran 100p 682n 0 1n
 
 * -----------------------------------------------------------------------------
 * Saved nodes

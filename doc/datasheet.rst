@@ -124,10 +124,11 @@ flow rows, which no corner bears on, are listed at tt.
 .. include:: datasheet_rows.rst
 
 The column and core benches take their figures at ngspice's truncation
-tolerance trtol 1, within 3 mV of a 5 ps run. The macro, power and powerup
-benches run at the default tolerance to fit CI, and at tt the macro access
-reads about 0.06 ns long and its margins about 15 mV high (design failures,
-item 28).
+tolerance trtol 1, within 3 mV of a 5 ps run. In the run of the table the
+macro, power and powerup benches ran at the default tolerance. Against a
+trtol 1 run the macro access read about 0.05 ns long and its margins up to
+27 mV high at tt and ff. The macro bench now runs at trtol 5 with a 1 ns
+largest step, which halves that error (design failures, item 28).
 
 7. Area
 -------

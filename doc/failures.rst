@@ -500,12 +500,14 @@ trtol 1, 1 ns     tt     1.1897    482.40     302.13      1204   86,555
 trtol 3, 1 ns     tt     1.1967    490.28     299.77      745    58,862
 trtol 5, 1 ns     tt     1.2114    496.23     308.50      600    46,138
 default, 100 ps   ff     0.8885    551.45     342.71
+trtol 5, 1 ns     ff     0.8636    527.26     337.05      627
 trtol 1, 100 ps   ff     0.8390    524.89     330.38      1264   92,066
 trtol 3, 1 ns     ff     0.8423    527.34     332.24      681    54,291
 ================= ====== ========= ========== =========== ====== ==========
 
 The default run at ff is the signoff sim run itself, which counts no
-iterations. Run again side by side at tt, the default and trtol 3 with the
+iterations. The trtol 5 run at ff is a whole ``signoff sim`` run on a clone
+of commit d862759 with the new analysis line (627 s, with the extraction). Run again side by side at tt, the default and trtol 3 with the
 1 ns step took 680 and 836 s with the same figures and iterations. At trtol 1 the 1 ns step moved no figure by more than 0.001 ns
 and 0.8 mV, so the maximum step no longer sets the figures there. No run
 finer than trtol 1 was made.
@@ -539,9 +541,13 @@ in the window but moves the stored-0 margin further off. trtol 5 with the
 1 ns step saves 5% and brings every figure at tt at least a third closer
 (ff not run). trtol 3 with the 1 ns step brings every figure within
 0.007 ns and 8.1 mV at tt and within 0.004 ns and 2.5 mV at ff, for 21% more
-iterations at tt. Gear puts sae right but lowers ref by up to 8 mV. The
-macro bench keeps ``.tran 100p 682n`` at the default tolerance, and its CPU
-time stays pending.
+iterations at tt. Gear puts sae right but lowers ref by up to 8 mV.
+
+Fix: the macro bench runs ``.tran 100p 682n 0 1n`` at trtol 5. Against the
+trtol 1 reference its access is 0.021 ns (tt) and 0.025 ns (ff) long and its
+margins at most 14.0 mV (tt) and 6.7 mV (ff) high, against up to 0.052 ns and
+26.6 mV at the default tolerance, in 5% fewer iterations at tt. Its CPU time stays in
+the ci-time row of signoff/pending.
 
 29. Row 0 rewritten at the start of a read
 ==========================================

@@ -63,9 +63,10 @@ datasheet lists every row at every corner with its source and margin.
 | Power, reads and writes alternating (mW) | power | at most 1 | 1.18 | | | | |
 | Core alone, smaller margin at sae (mV, extracted) | core | at least 80 | 267 | 225 | 280 | 221 | 229 |
 
-The macro bench runs at ngspice's default truncation tolerance to fit CI. A
-run at trtol 1 at tt gave an access of 1.20 ns and margins 15 and 9 mV lower
-(design failures, item 28). The retention bench, at ff only as the
+In the run of the table the macro bench ran at ngspice's default truncation
+tolerance. A run at trtol 1 at tt gives an access 0.05 ns shorter and margins
+21 and 11 mV lower. The bench now runs at trtol 5 with a 1 ns largest step,
+which halves that error at tt and ff (design failures, item 28). The retention bench, at ff only as the
 specification sets it, read both stored values correctly after 10 us with 259
 mV of margin and after 50 us (stretch) with 232 mV.
 
