@@ -40,7 +40,7 @@ read wordline. The core runs from 1.62 to 1.98 V and the write wordlines from a
 ## Results
 
 Every figure below comes from the CI run of this landing (`bash .ci/run` in a
-fresh clone of commit bebda36 with an empty HOME, 2026-12-25). kls_core is
+fresh clone of commit ce8aa9f with an empty HOME, 2026-12-25). kls_core is
 drawn: its layout is extracted by Magic (capacitance only) and that netlist is
 simulated in every bench that contains the core, so the rows that the
 specification sets on the extracted core (function, access time and both
@@ -52,21 +52,21 @@ datasheet lists every row at every corner with its source and margin.
 | Row | Bench | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Bits read back correctly (extracted core) | macro | 512 | 512 | 512 | 512 | 512 | 512 |
-| Read access, rwl_b to dout (ns, extracted core) | macro | at most 5 (stretch 3) | 1.24 | 2.51 | 0.89 | 1.67 | 1.85 |
-| Stored-1 margin at sae (mV, extracted core) | macro | at least 80 | 504 | 394 | 551 | 426 | 438 |
-| Stored-0 margin at sae (mV, extracted core) | macro | at least 80 | 312 | 219 | 343 | 232 | 268 |
+| Read access, rwl_b to dout (ns, extracted core) | macro | at most 5 (stretch 3) | 1.21 | 2.50 | 0.86 | 1.65 | 1.83 |
+| Stored-1 margin at sae (mV, extracted core) | macro | at least 80 | 496 | 391 | 527 | 418 | 423 |
+| Stored-0 margin at sae (mV, extracted core) | macro | at least 80 | 309 | 216 | 337 | 231 | 268 |
 | Smaller margin, worst of 10 mismatch samples (mV) | column | at least 80 | 286 | 208 | 315 | 218 | 249 |
 | Sense offset sigma, 30 samples (mV) | offset | at most 8 | 4.61 | 4.45 | 5.06 | 4.65 | 4.49 |
 | Aging offset shift, one value held (mV, model) | aging | at most 3 | 0.80 | 0.70 | 0.71 | 0.82 | 0.62 |
-| Model margin against the transistor read (mV) | model | at most 10 | 2.85 | 3.28 | 1.65 | 2.67 | 5.70 |
-| Ten-year bit-error estimate, 256 bits (model) | model | printed | 8e-133 | 2e-96 | 2e-221 | 8e-78 | 1e-84 |
+| Model margin against the transistor read (mV) | model | at most 10 | 5.19 | 3.52 | 1.64 | 2.21 | 5.93 |
+| Ten-year bit-error estimate, 256 bits (model) | model | printed | 2e-128 | 2e-80 | 5e-221 | 2e-79 | 5e-84 |
 | Power, reads and writes alternating (mW) | power | at most 1 | 1.18 | | | | |
 | Core alone, smaller margin at sae (mV, extracted) | core | at least 80 | 267 | 225 | 280 | 221 | 229 |
 
-In the run of the table the macro bench ran at ngspice's default truncation
-tolerance. A run at trtol 1 at tt gives an access 0.05 ns shorter and margins
-21 and 11 mV lower. The bench now runs at trtol 5 with a 1 ns largest step,
-which halves that error at tt and ff (design failures, item 28). The retention bench, at ff only as the
+The macro bench runs at trtol 5 with a 1 ns largest step. Against a run at
+trtol 1 its access at tt reads 0.02 ns long and its margins 14 and 7 mV high,
+half the error of the default tolerance (design failures, item 28). The
+retention bench, at ff only as the
 specification sets it, read both stored values correctly after 10 us with 259
 mV of margin and after 50 us (stretch) with 232 mV.
 
@@ -82,9 +82,8 @@ the storage-via fault caught by LVS, and an area of 9587 um2 (105.0 x 91.3
 um).
 
 The macro configuration plants four faults, each a patch from tests/faults
-applied to a copy. The wwl_driver_rail row is from a patched copy of commit
-c259e31 with the operating-point change of design failures item 36, run at ff alone (model document, section 6), the others from the
-same CI run.
+applied to a copy. The results are from the same CI run, and the model
+document (section 6) compares the wwl_driver_rail copy with the clean bench.
 
 | Patch | Slip | Row that must fail | Result |
 |---|---|---|---|
@@ -97,15 +96,15 @@ The project's own rows from the same run are listed in the next table.
 
 | Row | Bench | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Latch input change from sae to the decision (kick) | column | at most 20 mV | 209 mV | ff |
-| Latch input difference 100 ps after sae (sampled margin) | column | at least 80 mV | 92.2 mV | ff |
+| Latch input change from sae to the decision (kick) | column | at most 20 mV | 210 mV | ff |
+| Latch input difference 100 ps after sae (sampled margin) | column | at least 80 mV | 92.1 mV | ff |
 | Margin at ss with vdd 1.98 V and vwl 3.0 V | column | at least 80 mV | 222 mV | ss |
 | Replica storage node against a data 1 | column | at most 30 mV | 26.2 mV | ff |
-| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.173 ns | ss |
-| Selected rwl_b rise with 16 stored 1s | decoder | at most 50 mV | 30.3 mV | sf |
+| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.176 ns | ss |
+| Selected rwl_b rise with 16 stored 1s | decoder | at most 50 mV | 30.6 mV | sf |
 | Unselected row glitch | decoder | at most 100 mV | 3.4 mV | ff |
 | Largest voltage across a thin-oxide decoder device | decoder | at most 1.95 V | 2.13 V | ff |
-| Highest wwl after the first clock-low phase at power-up | powerup | at most 0.2 V | 1.0 mV | ff |
+| Highest wwl after the first clock-low phase at power-up | powerup | at most 0.2 V | 1.1 mV | ff |
 | Highest dout under reset | powerup | at most 0.2 V | 0.25 mV | ff |
 | Word written after reset and read back, both supply orders | powerup | 32 bits | 32 | every corner |
 | Model margin after a 10 us hold | model | at least 80 mV | 322 mV | ff |
@@ -167,15 +166,15 @@ make setup macro-tt
 bash .ci/run
 ```
 
-One macro run at tt, on the extracted core, takes one core for 10 to 12
+One macro run at tt, on the extracted core, takes one core for about 10
 minutes (`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`).
-CI does not fit its aim of 30 minutes on 8 cores. In the CI run of commit
-b0f7fbf the benches of the macro configuration alone took 36 minutes of wall
-time (2156 s), with two other simulations sharing the machine, and the CI
-run of commit bebda36 took 47.3 minutes in all (40.3 minutes of benches and 5.5 of planted faults). The column
-bench at trtol 1, the model bench and the new planted faults added about 50
-core-minutes to the 190 of the previous landing. This stands in
-signoff/pending.
+CI does not fit its aim of 30 minutes on 8 cores. The CI run of commit
+ce8aa9f took 33.6 minutes: 28.6 minutes of the macro configuration's
+benches, 3.6 of its planted faults and 1.4 of set-up, tests and the drawn
+core. That run's benches took about 220 core-minutes, against 300 in the run
+of commit bebda36 (47.3 minutes), mostly because the column bench's
+operating point now converges from nodesets (design failures, items 28 and
+37 to 39). This stands in signoff/pending.
 
 ## Files
 
