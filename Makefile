@@ -91,7 +91,19 @@ signoff: layout
 	status=0; for config in signoff/kls_core.toml signoff/kaplinestore.toml; do \
 		signoff run $$config || status=1; done; exit $$status
 
-check: rebuild layout test signoff
+# CI's test command. The tests and the drawn core's sign-off run beside the
+# macro configuration, whose benches take most of the time, and their output
+# follows it. Every part runs, and any failure fails the whole.
+check: rebuild layout
+	@mkdir -p build
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/check-tests.log 2>&1 & tests=$$!; \
+	signoff run signoff/kls_core.toml > build/check-kls_core.log 2>&1 & core=$$!; \
+	signoff run signoff/kaplinestore.toml || status=1; \
+	wait $$tests || status=1; \
+	wait $$core || status=1; \
+	echo; cat build/check-tests.log; echo; cat build/check-kls_core.log; \
+	exit $$status
 
 macro-tt: layout
 	signoff sim signoff/kaplinestore.toml macro --corner tt
