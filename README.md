@@ -168,13 +168,14 @@ bash .ci/run
 
 One macro run at tt, on the extracted core, takes one core for about 10
 minutes (`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`).
-CI does not fit its aim of 30 minutes on 8 cores. The CI run of commit
-ce8aa9f took 33.6 minutes: 28.6 minutes of the macro configuration's
-benches, 3.6 of its planted faults and 1.4 of set-up, tests and the drawn
-core. That run's benches took about 220 core-minutes, against 300 in the run
-of commit bebda36 (47.3 minutes), mostly because the column bench's
-operating point now converges from nodesets (design failures, items 28 and
-37 to 39). This stands in signoff/pending.
+CI does not quite fit its aim of 30 minutes on 8 cores. The CI run of commit
+b6dc913 took 30.8 minutes: 25.7 minutes of the macro configuration's
+benches, 3.7 of its planted faults and 1.4 of set-up, tests and the drawn
+core. The run of commit 139f8c0, with the tests and the drawn core beside
+the macro configuration, took 31.6 minutes. The CI run of commit bebda36
+took 47.3 minutes. Most of the difference came from the column bench's
+operating point, which now converges from nodesets (design failures, items
+28 and 37 to 39). This stands in signoff/pending.
 
 ## Files
 
