@@ -772,6 +772,9 @@ the 5 ps figures, the 10 ps offsets matched in all 4 samples at tt and in 4 of
 against -8.174 mV, -6.709 against -6.768 mV). A 20 ps step moved the tt
 offsets by up to 0.12 mV.
 
+Cause: the 5 ps output step also set the largest step, finer than the
+bisection needs.
+
 Fix: the bench runs ``tran 5p 7n 0 10p``.
 
 38. Operating point of the column bench
@@ -838,7 +841,7 @@ transient time was not reduced without moving the figures (item 28).
 39. Smaller benches over the CI time aim
 ========================================
 
-The CI run of commit bebda36 took 41 to 47 minutes against the aim of 30.
+The CI run of commit bebda36 took 47.3 minutes against the aim of 30.
 The powerup, aging, decoder and power benches took about 320, 300, 130 and
 365 CPU seconds a run there. Each was checked alone, at tt and at ff, on
 scratch copies of its run folder from ``signoff sim
@@ -930,3 +933,12 @@ than the limit sets its step. At tt a 200 ps limit took 202 s against 206 s
 and moved the power from 1.1802 to 1.1828 mW, against 1.1751 mW at trtol 1
 and 20 ps (618 s). trtol 1 with a 200 ps limit gave 1.1762 mW in 374 s. The
 power bench is left as it was and misses the aim.
+
+Cause: the step limits of the decoder and powerup benches, not their
+circuits, set most of their steps, the powerup bench idled 20 ns under reset,
+and the aging bench bisected devices whose shift could not move its figure.
+
+Fix: the decoder runs at trtol 1 under a 100 ps limit, the powerup bench is
+20 ns shorter under a 200 ps limit, and the aging bench skips a bisection
+where the shifted cell decides as the nominal at both ends of the nominal's
+last step. The power bench is unchanged.
