@@ -216,7 +216,7 @@ cl15   dout15   0  20f
 + v(xdecoder.xrow8.rm1)=0 v(xdecoder.xrow8.rm2)=0 v(xdecoder.xrow9.rm1)=0 v(xdecoder.xrow9.rm2)=0 v(xdecoder.xrow10.rm1)=0 v(xdecoder.xrow10.rm2)=0 v(xdecoder.xrow11.rm1)=0 v(xdecoder.xrow11.rm2)=0 v(xdecoder.xrow12.rm1)=0 v(xdecoder.xrow12.rm2)=0 v(xdecoder.xrow13.rm1)=0 v(xdecoder.xrow13.rm2)=0 v(xdecoder.xrow14.rm1)=0 v(xdecoder.xrow14.rm2)=0 v(xdecoder.xrow15.rm1)=0 v(xdecoder.xrow15.rm2)=0 v(xdecoder.xrowr.rm1)=0 v(xdecoder.xrowr.rm2)=0
 
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
-+ v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xreplica.xref0.sn)
++ v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xarray.xc1_1.sn) v(xcore.xreplica.xref0.sn)
 + v(xcore.xreplica.xtim0.sn) v(wwl0) v(rwl_b0) v(wwlr)
 + v(xsense0.rbls) v(xsense0.refs) v(xsense0.orbl) v(xsense0.oref)
 + v(xsense1.rbls) v(xsense1.refs) v(xsense1.orbl) v(xsense1.oref)

@@ -14,6 +14,9 @@ from kls import bench, column, wave  # noqa: E402
 READS = [column.Read(22e-9, 32e-9, 0xAAAA), column.Read(32e-9, 41.9e-9, 0x5555)]
 CELL = "v(xcore.xarray_xc0_1_sn)"
 REPLICA = "v(xcore.xreplica_xref0_sn)"
+# the stored 0s of both written rows, from the first write to the end
+ZEROS = ("v(xcore.xarray_xc0_0_sn)", "v(xcore.xarray_xc1_1_sn)")
+FIRST_WRITE = 2e-9
 AFTER_WRITE = 12e-9
 BEFORE_READ = 23e-9
 # every column decides well within this after sae
@@ -32,6 +35,8 @@ def main():
         held = wave.value_at(time, cell, BEFORE_READ)
         during = wave.value_at(time, cell, result.enable_times[0])
         replica_held = wave.value_at(time, replica, BEFORE_READ)
+        zero_low = min(wave.lowest(time, wave.signal(waves, name), FIRST_WRITE, time[-1])
+                       for name in ZEROS)
         sampled = column.sampled_margin(waves, READS, result.enable_times,
                                         "v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
         private = ("v(xsense{bit}.rbls)", "v(xsense{bit}.refs)")
@@ -52,6 +57,7 @@ def main():
     print(f"sn_written_v = {written:.4f}")
     print(f"sn_held_v = {held:.4f}")
     print(f"sn_read_v = {during:.4f}")
+    print(f"sn_low_v = {zero_low:.4f}")
     print(f"replica_sn_v = {replica_held:.4f}")
     print(f"replica_offset_mv = {abs(replica_held - held) * 1e3:.2f}")
 

@@ -41,6 +41,22 @@ def test_crossing_outside_window_is_refused(ramp_raw):
     with pytest.raises(wave.WaveError):
         wave.crossing(waves["time"], waves["v(up)"], 0.9, "rise", 0, 7e-9)
 
+def test_lowest_on_known_ramp(ramp_raw):
+    waves = wave.read_raw(ramp_raw[0])
+    time = waves["time"]
+    assert wave.lowest(time, waves["v(down)"], 0, 6e-9) == pytest.approx(0.0, abs=1e-3)
+    assert wave.lowest(time, waves["v(down)"], 0, 4e-9) == pytest.approx(0.9, abs=1e-3)
+    assert wave.lowest(time, waves["v(up)"], 1.5e-9, 6e-9) == pytest.approx(0.9, abs=1e-3)
+    assert wave.lowest(time, waves["v(down)"], 3.5e-9, 4.5e-9) == pytest.approx(0.45, abs=1e-3)
+
+
+def test_lowest_outside_window_is_refused(ramp_raw):
+    waves = wave.read_raw(ramp_raw[0])
+    with pytest.raises(wave.WaveError):
+        wave.lowest(waves["time"], waves["v(down)"], 0, 7e-9)
+    with pytest.raises(wave.WaveError):
+        wave.lowest(waves["time"], waves["v(down)"], 4e-9, 3e-9)
+
 
 # -----------------------------------------------------------------------------
 # Broken files

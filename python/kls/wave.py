@@ -94,3 +94,12 @@ def value_at(time, values, moment):
     if moment < time[0] or moment > time[-1]:
         raise WaveError(f"time {moment:g} s lies outside the run")
     return float(np.interp(moment, time, values))
+
+
+def lowest(time, values, start, stop):
+    """The lowest value inside [start, stop], with the end points interpolated."""
+    if start < time[0] or stop > time[-1] or not start < stop:
+        raise WaveError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = values[(time > start) & (time < stop)]
+    ends = [value_at(time, values, start), value_at(time, values, stop)]
+    return float(min(np.min(inside, initial=np.inf), *ends))
