@@ -96,6 +96,7 @@ module kls_macro_tb;
         logic [3:0] address_q;
 
         #1;
+        check(dut.ready === 1'b0, $sformatf("ready is %b in the low phase", dut.ready));
         csb  = select_b;
         web  = write_b;
         addr = address;
@@ -114,6 +115,7 @@ module kls_macro_tb;
         end
 
         #1;
+        check(dut.ready === (cycle_read || cycle_write), $sformatf("ready is %b", dut.ready));
         if (!cycle_write)
             din = ~din;
 

@@ -12,7 +12,13 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "kls_macro.sv", ROOT / "rtl" / "kls_ctrl.sv"]
+KIT     = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+MODELS  = ["primitives.v", "sky130_fd_sc_hd.v"]
 TIMEOUT = 600
+
+# The kit's functional models, without delays or power pins, for the clock
+# gate that kls_ctrl instantiates. UNIT_DELAY must be defined, empty.
+DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 
 # testbench top, its figure and the count that must precede it
 RUNS = (
@@ -80,15 +86,25 @@ def run(command, log, folder):
     return text
 
 
+def kit_models():
+    if not os.environ.get("PDK_ROOT"):
+        raise LogicError("PDK_ROOT is not set")
+    paths = [Path(os.environ["PDK_ROOT"]) / KIT / name for name in MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise LogicError(f"no kit model: {path}")
+    return paths
+
+
 def testbench(top, figure, count, folder):
     compiler, simulator = tool("iverilog"), tool("vvp")
     image = f"{top}.vvp"
 
     # kls_ctrl has no delays and no timescale of its own, so it inherits the
     # one of kls_macro.sv, which is read first.
-    sources = [str(path) for path in SOURCES + [ROOT / "benches" / f"{top}.sv"]]
-    text = run([compiler, "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", image] + sources,
-               f"{top}.compile.log", folder)
+    sources = [str(path) for path in SOURCES + kit_models() + [ROOT / "benches" / f"{top}.sv"]]
+    text = run([compiler, "-g2012", "-Wall", "-Wno-timescale", *DEFINES, "-s", top, "-o", image]
+               + sources, f"{top}.compile.log", folder)
     if COMPILE_FAULT.search(text):
         raise LogicError(f"iverilog reported an error or an ignored construct in {top}")
     for line in text.splitlines():

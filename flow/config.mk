@@ -41,21 +41,27 @@ export DIE_AREA       = 0 0 70 70
 export CORE_AREA      = 5.52 5.44 64.4 64.6
 export PLACE_DENSITY  = 0.45
 
-# -----------------------------------------------------------------------------
-# Timing repair
-# -----------------------------------------------------------------------------
-
-export HOLD_SLACK_MARGIN      = 0.1
-export TNS_END_PERCENT        = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+# The ports drive and are driven by the decoder, the write drivers and the
+# pins straight, so no buffer adds to their budgets.
+export DONT_BUFFER_PORTS = 1
 
 # conb_1 beside some cells breaks npc.2, so it is padded before every
 # legalisation.
 export PRE_DETAIL_PLACE_TCL             = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_CTS_TCL                      = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DIR)/padding.tcl
+
+# -----------------------------------------------------------------------------
+# Clock and timing repair
+# -----------------------------------------------------------------------------
+
+# No clock tree is built (pre_cts.tcl), and the repair after that step runs
+# in post_cts.tcl once the clock is propagated.
+export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export HOLD_SLACK_MARGIN      = 0.1
+export TNS_END_PERCENT        = 100
 
 # -----------------------------------------------------------------------------
 # Reports

@@ -1,12 +1,13 @@
 # =============================================================================
-# post_cts.tcl    port budgets on the built tree, then timing repair
+# post_cts.tcl    clock restored and propagated, then timing repair
 # =============================================================================
 
+# SDC_FILE is unset by this step, so the constraints come from KLS_CTRL_SDC.
 set ::clock_tree_built 1
 source $::env(KLS_CTRL_SDC)
 
 repair_timing_helper
 
-set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
+source [file join [file dirname [info script]] padding.tcl]
 detailed_placement
 check_placement -verbose

@@ -17,23 +17,42 @@ module kls_ctrl (
 );
 
     logic write_cycle;
+    logic write_clk;
     logic rise_phase;
     logic fall_phase;
 
     assign write_cycle = !csb && !web;
+
+    // -------------------------------------------------------------------------
+    // Command and address
+    // -------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rd     <= 1'b0;
             wr     <= 1'b0;
             addr_q <= '0;
-            rise_phase <= 1'b0;
         end else begin
             rd     <= !csb && web;
             wr     <= write_cycle;
             addr_q <= addr;
-            rise_phase <= rise_phase ^ !csb;
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Ready
+    // -------------------------------------------------------------------------
+
+    // rise_phase toggles at every selected edge and fall_phase follows it at
+    // the next falling edge, so their difference is high for exactly the
+    // high phase of a read or write cycle. rise_phase is the same flop as
+    // addr_q on the same clock net, and the XOR behind it makes ready rise
+    // after the command and address have settled.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rise_phase <= 1'b0;
+        else
+            rise_phase <= rise_phase ^ !csb;
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
@@ -45,10 +64,23 @@ module kls_ctrl (
 
     assign ready = rise_phase ^ fall_phase;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // -------------------------------------------------------------------------
+    // Write data
+    // -------------------------------------------------------------------------
+
+    // The kit's latch clock gate passes only the edges that sample a write,
+    // so din_q and the write bitlines stay still through reads and idle
+    // cycles.
+    sky130_fd_sc_hd__dlclkp_4 write_gate (
+        .CLK  (clk),
+        .GATE (write_cycle),
+        .GCLK (write_clk)
+    );
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n)
             din_q <= '0;
-        else if (write_cycle)
+        else
             din_q <= din;
     end
 

@@ -21,6 +21,7 @@ module kls_macro #(
 
     logic        rd;
     logic        wr;
+    logic        ready;
     logic [3:0]  addr_q;
     logic [15:0] din_q;
     logic [15:0] wbl;
@@ -39,6 +40,7 @@ module kls_macro #(
         .din    (din),
         .rd     (rd),
         .wr     (wr),
+        .ready  (ready),
         .addr_q (addr_q),
         .din_q  (din_q)
     );
