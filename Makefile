@@ -18,16 +18,19 @@ export PDK_ROOT
 # Control logic
 # -----------------------------------------------------------------------------
 
-# abc hangs when TERM is unset or dumb and when TMPDIR is a long path, so
-# both are set for the Yosys run.
-build/logic/kls_ctrl.v: rtl/kls_ctrl.sv logic/synth.tcl
-	@mkdir -p $(@D)
-	TERM=xterm TMPDIR=/tmp $(YOSYS) -q -l build/logic/synth.log -c logic/synth.tcl -- \
-		rtl/kls_ctrl.sv $(LIBERTY) $@
+FLOW_RUN := build/logic/flow
+FLOW_V   := $(FLOW_RUN)/orfs/results/sky130hd/kls_ctrl/base/6_final.v
 
-build/logic/kls_ctrl.sp: build/logic/kls_ctrl.v logic/spice.tcl
+# The flow bench's own run, on two threads with every stage run again
+$(FLOW_V): rtl/kls_ctrl.sv $(wildcard flow/*) benches/flow.py
+	$(PYTHON) benches/flow.py --out $(FLOW_RUN)
+
+build/logic/kls_ctrl.routed.sp: $(FLOW_V) logic/spice.tcl
 	$(YOSYS) -q -l build/logic/spice.log -c logic/spice.tcl -- \
 		$< kls_ctrl $(KIT_SPICE) $(LIBERTY) rtl/kls_ctrl.sv $@
+
+build/logic/kls_ctrl.sp: build/logic/kls_ctrl.routed.sp logic/port_order.py
+	$(PYTHON) logic/port_order.py $< $@
 
 cells/kls_ctrl.sp: build/logic/kls_ctrl.sp
 	cp $< $@

@@ -20,13 +20,24 @@ CORNERS  = ("slow", "fast")
 CHECKS   = ("setup", "hold")
 THREADS  = 2
 
-SLACK_REPORT = "6_kls_slack.rpt"
-ROUTE_LOG    = "5_2_route.json"
-FINAL_LOG    = "6_report.json"
-FINAL_SDC    = "6_1_fill.sdc"
-DERATES      = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
-ROUTE_KEYS   = ("detailedroute__route__drc_errors",
-                "detailedroute__antenna__violating__nets")
+SLACK_REPORT   = "6_kls_slack.rpt"
+ARRIVAL_REPORT = "6_kls_arrival.rpt"
+ROUTE_LOG      = "5_2_route.json"
+FINAL_LOG      = "6_report.json"
+FINAL_SDC      = "6_1_fill.sdc"
+DERATES        = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
+ROUTE_KEYS     = ("detailedroute__route__drc_errors",
+                  "detailedroute__antenna__violating__nets")
+
+# Outputs by budget. Every edge is launched by the rising clk edge but the
+# fall of ready, which the falling edge launches.
+COMMAND  = ("rd", "wr") + tuple(f"addr_q[{bit}]" for bit in range(4))
+READY    = "ready"
+DATA     = tuple(f"din_q[{bit}]" for bit in range(16))
+OUTPUTS  = COMMAND + (READY,) + DATA
+EDGES    = ("rise", "fall")
+SIDES    = ("min", "max")
+LAUNCHES = {(READY, "fall"): "fall"}
 
 
 class FlowError(Exception):
@@ -75,6 +86,72 @@ def worst_slack(slack, check):
     return min(slack[(corner, check)] for corner in CORNERS)
 
 
+ARRIVAL = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$")
+
+
+def read_arrivals(path):
+    """{(corner, port, edge, side): ns} from the clk edge that launched each edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no arrival report: {path}")
+    arrivals = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = ARRIVAL.match(line.strip())
+        if not match:
+            raise FlowError(f"{path}:{number}: cannot read '{line}'")
+        corner, port, edge, launch, side, text = match.groups()
+        if corner not in CORNERS or port not in OUTPUTS or edge not in EDGES \
+                or launch not in EDGES or side not in SIDES:
+            raise FlowError(f"{path}:{number}: unknown corner, output, edge or side '{line}'")
+        expected = LAUNCHES.get((port, edge), "rise")
+        if launch != expected:
+            raise FlowError(f"{path}:{number}: {port} {edge} is launched by the {launch} "
+                            f"clk edge, not the {expected} one")
+        try:
+            value = float(text)
+        except ValueError:
+            raise FlowError(f"{path}:{number}: arrival '{text}' is not a number") from None
+        if value != value or not 0 < value < 1e3:
+            raise FlowError(f"{path}:{number}: arrival '{text}' is not a timed path")
+        key = (corner, port, edge, side)
+        if key in arrivals:
+            raise FlowError(f"{path}:{number}: {' '.join(key)} given twice")
+        arrivals[key] = value
+
+    expected = [(corner, port, edge, side) for corner in CORNERS for port in OUTPUTS
+                for edge in EDGES for side in SIDES]
+    missing = [" ".join(key) for key in expected if key not in arrivals]
+    if missing:
+        shown = ", ".join(missing[:3]) + (" and more" if len(missing) > 3 else "")
+        raise FlowError(f"{path}: no arrival for {shown}")
+    for corner, port, edge, side in expected:
+        if side == "min" and arrivals[(corner, port, edge, "min")] > arrivals[(corner, port, edge, "max")]:
+            raise FlowError(f"{path}: the earliest {edge} of {port} at {corner} comes after the latest")
+    return arrivals
+
+
+def latest(arrivals, corner, ports):
+    return max(arrivals[(corner, port, edge, "max")] for port in ports for edge in EDGES)
+
+
+def output_times(arrivals):
+    """Clk-port-to-output times of each corner, and the smallest ready lead."""
+    times = {}
+    for corner in CORNERS:
+        times[corner] = {
+            "command_latest":    latest(arrivals, corner, COMMAND),
+            "ready_earliest":    arrivals[(corner, READY, "rise", "min")],
+            "ready_latest":      arrivals[(corner, READY, "rise", "max")],
+            "ready_fall_latest": arrivals[(corner, READY, "fall", "max")],
+            "din_q_latest":      latest(arrivals, corner, DATA),
+        }
+    lead = min(times[corner]["ready_earliest"] - times[corner]["command_latest"]
+               for corner in CORNERS)
+    return times, lead
+
+
 def read_metrics(path, keys):
     path = Path(path)
     if not path.is_file():
@@ -117,13 +194,19 @@ def figures(work):
     slack = read_slack(reports / SLACK_REPORT)
     final = read_metrics(logs / FINAL_LOG, ("finish__design__instance__count__stdcell",
                                             "finish__design__instance__area__stdcell"))
-    return [
+    times, lead = output_times(read_arrivals(reports / ARRIVAL_REPORT))
+    found = [
         ("setup_slack_ns",   f"{worst_slack(slack, 'setup'):.4f}"),
         ("hold_slack_ns",    f"{worst_slack(slack, 'hold'):.4f}"),
         ("route_violations", f"{route_violations(logs / ROUTE_LOG)}"),
         ("cells",            f"{int(final['finish__design__instance__count__stdcell'])}"),
         ("area_um2",         f"{final['finish__design__instance__area__stdcell']:.1f}"),
     ]
+    for corner in CORNERS:
+        for name, value in times[corner].items():
+            found.append((f"{name}_{corner}_ns", f"{value:.4f}"))
+    found.append(("ready_lead_ns", f"{lead:.4f}"))
+    return found
 
 
 # -----------------------------------------------------------------------------

@@ -74,3 +74,20 @@ def test_compile_error_exits_nonzero(logic, tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "SOURCES", [broken, ROOT / "rtl" / "kls_ctrl.sv"])
     with pytest.raises(logic.LogicError, match="exited"):
         logic.testbench("kls_macro_tb", "failures", "checks", tmp_path)
+
+
+def test_missing_kit_model_exits_nonzero(tmp_path):
+    result = run_script(tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode != 0
+    assert "no kit model" in result.stdout
+    assert "nokit" in result.stdout
+    assert "failures =" not in result.stdout
+
+
+def test_unset_kit_exits_nonzero(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT,
+                            env={**env, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stdout

@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -63,15 +64,25 @@ def test_spare_tie_output_stays_open(tmp_path):
         ["a", "one", "vss", "vss", "vdd", "vdd", "y"]]
 
 
+MACRO_ORDER = (["clk", "rst_n", "csb", "web"] + [f"addr{i}" for i in range(4)]
+               + [f"din{i}" for i in range(16)] + ["rd", "wr", "ready"]
+               + [f"addr_q{i}" for i in range(4)] + [f"din_q{i}" for i in range(16)]
+               + ["vdd", "vss"])
+
+
 def test_committed_netlist_ports():
     text = (ROOT / "cells" / "kls_ctrl.sp").read_text()
-    assert text.splitlines()[3].startswith("* Generated from rtl/kls_ctrl.sv by Yosys write_spice")
+    assert text.splitlines()[3].startswith("* Generated from rtl/kls_ctrl.sv by make build/logic")
     header = text[text.lower().index(".subckt"):].split("\n")[0]
-    expected = (["clk", "rst_n", "csb", "web"] + [f"addr{i}" for i in range(4)]
-                + [f"din{i}" for i in range(16)] + ["rd", "wr"]
-                + [f"addr_q{i}" for i in range(4)] + [f"din_q{i}" for i in range(16)]
-                + ["vdd", "vss"])
-    assert header.split() == [".SUBCKT", "kls_ctrl"] + expected
+    assert header.split() == [".SUBCKT", "kls_ctrl"] + MACRO_ORDER
+
+
+def test_macro_connects_in_port_order():
+    text = (ROOT / "cells" / "kls_macro.sp").read_text().replace("\n+", " ")
+    lines = [line.split() for line in text.splitlines() if line.startswith("xctrl ")]
+    assert len(lines) == 1
+    assert lines[0][-1] == "kls_ctrl"
+    assert lines[0][1:-1] == MACRO_ORDER
 
 
 # -----------------------------------------------------------------------------
@@ -102,4 +113,57 @@ def test_missing_kit_fails(tmp_path):
     assert result.returncode != 0
     assert "no such file" in result.stderr
     assert "nokit.spice" in result.stderr
+    assert not output.exists()
+
+
+# -----------------------------------------------------------------------------
+# Port order of the routed netlist
+# -----------------------------------------------------------------------------
+
+ORDER_SCRIPT = ROOT / "logic" / "port_order.py"
+
+
+def order(tmp_path, text=None, case="v2s_routed.sp"):
+    source = tmp_path / "routed.sp"
+    source.write_text((CASES / case).read_text() if text is None else text)
+    output = tmp_path / "kls_ctrl.sp"
+    result = subprocess.run([sys.executable, str(ORDER_SCRIPT), str(source), str(output)],
+                            capture_output=True, text=True, check=False)
+    return result, output
+
+
+def test_ports_in_macro_order(tmp_path):
+    result, output = order(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert lines[1] == "* kls_ctrl.sp    kls_ctrl as routed by the stock flow, in sky130_fd_sc_hd cells"
+    assert lines[lines.index("") + 1].split() == [".SUBCKT", "kls_ctrl"] + MACRO_ORDER
+    routed = (CASES / "v2s_routed.sp").read_text().splitlines()
+    assert lines[-3:] == routed[-3:]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" din_q15 ", " ", "missing din_q15"),
+    (" ready ", " ready scan_in ", "extra scan_in"),
+    (" rd ", " rd rd ", "doubled rd"),
+    (".SUBCKT kls_ctrl ", ".SUBCKT kls_control ", "the subcircuit is not kls_ctrl"),
+    (".ENDS kls_ctrl", ".ENDS", "no .ENDS kls_ctrl"),
+    ("X0 clk", ".SUBCKT spare a b\n.ENDS spare\nX0 clk", "2 .SUBCKT lines, not one"),
+    ("\n\n.SUBCKT", "\n.include kit.sp\n.SUBCKT", "lines other than comments ahead"),
+])
+def test_bad_ports_fail(tmp_path, old, new, message):
+    text = (CASES / "v2s_routed.sp").read_text()
+    assert text.count(old) == 1
+    result, output = order(tmp_path, text.replace(old, new))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_missing_routed_netlist_fails(tmp_path):
+    output = tmp_path / "kls_ctrl.sp"
+    result = subprocess.run([sys.executable, str(ORDER_SCRIPT), str(tmp_path / "absent.sp"),
+                             str(output)], capture_output=True, text=True, check=False)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
     assert not output.exists()
