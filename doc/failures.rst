@@ -942,3 +942,92 @@ Fix: the decoder runs at trtol 1 under a 100 ps limit, the powerup bench is
 20 ns shorter under a 200 ps limit, and the aging bench skips a bisection
 where the shifted cell decides as the nominal at both ends of the nominal's
 last step. The power bench is unchanged.
+
+40. Clock tree deeper than the block
+====================================
+
+The first flow run of kls_ctrl with the clock gate and unbuffered ports put
+five buffer levels between the clk port and the command flops, 1.09 ns at
+the slow corner, and ready reached the port 2.35 ns after the edge (scratch
+run of ``benches/flow.py`` before commit f1d4eeb, budget then 0.7 ns).
+Limiting the tree builder to the gated clock still gave two levels there.
+
+Cause: the builder puts a root and a leaf buffer under every clock net,
+splits the registers from the clock gate, and adds delay buffers to balance
+the gated group against the others.
+
+Fix: no tree. ``flow/pre_cts.tcl`` deletes the clock before the tree step
+and ``flow/post_cts.tcl`` defines it again, so the clk port drives its nine
+sinks and the clock gate its 16.
+
+41. Fall of ready timed against the wrong edge
+==============================================
+
+The provisional flow run held the fall of ready, launched by the falling
+edge, to the output delay of the rising edge and reported -4.3 ns. An
+output delay of 3.8 ns on the falling edge then passed with 5.0 ns of slack
+(scratch run before commit f1d4eeb).
+
+Cause: a path launched at a falling edge and captured by the falling edge
+is captured a full period later, so that delay allowed the fall 6.2 ns
+after its edge. The XOR behind ready also shows each phase flop moving
+ready both ways.
+
+Fix: the fall's output delay is the period less its budget, and the rise
+from the falling edge and the fall from the rising edge are false paths.
+
+42. Reset release checked against the falling edge
+==================================================
+
+With rst_n set 2 ns before the rising edge, its recovery check at
+fall_phase failed by 1.38 ns at the slow corner, because the release was
+checked against the falling edge 5 ns after the launching edge (scratch
+run before commit f1d4eeb).
+
+Cause: fall_phase is the only flop on the falling edge, and the check
+assumes that it can capture a new value there. Both phase flops hold 0
+until the first rising edge after the release.
+
+Fix: no recovery or removal check from rst_n at falling edges.
+
+43. Clock gate too weak for 16 flops
+====================================
+
+With a dlclkp_1 driving the 16 data flops without a tree, the gated clock
+took 0.73 ns at the slow corner and din_q settled 1.97 ns after the edge
+(scratch run before commit f1d4eeb).
+
+Cause: a 1x gate into 46 fF of clock pins and wire, whose slow edge also
+lengthens the flops' clock-to-output time.
+
+Fix: a dlclkp_4, 0.48 ns, with din_q at 1.54 ns at the latest in the flow
+run of commit 2150d5a.
+
+44. Hold cells on din
+=====================
+
+With an input hold of 0.5 ns the hold repair put 16 dlygate4sd3_1 cells on
+the din inputs (22% of the cell area), and with 0.6 ns still 10 of them
+(scratch runs before commit f1d4eeb).
+
+Cause: the gated clock reaches the data flops 0.53 ns after the clk port at
+the slow corner, and the repair after the tree step estimated 0.071 ns of
+hold slack against its 0.1 ns margin.
+
+Fix: an input hold of 0.7 ns, which leaves no hold cell and 0.213 ns of
+hold slack (flow run of commit 2150d5a).
+
+45. Ready budget below the block's reach
+========================================
+
+A ready budget of 1.2 ns at the slow corner missed by 0.111 ns with ready
+at 1.311 ns. A budget of 1.3 ns was met by 0.007 ns in two other runs, so
+the placement alone moves ready across it (scratch runs before commit
+f1d4eeb).
+
+Cause: the dfrtp_1 takes 0.85 ns from clock to output at the slow corner
+with the 5% derate, and the xor2_2 0.40 ns into 15 fF. A dfrtp_2 or
+dfrtp_4 in place of rise_phase gave a later ready (1.33 and 1.50 ns against
+1.30 ns in the same scratch layout).
+
+Fix: a budget of 1.35 ns. The flow run of commit 2150d5a gave 1.293 ns.

@@ -8,110 +8,205 @@ Control logic
 1. Design
 ---------
 
-kls_ctrl holds the input registers of the macro. It is written in
-SystemVerilog (``rtl/kls_ctrl.sv``), synthesised in Yosys to sky130_fd_sc_hd
-cells at the typical library (tt, 25 C, 1.80 V) and written out as the SPICE
-subcircuit ``cells/kls_ctrl.sp``, which the benches simulate at transistor
-level with the rest of the macro. Every register is a dfrtp flop clocked on
-the rising edge of clk.
+kls_ctrl holds the input registers of the macro and the ready strobe that
+times the decoder. It is written in SystemVerilog (``rtl/kls_ctrl.sv``) and
+taken through the PDK's stock OpenROAD flow, and the macro simulates the
+routed block itself, written out as the SPICE subcircuit
+``cells/kls_ctrl.sp`` (section 6). The command and address registers and
+the two phase flops are clocked straight from the clk port. The write-data
+registers are clocked through a kit clock gate. Every register is a dfrtp or
+dfrtn flop with an asynchronous clear.
 
 The command and address are registered at every rising edge, whatever the
 command. The write data is registered only when the edge samples a write, so
 din_q and the write bitlines stay still through read and idle cycles. The
 registers are listed in the next table.
 
-+-------------+-------+----------------------+-------------------+-------+
-| Register    | Width | Loaded from          | Loaded at         | Reset |
-+=============+=======+======================+===================+=======+
-| rd          | 1     | csb low and web high | every rising edge | 0     |
-+-------------+-------+----------------------+-------------------+-------+
-| wr          | 1     | csb low and web low  | every rising edge | 0     |
-+-------------+-------+----------------------+-------------------+-------+
-| addr_q[3:0] | 4     | addr[3:0]            | every rising edge | 0     |
-+-------------+-------+----------------------+-------------------+-------+
-| din_q[15:0] | 16    | din[15:0]            | write edges only  | 0     |
-+-------------+-------+----------------------+-------------------+-------+
++-------------+-------+----------------------+---------------------+-------+
+| Register    | Width | Loaded from          | Loaded at           | Reset |
++=============+=======+======================+=====================+=======+
+| rd          | 1     | csb low and web high | every rising edge   | 0     |
++-------------+-------+----------------------+---------------------+-------+
+| wr          | 1     | csb low and web low  | every rising edge   | 0     |
++-------------+-------+----------------------+---------------------+-------+
+| addr_q[3:0] | 4     | addr[3:0]            | every rising edge   | 0     |
++-------------+-------+----------------------+---------------------+-------+
+| din_q[15:0] | 16    | din[15:0]            | write edges only    | 0     |
++-------------+-------+----------------------+---------------------+-------+
+| rise_phase  | 1     | itself, inverted     | rising edges with   | 0     |
+|             |       |                      | csb low             |       |
++-------------+-------+----------------------+---------------------+-------+
+| fall_phase  | 1     | rise_phase           | every falling edge  | 0     |
++-------------+-------+----------------------+---------------------+-------+
 
 An edge with csb high is an idle cycle (rd and wr low). rd and wr are never
 high together.
 
-2. Reset
+2. Ready
+--------
+
+ready is the exclusive OR of rise_phase and fall_phase. rise_phase toggles at
+every rising edge that samples a read or a write, and fall_phase copies it at
+the next falling edge. ready is therefore high from just after the rising
+edge of each read or write cycle until just after the following falling
+edge, and low in idle cycles and under reset. The decoder starts its row
+enables on the rise of ready and ends them on its fall.
+
+The rise of ready replicates the path of the address. rise_phase is a
+dfrtp_1 on the same clk net as rd, wr and addr_q, so it switches with them,
+and one gate (xor2_2) follows it to the port. ready therefore rises later
+than the slowest of rd, wr and addr_q by about one gate delay less the
+difference between the flops' loads. The flow bench prints this lead
+(ready_lead_ns) as the smallest, over the flow's two corners, of the
+earliest rise of ready less the latest arrival of rd, wr and addr_q, and the
+project row ready_lead holds it to at least 0 ns (section 7).
+
+3. Write-data clock gate
+------------------------
+
+The 16 write-data flops take their clock from a sky130_fd_sc_hd__dlclkp_4
+clock gate, instantiated by name in the RTL. Its enable is the write decode
+(csb low and web low), which its latch holds through the high phase, so the
+gated clock rises only at the edges that sample a write. This takes the 16
+multiplexers of a load-enable register out of the data path, and the 16
+flops are not clocked in read and idle cycles. The dlclkp_4 drives the 16
+clock pins (46 fF with the wire) without a buffer, in 0.48 ns at the slow
+corner (flow run of section 7), against 0.73 ns for a dlclkp_1 in an
+earlier run (design failures, item 43).
+
+The gate's enable comes straight from csb and web, so din must be valid
+around a write edge only. In read and idle cycles the gate stays closed and
+din may change at any time, the edge included.
+
+4. Reset
 --------
 
 rst_n is asserted low asynchronously and clears every register at once,
 without a clock edge. It also reaches the output latches of the 16 sense
-amplifiers, which clear dout to 0 (sense path, section 1.1). While it is low
-the macro is idle, so no wordline moves and sae stays low. Its release must meet the recovery time of the flops
-before a rising edge, and the first edge after the release loads the first
-command.
+amplifiers, which clear dout to 0 (sense path, section 1.1). While it is
+low the macro is idle, so ready stays low, no wordline moves and sae stays
+low. Its release must meet the times of section 5 around a rising edge, and
+the first edge after the release loads the first command. Both phase flops
+hold 0 until that edge, so a release near a falling edge does no harm.
 
-3. Netlist
-----------
+5. Interface timing
+-------------------
 
-The synthesised netlist contains the cells in the next table. No fill, tap or
-decap cell is placed, and no constant driver is left, so the netlist carries
-no tie cell.
+The flow holds the block to the budgets in the next table, counted from the
+clk port edge at the slow Liberty corner (ss, 100 C, 1.60 V) with the 5%
+derate (``flow/constraint.sdc``). The outputs drive 15 fF each, the inputs
+are driven by an inv_2 and clk by an inv_8.
 
-+------------------------------+-------+--------------------------------+
-| Cell                         | Count | Use                            |
-+==============================+=======+================================+
-| sky130_fd_sc_hd__dfrtp_1     | 22    | Registers                      |
-+------------------------------+-------+--------------------------------+
-| sky130_fd_sc_hd__mux2_1      | 16    | Write-data hold                |
-+------------------------------+-------+--------------------------------+
-| sky130_fd_sc_hd__nor2_1      | 1     | Write decode                   |
-+------------------------------+-------+--------------------------------+
-| sky130_fd_sc_hd__nor2b_1     | 1     | Read decode                    |
-+------------------------------+-------+--------------------------------+
-| Total                        | 40    | 818 transistors, 740.7 um2     |
-+------------------------------+-------+--------------------------------+
++-------------------------------+---------------------------+----------+
+| Output                        | Settles after             | Budget   |
++===============================+===========================+==========+
+| rd, wr and addr_q[3:0]        | rising clk edge           | 1.0 ns   |
++-------------------------------+---------------------------+----------+
+| ready, rise                   | rising clk edge           | 1.35 ns  |
++-------------------------------+---------------------------+----------+
+| ready, fall                   | falling clk edge          | 1.35 ns  |
++-------------------------------+---------------------------+----------+
+| din_q[15:0]                   | rising clk edge           | 1.6 ns   |
++-------------------------------+---------------------------+----------+
 
-Note that the write decode drives the 16 multiplexer selects (about 56 fF)
-from one nor2_1, so csb and web need a longer setup time than addr.
+The user of the macro must meet the input times in the next table at its
+pins, against the rising edge of clk at the same pins. The flow checks them
+at both of its corners.
 
-``make logic`` rebuilds the netlist from the RTL. It runs Yosys with
-``logic/synth.tcl``, which maps to the typical library, keeps the low-power
-(lpflow) and probe cells out and drives any constant from a conb_1 tie cell.
-A second Yosys run, ``logic/spice.tcl``, then writes the subcircuit with
-Yosys's own write_spice. It reads every ``.subckt`` line of the PDK's
-sky130_fd_sc_hd.spice and makes each kit cell a black box whose ports follow
-that line, with directions from the typical Liberty view, so write_spice gives
-the pins of every instance in the kit's own order. VGND and VNB are tied to
-vss and VPWR and VPB to vdd, and the bus ports are split into one port a bit
-(addr0 to addr3), so the port order is the one that kls_macro.sp uses.
++-------------------------------+-------------------+-------------------+
+| Input                         | Setup before edge | Hold after edge   |
++===============================+===================+===================+
+| csb, web and addr[3:0]        | 1.0 ns            | 0.7 ns            |
++-------------------------------+-------------------+-------------------+
+| din[15:0], write edges only   | 1.0 ns            | 0.7 ns            |
++-------------------------------+-------------------+-------------------+
+| rst_n release                 | 1.0 ns (recovery) | 1.5 ns (removal)  |
++-------------------------------+-------------------+-------------------+
 
-The SPICE step stops with an error on a cell that the kit lacks, a pin that
-the cell does not have, an input pin left open, a net that nothing drives, a
-pin or port tied to a constant, two ports joined into one net, a truncated
-netlist or a missing PDK file. An unused output, such as the spare pin of a
-tie cell, is left open on its own net (open_0 and up). ``make rebuild``
-writes the netlist again under ``build/logic/``, and the sign-off
-configuration fails if it differs from the committed one. The netlist holds
-no date or path, so two builds give identical files. Instance names are
-write_spice's own (X0 and up), and internal nets keep their names from the
-synthesised Verilog.
+The hold times cover the gated clock's delay at the slow corner, so no hold
+buffer is needed on any input. The removal time of rst_n is longer because
+the data flops need 0.92 ns of removal at the slow corner behind the clock
+gate. The testbenches and the transistor benches set every input 4 ns or
+more before its edge and release rst_n 2 ns or more before an edge. In read
+and idle cycles they also move din at or just after the edge, which the
+closed clock gate ignores.
 
-The netlist written this way was compared with the one that the earlier
-Python writer gave from the same synthesised Verilog. netgen (``netgen -batch
-lvs``, kit cells as black boxes) reported that the circuits match uniquely,
-every instance has its pins on nets of the same names, and the ``.subckt``
-line lists the same 49 ports in the same order.
+6. Routed netlist
+-----------------
 
-4. Place and route
+``make build/logic/kls_ctrl.sp`` runs the flow of section 7 into
+``build/logic/flow`` (the flow bench's own script, on two threads, every
+stage run again), passes its final Verilog (``6_final.v``, without tap or
+fill cells) through ``logic/spice.tcl``, and writes the subcircuit with its
+ports in the order that ``cells/kls_macro.sp`` uses (``logic/port_order.py``).
+``cells/kls_ctrl.sp`` is the committed copy. ``make rebuild`` builds it
+afresh, and the sign-off configuration fails when the two differ.
+
+The SPICE step runs Yosys's write_spice. It reads every ``.subckt`` line of
+the PDK's sky130_fd_sc_hd.spice and makes each kit cell a black box whose
+ports follow that line, with directions from the typical Liberty view, so
+write_spice gives the pins of every instance in the kit's own order. VGND
+and VNB are tied to vss and VPWR and VPB to vdd, and the bus ports are split
+into one port a bit (addr0 to addr3). It stops with an error on a cell that
+the kit lacks, a pin that the cell does not have, an input pin left open, a
+net that nothing drives, a pin or port tied to a constant, two ports joined
+into one net, a truncated netlist or a missing PDK file. An unused output,
+such as the spare pin of a tie cell, is left open on its own net. The port
+step stops unless the subcircuit's ports are exactly those of the macro's
+instance, each once, and replaces the header with one that names the whole
+chain.
+
+The netlist holds no date or path. Two fresh builds in this worktree, and a
+third in a copy of it under another path, gave byte-identical netlists, and
+a run of the flow on one thread in place of two gave the same final Verilog
+(all at the sources of commit 2150d5a). The script sets the thread count,
+so the machine's core count does not enter.
+
+The routed netlist contains the cells in the next table (``cells/kls_ctrl.sp``
+from ``make build/logic/kls_ctrl.sp`` at commit 2150d5a). The layout also
+holds 46 tap cells, which have no signal pins and are left out of the
+netlist. No constant is driven, so the netlist carries no tie cell.
+
++------------------------------+-------+------------------------------------+
+| Cell                         | Count | Use                                |
++==============================+=======+====================================+
+| sky130_fd_sc_hd__dfrtp_1     | 23    | rd, wr, addr_q, din_q, rise_phase  |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__dfrtn_1     | 1     | fall_phase                         |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__dlclkp_4    | 1     | Write-data clock gate              |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__xor2_2      | 1     | ready                              |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__xnor2_1     | 1     | rise_phase toggle                  |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__nor2_1      | 1     | Write decode                       |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__nor2b_1     | 1     | Read decode                        |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__buf_2       | 1     | rise_phase to fall_phase, inserted |
+|                              |       | by timing-driven placement         |
++------------------------------+-------+------------------------------------+
+| Total                        | 30    | 744 transistors, 661.9 um2         |
++------------------------------+-------+------------------------------------+
+
+The buffer takes fall_phase and the toggle gate off the net of rise_phase,
+which then drives only the XOR and the buffer. No buffer sits on a port and
+no buffer sits in a clock path.
+
+7. Place and route
 ------------------
 
 ``benches/flow.py`` takes ``rtl/kls_ctrl.sv`` through the stock
 OpenROAD-flow-scripts flow of the PDK (``$FLOW_HOME``, platform sky130hd) to
-a routed and extracted layout. The flow synthesises the RTL on its own, so
-the routed netlist contains buffers and hold cells that the SPICE netlist of
-section 3 does not. The run is the command bench flow of
-``signoff/kaplinestore.toml``, which runs once because the flow times its own
-corners. Every result, log and report goes under the bench's run folder
+a routed and extracted layout. The run is the command bench flow of
+``signoff/kaplinestore.toml``, which runs once because the flow times its
+own corners. Every result, log and report goes under the bench's run folder
 (``orfs/`` below ``$SIGNOFF_DIR``), and nothing is written to the flow's own
 tree or the repository.
 
-The settings are in ``flow/config.mk`` and ``flow/constraint.sdc`` and are
-listed in the next table.
+The settings are in ``flow/config.mk``, ``flow/constraint.sdc`` and the
+hooks beside them, and are listed in the next table.
 
 +------------------------+-----------------------------------------------------+
 | Setting                | Value                                               |
@@ -119,83 +214,115 @@ listed in the next table.
 | Corners                | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,       |
 |                        | 1.95 V) Liberty views of sky130_fd_sc_hd            |
 +------------------------+-----------------------------------------------------+
-| Clock                  | clk, 10 ns, propagated after the tree is built      |
+| Clock                  | clk, 10 ns, no tree, propagated after the tree step |
 +------------------------+-----------------------------------------------------+
 | Derate                 | 0.95 early and 1.05 late, on cells and nets         |
 +------------------------+-----------------------------------------------------+
-| Input delay            | 5.0 ns max and 0 ns min, from the mean clock        |
-|                        | arrival at the registers                            |
+| Port budgets           | section 5, against the clk port                     |
 +------------------------+-----------------------------------------------------+
-| Output delay           | 8.0 ns max and 0 ns min, into 15 fF                 |
-+------------------------+-----------------------------------------------------+
-| Input drive            | sky130_fd_sc_hd__inv_2 (clk inv_8)                  |
+| Port buffers           | none (DONT_BUFFER_PORTS)                            |
 +------------------------+-----------------------------------------------------+
 | Die and core           | 70 x 70 um die, core from (5.52, 5.44) to           |
 |                        | (64.4, 64.6) um, placement density 0.45             |
 +------------------------+-----------------------------------------------------+
-| Timing repair          | hold margin 0.1 ns, repair after the clock tree in  |
+| Timing repair          | hold margin 0.1 ns, repair after the tree step in   |
 |                        | ``flow/post_cts.tcl``                               |
 +------------------------+-----------------------------------------------------+
 | Threads                | 2 (NUM_CORES)                                       |
 +------------------------+-----------------------------------------------------+
 
-The two Liberty views are the slowest and the fastest of the PDK that bracket
-the core supply (1.62 to 1.98 V) and the temperature range (0 to 85 C). The
-input delay follows the benches, which set every input half a period before
-its edge and toggle din at a read edge. The output delay leaves 2 ns after
-the edge, because the decoder and the write drivers use 3 ns of the 5 ns
-clock-high phase at ss.
+The two Liberty views are the slowest and the fastest of the PDK that
+bracket the core supply (1.62 to 1.98 V) and the temperature range (0 to
+85 C).
 
-The flow's own repair after clock tree synthesis is skipped. In its place,
-``flow/post_cts.tcl`` marks the tree as built, reads the SDC again (from
-KLS_CTRL_SDC, since the flow drops SDC_FILE before this step) so that the
-port delays count from the mean clock arrival, repairs setup and hold, and
-places the cells again. conb_1 gets one site of padding on each side before
-every legalisation (``flow/padding.tcl``), because the cell beside some
-others breaks the npc.2 rule, although the present netlist has no conb_1.
+No clock tree is built. The clk port drives eight flops and the clock gate
+(25 fF with the wire), and the clock gate drives the 16 data flops. The
+tree builder puts at least two buffer levels under any clock net, and with
+the clock gate it also adds delay buffers to balance the two groups, which
+gave five levels and 1.09 ns at the slow corner in a first run (design
+failures, item 40). ``flow/pre_cts.tcl`` therefore deletes the clock before
+that step, which then builds nothing, and ``flow/post_cts.tcl`` reads the
+SDC again (from KLS_CTRL_SDC, since the flow drops SDC_FILE before this
+step), propagates the clock, repairs setup and hold and places the cells
+again. conb_1 gets one site of padding on each side before every
+legalisation (``flow/padding.tcl``), because the cell beside some others
+breaks the npc.2 rule, although the present netlist has no conb_1.
+
+Two timing exceptions follow from the design. The XOR behind ready is
+non-unate, so the rise of ready from the falling edge and its fall from the
+rising edge are false paths. The release of rst_n has no recovery or
+removal check at the falling edge, because fall_phase copies a 0 there
+(section 4).
 
 After the final report, ``flow/slack.tcl`` writes the worst setup and hold
-slack of each corner, on parasitics that OpenRCX extracted from the routed
-layout, to ``6_kls_slack.rpt``. The bench prints the smaller of the two
-corners for each check. Its violations are the detailed router's DRC count
-plus the nets that break the antenna rule (``5_2_route.json``). It also
-checks that the final SDC still holds both derates, and it exits non-zero
-when the flow fails or a report, a corner or a number is missing.
+slack of each corner to ``6_kls_slack.rpt``, and the earliest and latest
+arrival of each edge at each output to ``6_kls_arrival.rpt``, counted from
+the clk edge that launched it, on parasitics that OpenRCX extracted from
+the routed layout. The bench prints the smaller of the two corners for each
+slack, and its violations are the detailed router's DRC count plus the nets
+that break the antenna rule (``5_2_route.json``). It also checks that the
+final SDC still holds both derates, that every output has all four arrivals
+at both corners, each launched by the edge of section 5, and it exits
+non-zero when the flow fails or a report, a corner, a line or a number is
+missing or unreadable.
 
-The results are given in the next table. They come from ``signoff sim
-signoff/kaplinestore.toml flow --corner tt --out build/simflow`` on commit
-64db3d2 (no corner applies, and tt only names the run).
+The slack results are given in the next table. They come from ``signoff sim
+signoff/kaplinestore.toml flow --corner tt`` on commit 2150d5a (no corner
+applies, and tt only names the run).
 
 +-------------------------------+----------+----------+------------+
 | Figure                        | slow     | fast     | Limit      |
 +===============================+==========+==========+============+
-| Worst setup slack (ns)        | 0.623    | 1.550    | at least 0 |
+| Worst setup slack (ns)        | 0.043    | 0.693    | at least 0 |
 +-------------------------------+----------+----------+------------+
-| Worst hold slack (ns)         | 0.326    | 0.109    | at least 0 |
+| Worst hold slack (ns)         | 0.213    | 0.272    | at least 0 |
 +-------------------------------+----------+----------+------------+
 | Routing violations            | 0                   | 0          |
 +-------------------------------+---------------------+------------+
 
-The routed block contains 138 instances with 1355.0 um2 of cell area, which
-is 40 % of the core. Of these, 22 are dfrtp_1 flops, 18 are logic gates, 46
-are tap cells, 4 are clock buffers and inverters and 48 are repair buffers,
-of which 45 are clkdlybuf4s15_1 hold cells on the input paths, because the
-min input delay is 0 ns. The worst setup path is an output path at the slow
-corner, and the worst hold path an input path at the fast corner.
+The worst setup path is addr_q at the slow corner, and the worst hold path
+an input at the slow corner. The routed block contains 76 instances with
+719.4 um2 of cell area, the 30 cells of section 6 and 46 tap cells. The run
+took 57 s of wall time and 70 s of CPU time (user and system) on this
+machine, with at most two threads.
 
-The run took 40.1 s of wall time and 47.2 s of CPU time (user and system) on
-this machine, with at most two threads (``/usr/bin/time -v`` around the
-command above).
+The clk-port-to-output times of the same run are given in the next table,
+in ns. The fall of ready is counted from the falling edge, every other time
+from the rising edge.
 
-5. Behavioural model
++--------------------------------------------+--------+--------+--------+
+| Time                                       | slow   | fast   | Budget |
++============================================+========+========+========+
+| Latest of rd, wr and addr_q                | 0.957  | 0.307  | 1.0    |
++--------------------------------------------+--------+--------+--------+
+| Earliest rise of ready                     | 1.126  | 0.397  |        |
++--------------------------------------------+--------+--------+--------+
+| Latest rise of ready                       | 1.293  | 0.454  | 1.35   |
++--------------------------------------------+--------+--------+--------+
+| Latest fall of ready                       | 1.176  | 0.381  | 1.35   |
++--------------------------------------------+--------+--------+--------+
+| Latest din_q                               | 1.535  | 0.499  | 1.6    |
++--------------------------------------------+--------+--------+--------+
+| Ready lead, earliest ready less latest     | 0.169  | 0.090  | 0      |
+| command or address                         |        |        |        |
++--------------------------------------------+--------+--------+--------+
+
+The ready lead of the run (ready_lead_ns) is therefore 0.090 ns, at the
+fast corner. The earliest times carry the 0.95 and the latest the 1.05
+derate, so the lead is taken across a 10% spread of every delay. All times
+are taken at the 50% points of the Liberty views. The slow Liberty corner
+is hotter (100 C) and lower (1.60 V) than the ss simulation corner (0 C,
+1.62 V), so its times are longer than those the decoder sees at ss. The
+decoder's own margin against these times is given with the decoder.
+
+8. Behavioural model
 --------------------
 
 ``rtl/kls_macro.sv`` is a behavioural model of the whole macro for
 integrators, and it simulates in Icarus (``iverilog -g2012``). It contains
-kls_ctrl as it is synthesised, the write bitlines wbl[15:0] driven from
-din_q, and the array as a 16 x 16 register file. The supplies vdd, vwl and
-vss are left out of this view, so its ports are the signal ports in the next
-table.
+the RTL of kls_ctrl, the write bitlines wbl[15:0] driven from din_q, and the
+array as a 16 x 16 register file. The supplies vdd, vwl and vss are left
+out of this view, so its ports are the signal ports in the next table.
 
 +------------+-----------+-------------------------------------------------+
 | Port       | Direction | Description                                     |
@@ -245,9 +372,14 @@ margins and supply levels are not modelled.
 
 kls_ctrl has no timescale of its own, so ``rtl/kls_macro.sv`` is read ahead
 of ``rtl/kls_ctrl.sv`` on the compiler's command line and lends it its
-1 ns / 1 ps.
+1 ns / 1 ps. The clock gate is the PDK's own Verilog model of
+sky130_fd_sc_hd__dlclkp_4 (``primitives.v`` and ``sky130_fd_sc_hd.v`` under
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog``), compiled with
+FUNCTIONAL defined and UNIT_DELAY defined empty. That model is a latch open
+while clk is low and an AND of its output with clk, without delays, so the
+gated clock rises in the same time step as clk.
 
-6. Logic bench
+9. Logic bench
 --------------
 
 The command bench ``benches/logic.py`` (bench logic) compiles and runs two
@@ -260,14 +392,16 @@ Icarus depends on process, supply or temperature.
 
 ``benches/kls_macro_tb.sv`` is self-checking. Inputs are applied 1 ns into
 the low phase of a 10 ns clock, and outside write cycles din is inverted
-1 ns after the rising edge and again at the falling edge. After every cycle
+1 ns after the rising edge and again at the falling edge. ready is checked
+1 ns into every low phase, where it must be low, and 1 ns after every rising
+edge, where it must be high in read and write cycles only. After every cycle
 it checks rd, wr, addr_q and wbl, and either the word read against a
 scoreboard or that dout has held. Two monitors fail the bench when wbl moves
 other than at a write edge or under reset, and when dout moves other than
 ACCESS_DELAY after a read edge or to 0 under reset. Under reset it also
 checks that dout is 0 and that no word of the array changes while csb, web,
-addr and din are driven at random. The sequences are listed in the next table, in the order in which
-they run.
+addr and din are driven at random. The sequences are listed in the next
+table, in the order in which they run.
 
 +----------------------------------------------+--------+------------------------------------------+
 | Sequence                                     | Cycles | Content                                  |
@@ -314,25 +448,26 @@ driven as listed in the next table.
 | inputs and clock x | clk, csb, web, addr and din x                  |
 +--------------------+------------------------------------------------+
 
-It samples dout and the outputs of kls_ctrl (rd, wr, addr_q and din_q), 38
-bits a case, at the last falling edge under reset and again 1 ns after rst_n
+It samples dout and the outputs of kls_ctrl (rd, wr, ready, addr_q and
+din_q), 39 bits a case, at the last falling edge under reset and again 1 ns after rst_n
 rises, before the next edge. A bit unknown at either sample counts once.
 
 The results in the next table come from ``signoff sim
-signoff/kaplinestore.toml logic --corner tt`` at commit a8979f9.
+signoff/kaplinestore.toml logic --corner tt`` at commit 2150d5a.
 
 +-------------+-----------------+-------+--------+-----------------------------------------+
 | Row         | Figure          | Limit | Result | Note                                    |
 +=============+=================+=======+========+=========================================+
-| logic_bench | failures        | 0     | 0      | 4824 cycles, 2425 reads, 28188 checks   |
+| logic_bench | failures        | 0     | 0      | 4824 cycles, 2425 reads, 37836 checks   |
 +-------------+-----------------+-------+--------+-----------------------------------------+
-| logic_reset | unknown_outputs | 0     | 0      | 152 bits checked                        |
+| logic_reset | unknown_outputs | 0     | 0      | 156 bits checked                        |
 +-------------+-----------------+-------+--------+-----------------------------------------+
 
 Before the output latch clear (commit 6dbcb0a) the reset test counted 64
 unknown bits, the 16 dout bits in each case (design failures, item 26). The
-model of that commit, run against the present testbenches, gives 48
+model of that commit, run against the testbenches of commit a8979f9, gave 48
 failures, the first of them dout x under reset. The planted fault
-din_every_cycle drops the write-cycle enable of din_q. On a patched copy
-the same command gave 6783 failures, the first of them a move of wbl in the
-read that follows the first reset.
+din_every_cycle clocks the write-data flops from clk instead of the gated
+clock. On a copy of commit 2150d5a with the patch applied, the same command
+gave 6783 failures, the first of them a move of wbl in the read that
+follows the first reset.
