@@ -63,10 +63,10 @@ set_output_delay -clock clk -min 0.0                               $data
 # ready rises from the rising edge and falls from the falling one. A fall
 # launched at a falling edge is captured at the next falling edge, a period
 # later, so its budget is counted back from there.
-set_output_delay -clock clk -rise -max [expr {$period - $ready_settle}] $ready
-set_output_delay -clock clk -rise -min 0.0 $ready
+set_output_delay -clock clk -rise -max [expr {$period - $ready_settle}]             $ready
+set_output_delay -clock clk -rise -min 0.0                                          $ready
 set_output_delay -clock clk -clock_fall -fall -max [expr {$period - $ready_settle}] $ready -add_delay
-set_output_delay -clock clk -clock_fall -fall -min 0.0 $ready -add_delay
+set_output_delay -clock clk -clock_fall -fall -min 0.0                              $ready -add_delay
 
 # The XOR behind ready is non-unate, so it shows each phase flop moving
 # ready both ways. Only the rise from the rising edge and the fall from the

@@ -44,10 +44,10 @@ module kls_ctrl (
     // -------------------------------------------------------------------------
 
     // rise_phase toggles at every selected edge and fall_phase follows it at
-    // the next falling edge, so their difference is high for exactly the
-    // high phase of a read or write cycle. rise_phase is the same flop as
-    // addr_q on the same clock net, and the XOR behind it makes ready rise
-    // after the command and address have settled.
+    // the next falling edge, so ready is high through the high phase of each
+    // read or write cycle. rise_phase is the same flop as addr_q on the same
+    // clock net, and the XOR behind it makes ready rise after the command and
+    // address have settled.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             rise_phase <= 1'b0;
