@@ -34,8 +34,9 @@ foreach corner $::env(CORNERS) {
                     error "slack.tcl: no $side $transition path to $port at $corner"
                 }
                 set path [[lindex $ends 0] path]
-                if {![regexp {^\d+ (\S+) ([v^])(min|max) clk ([v^]) } [$path tag] -> found - - mark]
-                        || $found ne $corner} {
+                set edge [expr {$transition eq "rise" ? "^" : "v"}]
+                if {![regexp {^\d+ (\S+) ([v^])(min|max) clk ([v^]) } [$path tag] -> found at kind mark]
+                        || $found ne $corner || $at ne $edge || $kind ne $side} {
                     error "slack.tcl: cannot read the tag '[$path tag]' at $port"
                 }
                 set launch [expr {$mark eq "^" ? "rise" : "fall"}]
