@@ -163,7 +163,8 @@ a run of the flow on one thread in place of two gave the same final Verilog
 so the machine's core count does not enter.
 
 The routed netlist contains the cells in the next table (``cells/kls_ctrl.sp``
-from ``make build/logic/kls_ctrl.sp`` at commit 2150d5a). The layout also
+from ``make build/logic/kls_ctrl.sp`` at commit 2150d5a, which ``make
+rebuild`` at commit 8f83a1d wrote again unchanged). The layout also
 holds 46 tap cells, which have no signal pins and are left out of the
 netlist. No constant is driven, so the netlist carries no tie cell.
 
@@ -267,7 +268,7 @@ non-zero when the flow fails or a report, a corner, a line or a number is
 missing or unreadable.
 
 The slack results are given in the next table. They come from ``signoff sim
-signoff/kaplinestore.toml flow --corner tt`` on commit 2150d5a (no corner
+signoff/kaplinestore.toml flow --corner tt`` on commit 42cce3c (no corner
 applies, and tt only names the run).
 
 +-------------------------------+----------+----------+------------+
@@ -283,7 +284,7 @@ applies, and tt only names the run).
 The worst setup path is addr_q at the slow corner, and the worst hold path
 an input at the slow corner. The routed block contains 76 instances with
 719.4 um2 of cell area, the 30 cells of section 6 and 46 tap cells. The run
-took 57 s of wall time and 70 s of CPU time (user and system) on this
+took 57 s of wall time and 69 s of CPU time (user and system) on this
 machine, with at most two threads.
 
 The clk-port-to-output times of the same run are given in the next table,
@@ -453,7 +454,7 @@ din_q), 39 bits a case, at the last falling edge under reset and again 1 ns afte
 rises, before the next edge. A bit unknown at either sample counts once.
 
 The results in the next table come from ``signoff sim
-signoff/kaplinestore.toml logic --corner tt`` at commit 2150d5a.
+signoff/kaplinestore.toml logic --corner tt`` at commit 42cce3c.
 
 +-------------+-----------------+-------+--------+-----------------------------------------+
 | Row         | Figure          | Limit | Result | Note                                    |
@@ -468,6 +469,6 @@ unknown bits, the 16 dout bits in each case (design failures, item 26). The
 model of that commit, run against the testbenches of commit a8979f9, gave 48
 failures, the first of them dout x under reset. The planted fault
 din_every_cycle clocks the write-data flops from clk instead of the gated
-clock. On a copy of commit 2150d5a with the patch applied, the same command
+clock. On a copy of commit 42cce3c with the patch applied, the same command
 gave 6783 failures, the first of them a move of wbl in the read that
 follows the first reset.
