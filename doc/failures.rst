@@ -726,7 +726,7 @@ The macro bench at ff (``signoff sim signoff/kaplinestore.toml macro
 0.889 ns and margins of 551.5 mV (stored 1) and 342.7 mV (stored 0).
 
 36. Model bench stuck in the transient operating point
-===============================================
+======================================================
 
 With tests/faults/wwl_driver_rail.patch applied to a copy, the model bench
 at ff never finished its operating-point run. Newton failed at 1e-8 S, and
