@@ -33,13 +33,18 @@ xiwr    s_wr      vss vss vdd vdd  wr        sky130_fd_sc_hd__inv_2
 xird    s_rd      vss vss vdd vdd  rd        sky130_fd_sc_hd__inv_2
 xia0    s_addr0   vss vss vdd vdd  addr_q0   sky130_fd_sc_hd__inv_2
 
+* ready as kls_ctrl gives it in a read or write cycle: high from 0.15 ns
+* after the controls change until 0.45 ns after clk falls
+vs_ready  s_ready  0  pulse({vdd} 0 2.4n 100p 100p 4.9n 10n)
+xiready s_ready   vss vss vdd vdd  ready     sky130_fd_sc_hd__inv_2
+
 * -----------------------------------------------------------------------------
 * Decoder
 * -----------------------------------------------------------------------------
 
 .include ../cells/kls_decoder.sp
 
-xdecoder clk rd wr rel addr_q0 vss vss vss
+xdecoder clk vdd rd wr ready rel addr_q0 vss vss vss
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwlr_b wwlr wrep vdd vwl vss kls_decoder
@@ -208,12 +213,10 @@ cl15   dout15   0  20f
 + v(xsense0.qb)={vdd} v(xsense1.qb)={vdd} v(xsense2.qb)={vdd} v(xsense3.qb)={vdd} v(xsense4.qb)={vdd} v(xsense5.qb)={vdd} v(xsense6.qb)={vdd} v(xsense7.qb)={vdd} v(xsense8.qb)={vdd} v(xsense9.qb)={vdd} v(xsense10.qb)={vdd} v(xsense11.qb)={vdd} v(xsense12.qb)={vdd} v(xsense13.qb)={vdd} v(xsense14.qb)={vdd} v(xsense15.qb)={vdd}
 + v(xsense0.tail)={vdd-0.3} v(xsense1.tail)={vdd-0.3} v(xsense2.tail)={vdd-0.3} v(xsense3.tail)={vdd-0.3} v(xsense4.tail)={vdd-0.3} v(xsense5.tail)={vdd-0.3} v(xsense6.tail)={vdd-0.3} v(xsense7.tail)={vdd-0.3} v(xsense8.tail)={vdd-0.3} v(xsense9.tail)={vdd-0.3} v(xsense10.tail)={vdd-0.3} v(xsense11.tail)={vdd-0.3} v(xsense12.tail)={vdd-0.3} v(xsense13.tail)={vdd-0.3} v(xsense14.tail)={vdd-0.3} v(xsense15.tail)={vdd-0.3}
 + v(xsense0.donen)=0 v(xsense1.donen)=0 v(xsense2.donen)=0 v(xsense3.donen)=0 v(xsense4.donen)=0 v(xsense5.donen)=0 v(xsense6.donen)=0 v(xsense7.donen)=0 v(xsense8.donen)=0 v(xsense9.donen)=0 v(xsense10.donen)=0 v(xsense11.donen)=0 v(xsense12.donen)=0 v(xsense13.donen)=0 v(xsense14.donen)=0 v(xsense15.donen)=0
-+ v(xdecoder.xrow0.cas)={vdd-0.3} v(xdecoder.xrow1.cas)={vdd-0.3} v(xdecoder.xrow2.cas)={vdd-0.3} v(xdecoder.xrow3.cas)={vdd-0.3} v(xdecoder.xrow4.cas)={vdd-0.3} v(xdecoder.xrow5.cas)={vdd-0.3} v(xdecoder.xrow6.cas)={vdd-0.3} v(xdecoder.xrow7.cas)={vdd-0.3}
-+ v(xdecoder.xrow8.cas)={vdd-0.3} v(xdecoder.xrow9.cas)={vdd-0.3} v(xdecoder.xrow10.cas)={vdd-0.3} v(xdecoder.xrow11.cas)={vdd-0.3} v(xdecoder.xrow12.cas)={vdd-0.3} v(xdecoder.xrow13.cas)={vdd-0.3} v(xdecoder.xrow14.cas)={vdd-0.3} v(xdecoder.xrow15.cas)={vdd-0.3} v(xdecoder.xrowr.cas)={vdd-0.3}
-+ v(xdecoder.xrow0.smid)=0 v(xdecoder.xrow0.rsm)=0 v(xdecoder.xrow0.rsc)=0 v(xdecoder.xrow1.smid)=0 v(xdecoder.xrow1.rsm)=0 v(xdecoder.xrow1.rsc)=0 v(xdecoder.xrow2.smid)=0 v(xdecoder.xrow2.rsm)=0 v(xdecoder.xrow2.rsc)=0 v(xdecoder.xrow3.smid)=0 v(xdecoder.xrow3.rsm)=0 v(xdecoder.xrow3.rsc)=0 v(xdecoder.xrow4.smid)=0 v(xdecoder.xrow4.rsm)=0 v(xdecoder.xrow4.rsc)=0 v(xdecoder.xrow5.smid)=0 v(xdecoder.xrow5.rsm)=0 v(xdecoder.xrow5.rsc)=0 v(xdecoder.xrow6.smid)=0 v(xdecoder.xrow6.rsm)=0 v(xdecoder.xrow6.rsc)=0 v(xdecoder.xrow7.smid)=0 v(xdecoder.xrow7.rsm)=0 v(xdecoder.xrow7.rsc)=0
-+ v(xdecoder.xrow8.smid)=0 v(xdecoder.xrow8.rsm)=0 v(xdecoder.xrow8.rsc)=0 v(xdecoder.xrow9.smid)=0 v(xdecoder.xrow9.rsm)=0 v(xdecoder.xrow9.rsc)=0 v(xdecoder.xrow10.smid)=0 v(xdecoder.xrow10.rsm)=0 v(xdecoder.xrow10.rsc)=0 v(xdecoder.xrow11.smid)=0 v(xdecoder.xrow11.rsm)=0 v(xdecoder.xrow11.rsc)=0 v(xdecoder.xrow12.smid)=0 v(xdecoder.xrow12.rsm)=0 v(xdecoder.xrow12.rsc)=0 v(xdecoder.xrow13.smid)=0 v(xdecoder.xrow13.rsm)=0 v(xdecoder.xrow13.rsc)=0 v(xdecoder.xrow14.smid)=0 v(xdecoder.xrow14.rsm)=0 v(xdecoder.xrow14.rsc)=0 v(xdecoder.xrow15.smid)=0 v(xdecoder.xrow15.rsm)=0 v(xdecoder.xrow15.rsc)=0 v(xdecoder.xrowr.smid)=0 v(xdecoder.xrowr.rsm)=0 v(xdecoder.xrowr.rsc)=0
-+ v(xdecoder.xrow0.rm1)=0 v(xdecoder.xrow0.rm2)=0 v(xdecoder.xrow1.rm1)=0 v(xdecoder.xrow1.rm2)=0 v(xdecoder.xrow2.rm1)=0 v(xdecoder.xrow2.rm2)=0 v(xdecoder.xrow3.rm1)=0 v(xdecoder.xrow3.rm2)=0 v(xdecoder.xrow4.rm1)=0 v(xdecoder.xrow4.rm2)=0 v(xdecoder.xrow5.rm1)=0 v(xdecoder.xrow5.rm2)=0 v(xdecoder.xrow6.rm1)=0 v(xdecoder.xrow6.rm2)=0 v(xdecoder.xrow7.rm1)=0 v(xdecoder.xrow7.rm2)=0
-+ v(xdecoder.xrow8.rm1)=0 v(xdecoder.xrow8.rm2)=0 v(xdecoder.xrow9.rm1)=0 v(xdecoder.xrow9.rm2)=0 v(xdecoder.xrow10.rm1)=0 v(xdecoder.xrow10.rm2)=0 v(xdecoder.xrow11.rm1)=0 v(xdecoder.xrow11.rm2)=0 v(xdecoder.xrow12.rm1)=0 v(xdecoder.xrow12.rm2)=0 v(xdecoder.xrow13.rm1)=0 v(xdecoder.xrow13.rm2)=0 v(xdecoder.xrow14.rm1)=0 v(xdecoder.xrow14.rm2)=0 v(xdecoder.xrow15.rm1)=0 v(xdecoder.xrow15.rm2)=0 v(xdecoder.xrowr.rm1)=0 v(xdecoder.xrowr.rm2)=0
++ v(xdecoder.xrw0.cas)={vdd-0.3} v(xdecoder.xrw1.cas)={vdd-0.3} v(xdecoder.xrw2.cas)={vdd-0.3} v(xdecoder.xrw3.cas)={vdd-0.3} v(xdecoder.xrw4.cas)={vdd-0.3} v(xdecoder.xrw5.cas)={vdd-0.3} v(xdecoder.xrw6.cas)={vdd-0.3} v(xdecoder.xrw7.cas)={vdd-0.3}
++ v(xdecoder.xrw8.cas)={vdd-0.3} v(xdecoder.xrw9.cas)={vdd-0.3} v(xdecoder.xrw10.cas)={vdd-0.3} v(xdecoder.xrw11.cas)={vdd-0.3} v(xdecoder.xrw12.cas)={vdd-0.3} v(xdecoder.xrw13.cas)={vdd-0.3} v(xdecoder.xrw14.cas)={vdd-0.3} v(xdecoder.xrw15.cas)={vdd-0.3} v(xdecoder.xrwr.cas)={vdd-0.3}
++ v(xdecoder.xrw0.smid)=0 v(xdecoder.xrw0.rsm)=0 v(xdecoder.xrw0.rsc)=0 v(xdecoder.xrw1.smid)=0 v(xdecoder.xrw1.rsm)=0 v(xdecoder.xrw1.rsc)=0 v(xdecoder.xrw2.smid)=0 v(xdecoder.xrw2.rsm)=0 v(xdecoder.xrw2.rsc)=0 v(xdecoder.xrw3.smid)=0 v(xdecoder.xrw3.rsm)=0 v(xdecoder.xrw3.rsc)=0 v(xdecoder.xrw4.smid)=0 v(xdecoder.xrw4.rsm)=0 v(xdecoder.xrw4.rsc)=0 v(xdecoder.xrw5.smid)=0 v(xdecoder.xrw5.rsm)=0 v(xdecoder.xrw5.rsc)=0 v(xdecoder.xrw6.smid)=0 v(xdecoder.xrw6.rsm)=0 v(xdecoder.xrw6.rsc)=0 v(xdecoder.xrw7.smid)=0 v(xdecoder.xrw7.rsm)=0 v(xdecoder.xrw7.rsc)=0
++ v(xdecoder.xrw8.smid)=0 v(xdecoder.xrw8.rsm)=0 v(xdecoder.xrw8.rsc)=0 v(xdecoder.xrw9.smid)=0 v(xdecoder.xrw9.rsm)=0 v(xdecoder.xrw9.rsc)=0 v(xdecoder.xrw10.smid)=0 v(xdecoder.xrw10.rsm)=0 v(xdecoder.xrw10.rsc)=0 v(xdecoder.xrw11.smid)=0 v(xdecoder.xrw11.rsm)=0 v(xdecoder.xrw11.rsc)=0 v(xdecoder.xrw12.smid)=0 v(xdecoder.xrw12.rsm)=0 v(xdecoder.xrw12.rsc)=0 v(xdecoder.xrw13.smid)=0 v(xdecoder.xrw13.rsm)=0 v(xdecoder.xrw13.rsc)=0 v(xdecoder.xrw14.smid)=0 v(xdecoder.xrw14.rsm)=0 v(xdecoder.xrw14.rsc)=0 v(xdecoder.xrw15.smid)=0 v(xdecoder.xrw15.rsm)=0 v(xdecoder.xrw15.rsc)=0 v(xdecoder.xrwr.rsm)=0 v(xdecoder.xrwr.rsc)=0
 
 .save v(sae) v(ref) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 + v(xcore.xarray.xc0_1.sn) v(xcore.xarray.xc0_0.sn) v(xcore.xarray.xc1_1.sn) v(xcore.xreplica.xref0.sn)

@@ -164,33 +164,38 @@ vrst  rst_src  0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xrs1  rst_src  0  0  vdd  vdd  rst_n  sky130_fd_sc_hd__inv_2
 
 * -----------------------------------------------------------------------------
-* Registered inputs
+* Control block
 * -----------------------------------------------------------------------------
 
 * Cycles from 5 ns: idle at row 15, write 5, read 10, read 5, write 10,
-* write 5, idle at row 0. From the first write to the last, every edge changes
-* all four address bits. Each D input changes 2 ns after an edge, and the
-* sources carry its inverse.
-vda0  da0_b  0  pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0 57n 0 57.1n {vdd})
-vda1  da1_b  0  pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0 47n 0 47.1n {vdd})
-vda2  da2_b  0  pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0 57n 0 57.1n {vdd})
-vda3  da3_b  0  pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0 47n 0 47.1n {vdd})
-vdrd  drd_b  0  pwl(0 {vdd} 17n {vdd} 17.1n 0 37n 0 37.1n {vdd})
-vdwr  dwr_b  0  pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd} 37n {vdd} 37.1n 0 57n 0 57.1n {vdd})
+* write 5, write 0. From the first write to the second last, every edge
+* changes all four address bits. The first write follows the reset and the
+* last one is to row 0, so both rewrite the replica. Each input changes 2 ns
+* after an edge, and the sources carry its inverse.
+vca0  sa0   0  pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0 57n 0 57.1n {vdd})
+vca1  sa1   0  pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0 47n 0 47.1n {vdd})
+vca2  sa2   0  pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0 57n 0 57.1n {vdd})
+vca3  sa3   0  pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0 47n 0 47.1n {vdd})
+vccs  scsb  0  pwl(0 0 7n 0 7.1n {vdd})
+vcwe  sweb  0  pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 37n 0 37.1n {vdd})
+vcdi  sdin  0  0
 
-xia0  da0_b  0  0  vdd  vdd  da0  sky130_fd_sc_hd__inv_2
-xia1  da1_b  0  0  vdd  vdd  da1  sky130_fd_sc_hd__inv_2
-xia2  da2_b  0  0  vdd  vdd  da2  sky130_fd_sc_hd__inv_2
-xia3  da3_b  0  0  vdd  vdd  da3  sky130_fd_sc_hd__inv_2
-xird  drd_b  0  0  vdd  vdd  drd  sky130_fd_sc_hd__inv_2
-xiwr  dwr_b  0  0  vdd  vdd  dwr  sky130_fd_sc_hd__inv_2
+xia0  sa0   0  0  vdd  vdd  addr0  sky130_fd_sc_hd__inv_2
+xia1  sa1   0  0  vdd  vdd  addr1  sky130_fd_sc_hd__inv_2
+xia2  sa2   0  0  vdd  vdd  addr2  sky130_fd_sc_hd__inv_2
+xia3  sa3   0  0  vdd  vdd  addr3  sky130_fd_sc_hd__inv_2
+xics  scsb  0  0  vdd  vdd  csb    sky130_fd_sc_hd__inv_2
+xiwe  sweb  0  0  vdd  vdd  web    sky130_fd_sc_hd__inv_2
+* din is held high and its registered copy left open
+xidi  sdin  0  0  vdd  vdd  din    sky130_fd_sc_hd__inv_2
 
-xfa0  clk  da0  rst_n  0  0  vdd  vdd  addr_q0  sky130_fd_sc_hd__dfrtp_1
-xfa1  clk  da1  rst_n  0  0  vdd  vdd  addr_q1  sky130_fd_sc_hd__dfrtp_1
-xfa2  clk  da2  rst_n  0  0  vdd  vdd  addr_q2  sky130_fd_sc_hd__dfrtp_1
-xfa3  clk  da3  rst_n  0  0  vdd  vdd  addr_q3  sky130_fd_sc_hd__dfrtp_1
-xfrd  clk  drd  rst_n  0  0  vdd  vdd  rd       sky130_fd_sc_hd__dfrtp_1
-xfwr  clk  dwr  rst_n  0  0  vdd  vdd  wr       sky130_fd_sc_hd__dfrtp_1
+* kls_ctrl as routed, with its clock tree
+xctrl clk rst_n csb web addr0 addr1 addr2 addr3
++ din din din din din din din din din din din din din din din din
++ rd wr ready addr_q0 addr_q1 addr_q2 addr_q3
++ din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
++ din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
++ vdd 0 kls_ctrl
 
 * control block beside the decoder, estimated wire load of 30 um each
 cwire_a0  addr_q0  0  5f
@@ -199,6 +204,7 @@ cwire_a2  addr_q2  0  5f
 cwire_a3  addr_q3  0  5f
 cwire_rd  rd       0  5f
 cwire_wr  wr       0  5f
+cwire_ry  ready    0  5f
 
 * -----------------------------------------------------------------------------
 * Write bitlines
@@ -225,11 +231,7 @@ xrl3   fire_d2  0  0  vdd  vdd  fire_d3   sky130_fd_sc_hd__dlymetal6s6s_1
 xrl4   fire_d3  0  0  vdd  vdd  fire_d4   sky130_fd_sc_hd__dlymetal6s6s_1
 xrl5   fire_d4  0  0  vdd  vdd  fire_d5   sky130_fd_sc_hd__dlymetal6s6s_1
 xrl6   fire_d5  0  0  vdd  vdd  fire_d6   sky130_fd_sc_hd__dlymetal6s6s_1
-xrl7   fire_d6  0  0  vdd  vdd  fire_d7   sky130_fd_sc_hd__dlymetal6s6s_1
-xrl8   fire_d7  0  0  vdd  vdd  fire_d8   sky130_fd_sc_hd__dlymetal6s6s_1
-xrl9   fire_d8  0  0  vdd  vdd  fire_d9   sky130_fd_sc_hd__dlymetal6s6s_1
-xrl10  fire_d9  0  0  vdd  vdd  fire_d10  sky130_fd_sc_hd__dlymetal6s6s_1
-xrl11  fire_d10 vdd  clk  0  0  vdd  vdd  rel  sky130_fd_sc_hd__dfrtp_1
+xrl7   fire_d6 vdd  clk  0  0  vdd  vdd  rel  sky130_fd_sc_hd__dfrtp_1
 cwire_rel  rel  0  10f
 
 * replica write timing into the input stage of kls_replica and its wire
@@ -240,7 +242,7 @@ cwire_wrep  wrep  0  15f
 * Device under test
 * -----------------------------------------------------------------------------
 
-xdec  clk rd wr rel addr_q0 addr_q1 addr_q2 addr_q3
+xdec  clk rst_n rd wr ready rel addr_q0 addr_q1 addr_q2 addr_q3
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7
 + rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
@@ -277,7 +279,7 @@ xldr   rwlr_b   wwlr   rbl  sn_read  vdd  0  replica_load
 * than the former 20 ps limit at the default trtol, in less time (design
 * failures, item 39).
 .option trtol=1
-.tran 20p 75n 0 100p
+.tran 20p 80n 0 100p
 
 * Every node is kept, because the post script judges each thin-oxide device
 * of the decoder on its own terminals. Batch mode would run the deck a second
@@ -307,16 +309,22 @@ quit
 .meas tran t_clk5  when v(clk)={vdd/2} rise=6
 .meas tran t_clk6  when v(clk)={vdd/2} rise=7
 
-* write wordlines: row 5, row 10, row 5 again
+* write wordlines: row 5, row 10, row 5 again, row 0
 .meas tran t_wwl5   when v(wwl5)={vdd+1}   rise=1  from=15n  to=20n
 .meas tran t_wwl10  when v(wwl10)={vdd+1}  rise=1  from=45n  to=50n
 .meas tran t_wwl5b  when v(wwl5)={vdd+1}   rise=1  from=55n  to=60n
-.meas tran wwl_delay_ns  param='max(max(t_wwl5-t_clk1, t_wwl10-t_clk4), t_wwl5b-t_clk5)*1e9'
+.meas tran t_wwl0   when v(wwl0)={vdd+1}   rise=1  from=65n  to=70n
+.meas tran wwl_delay_ns  param='max(max(t_wwl5-t_clk1, t_wwl10-t_clk4), max(t_wwl5b-t_clk5, t_wwl0-t_clk6))*1e9'
 
 * read wordlines: row 10, then row 5
 .meas tran t_rwl10  when v(rwl_b10)={vdd/2}  fall=1  from=25n  to=30n
 .meas tran t_rwl5   when v(rwl_b5)={vdd/2}   fall=1  from=35n  to=40n
 .meas tran rwl_delay_ns  param='max(t_rwl10-t_clk2, t_rwl5-t_clk3)*1e9'
+
+* replica read wordline against the selected one, positive when it is later
+.meas tran t_rwr2   when v(rwlr_b)={vdd/2}   fall=1  from=25n  to=30n
+.meas tran t_rwr3   when v(rwlr_b)={vdd/2}   fall=1  from=35n  to=40n
+.meas tran replica_read_skew_ns  param='max(t_rwr2-t_rwl10, t_rwr3-t_rwl5)*1e9'
 
 * release
 .meas tran t_rel2   when v(rel)={vdd/2}      rise=1  from=25n  to=30n
@@ -332,44 +340,104 @@ quit
 .meas tran v_sink5   max par('v(rwl_b5)*(v(fire_d1)>vdd/2)*(v(rel)<vdd/2)')   from=35n  to=45n
 .meas tran rwl_rise_mv  param='max(v_sink10, v_sink5)*1e3+0*(t_rwl10+t_rwl5+t_rel2+t_rel3)'
 
+* enables against the address literals
+* Each of the four cycles from 25 ns moves every address bit. The margin is
+* taken from the last true or complement literal to cross vdd/2 to the
+* enable of the cycle, at the same level.
+.meas tran q2_0  when v(xdec.a0)={vdd/2}      cross=1  from=25n  to=29n
+.meas tran q2_1  when v(xdec.a1)={vdd/2}      cross=1  from=25n  to=29n
+.meas tran q2_2  when v(xdec.a2)={vdd/2}      cross=1  from=25n  to=29n
+.meas tran q2_3  when v(xdec.a3)={vdd/2}      cross=1  from=25n  to=29n
+.meas tran c2_0  when v(xdec.a0_b)={vdd/2}    cross=1  from=25n  to=29n
+.meas tran c2_1  when v(xdec.a1_b)={vdd/2}    cross=1  from=25n  to=29n
+.meas tran c2_2  when v(xdec.a2_b)={vdd/2}    cross=1  from=25n  to=29n
+.meas tran c2_3  when v(xdec.a3_b)={vdd/2}    cross=1  from=25n  to=29n
+.meas tran y2    when v(ready)={vdd/2}        rise=1   from=25n  to=29n
+.meas tran e2    when v(xdec.ren)={vdd/2}     rise=1   from=25n  to=29n
+.meas tran lq2   param='max(max(q2_0, q2_1), max(q2_2, q2_3))'
+.meas tran lc2   param='max(max(c2_0, c2_1), max(c2_2, c2_3))'
+
+.meas tran q3_0  when v(xdec.a0)={vdd/2}      cross=1  from=35n  to=39n
+.meas tran q3_1  when v(xdec.a1)={vdd/2}      cross=1  from=35n  to=39n
+.meas tran q3_2  when v(xdec.a2)={vdd/2}      cross=1  from=35n  to=39n
+.meas tran q3_3  when v(xdec.a3)={vdd/2}      cross=1  from=35n  to=39n
+.meas tran c3_0  when v(xdec.a0_b)={vdd/2}    cross=1  from=35n  to=39n
+.meas tran c3_1  when v(xdec.a1_b)={vdd/2}    cross=1  from=35n  to=39n
+.meas tran c3_2  when v(xdec.a2_b)={vdd/2}    cross=1  from=35n  to=39n
+.meas tran c3_3  when v(xdec.a3_b)={vdd/2}    cross=1  from=35n  to=39n
+.meas tran y3    when v(ready)={vdd/2}        rise=1   from=35n  to=39n
+.meas tran e3    when v(xdec.ren)={vdd/2}     rise=1   from=35n  to=39n
+.meas tran lq3   param='max(max(q3_0, q3_1), max(q3_2, q3_3))'
+.meas tran lc3   param='max(max(c3_0, c3_1), max(c3_2, c3_3))'
+
+.meas tran q4_0  when v(xdec.a0)={vdd/2}      cross=1  from=45n  to=49n
+.meas tran q4_1  when v(xdec.a1)={vdd/2}      cross=1  from=45n  to=49n
+.meas tran q4_2  when v(xdec.a2)={vdd/2}      cross=1  from=45n  to=49n
+.meas tran q4_3  when v(xdec.a3)={vdd/2}      cross=1  from=45n  to=49n
+.meas tran c4_0  when v(xdec.a0_b)={vdd/2}    cross=1  from=45n  to=49n
+.meas tran c4_1  when v(xdec.a1_b)={vdd/2}    cross=1  from=45n  to=49n
+.meas tran c4_2  when v(xdec.a2_b)={vdd/2}    cross=1  from=45n  to=49n
+.meas tran c4_3  when v(xdec.a3_b)={vdd/2}    cross=1  from=45n  to=49n
+.meas tran y4    when v(ready)={vdd/2}        rise=1   from=45n  to=49n
+.meas tran e4    when v(xdec.wen)={vdd/2}     rise=1   from=45n  to=49n
+.meas tran lq4   param='max(max(q4_0, q4_1), max(q4_2, q4_3))'
+.meas tran lc4   param='max(max(c4_0, c4_1), max(c4_2, c4_3))'
+
+.meas tran q5_0  when v(xdec.a0)={vdd/2}      cross=1  from=55n  to=59n
+.meas tran q5_1  when v(xdec.a1)={vdd/2}      cross=1  from=55n  to=59n
+.meas tran q5_2  when v(xdec.a2)={vdd/2}      cross=1  from=55n  to=59n
+.meas tran q5_3  when v(xdec.a3)={vdd/2}      cross=1  from=55n  to=59n
+.meas tran c5_0  when v(xdec.a0_b)={vdd/2}    cross=1  from=55n  to=59n
+.meas tran c5_1  when v(xdec.a1_b)={vdd/2}    cross=1  from=55n  to=59n
+.meas tran c5_2  when v(xdec.a2_b)={vdd/2}    cross=1  from=55n  to=59n
+.meas tran c5_3  when v(xdec.a3_b)={vdd/2}    cross=1  from=55n  to=59n
+.meas tran y5    when v(ready)={vdd/2}        rise=1   from=55n  to=59n
+.meas tran e5    when v(xdec.wen)={vdd/2}     rise=1   from=55n  to=59n
+.meas tran lq5   param='max(max(q5_0, q5_1), max(q5_2, q5_3))'
+.meas tran lc5   param='max(max(c5_0, c5_1), max(c5_2, c5_3))'
+
+.meas tran enable_margin_ns  param='min(min(e2-lc2, e3-lc3), min(e4-lc4, e5-lc5))*1e9'
+.meas tran literal_margin_ns  param='min(min(e2-max(lq2, lc2), e3-max(lq3, lc3)), min(e4-max(lq4, lc4), e5-max(lq5, lc5)))*1e9'
+.meas tran ready_after_address_ns  param='min(min(y2-lq2, y3-lq3), min(y4-lq4, y5-lq5))*1e9'
+
 * unselected wordlines over the run: rwl_b below vdd, wwl above 0 V
-.meas tran g_r0   max par('v(vdd)-v(rwl_b0)')     from=2n   to=75n
-.meas tran g_r1   max par('v(vdd)-v(rwl_b1)')     from=2n   to=75n
-.meas tran g_r2   max par('v(vdd)-v(rwl_b2)')     from=2n   to=75n
-.meas tran g_r3   max par('v(vdd)-v(rwl_b3)')     from=2n   to=75n
-.meas tran g_r4   max par('v(vdd)-v(rwl_b4)')     from=2n   to=75n
-.meas tran g_r6   max par('v(vdd)-v(rwl_b6)')     from=2n   to=75n
-.meas tran g_r7   max par('v(vdd)-v(rwl_b7)')     from=2n   to=75n
-.meas tran g_r8   max par('v(vdd)-v(rwl_b8)')     from=2n   to=75n
-.meas tran g_r9   max par('v(vdd)-v(rwl_b9)')     from=2n   to=75n
-.meas tran g_r11  max par('v(vdd)-v(rwl_b11)')    from=2n   to=75n
-.meas tran g_r12  max par('v(vdd)-v(rwl_b12)')    from=2n   to=75n
-.meas tran g_r13  max par('v(vdd)-v(rwl_b13)')    from=2n   to=75n
-.meas tran g_r14  max par('v(vdd)-v(rwl_b14)')    from=2n   to=75n
-.meas tran g_r15  max par('v(vdd)-v(rwl_b15)')    from=2n   to=75n
+.meas tran g_r0   max par('v(vdd)-v(rwl_b0)')     from=2n   to=80n
+.meas tran g_r1   max par('v(vdd)-v(rwl_b1)')     from=2n   to=80n
+.meas tran g_r2   max par('v(vdd)-v(rwl_b2)')     from=2n   to=80n
+.meas tran g_r3   max par('v(vdd)-v(rwl_b3)')     from=2n   to=80n
+.meas tran g_r4   max par('v(vdd)-v(rwl_b4)')     from=2n   to=80n
+.meas tran g_r6   max par('v(vdd)-v(rwl_b6)')     from=2n   to=80n
+.meas tran g_r7   max par('v(vdd)-v(rwl_b7)')     from=2n   to=80n
+.meas tran g_r8   max par('v(vdd)-v(rwl_b8)')     from=2n   to=80n
+.meas tran g_r9   max par('v(vdd)-v(rwl_b9)')     from=2n   to=80n
+.meas tran g_r11  max par('v(vdd)-v(rwl_b11)')    from=2n   to=80n
+.meas tran g_r12  max par('v(vdd)-v(rwl_b12)')    from=2n   to=80n
+.meas tran g_r13  max par('v(vdd)-v(rwl_b13)')    from=2n   to=80n
+.meas tran g_r14  max par('v(vdd)-v(rwl_b14)')    from=2n   to=80n
+.meas tran g_r15  max par('v(vdd)-v(rwl_b15)')    from=2n   to=80n
 .meas tran g_r5a  max par('v(vdd)-v(rwl_b5)')     from=2n   to=35n
-.meas tran g_r5b  max par('v(vdd)-v(rwl_b5)')     from=45n  to=75n
+.meas tran g_r5b  max par('v(vdd)-v(rwl_b5)')     from=45n  to=80n
 .meas tran g_r10a max par('v(vdd)-v(rwl_b10)')    from=2n   to=25n
-.meas tran g_r10b max par('v(vdd)-v(rwl_b10)')    from=35n  to=75n
-.meas tran g_w0   max v(wwl0)                     from=2n   to=75n
-.meas tran g_w1   max v(wwl1)                     from=2n   to=75n
-.meas tran g_w2   max v(wwl2)                     from=2n   to=75n
-.meas tran g_w3   max v(wwl3)                     from=2n   to=75n
-.meas tran g_w4   max v(wwl4)                     from=2n   to=75n
-.meas tran g_w6   max v(wwl6)                     from=2n   to=75n
-.meas tran g_w7   max v(wwl7)                     from=2n   to=75n
-.meas tran g_w8   max v(wwl8)                     from=2n   to=75n
-.meas tran g_w9   max v(wwl9)                     from=2n   to=75n
-.meas tran g_w11  max v(wwl11)                    from=2n   to=75n
-.meas tran g_w12  max v(wwl12)                    from=2n   to=75n
-.meas tran g_w13  max v(wwl13)                    from=2n   to=75n
-.meas tran g_w14  max v(wwl14)                    from=2n   to=75n
-.meas tran g_w15  max v(wwl15)                    from=2n   to=75n
+.meas tran g_r10b max par('v(vdd)-v(rwl_b10)')    from=35n  to=80n
+.meas tran g_w1   max v(wwl1)                     from=2n   to=80n
+.meas tran g_w2   max v(wwl2)                     from=2n   to=80n
+.meas tran g_w3   max v(wwl3)                     from=2n   to=80n
+.meas tran g_w4   max v(wwl4)                     from=2n   to=80n
+.meas tran g_w6   max v(wwl6)                     from=2n   to=80n
+.meas tran g_w7   max v(wwl7)                     from=2n   to=80n
+.meas tran g_w8   max v(wwl8)                     from=2n   to=80n
+.meas tran g_w9   max v(wwl9)                     from=2n   to=80n
+.meas tran g_w11  max v(wwl11)                    from=2n   to=80n
+.meas tran g_w12  max v(wwl12)                    from=2n   to=80n
+.meas tran g_w13  max v(wwl13)                    from=2n   to=80n
+.meas tran g_w14  max v(wwl14)                    from=2n   to=80n
+.meas tran g_w15  max v(wwl15)                    from=2n   to=80n
+.meas tran g_w0   max v(wwl0)                     from=2n   to=65n
 .meas tran g_w5a  max v(wwl5)                     from=2n   to=15n
 .meas tran g_w5b  max v(wwl5)                     from=25n  to=55n
-.meas tran g_w5c  max v(wwl5)                     from=65n  to=75n
+.meas tran g_w5c  max v(wwl5)                     from=65n  to=80n
 .meas tran g_w10a max v(wwl10)                    from=2n   to=45n
-.meas tran g_w10b max v(wwl10)                    from=55n  to=75n
+.meas tran g_w10b max v(wwl10)                    from=55n  to=80n
 .meas tran g_rwl0  param='max(max(max(max(max(g_r0, g_r1), g_r2), g_r3), g_r4), g_r6)'
 .meas tran g_rwl1  param='max(max(max(max(max(g_r7, g_r8), g_r9), g_r11), g_r12), g_r13)'
 .meas tran g_rwl2  param='max(max(max(max(max(g_r14, g_r15), g_r5a), g_r5b), g_r10a), g_r10b)'
@@ -378,38 +446,49 @@ quit
 .meas tran g_wwl2  param='max(max(max(max(g_w5a, g_w5b), g_w5c), g_w10a), g_w10b)'
 .meas tran glitch_mv  param='max(max(max(max(max(g_rwl0, g_rwl1), g_rwl2), g_wwl0), g_wwl1), g_wwl2)*1e3'
 
-* write wordlines falling after the clock: row 5, row 10, row 5 again
+* write wordlines falling after the clock: row 5, row 10, row 5 again, row 0
 .meas tran t_cf1   when v(clk)={vdd/2} fall=2
 .meas tran t_cf4   when v(clk)={vdd/2} fall=5
 .meas tran t_cf5   when v(clk)={vdd/2} fall=6
+.meas tran t_cf6   when v(clk)={vdd/2} fall=7
 .meas tran t_d5    when v(wwl5)={vwl/2}   fall=1  from=20n  to=25n
 .meas tran t_d10   when v(wwl10)={vwl/2}  fall=1  from=50n  to=55n
 .meas tran t_d5b   when v(wwl5)={vwl/2}   fall=1  from=60n  to=65n
-.meas tran wwl_fall_ns  param='max(max(t_d5-t_cf1, t_d10-t_cf4), t_d5b-t_cf5)*1e9'
+.meas tran t_d0    when v(wwl0)={vwl/2}   fall=1  from=70n  to=75n
+.meas tran wwl_fall_ns  param='max(max(t_d5-t_cf1, t_d10-t_cf4), max(t_d5b-t_cf5, t_d0-t_cf6))*1e9'
 
-* replica write: wrep window, wwlr rising with the row and falling one window
-* later, so the replica 1 is written for as long as the data 1
+* drv_b reset against the write lines: from the later of a row's two level
+* shifter inputs falling through 0.4 V to its reset pFET turning on
+.meas tran t_la5   when v(xdec.wa1)=0.4    fall=1  from=20n  to=25n
+.meas tran t_lb5   when v(xdec.wb1)=0.4    fall=1  from=20n  to=25n
+.meas tran t_la10  when v(xdec.wa2)=0.4    fall=1  from=50n  to=55n
+.meas tran t_lb10  when v(xdec.wb2)=0.4    fall=1  from=50n  to=55n
+.meas tran t_la0   when v(xdec.wa0)=0.4    fall=1  from=70n  to=75n
+.meas tran t_lb0   when v(xdec.wb0)=0.4    fall=1  from=70n  to=75n
+.meas tran t_rs5   when v(xdec.xrw5.rst_b)={vwl-1}   fall=1  from=20n  to=25n
+.meas tran t_rs10  when v(xdec.xrw10.rst_b)={vwl-1}  fall=1  from=50n  to=55n
+.meas tran t_rs0   when v(xdec.xrw0.rst_b)={vwl-1}   fall=1  from=70n  to=75n
+.meas tran reset_gap_ns  param='min(min(t_rs5-max(t_la5, t_lb5), t_rs10-max(t_la10, t_lb10)), t_rs0-max(t_la0, t_lb0))*1e9'
+
+* replica write, in the first write after reset and the write of row 0:
+* wrep window, wwlr rising with the row and falling one window later, so the
+* replica 1 is written for as long as the data 1
 .meas tran t_u5    when v(wwl5)={vwl/2}   rise=1  from=15n  to=20n
-.meas tran t_u10   when v(wwl10)={vwl/2}  rise=1  from=45n  to=50n
-.meas tran t_u5b   when v(wwl5)={vwl/2}   rise=1  from=55n  to=60n
+.meas tran t_u0    when v(wwl0)={vwl/2}   rise=1  from=65n  to=70n
 .meas tran t_ur1   when v(wwlr)={vwl/2}   rise=1  from=15n  to=20n
-.meas tran t_ur4   when v(wwlr)={vwl/2}   rise=1  from=45n  to=50n
-.meas tran t_ur5   when v(wwlr)={vwl/2}   rise=1  from=55n  to=60n
+.meas tran t_ur6   when v(wwlr)={vwl/2}   rise=1  from=65n  to=70n
 .meas tran t_dr1   when v(wwlr)={vwl/2}   fall=1  from=20n  to=25n
-.meas tran t_dr4   when v(wwlr)={vwl/2}   fall=1  from=50n  to=55n
-.meas tran t_dr5   when v(wwlr)={vwl/2}   fall=1  from=60n  to=65n
+.meas tran t_dr6   when v(wwlr)={vwl/2}   fall=1  from=70n  to=75n
 .meas tran t_we1   when v(wrep)={vdd/2}   rise=1  from=15n  to=20n
-.meas tran t_we4   when v(wrep)={vdd/2}   rise=1  from=45n  to=50n
-.meas tran t_we5   when v(wrep)={vdd/2}   rise=1  from=55n  to=60n
-.meas tran window_ns  param='max(max(t_we1-t_ur1, t_we4-t_ur4), t_we5-t_ur5)*1e9'
+.meas tran t_we6   when v(wrep)={vdd/2}   rise=1  from=65n  to=70n
+.meas tran window_ns  param='max(t_we1-t_ur1, t_we6-t_ur6)*1e9'
 .meas tran s1  param='(t_dr1-t_we1)-(t_d5-t_u5)'
-.meas tran s4  param='(t_dr4-t_we4)-(t_d10-t_u10)'
-.meas tran s5  param='(t_dr5-t_we5)-(t_d5b-t_u5b)'
-.meas tran replica_skew_ns  param='max(max(abs(s1), abs(s4)), abs(s5))*1e9'
-.meas tran wwlr_low_ns  param='max(max(t_dr1-t_cf1, t_dr4-t_cf4), t_dr5-t_cf5)*1e9'
+.meas tran s6  param='(t_dr6-t_we6)-(t_d0-t_u0)'
+.meas tran replica_skew_ns  param='max(abs(s1), abs(s6))*1e9'
+.meas tran wwlr_low_ns  param='max(t_dr1-t_cf1, t_dr6-t_cf6)*1e9'
 
-* wwlr stays low through both reads
-.meas tran g_wr  max v(wwlr)  from=25n  to=45n
-.meas tran read_wwlr_mv  param='g_wr*1e3'
+* wwlr stays low through both reads and the writes of rows 10 and 5
+.meas tran g_wr  max v(wwlr)  from=25n  to=65n
+.meas tran wwlr_held_mv  param='g_wr*1e3'
 
 .end
