@@ -10,8 +10,8 @@
 * nFET. The enables ren and wen arrive last and sit next to the outputs.
 * The read output y_b is itself the line pan that the rows' select pFETs
 * take. The write output is buffered onto wa, which only the level shifters
-* take. m1 is held at 0 V while ready is low, so two literals falling
-* together cannot leave it at -0.45 V under an output at vdd.
+* take. m1 and m2 are held at 0 V while ready is low, so two literals
+* falling together cannot leave them at -0.45 V under an output at vdd.
 .subckt kls_decoder_apredecoder a b ren wen ready_b y_b yw vdd vss
 
 * read NAND, pan line of four row selects and 60 um of wire
@@ -30,6 +30,7 @@ xn6   yw_b    wen     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn9   m1      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn11  m2      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * wa driver, four level-shifter inputs and 60 um of wire
 xp5   yw      yw_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=16    l=0.15  nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
@@ -42,7 +43,7 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 
 * The read output y_b is the line pbn, which holds unselected rows low, and
 * its buffer drives pb, the source of the rows' select pFETs.
-.subckt kls_decoder_bpredecoder a b ren wen ready_b y_b y yw vdd vss
+.subckt kls_decoder_bpredecoder a b ren wen ready_b y_b y yw_b yw vdd vss
 
 * read NAND
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -60,6 +61,7 @@ xn6   yw_b    wen     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 xn2   m1      a       m2    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xn3   m2      b       vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn9   m1      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn11  m2      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * pb driver, the select pFET of the selected row and 60 um of wire
 xp10  y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -82,6 +84,7 @@ xn1   y_b     ren     m1    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15   
 xn2   m1      vdd     m2    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xn3   m2      vdd     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn9   m1      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn11  m2      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * pr driver
 xp10  y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -138,7 +141,7 @@ xn12  rsc     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15   
 * 24 um takes 16 write-device gates and 60 um of wire past vdd + 1 V (87 %
 * of vwl at ss).
 xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=24    l=0.5   nf=8  ad=6      as=7.5    pd=28     ps=35
-xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=6     l=0.5         ad=3      as=3      pd=13     ps=13
+xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.5   l=0.5         ad=0.75   as=0.75   pd=4      ps=4
 .ends kls_decoder_write
 
 * -----------------------------------------------------------------------------
@@ -167,7 +170,7 @@ xn12  rsc     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15   
 
 * WWL driver
 xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=12    l=0.5   nf=4  ad=3      as=4.5    pd=14     ps=21
-xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=0.5         ad=1.5    as=1.5    pd=7      ps=7
+xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.75  l=0.5         ad=0.375  as=0.375  pd=2.5    ps=2.5
 .ends kls_decoder_wrow
 
 * -----------------------------------------------------------------------------
@@ -185,33 +188,35 @@ xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=3     l=0.5    
 * Each flop output of kls_ctrl drives one small inverter only. Its output is
 * the complement literal and drives a second inverter for the true literal.
 * The stacks' inner nodes kick a literal that is high when they charge, so
-* both literals are driven by 3 um pull-ups rather than by the flops.
+* both literals are driven by 3 um pull-ups rather than by the flops. The
+* 0.5 um pull-downs slow each falling literal, which would otherwise kick the
+* stack nodes below 0 V faster than their keepers can hold them.
 xpb0  a0_b    addr_q0 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb0  a0_b    addr_q0 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnb0  a0_b    addr_q0 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpu0  a0      a0_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu0  a0      a0_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnu0  a0      a0_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpb1  a1_b    addr_q1 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb1  a1_b    addr_q1 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnb1  a1_b    addr_q1 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpu1  a1      a1_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu1  a1      a1_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnu1  a1      a1_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpb2  a2_b    addr_q2 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb2  a2_b    addr_q2 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnb2  a2_b    addr_q2 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpu2  a2      a2_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu2  a2      a2_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnu2  a2      a2_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpb3  a3_b    addr_q3 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb3  a3_b    addr_q3 vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnb3  a3_b    addr_q3 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpu3  a3      a3_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu3  a3      a3_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnu3  a3      a3_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * predecoders
 xpd0  a0_b     a1_b     ren  wen  ready_b  pan0  wa0  vdd  vss  kls_decoder_apredecoder
 xpd1  a0       a1_b     ren  wen  ready_b  pan1  wa1  vdd  vss  kls_decoder_apredecoder
 xpd2  a0_b     a1       ren  wen  ready_b  pan2  wa2  vdd  vss  kls_decoder_apredecoder
 xpd3  a0       a1       ren  wen  ready_b  pan3  wa3  vdd  vss  kls_decoder_apredecoder
-xpd4  a2_b     a3_b     ren  wen  ready_b  pbn0  pb0  wb0  vdd  vss  kls_decoder_bpredecoder
-xpd5  a2       a3_b     ren  wen  ready_b  pbn1  pb1  wb1  vdd  vss  kls_decoder_bpredecoder
-xpd6  a2_b     a3       ren  wen  ready_b  pbn2  pb2  wb2  vdd  vss  kls_decoder_bpredecoder
-xpd7  a2       a3       ren  wen  ready_b  pbn3  pb3  wb3  vdd  vss  kls_decoder_bpredecoder
+xpd4  a2_b     a3_b     ren  wen  ready_b  pbn0  pb0  wb0_b  wb0  vdd  vss  kls_decoder_bpredecoder
+xpd5  a2       a3_b     ren  wen  ready_b  pbn1  pb1  wb1_b  wb1  vdd  vss  kls_decoder_bpredecoder
+xpd6  a2_b     a3       ren  wen  ready_b  pbn2  pb2  wb2_b  wb2  vdd  vss  kls_decoder_bpredecoder
+xpd7  a2       a3       ren  wen  ready_b  pbn3  pb3  wb3_b  wb3  vdd  vss  kls_decoder_bpredecoder
 
 * predecoder lines, estimated wire load of 60 um each
 cwire_pan0  pan0  vss  10f
@@ -240,9 +245,9 @@ cwire_wb3   wb3   vss  10f
 * -----------------------------------------------------------------------------
 
 * ready rises one gate after the command and address flops of kls_ctrl
-* switch, on the same clock tree, and falls after clk falls. The enables
-* follow it by two gates, so they rise after the complement literals with
-* about two gates to spare, and they fall at once with clk. clk sits at the
+* switch, on the same clock tree, and falls after clk falls. wen follows it
+* by two gates and ren by four, so both rise after the last literal has
+* settled, and both fall at once with clk. clk sits at the
 * top of each stack, so when it falls the inner nodes stay at 0 V under rd,
 * wr and ready instead of charging under their gates, and ready at the
 * bottom, so its fall kicks both inner nodes together.
@@ -251,12 +256,28 @@ cwire_wb3   wb3   vss  10f
 xpk1  ready_b ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnk1  ready_b ready   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
+* rd and wr, buffered
+* The flop outputs of kls_ctrl would be kicked above vdd by the stack nodes
+* below them, so they drive one small inverter each, like the addresses.
+* The capacitors keep the fast edge of the first inverter from carrying the
+* lightly loaded second one 0.1 V past vdd at ss.
+xpx1  rd_b    rd      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnx1  rd_b    rd      vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpx6  rd_i    rd_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnx6  rd_i    rd_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpx7  wr_b    wr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnx7  wr_b    wr      vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpx8  wr_i    wr_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnx8  wr_i    wr_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcx2  rd_i    vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+xcx3  wr_i    vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+
 * wen: clk and ready and wr, to the write NANDs
 xpe1  wen_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpe2  wen_b   ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpe3  wen_b   wr      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpe3  wen_b   wr_i    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xne1  wen_b   clk     em1   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xne2  em1     wr      em2   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xne2  em1     wr_i    em2   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xne3  em2     ready   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpe4  wen     wen_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
 xne4  wen     wen_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -270,22 +291,25 @@ xnk2  em1     clk_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15   
 xnk3  rm1     clk_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ren: clk and ready and rd and not rel, to the read NANDs
-* rel is low whenever ren rises, so its pFET sits at the rail end of the
-* stack. Two inverters keep the 15 um of the NOR off the rel line.
+* rq_b is buffered before rel joins it. A NOR of rq_b and rel with 12 um
+* pFETs here kicked rq_b 0.1 V below 0 V, or its inner node 0.2 V above vdd,
+* whichever pFET sat at the output end.
 xpv1  rel_b   rel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnv1  rel_b   rel     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpv2  rel_i   rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xnv2  rel_i   rel_b   vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpr1  rq_b    clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpr2  rq_b    ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpr3  rq_b    rd      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpr1  rq_b    clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpr2  rq_b    ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpr3  rq_b    rd_i    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnr1  rq_b    clk     rm1   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnr2  rm1     rd      rm2   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnr2  rm1     rd_i    rm2   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnr3  rm2     ready   vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xpr4  rn1     rel_i   vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
-xpr5  ren     rq_b    rn1   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
-xnr4  ren     rq_b    vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnr5  ren     rel_i   vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xpr4  rq      rq_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnr4  rq      rq_b    vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpr5  ren_b   rq      vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpr6  ren_b   rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnr5  ren_b   rq      rn1   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnr6  rn1     rel_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpr7  ren     ren_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xnr7  ren     ren_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 cwire_ren  ren  vss  10f
 
 * -----------------------------------------------------------------------------
@@ -298,18 +322,20 @@ cwire_ren  ren  vss  10f
 * holds it low until two gates after wen has fallen, by which time the write
 * lines are down, so the drv_b reset does not fight a level shifter that is
 * still on.
-xpx1  rd_b    rd      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnx1  rd_b    rd      vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpx4  wd1     wen_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnx4  wd1     wen_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpx5  wd2     wd1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpx4  wd1     wen_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xnx4  wd1     wen_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
+xpx5  wd2     wd1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xnx5  wd2     wd1     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpx2  busy    rd_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpx3  busy    wd2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnx2  busy    rd_b    xm1   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnx3  xm1     wd2     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xps1  rst_a   clk     rs1   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xps2  rs1     busy    vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+* busy and rst_d drive little more than one gate each, so the edges of
+* their inputs carried them about 0.1 V past vdd at ss and ff before these
+* capacitors were added.
+xcx1  busy    vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+xps1  rst_a   clk     rs1   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xps2  rs1     busy    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 * rs1 is left at vdd when clk and then busy rise, and their channel charge
 * lifted it 0.15 V above vdd before this capacitor was added.
 xcs1  rs1     vss     sky130_fd_pr__cap_mim_m3_1  w=2.3  l=2.3
@@ -344,16 +370,14 @@ xct1  tm1     vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
 xct2  tm2     vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
 
 * stw: wen and stale
-xpw1  stw_b   wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpw3  stw_b   stale   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpw1  stw_b   wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpw3  stw_b   stale   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnw1  stw_b   wen     tw1   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnw2  tw1     stale   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpw4  stw     stw_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnw4  stw     stw_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* sel: wb0 or stw, to the replica windows
-xpw5  wb0_b   wb0     vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnw5  wb0_b   wb0     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+* sel: wb0 or stw, to the replica windows, from the wb0 NAND output
 xpw6  sel     wb0_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpw7  sel     stw_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnw6  sel     wb0_b   sm1   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -399,6 +423,7 @@ xpl6  rst_d   rd2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15   
 xnl6  rst_d   rd2     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * rstr, high from rst_d falling until rst falls
+xcl6  rst_d   vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
 xpm3  rr1     rst_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpm4  rstr    rst_d   rr1   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnm3  rstr    rst_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
