@@ -330,10 +330,11 @@ xpx2  busy    rd_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15   
 xpx3  busy    wd2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnx2  busy    rd_b    xm1   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnx3  xm1     wd2     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-* busy and rst_d drive little more than one gate each, so the edges of
-* their inputs carried them about 0.1 V past vdd at ss and ff before these
-* capacitors were added.
+* busy, rst_a and rst_d drive little more than one gate each, so the edges
+* of their inputs carried them about 0.1 V past vdd before these capacitors
+* were added.
 xcx1  busy    vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+xcx4  rst_a   vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
 xps1  rst_a   clk     rs1   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xps2  rs1     busy    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 * rs1 is left at vdd when clk and then busy rise, and their channel charge
