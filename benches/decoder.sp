@@ -222,8 +222,8 @@ cwire_wbo  wbl_o  0  40f
 * Release
 * -----------------------------------------------------------------------------
 
-* Stands in for kls_saegen: rel rises about 2 ns after rwlr_b falls (1.4 ns
-* at ff, 2.8 ns at ss) and is cleared while clk is low.
+* Stands in for kls_saegen: rel rises about 1.2 ns after rwlr_b falls (0.9 ns
+* at ff, 1.9 ns at ss) and is cleared while clk is low.
 xrl0   rwlr_b   0  0  vdd  vdd  fire_d0   sky130_fd_sc_hd__inv_2
 xrl1   fire_d0  0  0  vdd  vdd  fire_d1   sky130_fd_sc_hd__dlymetal6s6s_1
 xrl2   fire_d1  0  0  vdd  vdd  fire_d2   sky130_fd_sc_hd__dlymetal6s6s_1

@@ -7,66 +7,71 @@ kls_decoder: row decoder and wordline drivers
 
 kls_decoder turns the registered address into one read wordline (rwl_b, active
 low, vdd domain) in read cycles and one write wordline (wwl, 0 to vwl) in write
-cycles. It also drives the replica read wordline rwlr_b and the replica write
-wordline wwlr. It is the only block in which clk, rd, wr and rel are combined
-into wordline timing.
+cycles. It also drives the replica read wordline rwlr_b, the replica write
+wordline wwlr and the replica empty window wrep. It is the only block in which
+clk, rd, wr, ready and rel are combined into wordline timing.
 
-The address flops drive the decoder directly. Each flop output is a true
-literal and feeds one small inverter that makes its complement, so no literal
-is more than one gate from its flop. Eight predecoder gates (two 2-to-4
-predecoders) combine two literals with the wordline enable wle in a
-three-input NAND and drive a predecoder line across the sixteen rows. wle is
-clk delayed by a ten-stage inverter chain and gated with clk, so it rises
-after the last literal has settled at every corner (section 3) and falls as
-soon as clk falls. Every predecoder line is therefore low while the address changes,
-and rises only for the addressed pair, which makes every row select glitch-free
-by construction.
+The row enables wait for the address that the decoder actually receives.
+kls_ctrl raises ready one gate after its command and address flops switch, on
+the same clock tree and with the same flop type, so ready is a replica of the
+address path. The read enable ren is clk, ready, rd and not rel, and the write
+enable wen is clk, ready and wr. wen follows ready by two gates and ren by
+four, so each rises after the last address literal has settled at every
+corner (section 3), and both fall at once when clk falls. In idle and reset
+cycles ready stays low and no enable moves.
 
-A small nFET holds the node under the wle device of each predecoder gate at
-0 V while wle is low. Without it, two literals falling together leave their
-channel charge on that node and pull it below ground while y_b stays at vdd
-(design failures, item 21). The inner nodes of the read row gates carry a
-15 fF capacitor each for the same reason.
+Each flop output of kls_ctrl drives one small inverter, whose output is the
+complement literal and drives a second inverter for the true literal. rd and
+wr are buffered in the same way. The flops therefore carry a single gate, and
+the inner nodes of the predecoder stacks, which kick a high input upwards when
+they charge, act on inverters with 3 um pull-ups instead of on the flops.
 
-Each row contains a read row gate (a three-input NAND of its two predecoder
-lines and ren), a predriver and the RWL driver. ren is rd and not rel, and it
-also waits until wwlr has fallen, so that the replica cells have taken their
-wordline step before any read starts. rel rising, or clk falling, ends the
-read.
+Eight predecoder gates (two 2-to-4 predecoders) each hold a read NAND and a
+write NAND on one shared literal stack. The read NAND takes ren and the write
+NAND wen, each at the top of the stack next to its output. The read outputs
+are the read lines: pan in the a group, and pbn with its buffered copy pb in
+the b group. The write outputs are buffered onto the write lines wa and wb,
+which only the level shifters take. Read lines therefore move only in reads
+and write lines only in writes. Two small nFETs, gated by the complement of
+ready, hold the two inner nodes of each stack at 0 V between cycles, so two
+literals falling together cannot leave them below ground under an output at
+vdd.
 
-The write path of a row is a level shifter driven by the row's pa line and
-by a write line pw. Each pb predecoder has a second NAND on the same literal
-stack, gated by the write enable wlew in place of wle, and its own line
-driver, so its pw line follows the pb line in write cycles and stays at 0 V
-in read and idle cycles. wlew is wle and wr, built as a NOR of wle_b and
-wr_b. wr_b settles one small gate after the wr flop, like the address
-complements, so the write request has its level before wle_b falls, as an
-address literal has before wle rises (design failures, item 35). Two thin
-devices gated by pa and pw
-sit under a thick cascode whose gate is tied to vdd, so the vwl side cannot
-pull the thin devices above vdd. The cascode pulls down drv_b, the gate of
-the WWL driver, against a small keeper only. After a write, drv_b is reset by
-a pfet that is switched on only while the row's own wwl is high and the row
-reset rst (high while clk is low, except in read cycles) is asserted, so the
-reset never fights a row that is being selected and the shared rst line
-stays light.
+The read select of a row passes pb to its rsel node through a pFET that pan
+opens, and holds rsel low through nFETs gated by pan and pbn. No node of the
+select is left floating, so the overshoot that the stacked read row gates of
+the earlier design showed at every corner cannot arise there. rsel drives the
+RWL driver. rel rising, or clk falling, ends the read through ren.
 
-The two replica rows are copies of a row. The read replica is addressed by a
-copy of a predecoder gate on a line (pr) loaded like a predecoder line, and
-follows wle and ren, so rwlr_b falls with the selected rwl_b. The write
-replica row, at half the widths of a row for its eight cells, hangs on the
-same line and on its write line sel, which follows wlew, so wwlr rises with
-the selected wwl of every write cycle and never moves in a read.
+The write path of a row is a level shifter whose thin pair takes wa and wb
+under a thick cascode held at vdd, so the vwl side cannot pull the thin
+devices above vdd. The cascode pulls down drv_b, the gate of the WWL driver,
+against a small keeper only. After a write, drv_b is reset by a pFET that is
+switched on only while the row's own wwl is high and the row reset rst is
+high. rst is high while clk is low, except in read cycles, and it rises only
+two gates after wen has fallen, by which time the write lines are down. The
+reset therefore breaks the level shifter before it makes the drv_b pull-up
+(section 3). The pull-down of the WWL driver is 1.5 um, so wwl falls in about
+1 ns.
 
-The replica cells are emptied and then written with a 1 in every write
-cycle, so the replica 1 is always written from 0 like the weakest data 1.
-Two equal windows set the timing. wrep is low for one window after the
-replica row is selected, which empties the cells, and the replica row is
-reset one window after the data rows, so the replica 1 is written for as long
-as the data 1. Each window is one node with a MIM capacitor, discharged by a
-0.42/1 um nFET and read by a small inverter, so the two windows track over
-the corners. The end window's capacitor is 4.4 um square against 5 um,
-because the replica reset also passes rstr.
+The read replica is a row select on its own line pair, prn and pr, driven by a
+copy of the b-group read NAND, so rwlr_b falls with the selected rwl_b. The
+write replica row, at half the widths of a row for its eight cells, has two
+single thin devices of half the pair's width in parallel under its cascode.
+One takes wb0, so the replica cells are rewritten in every write to rows 0 to
+3, through a copy of that row's write path. The other takes stw, which rises
+in the first write after a reset. A latch stale is set while rst_n is low and
+cleared one window after the replica row has been selected. The replica 1
+therefore ages at most as long as the data 1s of a line that is written word
+by word, and the replica is written in the first write after power-up before
+any read needs it.
+
+In a replica rewrite the cells are emptied and then written with a 1, so the
+replica 1 is always written from 0 like the weakest data 1. wrep is low for
+one window after sel (wb0 or stw) rises, which empties the cells, and the
+replica row is reset one window after the data rows through rstr. Each window
+is one node with a MIM capacitor, discharged by a 0.42/1 um nFET and read by a
+small inverter, so the two windows track over the corners.
 
 2. Ports
 ========
@@ -77,7 +82,9 @@ The ports are listed in the following table in subcircuit order.
 Port                     Direction Domain Function
 ======================== ========= ====== ===========================================
 clk                      input     vdd    Clock; the cycle starts on the rising edge
+rst_n                    input     vdd    Reset, active low; sets the replica rewrite request
 rd, wr                   input     vdd    Registered read and write requests
+ready                    input     vdd    Address and command valid, from kls_ctrl
 rel                      input     vdd    Read release from kls_saegen
 addr_q0 to addr_q3       input     vdd    Registered address, addr_q0 least significant
 rwl_b0 to rwl_b15        output    vdd    Read wordlines, low for the selected row
@@ -91,28 +98,45 @@ vdd, vwl, vss            supply           Core rail, write-wordline rail, ground
 3. Timing
 =========
 
-In a read cycle the selected rwl_b and rwlr_b fall together once wle has risen
-and wwlr has fallen, and rise again when rel rises or clk falls. In a write
-cycle the selected wwl rises once wle has risen and falls after clk falls,
-when the row reset rst has reached the row. wwlr rises with the selected wwl
-of a write cycle and falls one window after it. In idle cycles no wordline
-moves. The pw lines and sel rise only with wlew. In the first read after a
-write, where wr falls, wlew stays below 0.07 V at ff in the column bench
-(5 ps step, commit 75ab520).
+In a read cycle the selected rwl_b and rwlr_b fall together once ren has
+risen, and rise again when rel rises or clk falls. In a write cycle the
+selected wwl rises once wen has risen and falls after clk falls, when the row
+reset rst has reached the row. wwlr rises with the selected wwl of a write
+that rewrites the replica and falls one window after it. In idle cycles no
+wordline moves.
 
-The following table gives the internal timing, taken from the decoder
-testbench with extra probes on the schematic at each corner, before the
-changes of design failures, items 21, 22 and 29. The fall of wwl after clk is
-given in section 5. The wle margin is
-measured between 50 % points, and the predecoder gate adds about 100 ps before
-a late literal could raise a wrong line.
+The enables are timed from ready, which kls_ctrl raises on the same clock
+tree as its address flops. The following table gives the margins from the
+decoder testbench with the routed kls_ctrl (section 5), all taken between
+crossings of vdd/2 in the four cycles that move every address bit and given
+as the least over them. The complement margin runs from the last complement
+literal to the cycle's enable (ren or wen), the literal margin from the last
+literal of either polarity, since the true literals are one inverter later,
+and ready after the address from the last true literal to ready itself. A
+late literal could raise a wrong line only about 100 ps after the enable,
+through the predecoder gate.
 
-=========================================== ============ ============
-Quantity                                    Least        Most
-=========================================== ============ ============
-wle after the last address literal          29 ps (sf)   82 ps (fs)
-wwlr below vdd/2 before rwlr_b falls        0.22 ns (ff) 0.45 ns (ss)
-=========================================== ============ ============
+================================ ====== ====== ====== ====== ======
+Margin (ns)                      tt     ss     ff     sf     fs
+================================ ====== ====== ====== ====== ======
+Complement literal to enable     0.231  0.412  0.146  0.343  0.245
+Any literal to enable            0.157  0.293  0.097  0.251  0.155
+Last true literal to ready       0.020  0.057  0.006  0.081  -0.030
+================================ ====== ====== ====== ====== ======
+
+The last row shows that ready and the literals cross within 80 ps of each
+other at every corner, as the replica of the address path intends. The
+margins come from the enable's own gates after ready, and they are largest
+at ss, where each gate is slowest. ready_lead_ns, the spread between the
+outputs of the routed block as its flow bench reports it, was not available
+to this design and is not included.
+
+At the end of a write the write lines fall before the reset pFET of the
+selected row turns on. The gap from the later of the row's level-shifter
+inputs falling through 0.4 V to its reset pFET gate falling through vwl - 1 V
+is 0.216 ns at tt, 0.443 ns at ss, 0.107 ns at ff, 0.259 ns at sf and
+0.341 ns at fs (reset_gap_ns, same runs). rwlr_b falls 6 to 11 ps after the
+selected rwl_b at every corner (replica_read_skew_ns).
 
 4. Key sizes
 ============
@@ -124,23 +148,21 @@ pfet_g5v0d10v5 with their n-wells at vwl.
 ============================ ================== =============================================
 Device                       W / L              Reason
 ============================ ================== =============================================
-Address complement inverter  n 1.5, p 1 / 0.15  Light flop load, falls early on a slow rising flop edge
-Predecoder NAND, wle input   4 / 0.15           Last input to arrive, nearest the output
-Write NAND, wlew input       4 / 0.15           Shares the literal stack of its pb gate
-Write stack, lower literal   3 / 0.15           Both NANDs discharge through it in a write
-Predecoder line driver       p 12, n 3 / 0.15   Four rows and 60 um of wire
-Inner-node keeper            1 / 0.15           Holds the node under wle at 0 V while wle is low
-Delay chain                  10 x (0.84, 0.42)  Puts wle after the last literal; last stage 1.8, 0.9
-wle_b gate                   n 4.5, p 2 / 0.15  Drives wle, nine keepers and the wlew gate; clk pull-up 3
-wlew gate (NOR)              p 16, 20 / 0.15    Rises with wle; 2.3 um MIM on the inner node
+Literal inverters            p 3, n 0.5 / 0.15  Hold a high literal against the stack kicks; slow fall
+Predecoder NAND, enable      4 / 0.15           Last input to arrive, nearest the output
+Literal stack                a 3, b 4 / 0.15    Shared by the read and write NANDs
+Inner-node keepers           1 / 0.15           Hold both stack nodes at 0 V while ready is low
+pan pull-up (ren)            6 / 0.15           Returns the pan line within the release
+Row select pass pFET         6 / 0.15           Charges the RWL driver gate from pb
 RWL driver pull-down         32 / 0.15          16 read devices held within 30 mV of vss at ff
-WWL cascode (thick)          28 / 0.5           Pulls the 90 fF driver gate down in about 180 ps at ss
+WWL cascode (thick)          28 / 0.5           Pulls the driver gate down in about 100 ps at ss
 WWL thin pair                10 / 0.15          Low resistance under the cascode
-pw line driver               p 16, n 2 / 0.15   Four pairs and 60 um of wire
+wa and wb line drivers       p 16, n 4 / 0.15   Four pairs and 60 um of wire; fast fall for the reset
 WWL keeper (thick)           0.42 / 1           Holds drv_b of unselected rows, weak against the pair
-WWL reset pfet (thick)       4 / 0.5            Resets drv_b while rst and wwl are high
-WWL driver pull-up (thick)   24 / 0.5           16 write gates and 60 um of wire past vdd + 1 V in 150 ps
-Replica windows              0.42 / 1           50 and 39 fF MIMs, about 1.2 ns at tt
+WWL reset pFET (thick)       4 / 0.5            Resets drv_b while rst and wwl are high
+WWL driver pull-up (thick)   24 / 0.5           16 write gates and 60 um of wire past vdd + 1 V
+WWL driver pull-down (thick) 1.5 / 0.5          Slower wwl fall, less crowbar in the reset
+Replica windows              0.42 / 1           50 and 39 fF MIMs, about 1.4 ns at tt
 ============================ ================== =============================================
 
 5. Results
@@ -149,47 +171,115 @@ Replica windows              0.42 / 1           50 and 39 fF MIMs, about 1.2 ns 
 The following table gives the decoder testbench figures at each corner. Every
 figure comes from the schematic netlist with estimated wire loads, in the
 run of ``signoff sim signoff/kaplinestore.toml decoder --corner
-tt,ss,ff,sf,fs -j 1`` on commit 75ab520. wrep, which the decoder drives, is
-loaded with the input inverter of kls_replica and 15 fF of wire. The testbench drives addr_q, rd
-and wr from sky130_fd_sc_hd__dfrtp_1 flops with 5 fF of wire each, loads
-every row with 16 cells whose read devices sink about 65 uA each (gate at
-1.2 V, drain at vdd), and loads the replica rows with 20 cells.
+tt,ss,ff,sf,fs -j 2`` on commit 8001dbe. The testbench drives kls_ctrl as
+routed (cells/kls_ctrl.sp, with its clock tree) from kit inverters, loads
+rd, wr, ready and each addr_q with 5 fF of wire, loads every row with 16
+cells whose read devices sink about 65 uA each (gate at 1.2 V, drain at vdd)
+and the replica rows with 20 cells, and loads wrep with the input inverter of
+kls_replica and 15 fF of wire. A chain of six kit delay cells and a flop
+stands in for kls_saegen and raises rel 0.9 ns (ff) to 1.9 ns (ss) after
+rwlr_b falls.
+The cycles are an idle cycle, writes to rows 5, 10, 5 and 0 and reads of rows
+10 and 5, and the write of row 5 after the reset and the write of row 0
+rewrite the replica.
 
 =============== ====== ====== ====== ====== ====== ==========================================
 Figure          tt     ss     ff     sf     fs     Definition
 =============== ====== ====== ====== ====== ====== ==========================================
-wwl_delay_ns    0.81   1.17   0.65   0.98   0.98   clk rising to wwl past vdd + 1 V
-rwl_delay_ns    0.75   1.13   0.58   0.90   0.93   clk rising to rwl_b below vdd/2
-rwl_rise_mv     24.9   24.4   28.9   30.3   22.9   selected rwl_b above 0 V while sinking
-release_ns      0.37   0.54   0.30   0.45   0.44   rel rising to rwl_b above vdd/2
-glitch_mv       2.2    1.6    3.4    2.5    1.8    largest excursion of an unselected wordline
-wwl_fall_ns     0.95   1.22   0.85   1.15   1.10   clk falling to wwl below vwl/2
-replica_skew_ns 0.10   0.21   0.06   0.16   0.09   replica 1 write time against a data 1
-thin_max_v      1.93   1.83   2.13   1.81   1.78   largest voltage across a thin device
+wwl_delay_ns    1.15   1.79   0.89   1.44   1.38   clk rising to wwl past vdd + 1 V
+rwl_delay_ns    1.17   1.85   0.88   1.45   1.42   clk rising to rwl_b below vdd/2
+rwl_rise_mv     26.3   25.6   30.8   33.2   23.8   selected rwl_b above 0 V while sinking
+release_ns      0.52   0.75   0.41   0.61   0.62   rel rising to rwl_b above vdd/2
+glitch_mv       3.4    2.9    7.1    4.7    2.7    largest excursion of an unselected wordline
+wwl_fall_ns     1.57   2.15   1.33   1.88   1.83   clk falling to wwl below vwl/2
+replica_skew_ns 0.03   0.14   0.02   0.09   0.03   replica 1 write time against a data 1
+thin_max_v      1.894  1.715  2.076  1.705  1.710  largest voltage across a thin device
 =============== ====== ====== ====== ====== ====== ==========================================
 
-The table was run with a 20 ps step limit at the default trtol. The
-testbench now runs at trtol 1 with a 100 ps limit. At tt and ff this brings
-the four row figures (wwl_delay_ns, rwl_rise_mv, glitch_mv and thin_max_v)
-closer to a run at trtol 1 and 10 ps, and moves no figure by more than
-10 ps, 0.36 mV or, for thin_max_v, 4.4 mV (design failures, item 39).
+The write wordline must pass vdd + 1 V within 1.2 ns of clk. It does so at
+tt and ff only. At ss, sf and fs it misses, because the routed kls_ctrl puts
+addr_q0 0.79 ns after clk at ss and the enable must wait for it, and the row
+stays in signoff/pending with the attempts of design failures, item 56. At
+ss wwlr is still at 0.33 V when the next cycle starts, since the replica row
+is reset one window after the data rows and its 0.75 um pull-down is slow,
+and it is below 1 mV before rwlr_b falls 1.9 ns later.
 
-The replica 1 is written 0.06 to 0.21 ns shorter than a data 1. This holds
-the replica storage node within 27 mV of a data 1 at every corner in the
-column bench (design failures, items 22 and 29).
+The replica 1 is written 0.02 to 0.14 ns shorter than a data 1.
 
-The write wordline must pass vdd + 1 V within 1.2 ns of clk. At ss it does so
-with 27 ps to spare, and the figure rises by about 50 ps for every further
-5 fF on each flop output, so the control block must sit beside the decoder.
+The column testbench drives the decoder from kit inverters, with rd, wr and
+addr_q0 changing 0.3 ns after each edge and ready rising 0.15 ns after them
+and falling 0.45 ns after clk falls, as kls_ctrl's ready does. It writes rows
+0 and 1, both of which rewrite the replica, and reads them back through the
+extracted core and 16 sense amplifiers. The following table gives its
+figures that the decoder sets, from ``signoff sim signoff/kaplinestore.toml
+column --corner tt,ss,ff,sf,fs --samples 0 -j 2`` on commit 8001dbe
+(extracted core, nominal).
+
+================= ====== ====== ====== ====== ====== ===========================================
+Figure            tt     ss     ff     sf     fs     Definition
+================= ====== ====== ====== ====== ====== ===========================================
+replica_offset_mv 4.70   17.13  4.07   19.33  2.21   replica storage node against a data 1
+margin_one_mv     579.3  560.7  574.3  528.8  489.4  stored-1 read-bitline difference at sae
+margin_zero_mv    300.4  239.1  321.0  236.7  263.3  stored-0 read-bitline difference at sae
+sn_low_v          -0.531 -0.450 -0.525 -0.467 -0.554 lowest stored 0 after a write
+================= ====== ====== ====== ====== ====== ===========================================
+
+A stored 0 falls below -0.3 V at every corner. It follows the falling wwl at
+about 0.13 V per volt whatever the fall rate, so the 1.5 um pull-down of the
+WWL driver, which slows the fall to about 1 ns, raised it only from -0.59 to
+-0.52 V at ff, and a slower fall left wwlr high into the next read at ss
+(design failures, item 57).
 
 6. Power
 ========
 
-The decoder takes 0.55 mW of the macro's power at tt, 0.33 mW from vdd and
-0.21 mW from vwl, in the breakdown run made before the write enable wlew
-replaced wen. The block-by-block breakdown and the decoder's own split are
-given in the power section of this datasheet. With wlew the power bench at
-tt rose from 1.177 to 1.180 mW (design failures, item 35).
+The power bench gives 1.096 mW at tt (vdd 0.953 mW, vwl 0.143 mW) on commit
+8001dbe (``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``,
+extracted core), against the specification's 1 mW. A copy of that run with
+one zero-volt source for each block and rail, as in the breakdown testbench,
+splits it as given in the next table. The breakdown testbench itself no
+longer runs, because its kls_ctrl instance has no ready.
+
+=========== ======== ======== ========================================
+Block       vdd (mW) vwl (mW) Earlier breakdown (power document)
+=========== ======== ======== ========================================
+kls_ctrl    0.173             0.085, synthesis netlist
+kls_decoder 0.253    0.143    0.333 and 0.214
+kls_core    0.114             0.130
+kls_wdrv    0.059             0.058
+kls_sense   0.310             0.309
+kls_saegen  0.045             0.046
+=========== ======== ======== ========================================
+
+The decoder takes 0.396 mW in all, 0.151 mW less than before. In the power
+bench's alternating cycles no enable, predecoder line or replica line moves
+in a cycle that does not need it. The enable chain and its wle_b are gone,
+ready moves the enables in read and write cycles only, and the read lines
+carry only the row selects, since the level shifters hang on the write lines
+wa and wb. The replica lines prn and pr move in reads only, with 15 fF of
+wire each, and the read enable no longer drives 17 row gates. The routed
+kls_ctrl, with its clock tree and input delay cells, takes 0.088 mW more than
+the synthesis netlist of the earlier breakdown, so the macro gains only
+part of the decoder's saving.
+
+Two changes were also measured alone, each on a copy of the run above with
+one edit to the decoder. Rewriting the replica in every write, as before,
+gives 1.179 mW (vwl 0.191 mW), so writing it only in writes to rows 0 to 3
+and after a reset saves 0.083 mW at tt, 0.048 mW of it from vwl. The power
+bench's measured writes go to rows 2 to 9, so a quarter of them rewrite the
+replica, as in a line written word by word. Taking busy from wen_b itself, without
+the two gates that let the write lines fall first, gives 1.095 mW with the
+same vwl power, since the small rst pull-ups and the capacitor on rst_a
+already hold the reset back until the lines are down at tt.
+A weaker WWL driver pull-down (1.5 against 6 um, design failures, item 57)
+moved the bench from 1.087 to 1.079 mW before the changes of items 51 and 55,
+which added 0.017 mW of inverters, keepers and capacitors.
+
+The parent commit 104892e, with the earlier decoder and the same routed
+kls_ctrl, gives 1.266 mW on the same command (vdd 1.053 mW, vwl 0.213 mW),
+although its reads fail there (section 1). Against it the decoder's changes
+save 0.170 mW, and the macro misses the specification's 1 mW by 0.096 mW,
+with the sense amplifiers and kls_ctrl as the largest remaining blocks.
 
 7. Thin-oxide stress
 ====================
@@ -199,53 +289,58 @@ the kit's rating for the 1.8 V FETs, 1.95 V between any two terminals
 (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET and 1.8V
 PMOS FET, Operating Voltages where SPICE models are valid: V_DS 0 to
 1.95 V, V_GS 0 to 1.95 V, V_BS +0.3 to -1.95 V). The decoder testbench keeps
-every node and benches/decoder_post.py takes the largest difference between
-any two terminals of each device over the whole run (thin_max_v), and how far
-it exceeds the corner's vdd (thin_over_vdd_mv).
+every node, and benches/decoder_post.py takes the largest difference between
+any two terminals of each of the decoder's own 372 thin devices over the
+whole run (thin_max_v) and how far it exceeds the corner's vdd
+(thin_over_vdd_mv). The devices of kls_ctrl and of the testbench are not
+counted, but a decoder device whose gate is a kls_ctrl output is. The
+project row thin_over_vdd holds the second figure to 100 mV at every corner.
 
 The following table gives the largest voltage across any thin device in the
-decoder testbench runs of section 5, with the device and the terminal pair.
+runs of section 5, with the device and the terminal pair.
 
-====== ============ ================ ====== ============================
+====== ============ ================ ====== ====================================
 Corner thin_max_v   thin_over_vdd_mv Pair   Device
-====== ============ ================ ====== ============================
-tt     1.933 V      133              ds     xnc5, wle delay chain
-ss     1.832 V      212              ds     xpd2.xn1, predecoder wle
-ff     2.133 V      153              ds     xrow10.xn1, read row gate
-sf     1.810 V      190              ds     xpd6.xn1, predecoder wle
-fs     1.781 V      161              ds     xnc5, wle delay chain
-====== ============ ================ ====== ============================
+====== ============ ================ ====== ====================================
+tt     1.894 V      94.1             dg     xpw7, replica request gate
+ss     1.715 V      94.5             dg     xpr3, read enable NAND3
+ff     2.076 V      95.6             db     xnw6, replica request gate
+sf     1.705 V      85.2             dg     xpr3, read enable NAND3
+fs     1.710 V      89.7             gs     xnk3, enable stack keeper
+====== ============ ================ ====== ====================================
 
 At ff the core supply is 1.98 V, above the rating, so every device across
-vdd reads at least 1.98 V there and the row cannot be met at that corner.
-Fast edges add 153 mV more on the read row gates and on the testbench's kit
-flop outputs. At the other corners the margin is set by the NAND stacks,
-whose inner nodes are held or loaded as described in section 1, and by
-overshoot in the wle delay chain (design failures, item 21). The inner node
-of the wlew pull-up stack carries a 2.3 um MIM, because it is cut off at vdd
-when wle_b rises after a read (design failures, item 35).
+vdd reads at least 1.98 V there and thin_device_voltage cannot be met at that
+corner. The overshoot above vdd is what the design controls. The earlier
+design reached 133 to 212 mV, mostly on its stacked read row gates and its
+enable chain. The row selects have no stacked node, the stacks of the
+predecoders have both inner nodes held at 0 V while ready is low, the flop
+outputs and rd and wr reach the stacks through inverters, and the few gates
+whose inputs switch in one event carry 5 fF MIMs on their inner or output
+nodes (design failures, items 51 and 55). What remains is the feedthrough of
+fast input edges into lightly loaded gate outputs.
 
 8. Schematic
 ============
 
 The schematic is cells/kls_decoder.sp, with estimated wire loads on the
 predecoder, write, enable and reset lines. The write path of one row is shown
-below. The read path is a three-input NAND, an inverter and the RWL driver.
+below. The read path is the row select and the RWL driver.
 
 ::
 
                        vwl            vwl                 vwl
                         |              |                   |
-    NAND(rst, wwl) ---o| reset  wwl --o| keeper    drv_b --o| 36 / 0.5
+    NAND(rst, wwl) ---o| reset  wwl --o| keeper    drv_b --o| 24 / 0.5
                         |              |                   |
     drv_b --------------+--------------+-------------------+------ wwl
                         |                                  |
-               vdd ----| cascode 40 / 0.5          drv_b --| 6 / 0.5
+               vdd ----| cascode 28 / 0.5          drv_b --| 1.5 / 0.5
                         |                                  |
                        cas                                vss
                         |
-                pa ----| 10 / 0.15
+                wa ----| 10 / 0.15
                         |
-                pw ----| 10 / 0.15
+                wb ----| 10 / 0.15
                         |
                        vss

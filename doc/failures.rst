@@ -942,3 +942,140 @@ Fix: the decoder runs at trtol 1 under a 100 ps limit, the powerup bench is
 20 ns shorter under a 200 ps limit, and the aging bench skips a bisection
 where the shifted cell decides as the nominal at both ends of the nominal's
 last step. The power bench is unchanged.
+
+50. Source-driven predecoder stacks
+===================================
+
+A first version of the ready enable made the enable line e_b the source of
+every predecoder stack, so that no inner node would rest at 0 V. A scratch
+run of the decoder bench at tt (working copy before commit ad3b237) gave
+wwl_delay_ns 1.223 against 1.179 with the enable at the top of the stacks,
+and release_ns 0.92 against 0.45.
+
+Cause: e_b carried the inner nodes of every stack with a conducting lower
+literal, so its NAND3 charged them at every clock edge and it sagged to
+0.95 V at rest, and each selected stack discharged through six devices in
+series.
+
+Fix: the enables stay at the top of the stacks (section 1 of the decoder
+document).
+
+51. Literals kicked above vdd by the predecoder stacks
+======================================================
+
+The first scratch run with the ready enable (decoder bench at tt, working
+copy before commit ad3b237) gave thin_over_vdd_mv 186.4 on the complement
+literal a2_b, which rose to 1.986 V when wen rose.
+
+Cause: when an enable rises, the inner nodes of each stack whose lower
+literal is off charge from 0 V through the upper literal device, whose
+channel carries its gate up. A replica request gate on a2_b and a3_b added
+the same charge, and the flop outputs of kls_ctrl drove the stacks directly.
+The NAND3s of the enables did the same to ready, rd and wr when clk fell.
+
+Fix: the flop outputs drive one inverter each, and both literals come from
+inverters with 3 um pull-ups and 0.5 um pull-downs. rd and wr are buffered
+the same way. clk sits at the top of each enable NAND3 and ready at the
+bottom. No gate of the replica request takes a literal. The worst figure
+fell to 92.6 mV at tt (scratch run before commit a36ae51).
+
+52. Replica request shorted to the wrep gate
+=============================================
+
+In the same scratch runs wwlr rose in the writes of rows 10 and 5
+(wwlr_held_mv 3327 at tt) and stw toggled through the clock-high phase.
+
+Cause: the inner node of the new stw NAND was named wm1, like the inner node
+of the wrep NAND, so the two stacks were joined.
+
+Fix: the stw node is tw1. wwlr_held_mv is 0.58 at tt (same runs).
+
+53. Replica sampled on the edge of the read
+===========================================
+
+The column bench at tt (``signoff sim signoff/kaplinestore.toml column
+--corner tt --samples 0``, commit ad3b237 without its last two line loads)
+gave replica_offset_mv 113.87. At 22.8 ns the replica and the data 1 were
+within 5 mV.
+
+Cause: the column figure is taken at 23 ns. With the ready enable rwl_b0
+crosses vdd/2 at 23.01 ns at tt, and rwlr_b fell 20 to 40 ps ahead of it,
+so the two storage nodes were read at different points of their fall.
+
+Fix: 15 fF of wire on prn and pr, so rwlr_b falls 6 to 11 ps after the
+selected rwl_b (replica_read_skew_ns, decoder bench). The same run then gave
+3.99 mV at tt and 2.48 mV at ff.
+
+54. Read release late at ss
+===========================
+
+The decoder bench at ss gave no release_ns, because rwl_b rose only when clk
+fell, 0.65 ns after rel (scratch run before commit ad3b237).
+
+Cause: the read now starts 0.7 ns later at ss, so the bench's stand-in for
+kls_saegen raised rel 0.64 ns before clk fell, and the pan lines rose through
+a 3 um pull-up while the select pFETs still passed pb.
+
+Fix: the stand-in has six delay cells in place of ten, the pan pull-up is
+6 um and the pbn hold nFET of each row select 2 um.
+
+55. Read enable through a NOR with rel
+======================================
+
+With ren a NOR of rq_b and rel, the decoder bench gave thin_over_vdd_mv 122.3
+at ff on the NOR's input rq_b, and 209.8 at tt once the two pFETs were
+swapped (scratch runs before commit a36ae51).
+
+Cause: the node between the two 12 um pFETs was cut off by whichever pFET
+turned off first and then carried the other pFET's gate past the rail.
+
+Fix: ren is an inverter of a NAND of rq and not rel.
+
+56. Write wordline late at ss behind the routed control block
+=============================================================
+
+With kls_ctrl as routed in the decoder bench, wwl passes vdd + 1 V 1.84 ns
+after clk at ss, against the project limit of 1.2 ns. The bench's figures
+of commit a36ae51 put addr_q0 0.79 ns and ready 1.14 ns after clk at ss, the
+complement literals 0.13 ns after the flops and the enable-to-wwl path
+(wen, predecoder NAND, write line, level shifter, driver) at about 0.6 ns.
+
+Cause: the routed block's clock tree and flops take 0.79 ns at ss, and the
+enable must wait for its address. Even with no margin beyond the complement,
+the path to wwl adds at least 0.7 ns.
+
+Three attempts were run with ``signoff sim signoff/kaplinestore.toml decoder
+--corner ss``. They are listed in the next table.
+
+======= ================================================ ============
+Attempt Change                                           wwl_delay_ns
+======= ================================================ ============
+1       ready enable as in commit ad3b237                1.841
+2       enable NAND3 at 8 um and wen inverter p 16, n 6  1.836
+3       cascode 40 um, thin pair 14 um, driver 32 um     1.801
+======= ================================================ ============
+
+Attempts 2 and 3 were withdrawn, since 5 and 40 ps did not justify the load
+on ready and the vwl charge. Commit a36ae51, with the flops of kls_ctrl
+each loaded by one inverter, gives 1.786 ns at ss and 1.144 ns at tt. The
+row is missed at ss, where the figure is set by the control block's clock
+tree ahead of the decoder, and stays in signoff/pending with this figure.
+
+57. Stored 0 below -0.3 V after a write
+=======================================
+
+The column bench at ff (extracted core, nominal) gave sn_low_v -0.593 V on
+commit ad3b237, with a 6 um pull-down in the WWL driver.
+
+Cause: the stored 0 follows the falling wwl at about 0.13 V per volt over
+the whole swing, through the write device's gate capacitance, whose long
+channel does not return the charge to wbl within the fall.
+
+Attempts, each on the column bench at ff with ``--samples 0``: a 1.5 um
+pull-down, which slows the fall to about 1.2 ns, gave -0.525 V, and 0.75 um
+gave -0.510 V. With the replica row's pull-down scaled to 0.42/0.56 um, wwlr
+was still at 1.0 V when the next read started at ss (wwlr_held_mv 1017,
+decoder bench), so that step was withdrawn. The 1.5 um pull-down stays
+because it also shortens the driver's crowbar (power bench at tt, 1.087 to
+1.079 mW). The figure depends little on the fall rate, so shaping the fall
+cannot hold a stored 0 above -0.3 V, and the figure is recorded here.
