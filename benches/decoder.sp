@@ -69,7 +69,7 @@ cwire_wwl  wwl    vss  12f
 * -----------------------------------------------------------------------------
 
 * Twenty replica cells on a column of 20 rows (80 um of metal), rewritten
-* with a 1 in every precharge phase.
+* with a 1 in the writes that select the replica row.
 .subckt replica_load rwlr_b wwlr rbl sn_read vdd vss
 xrd0   rbl  sn_read  rwlr_b  vss  sky130_fd_pr__nfet_01v8       w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrd1   rbl  sn_read  rwlr_b  vss  sky130_fd_pr__nfet_01v8       w=1     l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -40,7 +40,7 @@ vdd.
 The read select of a row passes pb to its rsel node through a pFET that pan
 opens, and holds rsel low through nFETs gated by pan and pbn. No node of the
 select is left floating, so the overshoot that the stacked read row gates of
-the earlier design showed at every corner cannot arise there. rsel drives the
+the earlier design showed at ff cannot arise there. rsel drives the
 RWL driver. rel rising, or clk falling, ends the read through ren.
 
 The write path of a row is a level shifter whose thin pair takes wa and wb
@@ -55,7 +55,9 @@ reset therefore breaks the level shifter before it makes the drv_b pull-up
 1 ns.
 
 The read replica is a row select on its own line pair, prn and pr, driven by a
-copy of the b-group read NAND, so rwlr_b falls with the selected rwl_b. The
+copy of the b-group read NAND. Each line carries 15 fF of wire, so rwlr_b
+falls just after the selected rwl_b and the replica and data cells take
+their read step together. The
 write replica row, at half the widths of a row for its eight cells, has two
 single thin devices of half the pair's width in parallel under its cascode.
 One takes wb0, so the replica cells are rewritten in every write to rows 0 to
@@ -64,7 +66,9 @@ in the first write after a reset. A latch stale is set while rst_n is low and
 cleared one window after the replica row has been selected. The replica 1
 therefore ages at most as long as the data 1s of a line that is written word
 by word, and the replica is written in the first write after power-up before
-any read needs it.
+any read needs it. An application that writes none of words 0 to 3 for
+longer than the retention hold leaves the replica older than its data, and
+its reference then rises as the replica droops.
 
 In a replica rewrite the cells are emptied and then written with a 1, so the
 replica 1 is always written from 0 like the weakest data 1. wrep is low for
@@ -277,7 +281,7 @@ which added 0.017 mW of inverters, keepers and capacitors.
 
 The parent commit 104892e, with the earlier decoder and the same routed
 kls_ctrl, gives 1.266 mW on the same command (vdd 1.053 mW, vwl 0.213 mW),
-although its reads fail there (section 1). Against it the decoder's changes
+whose enable is timed by a delay chain from clk and not from ready. Against it the decoder's changes
 save 0.170 mW, and the macro misses the specification's 1 mW by 0.096 mW,
 with the sense amplifiers and kls_ctrl as the largest remaining blocks.
 

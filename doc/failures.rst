@@ -1079,3 +1079,24 @@ decoder bench), so that step was withdrawn. The 1.5 um pull-down stays
 because it also shortens the driver's crowbar (power bench at tt, 1.087 to
 1.079 mW). The figure depends little on the fall rate, so shaping the fall
 cannot hold a stored 0 above -0.3 V, and the figure is recorded here.
+
+58. Power over the limit after the decoder changes
+==================================================
+
+The power bench at tt gives 1.096 mW on commit 8001dbe against the limit of
+1 mW and the aim of 0.85 mW, and 1.266 mW on its parent commit 104892e, which
+has the routed kls_ctrl with the earlier decoder
+(``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``).
+
+Cause: a copy of the 8001dbe run with one supply source for each block puts
+the decoder at 0.253 mW from vdd and 0.143 mW from vwl, against 0.333 and
+0.214 mW in the earlier breakdown, and kls_ctrl at 0.173 mW, against 0.085
+mW for the synthesis netlist it replaced. The sense amplifiers take 0.310 mW.
+
+Measured steps, each on the power bench at tt: the ready enable with the
+write-only lines, the pass-gate row selects and the replica rewrite in writes
+to rows 0 to 3 together gave 1.087 mW (commit ad3b237), the weaker WWL
+pull-down 1.079 mW, and the fixes of items 51 and 55 brought it to 1.096 mW.
+The replica change alone saves 0.083 mW, since a copy of the 8001dbe run
+with the replica rewritten in every write gives 1.179 mW. The remaining excess is outside
+the decoder.
