@@ -247,10 +247,10 @@ cwire_wb3   wb3   vss  10f
 * ready rises one gate after the command and address flops of kls_ctrl
 * switch, on the same clock tree, and falls after clk falls. wen follows it
 * by two gates and ren by four, so both rise after the last literal has
-* settled, and both fall at once with clk. clk sits at the
-* top of each stack, so when it falls the inner nodes stay at 0 V under rd,
-* wr and ready instead of charging under their gates, and ready at the
-* bottom, so its fall kicks both inner nodes together.
+* settled, and both fall at once with clk. clk sits at the top of each
+* stack, so when it falls the inner nodes stay at 0 V under rd, wr and ready
+* instead of charging under their gates, and ready sits at the bottom, so
+* its fall kicks both inner nodes together.
 
 * ready_b, the inner-node keepers of the predecoders
 xpk1  ready_b ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -480,6 +480,8 @@ xrw15  wa3  wb3  rst  wwl15  vdd  vwl  vss  kls_decoder_write
 xpdr  ren  ready_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
 xrsr  prn  pr   prn  rwlr_b  vdd  vss  kls_decoder_select
 xrwr  wb0  stw  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
+* The wire loads are a pb line's and make rwlr_b fall 6 to 11 ps after the
+* selected rwl_b, so the replica and data cells take their read step together.
 cwire_prn  prn  vss  15f
 cwire_pr   pr   vss  15f
 

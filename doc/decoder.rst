@@ -85,8 +85,8 @@ The ports are listed in the following table in subcircuit order.
 ======================== ========= ====== ===========================================
 Port                     Direction Domain Function
 ======================== ========= ====== ===========================================
-clk                      input     vdd    Clock; the cycle starts on the rising edge
-rst_n                    input     vdd    Reset, active low; sets the replica rewrite request
+clk                      input     vdd    Clock, each rising edge starts a cycle
+rst_n                    input     vdd    Reset, active low, requests a replica rewrite
 rd, wr                   input     vdd    Registered read and write requests
 ready                    input     vdd    Address and command valid, from kls_ctrl
 rel                      input     vdd    Read release from kls_saegen
@@ -152,7 +152,7 @@ pfet_g5v0d10v5 with their n-wells at vwl.
 ============================ ================== =============================================
 Device                       W / L              Reason
 ============================ ================== =============================================
-Literal inverters            p 3, n 0.5 / 0.15  Hold a high literal against the stack kicks; slow fall
+Literal inverters            p 3, n 0.5 / 0.15  Hold a high literal against stack kicks, fall slowly 
 Predecoder NAND, enable      4 / 0.15           Last input to arrive, nearest the output
 Literal stack                a 3, b 4 / 0.15    Shared by the read and write NANDs
 Inner-node keepers           1 / 0.15           Hold both stack nodes at 0 V while ready is low
@@ -161,7 +161,7 @@ Row select pass pFET         6 / 0.15           Charges the RWL driver gate from
 RWL driver pull-down         32 / 0.15          16 read devices held within 30 mV of vss at ff
 WWL cascode (thick)          28 / 0.5           Pulls the driver gate down in about 100 ps at ss
 WWL thin pair                10 / 0.15          Low resistance under the cascode
-wa and wb line drivers       p 16, n 4 / 0.15   Four pairs and 60 um of wire; fast fall for the reset
+wa and wb line drivers       p 16, n 4 / 0.15   Four pairs and 60 um of wire, quick fall          
 WWL keeper (thick)           0.42 / 1           Holds drv_b of unselected rows, weak against the pair
 WWL reset pFET (thick)       4 / 0.5            Resets drv_b while rst and wwl are high
 WWL driver pull-up (thick)   24 / 0.5           16 write gates and 60 um of wire past vdd + 1 V
@@ -182,8 +182,7 @@ cells whose read devices sink about 65 uA each (gate at 1.2 V, drain at vdd)
 and the replica rows with 20 cells, and loads wrep with the input inverter of
 kls_replica and 15 fF of wire. A chain of six kit delay cells and a flop
 stands in for kls_saegen and raises rel 0.9 ns (ff) to 1.9 ns (ss) after
-rwlr_b falls.
-The cycles are an idle cycle, writes to rows 5, 10, 5 and 0 and reads of rows
+rwlr_b falls. The cycles are an idle cycle, writes to rows 5, 10, 5 and 0 and reads of rows
 10 and 5, and the write of row 5 after the reset and the write of row 0
 rewrite the replica.
 

@@ -1098,5 +1098,5 @@ write-only lines, the pass-gate row selects and the replica rewrite in writes
 to rows 0 to 3 together gave 1.087 mW (commit ad3b237), the weaker WWL
 pull-down 1.079 mW, and the fixes of items 51 and 55 brought it to 1.096 mW.
 The replica change alone saves 0.083 mW, since a copy of the 8001dbe run
-with the replica rewritten in every write gives 1.179 mW. The remaining excess is outside
-the decoder.
+with the replica rewritten in every write gives 1.179 mW. The remaining
+excess is outside the decoder.
