@@ -18,7 +18,8 @@ REPLICA = "v(xcore.xreplica_xref0_sn)"
 ZEROS = ("v(xcore.xarray_xc0_0_sn)", "v(xcore.xarray_xc1_1_sn)")
 FIRST_WRITE = 2e-9
 AFTER_WRITE = 12e-9
-BEFORE_READ = 23e-9
+# the rising edge of the first read, before its read wordline moves
+BEFORE_READ = 22e-9
 # every column decides well within this after sae
 DECISION_WINDOW = 1e-9
 
