@@ -90,11 +90,16 @@ xmps3   sae    saeb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=0.15  ad=2
 xmns3   sae    saeb    vss    vss  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * -----------------------------------------------------------------------------
-* Wordline release
+* Wordline release, rel = sae | fin
 * -----------------------------------------------------------------------------
 
-xmpr0   rel    finb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
-xmnr0   rel    finb    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+* Every column isolates its inputs as sae rises, so rel is taken from saeb
+* beside the sae driver and releases the read rows at sampling, not at
+* completion. fin holds rel high once sae has ended, until clk falls.
+xmpr0   rel    saeb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmpr1   rel    finb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnr0   rel    saeb    relx   vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+xmnr1   relx   finb    vss    vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
