@@ -422,7 +422,7 @@ def main():
             moved = nominal
         else:
             moved = aging.figure(logs[part.name], "offset_mv")
-        sensitivity[part.name] = (moved - nominal) / (SHIFT_V * 1e3)
+        sensitivity[part.name] = aging.sensitivity(nominal, moved, SHIFT_V)
 
     start, stop = (CYCLES - 1) * PERIOD, CYCLES * PERIOD
     stats = {}

@@ -213,6 +213,20 @@ def test_guard_shift_known_values():
         aging.guard_shift_mv(1.5, 1.0)
 
 
+def test_sensitivity_known_values():
+    assert aging.sensitivity(1.0, 1.5, 0.005) == pytest.approx(0.1)
+    assert aging.sensitivity(-2.0, -2.0, 0.005) == 0.0
+    assert aging.sensitivity(0.4, -0.6, 0.002) == pytest.approx(-0.5)
+    assert aging.sensitivity(0.0, 4.75, 0.005) == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("nominal, moved, step", [(0.0, 1.0, 0.0), (0.0, 1.0, -0.005), (0.0, 1.0, 5.0),
+                                                  (float("nan"), 1.0, 0.005), (0.0, float("inf"), 0.005)])
+def test_sensitivity_of_bad_input_fails(nominal, moved, step):
+    with pytest.raises(aging.AgingError):
+        aging.sensitivity(nominal, moved, step)
+
+
 def test_offset_shift_sum():
     assert aging.offset_shift_mv({"a": 1.0, "b": -0.5}, {"a": 2.0, "b": 4.0}) == pytest.approx(0.0)
     assert aging.offset_shift_mv({"a": 1.0, "b": 0.25}, {"a": 2.0, "b": 4.0}) == pytest.approx(3.0)

@@ -204,6 +204,16 @@ def guard_shift_mv(duty, mean_vgs):
     return GUARD_SHIFT_MV * duty * mean_vgs / GUARD_VGS_V
 
 
+def sensitivity(nominal_mv, moved_mv, shift_v):
+    """Offset change per mV of |Vth| rise, from a nominal and a shifted bisection."""
+    values = (nominal_mv, moved_mv, shift_v)
+    if not all(np.isfinite(v) for v in values):
+        raise AgingError(f"offsets {nominal_mv}, {moved_mv} or step {shift_v} not finite")
+    if shift_v <= 0 or shift_v > 0.1:
+        raise AgingError(f"threshold step {shift_v} V is not a small rise in volts")
+    return (moved_mv - nominal_mv) / (shift_v * 1e3)
+
+
 def offset_shift_mv(sensitivities, shifts_mv):
     """Sum of sensitivity times shift over the devices, in mV."""
     if set(sensitivities) != set(shifts_mv):
