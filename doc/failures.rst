@@ -942,3 +942,26 @@ Fix: the decoder runs at trtol 1 under a 100 ps limit, the powerup bench is
 20 ns shorter under a 200 ps limit, and the aging bench skips a bisection
 where the shifted cell decides as the nominal at both ends of the nominal's
 last step. The power bench is unchanged.
+
+70. Read rows released long after sampling
+==========================================
+
+rel rose only when all 16 columns had decided, so a stored-1 read bitline
+and ref kept falling for about 1.3 ns after sae, although every column
+isolates its inputs at sae. A first early release took rel as sae OR fin,
+through an inverter on sae and a NAND2. A scratch copy of the column bench
+at tt with rel and the decoder's ren and rsel saved (extracted core, commit
+104892e with that change) showed rel rising 159 ps after sae (50 %) and
+rwl_b0 rising 519 ps after it, so the stored-1 rbl still fell from 0.97 to
+0.43 V and ref from 1.53 to 1.12 V. The power bench at tt gave 1.2416 mW
+against 1.2657 mW before (``signoff sim signoff/kaplinestore.toml power
+--corner tt -j 1``).
+
+Cause: the inverter waited for the slow edge of sae, which carries the 16
+columns and their wire, and the decoder takes rel through rel_b, ren_b, ren,
+rsel_b and rsel to the row driver, 360 ps at tt.
+
+Fix: rel is a NAND2 of saeb and finb beside the sae buffer, so it rises with
+sae (commit 1343109). rwl_b0 now rises 332 ps after sae, the stored-1 rbl
+stops at 0.57 V and ref at 1.18 V (column bench at tt), and the power bench
+gives 1.2341 mW. The rest of the delay lies in the decoder's release path.

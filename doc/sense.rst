@@ -34,10 +34,14 @@ The kick row (section 6) measures the shrinkage over the first 100 ps after
 sae, and the attempt to cancel it is described there.
 
 kls_saegen raises sae on trip while clk is high. Once all 16 done are high it
-sets a finish latch, which ends sae and raises rel. The finish latch is
-cleared only by the falling clock, so sae cannot rise again when the sense
-amplifiers reset and done falls, and sae is never high while clk is low.
-Both cells are built from the kit's 1.8 V devices, with no standard cell.
+sets a finish latch, which ends sae. The finish latch is cleared only by the
+falling clock, so sae cannot rise again when the sense amplifiers reset and
+done falls, and sae is never high while clk is low. rel, which releases the
+read rows in the decoder, is the OR of sae and the finish latch. It is taken
+from the internal node that drives the sae buffer, so it rises with sae, and
+the read bitlines stop falling once every column has sampled. It stays high
+until clk falls. Both cells are built from the kit's 1.8 V devices, with no
+standard cell.
 
 The ports of both cells are listed in the next table.
 
@@ -67,8 +71,8 @@ The ports of both cells are listed in the next table.
 +------------+-------------------------+-----------+------------------------------------------+
 | kls_saegen | sae                     | output    | Sense enable to the 16 columns           |
 +------------+-------------------------+-----------+------------------------------------------+
-| kls_saegen | rel                     | output    | Wordline release, high from completion   |
-|            |                         |           | until clk falls                          |
+| kls_saegen | rel                     | output    | Wordline release, high from sae until    |
+|            |                         |           | clk falls                                |
 +------------+-------------------------+-----------+------------------------------------------+
 
 1.1 Output latch reset
