@@ -24,7 +24,8 @@ xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.5
 * -----------------------------------------------------------------------------
 
 * 0.84 um balances the tracking lag behind a falling rbl against the kick of
-* 16 switch gates on ref as sae rises. Both shrink the sampled stored-1 margin.
+* 16 switch gates on ref as sae rises. With the 6 um pair, 0.42 um switches
+* lost 11 mV of sampled margin at ff and lengthened sae at ss by 0.18 ns.
 xmpi1  rbls   sae    rbl    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmpi2  refs   sae    ref    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
@@ -32,19 +33,22 @@ xmpi2  refs   sae    ref    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2
 * StrongARM latch
 * -----------------------------------------------------------------------------
 
-* Input pair, 2.0 um2 each for the kit's mismatch (3.4 mV sigma Vth each).
-* Minimum L holds the kicked gates near threshold after the decision, so a
-* held value stresses the pair least. gm/ID 12 to 14 at integration (tt).
-xmn1   prbl   rbls   tail   vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
-xmn2   pref   refs   tail   vss  sky130_fd_pr__nfet_01v8  w=13.4  l=0.15  ad=3.89  as=3.89  pd=27.38 ps=27.38
-* Tail switch in triode, gm/ID 0.7 (tt)
-xmn0   tail   en     vss    vss  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Input pair, 1.5 um2 each. L 0.25 gives less offset per area than the
+* minimum length, and the 6 um width puts 45% of the junctions of a
+* 13.4 um pair on prbl, pref and tail, which every read charges. Of the
+* sizes that cut the read energy it ages least with one value held (Sense
+* path, section 2). gm/ID 20 and 10 at integration (tt, stored 1).
+xmn1   prbl   rbls   tail   vss  sky130_fd_pr__nfet_01v8  w=6.0   l=0.25  ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmn2   pref   refs   tail   vss  sky130_fd_pr__nfet_01v8  w=6.0   l=0.25  ad=1.74  as=1.74  pd=12.58 ps=12.58
+* Tail switch in triode, gm/ID 0.7 (tt). A 3 um tail shortened sae by
+* 10 ps at tt and aged the offset no less.
+xmn0   tail   en     vss    vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* Latch nFETs refer 0.36 of their mismatch to the input, so 0.6 um2 keeps
-* them near 2 mV each. gm/ID 6 at regeneration (tt).
+* Latch nFETs refer 0.27 of their mismatch to the input (tt), so 0.6 um2
+* keeps them near 2 mV each. gm/ID 7.5 at regeneration (tt).
 xmn3   orbl   oref   prbl   vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.3   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmn4   oref   orbl   pref   vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.3   ad=0.58  as=0.58  pd=4.58  ps=4.58
-* Latch pFETs refer only 0.02 to the input. gm/ID 8 to 14 at regeneration (tt).
+* Latch pFETs refer only 0.025 to the input. gm/ID 8 to 14 at regeneration (tt).
 xmp3   orbl   oref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmp4   oref   orbl   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
