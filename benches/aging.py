@@ -137,7 +137,8 @@ vrbl   rbl0   0      {lines[column]}
 rrbl   rbl0   rbl    100
 crbl   rbl    vss    30f
 
-* reference, with the 14 sense inputs not simulated as 11.4 fF each
+* reference, with 190 fF for the 14 sense inputs not simulated, which
+* barely moves its waveform through 100 Ohm
 vref   ref0   0      {lines["ref"]}
 rref   ref0   ref    100
 cref   ref    vss    190f
