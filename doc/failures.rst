@@ -946,9 +946,11 @@ last step. The power bench is unchanged.
 70. Read rows released long after sampling
 ==========================================
 
-rel rose only when all 16 columns had decided, so a stored-1 read bitline
-and ref kept falling for about 1.3 ns after sae, although every column
-isolates its inputs at sae. A first early release took rel as sae OR fin,
+rel rose only when all 16 columns had decided, although every column
+isolates its inputs at sae. In the column bench at tt (``signoff sim
+signoff/kaplinestore.toml column --corner tt --samples 0``, extracted core,
+commit 104892e) rwl_b0 rose 1.24 ns after sae (50 %), and meanwhile the
+stored-1 rbl fell from 0.97 to 0.37 V and ref from 1.53 to 0.76 V. A first early release took rel as sae OR fin,
 through an inverter on sae and a NAND2. A scratch copy of the column bench
 at tt with rel and the decoder's ren and rsel saved (extracted core, commit
 104892e with that change) showed rel rising 159 ps after sae (50 %) and
