@@ -25,10 +25,11 @@ done is sae AND a decision, so it is low whenever sae is low.
 
 The private nodes float while the tail falls, and each input device then
 draws its channel charge from its own gate, in proportion to that gate's
-overdrive. Both gates fall by about 0.9 V, close to threshold, and their
-difference shrinks to about a third of the sampled one before the latch
-decides. The fall also brings the pair to a gm/ID of 12 to 14 at tt for the
-integration, which keeps the latch devices' share of the offset small. The
+overdrive. At tt the gates fall by 0.5 to 1.1 V to between 0.6 and 0.8 V,
+near threshold, and their difference shrinks to about a third of the
+sampled one before the latch decides. The fall also brings the pair to a
+gm/ID of 10 to 20 at tt for the integration, which keeps the latch devices'
+share of the offset small. The
 offset of section 3 is measured at the lines, so it includes the shrinkage.
 The kick row (section 6) measures the shrinkage over the first 100 ps after
 sae, and the attempt to cancel it is described there.
@@ -102,7 +103,8 @@ held at 1, and the delay from sae to dout with and without the device. All
 come from design runs of kls_sense alone, not from a signoff bench. sae came
 through two kit inverters, rbl and ref through 5 kOhm onto 30 fF with
 80 mV of input at a common mode of vdd - 0.15 V, and dout drove 20 fF. The
-same deck was run on the cell without the device.
+same deck was run on the cell without the device. These runs were made with
+the former 13.4/0.15 um input pair.
 
 +--------+------------+---------------------------+---------------------------+
 | Corner | Clear (ps) | dout rise, without / with | dout fall, without / with |
@@ -156,91 +158,129 @@ signoff/kaplinestore.toml macro --corner tt -j 1``, extracted core) read
 2. Sizes and operating points
 -----------------------------
 
-The input pair, the latch and the tail were sized by gm/ID, with the aging
-offset shift as the figure to minimise and the offset sigma and the speed as
-bounds. The method follows the operating-point view of degradation and the
-aging-aware sensitivity of the doctoral thesis on aging-aware design methods
-for analog circuits based on gm/ID (University of Bremen), sections 4.4 and
-5.2, and of Taddiken et al., "Analysis of aging effects - From transistor to
-system level" (Microelectronics Reliability, 2016), section 2. Each candidate
-was run through the aging bench at tt, which gives every device's offset
-sensitivity and guard shift. Those runs took the sae load of the columns that
-are not simulated as 70 fF and ref as 142 fF, below the later estimates of
-section 4. The offset sigma was estimated from those
-sensitivities and the kit's mismatch coefficients, and the speed was taken at
-ss for 80 mV of input. The candidates are listed in the next table. All had
-1.0/0.15 um latch pFETs, a 4.0/0.15 um tail (except where noted) and 0.42 um
-input switches.
+The input pair, the latch, the tail and the input switches are sized by
+gm/ID, with the aging offset shift as the figure to minimise and the offset
+sigma, the sampled margin and the read energy as bounds. The method follows
+the operating-point view of degradation and the aging-aware sensitivity of
+the doctoral thesis on aging-aware design methods for analog circuits based
+on gm/ID (University of Bremen), sections 4.4 and 5.2, and of Taddiken et
+al., "Analysis of aging effects - From transistor to system level"
+(Microelectronics Reliability, 2016), section 2.
 
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| Input pair W/L (um)     | Latch nFET W/L (um) | Aging shift, tt (mV) | Offset sigma estimate (mV) | sae to dout, ss (ns) | Input capacitance (fF) |
-+=========================+=====================+======================+============================+======================+========================+
-| 8.0/0.25                | 1.0/0.15            | 0.52                 | 8.3                        | 0.63                 | 8.3                    |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 8.0/0.25                | 2.0/0.3             | 0.56                 | 4.8                        | 0.72                 | 8.3                    |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 8.0/0.25                | 3.0/0.3             | 0.58                 | 4.6                        | 0.76                 | not run                |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 8.0/0.25, tail 2.0/0.15 | 2.0/0.3             | 0.56                 | 4.7                        | not run              | not run                |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 4.0/0.5                 | 2.0/0.3             | 0.45                 | 4.3                        | 1.08                 | 6.4                    |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 6.67/0.3                | 2.0/0.3             | 0.54                 | not run                    | not run              | not run                |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 10.0/0.2                | 2.0/0.3             | 0.58                 | not run                    | not run              | not run                |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 13.3/0.15               | 2.0/0.3             | 0.47                 | 5.7                        | 0.71                 | 10.1                   |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
-| 13.3/0.15               | 3.0/0.3             | 0.50                 | not run                    | not run              | not run                |
-+-------------------------+---------------------+----------------------+----------------------------+----------------------+------------------------+
+2.1 Candidates
+~~~~~~~~~~~~~~
 
-The speed column gives the slower of the two dout edges. Two mechanisms set
-the aging shift with one value held. The latch stays enabled after its
-decision until the last column is done, and for that time the latch nFET on
-the low side is stressed at nearly full \|Vgs\|. Its shift reaches the input
-through its sensitivity of 0.25 to 0.36. The input pair is stressed only
-while its gates, pulled down by the kick of their own channels when the tail
-turns on, stay above threshold. With a held value one gate sits about 100 mV
-below the other, so at longer L, where the threshold is lower, one device of
-the pair is stressed and the other is not. At the minimum L the higher
-threshold keeps both gates close to it and the share of the pair falls. This
-outweighs the higher sensitivity of the latch nFETs, which comes from the
-larger drain capacitance of the wide pair. The 4.0/0.5 um pair ages a little
-less again but misses the speed at ss.
+The candidates are listed in the next table. A is the former design. Every
+candidate has 1.0/0.15 um latch pFETs, and its tail and input switches are
+0.15 um long. Each was run in a copy of the project from commit 1343109 on,
+which carries the early release of section 1, and whose circuits differ from
+that commit only in the candidate's sizes of kls_sense.
 
-The 13.4/0.15 um pair with 2.0/0.3 um latch nFETs was chosen. It costs about
-2 fF of input capacitance against the 8.0/0.25 um pair. The input switches
-were then widened to 0.84 um (section 5). The sizes of the chosen design are
-listed in the next table. gm/ID is the kit model's gm over ID in the aging
-bench at tt during a stored-1 read, 50 ps after the tail turns on
-(integration) and as the first latch output falls through vdd/2
-(regeneration). The sensitivity is the change of input offset for a 1 mV
-rise of the device's \|Vth\|, in magnitude.
+========= =================== ============== ================ ===================
+Candidate Input pair W/L (um) Tail W (um)    Switch W (um)    Latch nFET W/L (um)
+========= =================== ============== ================ ===================
+A         13.4/0.15           4.0            0.84             2.0/0.3
+B         6.0/0.25            2.0            0.84             2.0/0.3
+C         8.0/0.2             2.4            0.84             2.0/0.3
+D         4.0/0.4             2.0            0.84             2.0/0.3
+E         4.0/0.25            1.5            0.84             2.0/0.3
+F         6.0/0.25            2.0            0.42             2.0/0.3
+G         6.0/0.25            3.0            0.84             2.0/0.3
+H         5.0/0.3             2.0            0.84             2.0/0.3
+I         6.0/0.25            2.0            0.84             1.4/0.4
+========= =================== ============== ================ ===================
 
-+----------------+--------------+-----------+-------------------------+-----------------+
-| Device         | Instances    | W/L (um)  | gm/ID, tt (1/V)         | Sensitivity, tt |
-+================+==============+===========+=========================+=================+
-| Input pair     | xmn1, xmn2   | 13.4/0.15 | 12 to 14 at integration | 0.95            |
-+----------------+--------------+-----------+-------------------------+-----------------+
-| Tail           | xmn0         | 4.0/0.15  | 0.7 at integration      | 0               |
-+----------------+--------------+-----------+-------------------------+-----------------+
-| Latch nFETs    | xmn3, xmn4   | 2.0/0.3   | 5 to 10 at regeneration | 0.36            |
-+----------------+--------------+-----------+-------------------------+-----------------+
-| Latch pFETs    | xmp3, xmp4   | 1.0/0.15  | 8 to 14 at regeneration | 0.02            |
-+----------------+--------------+-----------+-------------------------+-----------------+
-| Reset pFETs    | xmr1 to xmr4 | 0.84/0.15 | off                     | 0.01            |
-+----------------+--------------+-----------+-------------------------+-----------------+
-| Input switches | xmpi1, xmpi2 | 0.84/0.15 | off                     | 0.03            |
-+----------------+--------------+-----------+-------------------------+-----------------+
-| Output clear   | xmpclr       | 2.0/0.15  | off                     | 0               |
-+----------------+--------------+-----------+-------------------------+-----------------+
+Each candidate was run through the present aging bench at tt and ss
+(``signoff sim signoff/kaplinestore.toml aging --corner tt -j 1`` and
+``--corner ss``), which takes the column's own line waveforms at its corner
+and prints every device's sensitivity, guard shift and gm/ID. It was run
+through the offset bench at tt and ss with 30 fixed-seed samples (``offset
+--corner tt,ss -j 2``), through the power bench at tt (``power --corner tt
+-j 1``) and through the column bench at ff (``column --corner ff --samples
+0 -j 1``). All runs used the extracted core. The read energy is the change
+of the power bench against A, times the 20 ns of bench time for each read.
+The bench runs 16 cycles, 8 of them reads, and the sense path draws its
+energy only in reads. gm/ID is the kit model's in the aging bench at tt
+during a stored-1 read, 50 ps after the tail turns on, for the rbl-side and
+the ref-side input device. The delay from sae to dout at ss is the slower
+edge of a design run of kls_sense alone (section 5). The results are listed
+in the next table.
 
-The output clear row comes from ``signoff sim signoff/kaplinestore.toml
-aging --corner tt -j 1`` at commit 0bfbb1d, which gave offset_shift_mv
-0.79 mV with the clear never stressed (duty 0) and its sensitivity exactly 0.
+========= ============= ============= ============= ============= ======== ======== ========= =========
+Candidate gm/ID, tt     Offset sigma  Aging shift   sae pulse     Power,   Read     Sampled   sae to
+          rbl / ref     tt / ss (mV)  tt / ss (mV)  tt / ss (ns)  tt (mW)  energy   margin,   dout, ss
+                                                                           (pJ)     ff (mV)   (ps)
+========= ============= ============= ============= ============= ======== ======== ========= =========
+A         16.6 / 11.9   4.60 / 4.45   0.79 / 0.70   0.93 / 1.47   1.234    0        94.6      627
+B         20.1 / 9.8    4.34 / 4.20   0.69 / 0.88   1.01 / 1.57   1.190    -0.89    134.1     644
+C         19.0 / 11.1   4.57 / 4.40   0.68 / 0.92   0.97 / 1.51   1.199    -0.70    117.7     622
+D         19.1 / 8.4    3.99 / 3.86   0.72 / 1.02   1.19 / 1.84   1.179    -1.11    129.2     769
+E         20.0 / 9.0    5.32 / 5.16   0.71 / 0.94   1.04 / 1.62   1.173    -1.22    142.3     650
+F         19.8 / 10.4   4.33 / 4.27   0.67 / 1.00   1.08 / 1.75   1.182    -1.05    122.8     735
+G         19.6 / 9.9    4.36 / 4.22   0.68 / 0.89   1.00 / 1.56   1.196    -0.77    122.9     622
+H         19.5 / 9.0    4.24 / 4.10   0.68 / 0.95   1.06 / 1.65   1.182    -1.05    131.8     679
+I         20.0 / 9.9    4.46 / 4.26   0.69 / 0.89   1.01 / 1.57   1.183    -1.02    132.0     648
+========= ============= ============= ============= ============= ======== ======== ========= =========
+
+The shift with one value held comes from three groups of devices in every
+candidate. The input device whose private node stays above threshold after
+the kick is stressed for the whole sae pulse, which is the rbl-side device
+with a 0 held and the ref-side device with a 1 held. It enters at a
+sensitivity of 0.94 to 0.95. The latch nFET on the side that falls is
+stressed at nearly the full supply for the same time and enters at 0.2 to
+0.36. The input switches are stressed while sae is low, at the level of
+their line, and their shifts of 0.18 to 0.28 mV each nearly cancel. At the
+minimum length the kick takes both input gates close to threshold, so in A
+the pair's share is smallest (0.31 mV at ss with a 0 held) and the latch
+nFETs carry the largest share (0.39 mV). At 0.2 um and longer the kicked
+gate on the higher side stays above threshold for the whole pulse, and the
+pair's share grows to 0.5 to 0.85 mV while the latch share falls with its
+sensitivity. The shift therefore grows with the sae pulse, which sets the
+stressed duty, and with L.
+
+A ages least at its worse corner (0.79 mV at tt) but spends the most
+energy. Every other candidate saves 0.7 to 1.2 pJ a read. Of those, B ages
+least at its worse corner (0.88 mV at ss). G and I give 0.89 mV, which lies
+within the bench's resolution of B (about 0.01 mV, from the bisection grid
+of 2.4 uV times the guard shifts), and B has the lower offset sigma of the
+three. C, E, F, H and D age 0.92 to 1.02 mV at ss. D and E save 0.2 to
+0.3 pJ a read more than B, but D stretches the sae pulse at ss to 1.84 ns,
+a duty of 0.18, and its sae-to-dout delay by 0.13 ns, and E keeps the least
+margin to the offset limit (5.32 mV at tt). Smaller switches (F) lengthen
+the pulse and lose sampled margin, and a wider tail (G) shortens the pulse
+by 10 ps only.
+
+B was chosen. Against A it saves 0.89 pJ a read on the power bench and
+raises the sampled margin at ff from 94.6 to 134.1 mV, because its private
+nodes carry less gate and take less channel charge when the tail turns on.
+In the breakdown testbench of the power document at tt, run on copies with
+the ready port of kls_ctrl added (section 7), a read costs the 16 kls_sense
+5.34 pJ in B against 6.27 pJ in A, kls_saegen 0.94 pJ in both, and the
+core's restore of the lines 2.27 pJ against 2.31 pJ.
+
+The sizes of the chosen design are listed in the next table. gm/ID is taken
+during a stored-1 read at integration, as in the results table, and as the
+first latch output falls through vdd/2 (regeneration), from the aging run at
+tt of section 4. A pair of values gives the device on the rbl side first,
+and off marks a device that carries less than 1 nA. The sensitivity is the
+change of input offset for a 1 mV rise of the device's \|Vth\|, in
+magnitude, from the same run, and the largest of a group.
+
+============== ============ =========== ============== =============== ===========
+Device         Instances    W/L (um)    gm/ID,         gm/ID,          Sensitivity
+                                        integration    regeneration
+============== ============ =========== ============== =============== ===========
+Input pair     xmn1, xmn2   6.0/0.25    20.1 / 9.8     21.4 / 13.7     0.95
+Tail           xmn0         2.0/0.15    0.7            0.6             0
+Latch nFETs    xmn3, xmn4   2.0/0.3     off / 27.5     off / 7.5       0.27
+Latch pFETs    xmp3, xmp4   1.0/0.15    off            8.4 / 14.2      0.025
+Reset pFETs    xmr1 to xmr4 0.84/0.15   off            off             0.009
+Input switches xmpi1, xmpi2 0.84/0.15   off            off             0.034
+Output clear   xmpclr       2.0/0.15    off            off             0
+============== ============ =========== ============== =============== ===========
 
 ``python/kls/gmid.py`` prints the gm/ID table of the kit's 1.8 V devices at
-any L and corner, for example ``python3 python/kls/gmid.py n 0.15 --gmid 10
+any L and corner, for example ``python3 python/kls/gmid.py n 0.25 --gmid 10
 15 20``.
 
 3. Offset
@@ -256,22 +296,24 @@ give opposite decisions, and halves it 11 times. Without that bracket the
 bench prints no figure. The offset is rbl minus ref at the decision change,
 so a positive offset needs rbl above ref to read a 0.
 
-The results are listed in the next table. They were run with
-``signoff sim signoff/kaplinestore.toml offset --corner tt,ss`` on the
-schematic with 30 fixed-seed mismatch samples. The mean of the 30 samples is
--2.5 mV at tt and -2.3 mV at ss. The CI run of ``signoff run`` on 2026-12-25
-gave a sigma of 4.61, 4.45, 5.06, 4.65 and 4.49 mV at tt, ss, ff, sf and fs.
+The results are listed in the next table, from ``signoff sim
+signoff/kaplinestore.toml offset --corner tt,ss,ff,sf,fs -j 2`` on commit
+e12241e (schematic, 30 fixed-seed mismatch samples at each corner).
 
-+--------+---------+------------+--------------+
-| Corner | Samples | Sigma (mV) | Range (mV)   |
-+========+=========+============+==============+
-| tt     | 30      | 4.61       | -13.5 to 8.2 |
-+--------+---------+------------+--------------+
-| ss     | 30      | 4.45       | -12.5 to 8.3 |
-+--------+---------+------------+--------------+
+======== ======= ========== =========== ===============
+Corner   Samples Sigma (mV) Mean (mV)   Range (mV)
+======== ======= ========== =========== ===============
+tt       30      4.34       -2.10       -12.22 to 7.76
+ss       30      4.20       -1.99       -11.16 to 7.88
+ff       30      4.62       -2.22       -13.74 to 8.82
+sf       30      4.31       -2.07       -12.16 to 7.59
+fs       30      4.20       -1.96       -11.28 to 7.76
+======== ======= ========== =========== ===============
 
-The offset sigma estimated from the sensitivities of the aging bench at tt
-is 5.6 mV. The input pair gives 4.6 mV of it and the latch nFETs 3.2 mV.
+The limit of the specification is 8 mV, so the worst corner (ff) keeps
+3.4 mV of margin. The former 13.4/0.15 um pair gave 4.61, 4.45, 5.06, 4.65
+and 4.49 mV at the same corners (CI run of commit ce8aa9f). The pair of
+0.25 um length gives less offset for its area than the minimum length.
 
 4. Aging
 --------
@@ -311,27 +353,36 @@ devices found in this way. The offset shift for each held value is the sum of
 sensitivity times guard shift, and the figure is the larger magnitude of the
 two.
 
-The results are listed in the next table. They were run with ``signoff sim``
-at tt, ss and ff on the project configuration, with the bench's cells
-extended to kls_sense, kls_saegen and sky130_fd_sc_hd__inv_2. The CI run of
-``signoff run`` on 2026-12-25 gave offset_shift_mv of 0.63, 0.60, 0.56, 0.70
-and 0.48 mV at tt, ss, ff, sf and fs.
+The results are listed in the next table, from ``signoff sim
+signoff/kaplinestore.toml aging --corner C -j 1`` at each corner on commit
+e12241e (extracted core).
 
-+--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
-| Corner | sae pulse, stored 1 (ns) | sae pulse, stored 0 (ns) | Shift, stored 1 held (mV) | Shift, stored 0 held (mV) | offset_shift_mv |
-+========+==========================+==========================+===========================+===========================+=================+
-| tt     | 0.872                    | 0.826                    | -0.4837                   | 0.6352                    | 0.6352          |
-+--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
-| ss     | 1.390                    | 1.233                    | -0.4619                   | 0.6081                    | 0.6081          |
-+--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
-| ff     | 0.661                    | 0.642                    | -0.5295                   | 0.5575                    | 0.5575          |
-+--------+--------------------------+--------------------------+---------------------------+---------------------------+-----------------+
+======== ============== ============== ============== ============== ===============
+Corner   sae pulse,     sae pulse,     Shift, 1 held  Shift, 0 held  offset_shift_mv
+         stored 1 (ns)  stored 0 (ns)  (mV)           (mV)
+======== ============== ============== ============== ============== ===============
+tt       1.009          1.018          -0.6896        0.6072         0.6896
+ss       1.572          1.586          -0.8260        0.8801         0.8801
+ff       0.748          0.753          -0.5492        0.4116         0.5492
+sf       1.214          1.222          -0.7162        0.5229         0.7162
+fs       1.470          1.484          -0.7787        0.8464         0.8464
+======== ============== ============== ============== ============== ===============
 
-With a stored 1 held, the largest terms are the latch nFET xmn4 (about
--0.28 mV) and the input device on the ref side (about -0.2 mV). With a stored
-0 held they are xmn3 and the input device on the rbl side, with the opposite
-sign. The reset pFETs carry the largest guard shifts (8 to 9 mV, duty above
-0.9), but equally on both sides, and their sensitivities cancel.
+The worst corner is ss, with 0.88 mV against the limit of the specification
+of 3 mV. The shift follows the sae pulse, which sets the stressed duty of the
+pair and the latch. With a 0 held the rbl-side input device xmn1 gives the
+largest term (0.74 mV at ss, duty 0.18 at 0.85 V) and the latch nFET xmn3
+the next (0.30 mV). With a 1 held they are the ref-side input device xmn2
+(-0.55 mV at ss, duty 0.15) and xmn4 (-0.25 mV). The ref-side device is
+also stressed for part of the pulse with a 0 held (duty 0.05 at ss), which
+takes 0.18 mV off that sum. The
+input switches carry 5 to 8 mV of guard shift each, at their line's level
+for most of the cycle, but enter at a sensitivity of 0.02 to 0.04, and
+their terms of 0.13 to 0.28 mV nearly cancel. The reset pFETs carry the
+largest guard shifts (8 mV, duty near 0.9) equally on both sides, and their
+sensitivities of 0.01 or less cancel. The former 13.4/0.15 um pair gave
+0.80, 0.70, 0.71, 0.82 and 0.62 mV at tt, ss, ff, sf and fs (CI run of
+commit ce8aa9f, before the early release).
 
 5. Timing and loads
 -------------------
@@ -339,37 +390,42 @@ sign. The reset pFETs carry the largest guard shifts (8 to 9 mV, duty above
 The next table gives the delay from sae (50 %) to dout (50 %) into 20 fF for
 80 mV of input at a common mode of vdd - 0.15 V, and the capacitance that one
 input presents to its line while sae is low. Both come from design runs of
-kls_sense alone (sae through two kit inverters, inputs through 5 kOhm onto
-30 fF, input capacitance from the charge drawn over a 0.45 V fall of the
-line), not from a signoff bench. The macro bench gives the access time.
+kls_sense alone, not from a signoff bench. sae came through two kit
+inverters from 100 ps edges, rbl and ref through 5 kOhm onto 30 fF, and the
+input capacitance is the charge drawn through rbl over a 0.45 V fall of its
+line from vdd - 0.07 V. They were run with ``signoff sim`` at each corner on
+a copy of commit 1343109 with the sizes of section 2. The macro bench gives the access time.
 
-+--------+----------------+----------------+----------------+------------------------+
-| Corner | dout rise (ns) | dout fall (ns) | sae to en (ns) | Input capacitance (fF) |
-+========+================+================+================+========================+
-| tt     | 0.37           | 0.41           | 0.07           | 11.4                   |
-+--------+----------------+----------------+----------------+------------------------+
-| ss     | 0.61           | 0.66           | 0.11           | 11.5                   |
-+--------+----------------+----------------+----------------+------------------------+
-| ff     | 0.28           | 0.31           | 0.06           | 11.2                   |
-+--------+----------------+----------------+----------------+------------------------+
-| sf     | 0.45           | 0.49           | 0.09           | 11.4                   |
-+--------+----------------+----------------+----------------+------------------------+
-| fs     | 0.54           | 0.59           | 0.09           | 11.6                   |
-+--------+----------------+----------------+----------------+------------------------+
+======== ============== ============== ========================
+Corner   dout rise (ps) dout fall (ps) Input capacitance (fF)
+======== ============== ============== ========================
+tt       400            415            17.0
+ss       644            626            18.4
+ff       300            320            12.8
+sf       507            511            19.2
+fs       562            549            17.9
+======== ============== ============== ========================
 
-The output latch clear of section 1.1 adds 2 to 8 ps to the dout delays.
-One kls_sense presents 7.2 fF on sae. The input capacitance is mostly the
-gate overlap of the 13.4 um input device behind the switch, so ref carries
-about 180 fF of sense inputs.
+The former 13.4/0.15 um pair gave 379 and 395 ps at tt and 627 and 607 ps
+at ss on the same deck, with 29.2 fF of input capacitance at tt. The
+capacitance is mostly the gate of the input device behind the switch, so
+ref carries about 270 fF of sense inputs at tt instead of about 470 fF.
+One kls_sense presents 7.2 fF on sae.
 
 While sae is low each private node follows its line through the switch. A
 stored-1 rbl falls at up to 1.5 V/ns, and the pFET switch conducts less as
 its line falls, so the private node lags it. As sae rises the 16 switch gates
 kick ref up more than one switch kicks rbl. Both reduce the stored-1
-difference that the latch receives. In design runs with budget waveforms,
-0.42 um switches lost 75 mV of stored-1 difference at tt and 108 mV at ss,
-and with 1.68 um switches the kick on ref grew as much as the lag fell, so
-0.84 um was kept.
+difference that the latch receives. With the 6.0/0.25 um pair, 0.42 um
+switches (candidate F of section 2) gave 11 mV less sampled margin at ff and
+a sae pulse 0.18 ns longer at ss than 0.84 um switches, so 0.84 um was kept.
+
+The read rows are released at sampling. In the column bench at tt on commit
+1343109 rel rises with sae and the selected rwl_b rises 332 ps after sae
+(50 %), against 1.24 ns when rel followed the completion. The stored-1 rbl
+then stops at 0.57 V instead of 0.37 V, and ref at 1.18 V instead of
+0.76 V. Most of the 332 ps is the decoder's path from rel to the row
+driver (design failures, item 70).
 
 6. Column figures
 -----------------
@@ -417,34 +473,37 @@ over the 16 columns and both reads.
 |                  | over the 100 ps before                                           |
 +------------------+------------------------------------------------------------------+
 
-The results are listed in the next table, all on the extracted core, from
-the CI run of commit 2de940c (``bash .ci/run``, nominal run and 10
-fixed-seed mismatch samples at every corner). The last column is the
-smallest margin_mv of the samples (the margin_mismatch row).
+The results are listed in the next table, from ``signoff sim
+signoff/kaplinestore.toml column --corner tt,ss,ff,sf,fs --samples 0 -j 2``
+on commit e12241e (extracted core, nominal runs). The mismatch samples of the
+margin_mismatch row were not run on this design.
 
-+--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| Corner | margin_one_mv | margin_zero_mv | sampled_margin_mv | kick_mv | kick_decision_mv | line_kick_mv | Smallest margin_mv, 10 samples |
-+========+===============+================+===================+=========+==================+==============+================================+
-| tt     | 598.5         | 296.6          | 187.1             | 58.9    | 311.1            | 34.1         | 290.8                          |
-+--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| ss     | 555.1         | 217.1          | 193.5             | 5.1     | 311.5            | 15.9         | 210.0                          |
-+--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| ff     | 566.8         | 327.6          | 116.7             | 183.1   | 302.6            | 37.8         | 321.9                          |
-+--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| sf     | 528.3         | 224.9          | 191.9             | 2.5     | 272.3            | 20.6         | 218.7                          |
-+--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
-| fs     | 494.3         | 255.4          | 215.7             | 7.8     | 285.9            | 25.2         | 250.9                          |
-+--------+---------------+----------------+-------------------+---------+------------------+--------------+--------------------------------+
+======== ============= ============== ================= ======= ================ ============
+Corner   margin_one_mv margin_zero_mv sampled_margin_mv kick_mv kick_decision_mv line_kick_mv
+======== ============= ============== ================= ======= ================ ============
+tt       591.4         331.1          261.5             14.4    328.4            43.6
+ss       567.1         244.5          218.6             9.4     318.9            15.4
+ff       590.4         364.0          134.1             239.4   319.6            50.5
+sf       539.1         253.8          225.0             10.2    288.4            23.5
+fs       504.3         288.3          252.9             13.8    307.7            30.2
+======== ============= ============== ================= ======= ================ ============
 
-The kick row is missed at tt (58.9 mV) and ff (183.1 mV). At ss, sf and fs
-the tail turns on near the end of the 100 ps window, so the row sees only
-the start of the fall, and over the mismatch samples kick_mv spreads from
-54 to 109 mV at tt and from 7 to 44 mV at sf for the same reason. Up to the
-decision the difference shrinks by 272 to 312 mV at every corner
+The sampled-margin row (at least 80 mV) is met with 134.1 mV at ff, against
+94.6 mV for the former pair with the early release (candidate A of section
+2) and 92.1 mV in the CI run of commit ce8aa9f. The smaller pair loads each
+private node with less gate and takes less channel charge from it when the
+tail turns on. Against candidate A the stored-0 margin at sae rises by
+32 mV at tt and 37 mV at ff, because ref carries less input capacitance.
+The kick row is met at
+tt, ss, sf and fs (14.4 mV at tt, against 8.4 mV for the former pair in the
+column bench at tt on commit 1343109) and missed at ff (239.4 mV), as it was
+before. At ff the tail turns on early in the 100 ps window, so the row sees
+most of the fall of the private nodes, while at the other corners it sees
+only its start. Up to the
+decision the difference shrinks by 288 to 328 mV at every corner
 (kick_decision_mv), so the latch decides on about a third of the sampled
-difference. The sampled-margin row (at least 80 mV at every corner) is met
-with 117 mV at ff. It is taken 100 ps after sae and does not see the whole
-shrinkage either.
+difference. The replica_high_vdd run at ss with vdd 1.98 V gave
+margin_mv 249.4 mV in the same command.
 
 6.1 Cancelling the kick
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -472,6 +531,15 @@ The design failures list the steps.
 7. Open items
 -------------
 
-* The kick row is missed (signoff/pending). Section 6.1 gives the attempt.
-* At ss the sae pulse is about 1.4 ns, a duty of 0.14 against the budget of
-  0.1. The aging figure includes it.
+* The kick row is missed at ff (signoff/pending). Section 6.1 gives the
+  attempt. At tt the smaller pair raised kick_mv from 8.4 to 14.4 mV,
+  within the limit of 20 mV.
+* At ss the sae pulse is 1.57 ns, a duty of 0.16 against the budget of 0.1.
+  The aging figure includes it.
+* The selected rwl_b rises 332 ps after sae at tt. Most of that is the
+  decoder's path from rel through rel_b, ren_b, ren, rsel_b and rsel to the
+  row driver, and an entry for rel nearer the driver would stop the lines
+  sooner.
+* The breakdown testbench of the power document instantiates kls_ctrl
+  without its ready port, and ngspice stops on it at commit 104892e. The
+  breakdown figures of section 2 come from copies with that port added.
