@@ -148,7 +148,7 @@ removed. Every run read back all 32 bits (powerup_read).
 The clear leaves the decision path as it was. On the same commit the column
 bench at tt (``--samples 0``, extracted core) gave margin_one_mv 598.5,
 margin_zero_mv 296.6, sampled_margin_mv 186.8 and kick_mv 58.9, against
-598.5, 296.6, 187.1 and 58.9 in the CI run of commit 2de940c (section 6). The
+598.5, 296.6, 187.1 and 58.9 in the CI run of commit 2de940c. The
 nominal offset at tt (offset bench, ``--samples 0``) was 0.029 mV with and
 without xmpclr. The macro bench at tt (``signoff sim
 signoff/kaplinestore.toml macro --corner tt -j 1``, extracted core) read
@@ -257,6 +257,11 @@ In the breakdown testbench of the power document at tt, run on copies with
 the ready port of kls_ctrl added (section 7), a read costs the 16 kls_sense
 5.34 pJ in B against 6.27 pJ in A, kls_saegen 0.94 pJ in both, and the
 core's restore of the lines 2.27 pJ against 2.31 pJ.
+
+On commit e12241e, which carries both changes, the power bench at tt
+(``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``) gives
+1.1896 mW. The same command gave 1.2657 mW on commit 104892e, before the
+early release, and 1.2341 mW on commit 1343109 with the release alone.
 
 The sizes of the chosen design are listed in the next table. gm/ID is taken
 during a stored-1 read at integration, as in the results table, and as the
