@@ -319,6 +319,9 @@ The limit of the specification is 8 mV, so the worst corner (ff) keeps
 3.4 mV of margin. The former 13.4/0.15 um pair gave 4.61, 4.45, 5.06, 4.65
 and 4.49 mV at the same corners (CI run of commit ce8aa9f). The pair of
 0.25 um length gives less offset for its area than the minimum length.
+With the small_input_pair fault applied to a copy of commit e12241e (input
+pair 1.0 um wide), the same bench at ss, the corner of the lowest sigma,
+gave 14.93 mV (``offset --corner ss -j 1``), so the fault fails the row.
 
 4. Aging
 --------
@@ -508,7 +511,9 @@ only its start. Up to the
 decision the difference shrinks by 288 to 328 mV at every corner
 (kick_decision_mv), so the latch decides on about a third of the sampled
 difference. The replica_high_vdd run at ss with vdd 1.98 V gave
-margin_mv 249.4 mV in the same command.
+margin_mv 249.4 mV in the same command. With the late_isolation fault applied to a
+copy of commit e12241e (switch gates on en), the column bench at tt gave
+kick_mv 49.3 mV (``column --corner tt --samples 0 -j 1``).
 
 6.1 Cancelling the kick
 ~~~~~~~~~~~~~~~~~~~~~~~
