@@ -41,7 +41,7 @@ xmpi2  refs   sae    ref    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2
 xmn1   prbl   rbls   tail   vss  sky130_fd_pr__nfet_01v8  w=6.0   l=0.25  ad=1.74  as=1.74  pd=12.58 ps=12.58
 xmn2   pref   refs   tail   vss  sky130_fd_pr__nfet_01v8  w=6.0   l=0.25  ad=1.74  as=1.74  pd=12.58 ps=12.58
 * Tail switch in triode, gm/ID 0.7 (tt). A 3 um tail shortened sae by
-* 10 ps at tt and aged the offset no less.
+* 9 ps at tt and aged the offset no less.
 xmn0   tail   en     vss    vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * Latch nFETs refer 0.27 of their mismatch to the input (tt), so 0.6 um2
