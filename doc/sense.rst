@@ -401,8 +401,9 @@ input presents to its line while sae is low. Both come from design runs of
 kls_sense alone, not from a signoff bench. sae came through two kit
 inverters from 100 ps edges, rbl and ref through 5 kOhm onto 30 fF, and the
 input capacitance is the charge drawn through rbl over a 0.45 V fall of its
-line from vdd - 0.07 V. They were run with ``signoff sim`` at each corner on
-a copy of commit 1343109 with the sizes of section 2. The macro bench gives the access time.
+line from vdd - 0.07 V. The deck was kept outside the project and run
+through ``signoff sim`` at each corner on a copy of commit 1343109 with the
+sizes of section 2.
 
 ======== ============== ============== ========================
 Corner   dout rise (ps) dout fall (ps) Input capacitance (fF)
@@ -427,6 +428,14 @@ kick ref up more than one switch kicks rbl. Both reduce the stored-1
 difference that the latch receives. With the 6.0/0.25 um pair, 0.42 um
 switches (candidate F of section 2) gave 11 mV less sampled margin at ff and
 a sae pulse 0.18 ns longer at ss than 0.84 um switches, so 0.84 um was kept.
+
+The macro bench gives the access time. At tt (``signoff sim
+signoff/kaplinestore.toml macro --corner tt -j 1``, extracted core) it read
+512 of 512 bits on commit e12241e, with an access time of 1.350 ns and
+margins of 424.4 mV (stored 1) and 342.7 mV (stored 0). The same command
+gave 1.212 ns, 402.4 and 304.5 mV on commit 104892e and 1.222 ns, 408.2 and
+309.5 mV on commit 1343109, so the smaller pair adds 0.13 ns of access at
+tt. The macro was not run at the other corners on this design.
 
 The read rows are released at sampling. In the column bench at tt on commit
 1343109 rel rises with sae and the selected rwl_b rises 332 ps after sae
