@@ -1189,3 +1189,45 @@ pull-down 1.079 mW, and the fixes of items 51 and 55 brought it to 1.096 mW.
 The replica change alone saves 0.083 mW, since a copy of the 8001dbe run
 with the replica rewritten in every write gives 1.179 mW. The remaining
 excess is outside the decoder.
+
+70. Read rows released long after sampling
+==========================================
+
+rel rose only when all 16 columns had decided, although every column
+isolates its inputs at sae. In the column bench at tt (``signoff sim
+signoff/kaplinestore.toml column --corner tt --samples 0``, extracted core,
+commit 104892e) rwl_b0 rose 1.24 ns after sae (50 %), and meanwhile the
+stored-1 rbl fell from 0.97 to 0.37 V and ref from 1.53 to 0.76 V. A first early release took rel as sae OR fin,
+through an inverter on sae and a NAND2. A scratch copy of the column bench
+at tt with rel and the decoder's ren and rsel saved (extracted core, commit
+104892e with that change) showed rel rising 159 ps after sae (50 %) and
+rwl_b0 rising 519 ps after it, so the stored-1 rbl still fell from 0.97 to
+0.43 V and ref from 1.53 to 1.12 V. The power bench at tt gave 1.2416 mW
+against 1.2657 mW before (``signoff sim signoff/kaplinestore.toml power
+--corner tt -j 1``).
+
+Cause: the inverter waited for the slow edge of sae, which carries the 16
+columns and their wire, and the decoder takes rel through rel_b, ren_b, ren,
+rsel_b and rsel to the row driver, 360 ps at tt.
+
+Fix: rel is a NAND2 of saeb and finb beside the sae buffer, so it rises with
+sae (commit 1343109). rwl_b0 now rises 332 ps after sae, the stored-1 rbl
+stops at 0.57 V and ref at 1.18 V (column bench at tt), and the power bench
+gives 1.2341 mW. The rest of the delay lies in the decoder's release path.
+
+71. Breakdown testbench behind the control block's ports
+========================================================
+
+The breakdown testbench of the power document (``signoff sim
+sweeps/power.toml power_blocks --corner tt -j 1``) stopped at once on commit
+104892e with "Too few parameters for subcircuit type kls_ctrl", so it gave
+no energy by block for the sense path.
+
+Cause: kls_ctrl gained its ready output in commit b912ea5, and the
+testbench still instantiates it without that port.
+
+Fix: not made in the testbench, which the sense path does not own. The
+energies by block in the sense section (section 2) come from copies of the
+project with ready added to that instance, whose totals (1.2358 mW for the
+former pair, 1.1890 mW for the chosen one) lie within 0.002 mW of the power
+bench on the same circuits.
