@@ -31,7 +31,7 @@ ROUTE_KEYS     = ("detailedroute__route__drc_errors",
 
 # Outputs by budget. Every edge is launched by the rising clk edge but the
 # fall of ready, which the falling edge launches.
-COMMAND  = ("rd", "wr") + tuple(f"addr_q[{bit}]" for bit in range(4))
+COMMAND  = ("rd", "wr", "rep") + tuple(f"addr_q[{bit}]" for bit in range(4))
 READY    = "ready"
 DATA     = tuple(f"din_q[{bit}]" for bit in range(16))
 OUTPUTS  = COMMAND + (READY,) + DATA

@@ -50,6 +50,9 @@ module kls_macro_tb;
     int          cycles;
     int          reads;
     int          writes;
+    int          rep_count;
+    logic        rep_stale;
+    logic        rep_expected;
 
     task automatic fail(input string message);
         failures++;
@@ -108,6 +111,21 @@ module kls_macro_tb;
         cycle_read  = rst_n === 1'b1 && !select_b && write_b;
         cycle_write = rst_n === 1'b1 && !select_b && !write_b;
         cycles++;
+
+        // replica rewrite request: the first write after reset or after 256
+        // edges without a rewrite
+        if (rst_n === 1'b1) begin
+            rep_expected = rep_stale && cycle_write;
+            if (!rep_stale) begin
+                rep_stale = rep_count == 255;
+                rep_count = (rep_count + 1) % 256;
+            end else if (cycle_write) begin
+                rep_stale = 1'b0;
+            end
+        end else begin
+            rep_expected = 1'b0;
+        end
+
         if (cycle_write) begin
             expected[address] = data;
             wbl_expected      = data;
@@ -122,6 +140,7 @@ module kls_macro_tb;
         @(negedge clk);
         check(dut.rd === cycle_read, $sformatf("rd is %b", dut.rd));
         check(dut.wr === cycle_write, $sformatf("wr is %b", dut.wr));
+        check(dut.rep === rep_expected, $sformatf("rep is %b, not %b", dut.rep, rep_expected));
         if (rst_n === 1'b1)
             check(dut.addr_q === address_q, $sformatf("addr_q is %h, not %h", dut.addr_q, address_q));
         check(dut.wbl === wbl_expected, $sformatf("wbl is %h, not %h", dut.wbl, wbl_expected));
@@ -172,6 +191,9 @@ module kls_macro_tb;
                 #3;
                 rst_n = 1'b0;
                 #0.001;
+                rep_count    = 0;
+                rep_stale    = 1'b1;
+                rep_expected = 1'b0;
                 wbl_expected = '0;
                 dout_held    = '0;
                 foreach (array_before[word])

@@ -11,7 +11,7 @@ module kls_reset_tb;
     localparam int  RESET_CYCLES = 5;
     localparam int  SEED         = 20261225;
     localparam int  CASES        = 4;
-    localparam int  BITS         = 39;
+    localparam int  BITS         = 40;
 
     // -------------------------------------------------------------------------
     // Stimulus
@@ -83,7 +83,7 @@ module kls_reset_tb;
     // Unknown bits
     // -------------------------------------------------------------------------
 
-    // One word of every output bit: dout from the macro, then rd, wr, ready,
+    // One word of every output bit: dout from the macro, then rd, wr, rep, ready,
     // addr_q and din_q from kls_ctrl
     logic [BITS-1:0] unknown [CASES];
 
@@ -93,13 +93,13 @@ module kls_reset_tb;
     endfunction
 
     task automatic sample;
-        unknown[0] |= unknown_bits({dout[0], test_case[0].dut.rd, test_case[0].dut.wr,
+        unknown[0] |= unknown_bits({dout[0], test_case[0].dut.rd, test_case[0].dut.wr, test_case[0].dut.rep,
                                     test_case[0].dut.ready, test_case[0].dut.addr_q, test_case[0].dut.din_q});
-        unknown[1] |= unknown_bits({dout[1], test_case[1].dut.rd, test_case[1].dut.wr,
+        unknown[1] |= unknown_bits({dout[1], test_case[1].dut.rd, test_case[1].dut.wr, test_case[1].dut.rep,
                                     test_case[1].dut.ready, test_case[1].dut.addr_q, test_case[1].dut.din_q});
-        unknown[2] |= unknown_bits({dout[2], test_case[2].dut.rd, test_case[2].dut.wr,
+        unknown[2] |= unknown_bits({dout[2], test_case[2].dut.rd, test_case[2].dut.wr, test_case[2].dut.rep,
                                     test_case[2].dut.ready, test_case[2].dut.addr_q, test_case[2].dut.din_q});
-        unknown[3] |= unknown_bits({dout[3], test_case[3].dut.rd, test_case[3].dut.wr,
+        unknown[3] |= unknown_bits({dout[3], test_case[3].dut.rd, test_case[3].dut.wr, test_case[3].dut.rep,
                                     test_case[3].dut.ready, test_case[3].dut.addr_q, test_case[3].dut.din_q});
     endtask
 
@@ -130,9 +130,9 @@ module kls_reset_tb;
 
         total = 0;
         foreach (unknown[index]) begin
-            $display("%-20s dout %0d  rd %0d  wr %0d  ready %0d  addr_q %0d  din_q %0d", label[index],
-                     ones(BITS'(unknown[index][38:23])), unknown[index][22], unknown[index][21],
-                     unknown[index][20], ones(BITS'(unknown[index][19:16])),
+            $display("%-20s dout %0d  rd %0d  wr %0d  rep %0d  ready %0d  addr_q %0d  din_q %0d", label[index],
+                     ones(BITS'(unknown[index][39:24])), unknown[index][23], unknown[index][22],
+                     unknown[index][21], unknown[index][20], ones(BITS'(unknown[index][19:16])),
                      ones(BITS'(unknown[index][15:0])));
             total += ones(unknown[index]);
         end

@@ -21,7 +21,7 @@
 
 xctrl clk rst_n csb web addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ rd wr ready addr_q0 addr_q1 addr_q2 addr_q3
++ rd wr rep ready addr_q0 addr_q1 addr_q2 addr_q3
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
 + vdd vss kls_ctrl

@@ -49,7 +49,7 @@ set_false_path -from $reset -fall_to [get_clocks clk]
 # Outputs
 # -----------------------------------------------------------------------------
 
-set command [get_ports {rd wr addr_q*}]
+set command [get_ports {rd wr rep addr_q*}]
 set ready   [get_ports ready]
 set data    [get_ports din_q*]
 

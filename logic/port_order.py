@@ -13,7 +13,7 @@ TOP = "kls_ctrl"
 PORTS = (["clk", "rst_n", "csb", "web"]
          + [f"addr{bit}" for bit in range(4)]
          + [f"din{bit}" for bit in range(16)]
-         + ["rd", "wr", "ready"]
+         + ["rd", "wr", "rep", "ready"]
          + [f"addr_q{bit}" for bit in range(4)]
          + [f"din_q{bit}" for bit in range(16)]
          + ["vdd", "vss"])

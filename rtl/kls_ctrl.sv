@@ -11,6 +11,7 @@ module kls_ctrl (
     input  logic [15:0] din,
     output logic        rd,
     output logic        wr,
+    output logic        rep,
     output logic        ready,
     output logic [3:0]  addr_q,
     output logic [15:0] din_q
@@ -20,6 +21,9 @@ module kls_ctrl (
     logic write_clk;
     logic rise_phase;
     logic fall_phase;
+    logic       stale;
+    logic       count_clk;
+    logic [7:0] cycle_count;
 
     assign write_cycle = !csb && !web;
 
@@ -37,6 +41,39 @@ module kls_ctrl (
             wr     <= write_cycle;
             addr_q <= addr;
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Replica rewrite request
+    // -------------------------------------------------------------------------
+
+    // rep asks the decoder to rewrite the replica cells in this write cycle.
+    // stale is set by reset and 256 edges after the last rewrite, and the
+    // next write takes it, so the replica is never more than 256 cycles older
+    // than the word being written, however the words are addressed.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stale <= 1'b1;
+            rep   <= 1'b0;
+        end else begin
+            stale <= (!stale && &cycle_count) || (stale && !write_cycle);
+            rep   <= stale && write_cycle;
+        end
+    end
+
+    // The count stops while stale is set, behind its own clock gate, so its
+    // flops stay off the clk net that times the command outputs.
+    sky130_fd_sc_hd__dlclkp_1 count_gate (
+        .CLK  (clk),
+        .GATE (!stale),
+        .GCLK (count_clk)
+    );
+
+    always_ff @(posedge count_clk or negedge rst_n) begin
+        if (!rst_n)
+            cycle_count <= '0;
+        else
+            cycle_count <= cycle_count + 8'd1;
     end
 
     // -------------------------------------------------------------------------

@@ -21,6 +21,7 @@ module kls_macro #(
 
     logic        rd;
     logic        wr;
+    logic        rep;
     logic        ready;
     logic [3:0]  addr_q;
     logic [15:0] din_q;
@@ -40,6 +41,7 @@ module kls_macro #(
         .din    (din),
         .rd     (rd),
         .wr     (wr),
+        .rep    (rep),
         .ready  (ready),
         .addr_q (addr_q),
         .din_q  (din_q)

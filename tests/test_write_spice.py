@@ -65,7 +65,7 @@ def test_spare_tie_output_stays_open(tmp_path):
 
 
 MACRO_ORDER = (["clk", "rst_n", "csb", "web"] + [f"addr{i}" for i in range(4)]
-               + [f"din{i}" for i in range(16)] + ["rd", "wr", "ready"]
+               + [f"din{i}" for i in range(16)] + ["rd", "wr", "rep", "ready"]
                + [f"addr_q{i}" for i in range(4)] + [f"din_q{i}" for i in range(16)]
                + ["vdd", "vss"])
 
