@@ -1032,6 +1032,24 @@ dfrtp_4 in place of rise_phase gave a later ready (1.33 and 1.50 ns against
 
 Fix: a budget of 1.35 ns. The flow run of commit 2150d5a gave 1.293 ns.
 
+46. Count flops on the clk net
+==============================
+
+The replica rewrite request first counted its 256 cycles in eight flops on
+the clk net. In the flow run of ``make logic`` the command outputs then
+settled 1.051 ns after the clk port at the slow corner, over their 1.0 ns
+budget (setup slack -0.051 ns), and the din inputs took 16 dlygate4sd3_1
+hold cells again.
+
+Cause: the count and its increment added eight clock pins and their wire to
+the net that the clk port drives straight into the command flops, so the
+clock reached every flop later.
+
+Fix: the count takes its clock from its own dlclkp_1 gate, enabled while
+stale is low, which also stops it while a rewrite is pending. The same run
+then gave setup slack 0.015 ns, hold slack 0.209 ns and no hold cell
+(commit f5e7ee6).
+
 50. Source-driven predecoder stacks
 ===================================
 

@@ -8,14 +8,15 @@ Control logic
 1. Design
 ---------
 
-kls_ctrl holds the input registers of the macro and the ready strobe that
-times the decoder. It is written in SystemVerilog (``rtl/kls_ctrl.sv``) and
-taken through the PDK's stock OpenROAD flow, and the macro simulates the
-routed block itself, written out as the SPICE subcircuit
-``cells/kls_ctrl.sp`` (section 6). The command and address registers and
-the two phase flops are clocked straight from the clk port. The write-data
-registers are clocked through a kit clock gate. Every register is a dfrtp or
-dfrtn flop with an asynchronous clear.
+kls_ctrl holds the input registers of the macro, the ready strobe that
+times the decoder and the request that keeps the replica cells fresh. It
+is written in SystemVerilog (``rtl/kls_ctrl.sv``) and taken through the
+PDK's stock OpenROAD flow, and the macro simulates the routed block itself,
+written out as the SPICE subcircuit ``cells/kls_ctrl.sp`` (section 7). The
+command and address registers, the two phase flops, stale and rep are
+clocked straight from the clk port. The write-data registers and the cycle
+count are clocked through kit clock gates. Every register is a dfrtp, dfrtn
+or dfstp flop with an asynchronous clear or set.
 
 The command and address are registered at every rising edge, whatever the
 command. The write data is registered only when the edge samples a write, so
@@ -38,6 +39,13 @@ registers are listed in the next table.
 +-------------+-------+----------------------+---------------------+-------+
 | fall_phase  | 1     | rise_phase           | every falling edge  | 0     |
 +-------------+-------+----------------------+---------------------+-------+
+| rep         | 1     | stale and a write    | every rising edge   | 0     |
++-------------+-------+----------------------+---------------------+-------+
+| stale       | 1     | section 3            | every rising edge   | 1     |
++-------------+-------+----------------------+---------------------+-------+
+| cycle_count | 8     | itself plus 1        | rising edges while  | 0     |
+|             |       |                      | stale is low        |       |
++-------------+-------+----------------------+---------------------+-------+
 
 An edge with csb high is an idle cycle (rd and wr low). rd and wr are never
 high together.
@@ -59,9 +67,31 @@ than the slowest of rd, wr and addr_q by about one gate delay less the
 difference between the flops' loads. The flow bench prints this lead
 (ready_lead_ns) as the smallest, over the flow's two corners, of the
 earliest rise of ready less the latest arrival of rd, wr and addr_q, and the
-project row ready_lead holds it to at least 0 ns (section 7).
+project row ready_lead holds it to at least 0 ns (section 8).
 
-3. Write-data clock gate
+3. Replica rewrite request
+--------------------------
+
+rep asks the decoder to rewrite the replica cells of the reference in the
+write cycle that it marks. It is registered at the rising edge as the
+product of stale and the write decode, so it rises with wr and falls at the
+next edge. stale is set by reset and by the edge at which cycle_count
+reaches 255, and the next write edge clears it. cycle_count counts the
+rising edges while stale is low and holds while it is high, so 256 edges
+after a rewrite the next write rewrites the replica again.
+
+The replica is therefore never more than 256 cycles (2.56 us at 100 MHz)
+older than the word that a write stores, whatever the addresses, and it is
+rewritten in the first write after reset. A write that does not rewrite it
+costs no replica energy.
+
+The count flops take their clock from a sky130_fd_sc_hd__dlclkp_1 clock gate
+enabled while stale is low. This keeps eight flops off the clk net that times
+rd, wr, rep and addr_q. With them on that net the command outputs settled
+1.051 ns after the clock port at the slow corner, over their budget of 1.0 ns,
+and the din inputs took hold cells again (design failures, item 46).
+
+4. Write-data clock gate
 ------------------------
 
 The 16 write-data flops take their clock from a sky130_fd_sc_hd__dlclkp_4
@@ -71,25 +101,25 @@ gated clock rises only at the edges that sample a write. This takes the 16
 multiplexers of a load-enable register out of the data path, and the 16
 flops are not clocked in read and idle cycles. The dlclkp_4 drives the 16
 clock pins (46 fF with the wire) without a buffer, in 0.48 ns at the slow
-corner (flow run of section 7), against 0.73 ns for a dlclkp_1 in an
+corner (flow run of section 8), against 0.73 ns for a dlclkp_1 in an
 earlier run (design failures, item 43).
 
 The gate's enable comes straight from csb and web, so din must be valid
 around a write edge only. In read and idle cycles the gate stays closed and
 din may change at any time, the edge included.
 
-4. Reset
+5. Reset
 --------
 
 rst_n is asserted low asynchronously and clears every register at once,
 without a clock edge. It also reaches the output latches of the 16 sense
 amplifiers, which clear dout to 0 (sense path, section 1.1). While it is
 low the macro is idle, so ready stays low, no wordline moves and sae stays
-low. Its release must meet the times of section 5 around a rising edge, and
+low. Its release must meet the times of section 6 around a rising edge, and
 the first edge after the release loads the first command. Both phase flops
 hold 0 until that edge, so a release near a falling edge does no harm.
 
-5. Interface timing
+6. Interface timing
 -------------------
 
 The flow holds the block to the budgets in the next table, counted from the
@@ -100,7 +130,7 @@ are driven by an inv_2 and clk by an inv_8.
 +-------------------------------+---------------------------+----------+
 | Output                        | Settles after             | Budget   |
 +===============================+===========================+==========+
-| rd, wr and addr_q[3:0]        | rising clk edge           | 1.0 ns   |
+| rd, wr, rep and addr_q[3:0]   | rising clk edge           | 1.0 ns   |
 +-------------------------------+---------------------------+----------+
 | ready, rise                   | rising clk edge           | 1.35 ns  |
 +-------------------------------+---------------------------+----------+
@@ -131,10 +161,10 @@ more before its edge and release rst_n 2 ns or more before an edge. In read
 and idle cycles they also move din at or just after the edge, which the
 closed clock gate ignores.
 
-6. Routed netlist
+7. Routed netlist
 -----------------
 
-``make build/logic/kls_ctrl.sp`` runs the flow of section 7 into
+``make build/logic/kls_ctrl.sp`` runs the flow of section 8 into
 ``build/logic/flow`` (the flow bench's own script, on two threads, every
 stage run again), passes its final Verilog (``6_final.v``, without tap or
 fill cells) through ``logic/spice.tcl``, and writes the subcircuit with its
@@ -163,39 +193,49 @@ a run of the flow on one thread in place of two gave the same final Verilog
 so the machine's core count does not enter.
 
 The routed netlist contains the cells in the next table (``cells/kls_ctrl.sp``
-from ``make build/logic/kls_ctrl.sp`` at commit 2150d5a, which ``make
-rebuild`` at commit 8f83a1d wrote again unchanged). The layout also
-holds 46 tap cells, which have no signal pins and are left out of the
-netlist. No constant is driven, so the netlist carries no tie cell.
+from ``make logic`` at commit f5e7ee6). The layout also holds 46 tap cells,
+which have no signal pins and are left out of the netlist. No constant is
+driven, so the netlist carries no tie cell.
 
 +------------------------------+-------+------------------------------------+
 | Cell                         | Count | Use                                |
 +==============================+=======+====================================+
-| sky130_fd_sc_hd__dfrtp_1     | 23    | rd, wr, addr_q, din_q, rise_phase  |
+| sky130_fd_sc_hd__dfrtp_1     | 32    | rd, wr, rep, addr_q, din_q,        |
+|                              |       | rise_phase, cycle_count            |
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__dfrtn_1     | 1     | fall_phase                         |
 +------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__dfstp_1     | 1     | stale                              |
++------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__dlclkp_4    | 1     | Write-data clock gate              |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__dlclkp_1    | 1     | Cycle-count clock gate             |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__ha_1        | 7     | Cycle-count increment              |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__inv_1       | 2     | Count gate enable, count bit 0     |
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__xor2_2      | 1     | ready                              |
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__xnor2_1     | 1     | rise_phase toggle                  |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__nor2_1      | 1     | Write decode                       |
+| sky130_fd_sc_hd__nor2_1      | 3     | Write decode, next stale           |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__nor2b_1     | 1     | Read decode                        |
+| sky130_fd_sc_hd__nor3b_2     | 1     | rep decode                         |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__and2b_2     | 1     | Read decode                        |
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__buf_2       | 1     | rise_phase to fall_phase, inserted |
 |                              |       | by timing-driven placement         |
 +------------------------------+-------+------------------------------------+
-| Total                        | 30    | 744 transistors, 661.9 um2         |
+| Total                        | 53    | 1176 transistors, 1048.5 um2       |
 +------------------------------+-------+------------------------------------+
 
 The buffer takes fall_phase and the toggle gate off the net of rise_phase,
 which then drives only the XOR and the buffer. No buffer sits on a port and
 no buffer sits in a clock path.
 
-7. Place and route
+8. Place and route
 ------------------
 
 ``benches/flow.py`` takes ``rtl/kls_ctrl.sv`` through the stock
@@ -219,7 +259,7 @@ hooks beside them, and are listed in the next table.
 +------------------------+-----------------------------------------------------+
 | Derate                 | 0.95 early and 1.05 late, on cells and nets         |
 +------------------------+-----------------------------------------------------+
-| Port budgets           | section 5, against the clk port                     |
+| Port budgets           | section 6, against the clk port                     |
 +------------------------+-----------------------------------------------------+
 | Port buffers           | none (DONT_BUFFER_PORTS)                            |
 +------------------------+-----------------------------------------------------+
@@ -253,7 +293,7 @@ Two timing exceptions follow from the design. The XOR behind ready is
 non-unate, so the rise of ready from the falling edge and its fall from the
 rising edge are false paths. The release of rst_n has no recovery or
 removal check at the falling edge, because fall_phase copies a 0 there
-(section 4).
+(section 5).
 
 After the final report, ``flow/slack.tcl`` writes the worst setup and hold
 slack of each corner to ``6_kls_slack.rpt``, and the earliest and latest
@@ -263,29 +303,28 @@ the routed layout. The bench prints the smaller of the two corners for each
 slack, and its violations are the detailed router's DRC count plus the nets
 that break the antenna rule (``5_2_route.json``). It also checks that the
 final SDC still holds both derates, that every output has all four arrivals
-at both corners, each launched by the edge of section 5, and it exits
+at both corners, each launched by the edge of section 6, and it exits
 non-zero when the flow fails or a report, a corner, a line or a number is
 missing or unreadable.
 
-The slack results are given in the next table. They come from ``signoff sim
-signoff/kaplinestore.toml flow --corner tt`` on commit 42cce3c (no corner
-applies, and tt only names the run).
+The slack results are given in the next table. They come from the flow run
+of ``make logic`` on commit f5e7ee6, the same script and settings as the
+flow bench (``benches/flow.py``).
 
 +-------------------------------+----------+----------+------------+
 | Figure                        | slow     | fast     | Limit      |
 +===============================+==========+==========+============+
-| Worst setup slack (ns)        | 0.043    | 0.693    | at least 0 |
+| Worst setup slack (ns)        | 0.015    | 0.681    | at least 0 |
 +-------------------------------+----------+----------+------------+
-| Worst hold slack (ns)         | 0.213    | 0.272    | at least 0 |
+| Worst hold slack (ns)         | 0.209    | 0.268    | at least 0 |
 +-------------------------------+----------+----------+------------+
 | Routing violations            | 0                   | 0          |
 +-------------------------------+---------------------+------------+
 
-The worst setup path is addr_q at the slow corner, and the worst hold path
-an input at the slow corner. The routed block contains 76 instances with
-719.4 um2 of cell area, the 30 cells of section 6 and 46 tap cells. The run
-took 57 s of wall time and 69 s of CPU time (user and system) on this
-machine, with at most two threads.
+The worst setup path is a command output at the slow corner. The routed
+block contains 99 instances with 1106.1 um2 of cell area, the 53 cells of
+section 7 and 46 tap cells. ``make logic`` took 74 s of wall time and 94 s
+of CPU time (user and system) on this machine, with at most two threads.
 
 The clk-port-to-output times of the same run are given in the next table,
 in ns. The fall of ready is counted from the falling edge, every other time
@@ -294,21 +333,21 @@ from the rising edge.
 +--------------------------------------------+--------+--------+--------+
 | Time                                       | slow   | fast   | Budget |
 +============================================+========+========+========+
-| Latest of rd, wr and addr_q                | 0.957  | 0.307  | 1.0    |
+| Latest of rd, wr, rep and addr_q           | 0.985  | 0.319  | 1.0    |
 +--------------------------------------------+--------+--------+--------+
-| Earliest rise of ready                     | 1.126  | 0.397  |        |
+| Earliest rise of ready                     | 1.149  | 0.406  |        |
 +--------------------------------------------+--------+--------+--------+
-| Latest rise of ready                       | 1.293  | 0.454  | 1.35   |
+| Latest rise of ready                       | 1.318  | 0.463  | 1.35   |
 +--------------------------------------------+--------+--------+--------+
-| Latest fall of ready                       | 1.176  | 0.381  | 1.35   |
+| Latest fall of ready                       | 1.190  | 0.386  | 1.35   |
 +--------------------------------------------+--------+--------+--------+
-| Latest din_q                               | 1.535  | 0.499  | 1.6    |
+| Latest din_q                               | 1.546  | 0.506  | 1.6    |
 +--------------------------------------------+--------+--------+--------+
-| Ready lead, earliest ready less latest     | 0.169  | 0.090  | 0      |
+| Ready lead, earliest ready less latest     | 0.164  | 0.087  | 0      |
 | command or address                         |        |        |        |
 +--------------------------------------------+--------+--------+--------+
 
-The ready lead of the run (ready_lead_ns) is therefore 0.090 ns, at the
+The ready lead of the run (ready_lead_ns) is therefore 0.087 ns, at the
 fast corner. The earliest times carry the 0.95 and the latest the 1.05
 derate, so the lead is taken across a 10% spread of every delay. All times
 are taken at the 50% points of the Liberty views. The slow Liberty corner
@@ -316,7 +355,7 @@ is hotter (100 C) and lower (1.60 V) than the ss simulation corner (0 C,
 1.62 V), so its times are longer than those the decoder sees at ss. The
 decoder's own margin against these times is given with the decoder.
 
-8. Behavioural model
+9. Behavioural model
 --------------------
 
 ``rtl/kls_macro.sv`` is a behavioural model of the whole macro for
@@ -373,15 +412,15 @@ margins and supply levels are not modelled.
 
 kls_ctrl has no timescale of its own, so ``rtl/kls_macro.sv`` is read ahead
 of ``rtl/kls_ctrl.sv`` on the compiler's command line and lends it its
-1 ns / 1 ps. The clock gate is the PDK's own Verilog model of
-sky130_fd_sc_hd__dlclkp_4 (``primitives.v`` and ``sky130_fd_sc_hd.v`` under
+1 ns / 1 ps. The clock gates are the PDK's own Verilog models of
+sky130_fd_sc_hd__dlclkp_4 and dlclkp_1 (``primitives.v`` and ``sky130_fd_sc_hd.v`` under
 ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog``), compiled with
-FUNCTIONAL defined and UNIT_DELAY defined empty. That model is a latch open
+FUNCTIONAL defined and UNIT_DELAY defined empty. Each model is a latch open
 while clk is low and an AND of its output with clk, without delays, so the
 gated clock rises in the same time step as clk.
 
-9. Logic bench
---------------
+10. Logic bench
+---------------
 
 The command bench ``benches/logic.py`` (bench logic) compiles and runs two
 testbenches with iverilog and vvp in its run folder and prints
@@ -396,12 +435,15 @@ the low phase of a 10 ns clock, and outside write cycles din is inverted
 1 ns after the rising edge and again at the falling edge. ready is checked
 1 ns into every low phase, where it must be low, and 1 ns after every rising
 edge, where it must be high in read and write cycles only. After every cycle
-it checks rd, wr, addr_q and wbl, and either the word read against a
+it checks rd, wr, rep, addr_q and wbl, and either the word read against a
 scoreboard or that dout has held. Two monitors fail the bench when wbl moves
 other than at a write edge or under reset, and when dout moves other than
 ACCESS_DELAY after a read edge or to 0 under reset. Under reset it also
 checks that dout is 0 and that no word of the array changes while csb, web,
-addr and din are driven at random. The sequences are listed in the next
+addr and din are driven at random. rep is checked after every cycle against a
+model of stale and the count, and the 4000 random cycles let the count set
+stale more than ten times, so the rewrite that the count alone requests is
+covered as well as the first write after each reset. The sequences are listed in the next
 table, in the order in which they run.
 
 +----------------------------------------------+--------+------------------------------------------+
@@ -449,19 +491,19 @@ driven as listed in the next table.
 | inputs and clock x | clk, csb, web, addr and din x                  |
 +--------------------+------------------------------------------------+
 
-It samples dout and the outputs of kls_ctrl (rd, wr, ready, addr_q and
-din_q), 39 bits a case, at the last falling edge under reset and again 1 ns after rst_n
+It samples dout and the outputs of kls_ctrl (rd, wr, rep, ready, addr_q and
+din_q), 40 bits a case, at the last falling edge under reset and again 1 ns after rst_n
 rises, before the next edge. A bit unknown at either sample counts once.
 
 The results in the next table come from ``signoff sim
-signoff/kaplinestore.toml logic --corner tt`` at commit 42cce3c.
+signoff/kaplinestore.toml logic --corner tt`` at commit f5e7ee6.
 
 +-------------+-----------------+-------+--------+-----------------------------------------+
 | Row         | Figure          | Limit | Result | Note                                    |
 +=============+=================+=======+========+=========================================+
-| logic_bench | failures        | 0     | 0      | 4824 cycles, 2425 reads, 37836 checks   |
+| logic_bench | failures        | 0     | 0      | 4824 cycles, 2425 reads, 42660 checks   |
 +-------------+-----------------+-------+--------+-----------------------------------------+
-| logic_reset | unknown_outputs | 0     | 0      | 156 bits checked                        |
+| logic_reset | unknown_outputs | 0     | 0      | 160 bits checked                        |
 +-------------+-----------------+-------+--------+-----------------------------------------+
 
 Before the output latch clear (commit 6dbcb0a) the reset test counted 64
@@ -469,6 +511,6 @@ unknown bits, the 16 dout bits in each case (design failures, item 26). The
 model of that commit, run against the testbenches of commit a8979f9, gave 48
 failures, the first of them dout x under reset. The planted fault
 din_every_cycle clocks the write-data flops from clk instead of the gated
-clock. On a copy of commit 42cce3c with the patch applied, the same command
+clock. On a copy of commit f5e7ee6 with the patch applied, the same command
 gave 6783 failures, the first of them a move of wbl in the read that
 follows the first reset.
