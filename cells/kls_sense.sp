@@ -29,6 +29,14 @@ xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.5
 xmpi1  rbls   sae    rbl    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmpi2  refs   sae    ref    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
+* Private-node capacitors
+* As the tail turns on, the floating gates of the pair give their channel
+* charge to the private nodes, and the input difference collapses just before
+* the decision. About 5 fF on each node halves that collapse at tt, and costs
+* 46 mV of line margin at tt through the extra load on ref.
+xcpr   rbls   vss    sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+xcpf   refs   vss    sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+
 * -----------------------------------------------------------------------------
 * StrongARM latch
 * -----------------------------------------------------------------------------

@@ -1050,6 +1050,28 @@ stale is low, which also stops it while a rewrite is pending. The same run
 then gave setup slack 0.015 ns, hold slack 0.209 ns and no hold cell
 (commit f5e7ee6).
 
+47. Kick at tt over its limit after the resize
+==============================================
+
+With the 6.0/0.25 um pair and the decoder timed from ready, the column bench
+at tt read kick_mv 20.86 mV against the project's 20 mV (``signoff sim
+signoff/kaplinestore.toml column --corner tt --samples 0`` on commit
+f5e7ee6), against 14.4 mV with the same pair and the earlier decoder.
+
+Cause: as the tail turns on, about 95 ps after sae, the floating gates of the
+pair give their channel charge to the private nodes, and their difference
+collapses by about 30 mV in each 10 ps. The 100 ps window ends on that
+slope, so a few picoseconds of sae timing moved the figure by 10 mV. The
+smaller pair left less gate capacitance on the private nodes, so the collapse
+was steeper than with the 13.4 um pair (8.3 mV).
+
+Fix: a MIM capacitor on each private node. On scratch copies of commit
+f5e7ee6 at tt, 1.2, 1.5 and 2.0 um squares gave kick 10.1, 9.0 and 6.3 mV,
+the difference that collapses up to the decision (kick_decision_mv) fell
+from 336 to 251, 217 and 169 mV, and the line margin at sae fell from 339
+to 306, 293 and 270 mV, since each capacitor also loads its line and ref
+carries 16 of them. The 1.5 um square was taken.
+
 50. Source-driven predecoder stacks
 ===================================
 
