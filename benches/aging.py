@@ -83,10 +83,13 @@ vs_rd   s_rd   0  pwl(0 {{vdd}} 12.25n {{vdd}} 12.35n 0)
 xiwr    s_wr   vss vss vdd vdd  wr  sky130_fd_sc_hd__inv_2
 xird    s_rd   vss vss vdd vdd  rd  sky130_fd_sc_hd__inv_2
 
+* rep with wr, so the write rewrites the replica as the first one after reset
+xirep   s_wr   vss vss vdd vdd  rep  sky130_fd_sc_hd__inv_2
+
 * ready as kls_ctrl gives it, 0.15 ns after the controls change
 vs_ready  s_ready  0  pulse({{vdd}} 0 2.4n 100p 100p 4.9n 10n)
 xiready   s_ready  vss vss vdd vdd  ready  sky130_fd_sc_hd__inv_2
-xdecoder clk vdd rd wr ready rel vss vss vss vss {rows_r} {rows_w} rwlr_b wwlr wrep vdd vwl vss kls_decoder
+xdecoder clk rd wr rep ready rel vss vss vss vss {rows_r} {rows_w} rwlr_b wwlr wrep vdd vwl vss kls_decoder
 xcore clk {rows_r} {rows_w} rwlr_b wwlr {words} {bits} ref trip wrep vdd vss kls_core
 xsaegen clk trip {dones} sae rel vdd vss kls_saegen
 

@@ -31,6 +31,9 @@ vs_rd     s_rd     0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
 vs_addr0  s_addr0  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0 22.25n 0 22.35n {vdd} 32.25n {vdd} 32.35n 0)
 xiwr    s_wr      vss vss vdd vdd  wr        sky130_fd_sc_hd__inv_2
 xird    s_rd      vss vss vdd vdd  rd        sky130_fd_sc_hd__inv_2
+
+* rep with wr, so the replica is rewritten in the write just before the reads
+xirep   s_wr      vss vss vdd vdd  rep       sky130_fd_sc_hd__inv_2
 xia0    s_addr0   vss vss vdd vdd  addr_q0   sky130_fd_sc_hd__inv_2
 
 * ready as kls_ctrl gives it in a read or write cycle: high from 0.15 ns
@@ -44,7 +47,7 @@ xiready s_ready   vss vss vdd vdd  ready     sky130_fd_sc_hd__inv_2
 
 .include ../cells/kls_decoder.sp
 
-xdecoder clk vdd rd wr ready rel addr_q0 vss vss vss
+xdecoder clk rd wr rep ready rel addr_q0 vss vss vss
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwlr_b wwlr wrep vdd vwl vss kls_decoder

@@ -169,9 +169,10 @@ xrs1  rst_src  0  0  vdd  vdd  rst_n  sky130_fd_sc_hd__inv_2
 
 * Cycles from 5 ns: idle at row 15, write 5, read 10, read 5, write 10,
 * write 5, write 0. From the first write to the second last, every edge
-* changes all four address bits. The first write follows the reset and the
-* last one is to row 0, so both rewrite the replica. Each input changes 2 ns
-* after an edge, and the sources carry its inverse.
+* changes all four address bits. The first write follows the reset, so
+* kls_ctrl raises rep in it and the replica is rewritten. The later writes,
+* row 0 among them, have no rep and must leave wwlr low. Each input changes
+* 2 ns after an edge, and the sources carry its inverse.
 vca0  sa0   0  pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0 57n 0 57.1n {vdd})
 vca1  sa1   0  pwl(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0 47n 0 47.1n {vdd})
 vca2  sa2   0  pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0 57n 0 57.1n {vdd})
@@ -192,7 +193,7 @@ xidi  sdin  0  0  vdd  vdd  din    sky130_fd_sc_hd__inv_2
 * kls_ctrl as routed, with its clock tree
 xctrl clk rst_n csb web addr0 addr1 addr2 addr3
 + din din din din din din din din din din din din din din din din
-+ rd wr ready addr_q0 addr_q1 addr_q2 addr_q3
++ rd wr rep ready addr_q0 addr_q1 addr_q2 addr_q3
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
 + vdd 0 kls_ctrl
@@ -204,6 +205,7 @@ cwire_a2  addr_q2  0  5f
 cwire_a3  addr_q3  0  5f
 cwire_rd  rd       0  5f
 cwire_wr  wr       0  5f
+cwire_rp  rep      0  5f
 cwire_ry  ready    0  5f
 
 * -----------------------------------------------------------------------------
@@ -242,7 +244,7 @@ cwire_wrep  wrep  0  15f
 * Device under test
 * -----------------------------------------------------------------------------
 
-xdec  clk rst_n rd wr ready rel addr_q0 addr_q1 addr_q2 addr_q3
+xdec  clk rd wr rep ready rel addr_q0 addr_q1 addr_q2 addr_q3
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7
 + rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
@@ -470,25 +472,19 @@ quit
 .meas tran t_rs0   when v(xdec.xrw0.rst_b)={vwl-1}   fall=1  from=70n  to=75n
 .meas tran reset_gap_ns  param='min(min(t_rs5-max(t_la5, t_lb5), t_rs10-max(t_la10, t_lb10)), t_rs0-max(t_la0, t_lb0))*1e9'
 
-* replica write, in the first write after reset and the write of row 0:
-* wrep window, wwlr rising with the row and falling one window later, so the
+* replica write, in the first write after reset, the one with rep: wrep
+* window, wwlr rising with the row and falling one window later, so the
 * replica 1 is written for as long as the data 1
 .meas tran t_u5    when v(wwl5)={vwl/2}   rise=1  from=15n  to=20n
-.meas tran t_u0    when v(wwl0)={vwl/2}   rise=1  from=65n  to=70n
 .meas tran t_ur1   when v(wwlr)={vwl/2}   rise=1  from=15n  to=20n
-.meas tran t_ur6   when v(wwlr)={vwl/2}   rise=1  from=65n  to=70n
 .meas tran t_dr1   when v(wwlr)={vwl/2}   fall=1  from=20n  to=25n
-.meas tran t_dr6   when v(wwlr)={vwl/2}   fall=1  from=70n  to=75n
 .meas tran t_we1   when v(wrep)={vdd/2}   rise=1  from=15n  to=20n
-.meas tran t_we6   when v(wrep)={vdd/2}   rise=1  from=65n  to=70n
-.meas tran window_ns  param='max(t_we1-t_ur1, t_we6-t_ur6)*1e9'
-.meas tran s1  param='(t_dr1-t_we1)-(t_d5-t_u5)'
-.meas tran s6  param='(t_dr6-t_we6)-(t_d0-t_u0)'
-.meas tran replica_skew_ns  param='max(abs(s1), abs(s6))*1e9'
-.meas tran wwlr_low_ns  param='max(t_dr1-t_cf1, t_dr6-t_cf6)*1e9'
+.meas tran window_ns  param='(t_we1-t_ur1)*1e9'
+.meas tran replica_skew_ns  param='abs((t_dr1-t_we1)-(t_d5-t_u5))*1e9'
+.meas tran wwlr_low_ns  param='(t_dr1-t_cf1)*1e9'
 
-* wwlr stays low through both reads and the writes of rows 10 and 5
-.meas tran g_wr  max v(wwlr)  from=25n  to=65n
+* wwlr stays low through both reads and the writes without rep
+.meas tran g_wr  max v(wwlr)  from=25n  to=80n
 .meas tran wwlr_held_mv  param='g_wr*1e3'
 
 .end

@@ -204,9 +204,12 @@ xiwr    s_wr   vss vss vdd vdd  wr       sky130_fd_sc_hd__inv_2
 xird    s_rd   vss vss vdd vdd  rd       sky130_fd_sc_hd__inv_2
 xia0    s_a0   vss vss vdd vdd  addr_q0  sky130_fd_sc_hd__inv_2
 
+* rep with wr, so the write of row 0 rewrites the replica
+xirep   s_wr   vss vss vdd vdd  rep      sky130_fd_sc_hd__inv_2
+
 * decoder, core and sense enable
 * The controls settle 1 ns before each edge, so clk stands in for ready.
-xdecoder clk vdd rd wr clk rel addr_q0 vss vss vss {rows_r} {rows_w} rwlr_b wwlr wrep vdd vwl vss kls_decoder
+xdecoder clk rd wr rep clk rel addr_q0 vss vss vss {rows_r} {rows_w} rwlr_b wwlr wrep vdd vwl vss kls_decoder
 xcore clk {rows_r} {rows_w} rwlr_b wwlr {words} {bits} ref trip wrep vdd vss kls_core
 xsaegen clk trip {dones} sae rel vdd vss kls_saegen
 

@@ -43,7 +43,7 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 
 * The read output y_b is the line pbn, which holds unselected rows low, and
 * its buffer drives pb, the source of the rows' select pFETs.
-.subckt kls_decoder_bpredecoder a b ren wen ready_b y_b y yw_b yw vdd vss
+.subckt kls_decoder_bpredecoder a b ren wen ready_b y_b y yw vdd vss
 
 * read NAND
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -149,15 +149,13 @@ xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.5   l=0.5    
 * -----------------------------------------------------------------------------
 
 * The write path of a row at half its widths, for the eight replica cells,
-* so wwlr has the edges of a data wwl with sixteen. The pair becomes two
-* single devices of half its width in parallel, one on wb0 for a write to
-* rows 0 to 3 and one on stw for the first write after a reset.
-.subckt kls_decoder_wrow wb stw rst wwl vdd vwl vss
+* so wwlr has the edges of a data wwl with sixteen. The series pair becomes
+* one device on sel, at half the width of a single device of equal drive.
+.subckt kls_decoder_wrow sel rst wwl vdd vwl vss
 
 * WWL level shifter
 xn6   drv_b   vdd     cas   vss  sky130_fd_pr__nfet_g5v0d10v5  w=14    l=0.5   nf=4  ad=3.5    as=5.25   pd=16     ps=24
-xn7   cas     wb      vss   vss  sky130_fd_pr__nfet_01v8       w=2.5   l=0.15        ad=0.725  as=0.725  pd=5.58   ps=5.58
-xn8   cas     stw     vss   vss  sky130_fd_pr__nfet_01v8       w=2.5   l=0.15        ad=0.725  as=0.725  pd=5.58   ps=5.58
+xn7   cas     sel     vss   vss  sky130_fd_pr__nfet_01v8       w=2.5   l=0.15        ad=0.725  as=0.725  pd=5.58   ps=5.58
 xp6   drv_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
 xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
 
@@ -177,7 +175,7 @@ xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.75  l=0.5    
 * Decoder
 * -----------------------------------------------------------------------------
 
-.subckt kls_decoder clk rst_n rd wr ready rel addr_q0 addr_q1 addr_q2 addr_q3
+.subckt kls_decoder clk rd wr rep ready rel addr_q0 addr_q1 addr_q2 addr_q3
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7
 + rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
@@ -213,10 +211,10 @@ xpd0  a0_b     a1_b     ren  wen  ready_b  pan0  wa0  vdd  vss  kls_decoder_apre
 xpd1  a0       a1_b     ren  wen  ready_b  pan1  wa1  vdd  vss  kls_decoder_apredecoder
 xpd2  a0_b     a1       ren  wen  ready_b  pan2  wa2  vdd  vss  kls_decoder_apredecoder
 xpd3  a0       a1       ren  wen  ready_b  pan3  wa3  vdd  vss  kls_decoder_apredecoder
-xpd4  a2_b     a3_b     ren  wen  ready_b  pbn0  pb0  wb0_b  wb0  vdd  vss  kls_decoder_bpredecoder
-xpd5  a2       a3_b     ren  wen  ready_b  pbn1  pb1  wb1_b  wb1  vdd  vss  kls_decoder_bpredecoder
-xpd6  a2_b     a3       ren  wen  ready_b  pbn2  pb2  wb2_b  wb2  vdd  vss  kls_decoder_bpredecoder
-xpd7  a2       a3       ren  wen  ready_b  pbn3  pb3  wb3_b  wb3  vdd  vss  kls_decoder_bpredecoder
+xpd4  a2_b     a3_b     ren  wen  ready_b  pbn0  pb0  wb0  vdd  vss  kls_decoder_bpredecoder
+xpd5  a2       a3_b     ren  wen  ready_b  pbn1  pb1  wb1  vdd  vss  kls_decoder_bpredecoder
+xpd6  a2_b     a3       ren  wen  ready_b  pbn2  pb2  wb2  vdd  vss  kls_decoder_bpredecoder
+xpd7  a2       a3       ren  wen  ready_b  pbn3  pb3  wb3  vdd  vss  kls_decoder_bpredecoder
 
 * predecoder lines, estimated wire load of 60 um each
 cwire_pan0  pan0  vss  10f
@@ -352,37 +350,24 @@ cwire_rst  rst  vss  10f
 * Replica rewrite request
 * -----------------------------------------------------------------------------
 
-* The replica is rewritten in writes to rows 0 to 3, through wb0, and in the
-* first write after a reset, through stw. stale is set while rst_n is low
-* and cleared by sel_d one window after the replica row is selected, when
-* its cells have been emptied.
-xpt1  stale   rst_n   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpt2  stale   hold_b  vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xnt1  stale   hold_b  tm1   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xnt2  tm1     rst_n   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpt3  hold_b  stale   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpt4  hold_b  sel_d   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xnt3  hold_b  sel_d   tm2   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xnt4  tm2     stale   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-* Both inputs of each NAND switch in one event, so either order leaves an
-* inner node cut off as its lower input falls. About 5 fF keeps the kick off
-* 0 V within 30 mV, where the bare node fell to -0.19 V.
-xct1  tm1     vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
-xct2  tm2     vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+* kls_ctrl raises rep with wr in each write that must rewrite the replica,
+* so sel follows wen in those writes only. rep is a flop output and drives
+* one small inverter, like rd and wr.
+xpq1  rep_b   rep     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnq1  rep_b   rep     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpq2  rep_i   rep_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnq2  rep_i   rep_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 
-* stw: wen and stale
-xpw1  stw_b   wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpw3  stw_b   stale   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnw1  stw_b   wen     tw1   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnw2  tw1     stale   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpw4  stw     stw_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnw4  stw     stw_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* sel: wb0 or stw, to the replica windows, from the wb0 NAND output
-xpw6  sel     wb0_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpw7  sel     stw_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnw6  sel     wb0_b   sm1   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnw7  sm1     stw_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+* sel: wen and rep, to the replica row and its windows
+* sm1 is held at 0 V while ready is low, like the predecoder stacks, so rep_i
+* falling at the edge after a rewrite does not kick it below ground.
+xpw1  sel_b   wen     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpw2  sel_b   rep_i   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnw1  sel_b   wen     sm1   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnw2  sm1     rep_i   vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnw4  sm1     ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpw3  sel     sel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnw3  sel     sel_b   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 cwire_sel  sel  vss  5f
 
 * -----------------------------------------------------------------------------
@@ -399,7 +384,7 @@ cwire_sel  sel  vss  5f
 * gates and pushed their nodes 0.35 V past the rails.
 xpl1  sd1     sel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
 xnl1  sd1     sel     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
-xcl1  sd1     vss     sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+xcl1  sd1     vss     sky130_fd_pr__cap_mim_m3_1  w=5.2  l=5.2
 xpl2  sd2     sd1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xnl2  sd2     sd1     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xpl3  sel_d   sd2     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
@@ -474,12 +459,12 @@ xrw15  wa3  wb3  rst  wwl15  vdd  vwl  vss  kls_decoder_write
 
 * The read replica is a row select on its own line pair, driven by a copy
 * of a b-group read NAND, so rwlr_b falls with the selected rwl_b. prn
-* stands for both pan and pbn. The write replica takes wb0 and stw, so wwlr
-* rises with the selected wwl of a write that rewrites the replica, falls
-* one window after it, and never moves in a read.
+* stands for both pan and pbn. The write replica takes sel, so wwlr rises
+* with the selected wwl of a write with rep, falls one window after it, and
+* never moves in a read.
 xpdr  ren  ready_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
 xrsr  prn  pr   prn  rwlr_b  vdd  vss  kls_decoder_select
-xrwr  wb0  stw  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
+xrwr  sel  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
 * The wire loads are a pb line's and make rwlr_b fall 6 to 11 ps after the
 * selected rwl_b, so the replica and data cells take their read step together.
 cwire_prn  prn  vss  15f

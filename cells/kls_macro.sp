@@ -30,7 +30,7 @@ xctrl clk rst_n csb web addr0 addr1 addr2 addr3
 * Decoder and wordline drivers
 * -----------------------------------------------------------------------------
 
-xdecoder clk rst_n rd wr ready rel addr_q0 addr_q1 addr_q2 addr_q3
+xdecoder clk rd wr rep ready rel addr_q0 addr_q1 addr_q2 addr_q3
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7
 + rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
