@@ -7,18 +7,27 @@
 * -----------------------------------------------------------------------------
 
 * The read and write NANDs share one literal stack, so each literal sees one
-* nFET. The enables ren and wen arrive last and sit next to the outputs.
+* nFET. The enables ren and wen arrive last and sit next to the outputs,
+* with the release rel_b above ren.
 * The read output y_b is itself the line pan that the rows' select pFETs
 * take. The write output is buffered onto wa, which only the level shifters
 * take. m1 and m2 are held at 0 V while ready is low, so two literals
 * falling together cannot leave them at -0.45 V under an output at vdd.
-.subckt kls_decoder_apredecoder a b ren wen ready_b y_b yw vdd vss
+.subckt kls_decoder_apredecoder a b ren ren_b rel_b wen ready_b y_b yw vdd vss
 
 * read NAND, pan line of four row selects and 60 um of wire
+* rel_b cuts the stack at its top and raises pan itself, so a read row is
+* released four gates after rel, without waiting for ren to fall. m0 is
+* pulled up through an nFET while ren is low, because ren falling after
+* rel_b would otherwise leave it cut off at 0 V and kick it below ground.
+* A pFET held it at vdd, and ren rising kicked it 0.11 V above.
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
-xn1   y_b     ren     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn12  vdd     ren_b   m0    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xn4   y_b     rel_b   m0    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * write NAND
 xp6   yw_b    a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -76,11 +85,16 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 * Replica predecoder gate
 * -----------------------------------------------------------------------------
 
-* The read half of a b-group gate, with both literals tied high, so pr and
-* prn follow a selected pb and pbn in every read.
-.subckt kls_decoder_rpredecoder ren ready_b y_b y vdd vss
+* The read half of a b-group gate, with both literals tied high and the
+* release of an a-group gate, so pr and prn follow a selected pb and pbn in
+* every read and rise with pan at the release. The release nFET is wider
+* than in the a group, so rwlr_b still falls just after the selected rwl_b.
+.subckt kls_decoder_rpredecoder ren ren_b rel_b ready_b y_b y vdd vss
 xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xn1   y_b     ren     m1    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xn12  vdd     ren_b   m0    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xn4   y_b     rel_b   m0    vss  sky130_fd_pr__nfet_01v8       w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn2   m1      vdd     m2    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xn3   m2      vdd     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn9   m1      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -207,10 +221,10 @@ xpu3  a3      a3_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15   
 xnu3  a3      a3_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * predecoders
-xpd0  a0_b     a1_b     ren  wen  ready_b  pan0  wa0  vdd  vss  kls_decoder_apredecoder
-xpd1  a0       a1_b     ren  wen  ready_b  pan1  wa1  vdd  vss  kls_decoder_apredecoder
-xpd2  a0_b     a1       ren  wen  ready_b  pan2  wa2  vdd  vss  kls_decoder_apredecoder
-xpd3  a0       a1       ren  wen  ready_b  pan3  wa3  vdd  vss  kls_decoder_apredecoder
+xpd0  a0_b     a1_b     ren  ren_b  rel_b  wen  ready_b  pan0  wa0  vdd  vss  kls_decoder_apredecoder
+xpd1  a0       a1_b     ren  ren_b  rel_b  wen  ready_b  pan1  wa1  vdd  vss  kls_decoder_apredecoder
+xpd2  a0_b     a1       ren  ren_b  rel_b  wen  ready_b  pan2  wa2  vdd  vss  kls_decoder_apredecoder
+xpd3  a0       a1       ren  ren_b  rel_b  wen  ready_b  pan3  wa3  vdd  vss  kls_decoder_apredecoder
 xpd4  a2_b     a3_b     ren  wen  ready_b  pbn0  pb0  wb0  vdd  vss  kls_decoder_bpredecoder
 xpd5  a2       a3_b     ren  wen  ready_b  pbn1  pb1  wb1  vdd  vss  kls_decoder_bpredecoder
 xpd6  a2_b     a3       ren  wen  ready_b  pbn2  pb2  wb2  vdd  vss  kls_decoder_bpredecoder
@@ -291,9 +305,13 @@ xnk3  rm1     clk_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15   
 * ren: clk and ready and rd and not rel, to the read NANDs
 * rq_b is buffered before rel joins it. A NOR of rq_b and rel with 12 um
 * pFETs here kicked rq_b 0.1 V below 0 V, or its inner node 0.2 V above vdd,
-* whichever pFET sat at the output end.
-xpv1  rel_b   rel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnv1  rel_b   rel     vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+* whichever pFET sat at the output end. The rows are released earlier by
+* rel_b at the predecoders, and ren falling then holds them off until clk
+* falls, when rel falls with it.
+* rel_b, ten release gates in the predecoders and the ren_b NAND
+xpv1  rel_b   rel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnv1  rel_b   rel     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+cwire_rel_b  rel_b  vss  10f
 xpr1  rq_b    clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpr2  rq_b    ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpr3  rq_b    rd_i    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -462,12 +480,12 @@ xrw15  wa3  wb3  rst  wwl15  vdd  vwl  vss  kls_decoder_write
 * stands for both pan and pbn. The write replica takes sel, so wwlr rises
 * with the selected wwl of a write with rep, falls one window after it, and
 * never moves in a read.
-xpdr  ren  ready_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
+xpdr  ren  ren_b  rel_b  ready_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
 xrsr  prn  pr   prn  rwlr_b  vdd  vss  kls_decoder_select
 xrwr  sel  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
-* The wire loads are a pb line's and make rwlr_b fall 6 to 11 ps after the
+* The wire loads, about a predecoder line's, make rwlr_b fall just after the
 * selected rwl_b, so the replica and data cells take their read step together.
-cwire_prn  prn  vss  15f
+cwire_prn  prn  vss  10f
 cwire_pr   pr   vss  15f
 
 .ends kls_decoder
