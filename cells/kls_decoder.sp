@@ -201,24 +201,25 @@ xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.75  l=0.5    
 * the complement literal and drives a second inverter for the true literal.
 * The stacks' inner nodes kick a literal that is high when they charge, so
 * both literals are driven by 3 um pull-ups rather than by the flops. The
-* 0.5 um pull-downs slow each falling literal, which would otherwise kick the
-* stack nodes below 0 V faster than their keepers can hold them.
+* 1 um pull-downs slow each falling literal, which would otherwise kick the
+* stack nodes below 0 V faster than their keepers can hold them. At 0.5 um
+* the falling literals took 40 ps of the write enable's margin at ff.
 xpb0  a0_b    addr_q0 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb0  a0_b    addr_q0 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnb0  a0_b    addr_q0 vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpu0  a0      a0_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu0  a0      a0_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnu0  a0      a0_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpb1  a1_b    addr_q1 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb1  a1_b    addr_q1 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnb1  a1_b    addr_q1 vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpu1  a1      a1_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu1  a1      a1_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnu1  a1      a1_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpb2  a2_b    addr_q2 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb2  a2_b    addr_q2 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnb2  a2_b    addr_q2 vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpu2  a2      a2_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu2  a2      a2_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnu2  a2      a2_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpb3  a3_b    addr_q3 vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnb3  a3_b    addr_q3 vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnb3  a3_b    addr_q3 vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpu3  a3      a3_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xnu3  a3      a3_b    vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnu3  a3      a3_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * predecoders
 xpd0  a0_b     a1_b     ren  ren_b  rel_b  wen  ready_b  pan0  wa0  vdd  vss  kls_decoder_apredecoder
@@ -265,7 +266,7 @@ cwire_wb3   wb3   vss  10f
 * its fall kicks both inner nodes together.
 
 * ready_b, the inner-node keepers of the predecoders
-xpk1  ready_b ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpk1  ready_b ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnk1  ready_b ready   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * rd and wr, buffered
@@ -285,12 +286,15 @@ xcx2  rd_i    vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
 xcx3  wr_i    vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
 
 * wen: clk and ready and wr, to the write NANDs
+* ready comes from an XOR of the routed kls_ctrl, whose edge takes about
+* 0.6 ns at ss under this load, so its pFETs are small and the write enable
+* takes it on a low-threshold nFET, which conducts early in the edge.
 xpe1  wen_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpe2  wen_b   ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpe2  wen_b   ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpe3  wen_b   wr_i    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xne1  wen_b   clk     em1   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xne2  em1     wr_i    em2   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xne3  em2     ready   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xne3  em2     ready   vss   vss  sky130_fd_pr__nfet_01v8_lvt   w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpe4  wen     wen_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
 xne4  wen     wen_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 cwire_wen  wen  vss  10f
@@ -313,7 +317,7 @@ xpv1  rel_b   rel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15   
 xnv1  rel_b   rel     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 cwire_rel_b  rel_b  vss  10f
 xpr1  rq_b    clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpr2  rq_b    ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpr2  rq_b    ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xpr3  rq_b    rd_i    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnr1  rq_b    clk     rm1   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnr2  rm1     rd_i    rm2   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
