@@ -287,7 +287,7 @@ xcx3  wr_i    vss     sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
 
 * wen: clk and ready and wr, to the write NANDs
 * ready comes from an XOR of the routed kls_ctrl, whose edge takes about
-* 0.6 ns at ss under this load, so its pFETs are small and the write enable
+* 0.5 ns at ss under this load, so its pFETs are small and the write enable
 * takes it on a low-threshold nFET, which conducts early in the edge.
 xpe1  wen_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpe2  wen_b   ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
