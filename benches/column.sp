@@ -31,10 +31,11 @@ vs_rd     s_rd     0  pwl(0 {vdd} 22.25n {vdd} 22.35n 0)
 vs_addr0  s_addr0  0  pwl(0 {vdd} 12.25n {vdd} 12.35n 0 22.25n 0 22.35n {vdd} 32.25n {vdd} 32.35n 0)
 xiwr    s_wr      vss vss vdd vdd  wr        sky130_fd_sc_hd__inv_2
 xird    s_rd      vss vss vdd vdd  rd        sky130_fd_sc_hd__inv_2
-
-* rep with wr, so the replica is rewritten in the write just before the reads
-xirep   s_wr      vss vss vdd vdd  rep       sky130_fd_sc_hd__inv_2
 xia0    s_addr0   vss vss vdd vdd  addr_q0   sky130_fd_sc_hd__inv_2
+
+* rep with wr, high in both writes, so the replica is rewritten in the write
+* just before the reads
+xirep   s_wr      vss vss vdd vdd  rep       sky130_fd_sc_hd__inv_2
 
 * ready as kls_ctrl gives it in a read or write cycle: high from 0.15 ns
 * after the controls change until 0.45 ns after clk falls
