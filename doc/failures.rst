@@ -1231,3 +1231,158 @@ energies by block in the sense section (section 2) come from copies of the
 project with ready added to that instance, whose totals (1.2358 mW for the
 former pair, 1.1890 mW for the chosen one) lie within 0.002 mW of the power
 bench on the same circuits.
+
+80. Replica request gate kicked below ground
+============================================
+
+With the replica rewrite taken from kls_ctrl's rep, the decoder bench at tt
+(working copy before commit 1beb774) gave thin_over_vdd_mv 189.2 on xnw1,
+the wen device of the new NAND of wen and rep_i. Its inner node sm1 sat at
+-0.19 V from the edge after the rewrite. With wen at the bottom of the stack
+instead, the same bench gave 188.0 mV, when wen fell at the end of a write
+without rep.
+
+Cause: in either order, one input holds sm1 at 0 V while the other is off,
+and then falls and leaves sm1 cut off under its own falling gate.
+
+Fix: wen stays next to the output and a 0.5 um nFET gated by ready_b holds
+sm1 at 0 V while ready is low, which covers the edge at which rep_i falls.
+The same bench gave 78.9 mV at tt and 83.3 mV at ss, set by other devices.
+
+81. Replica written longer than a data 1
+========================================
+
+In the same runs replica_skew_ns was 0.134 at tt (replica 1 written for
+5.802 ns, data 1 for 5.667 ns), against 0.027 on commit f5e7ee6 with rep
+added to the bench's kls_ctrl instance (``signoff sim
+signoff/kaplinestore.toml decoder --corner tt,ss,ff,sf,fs -j 2`` on a copy).
+
+Cause: sel now comes from a 4 um inverter after the NAND of wen and rep_i,
+where it was a NAND of two lines with 1 um pull-ups. It rises earlier, so
+the empty window ends earlier and the replica is written longer.
+
+Fix: the window capacitor is 5.2 by 5.2 um in place of 5 by 5 um. The final
+decoder runs (decoder document, section 6) give 0.011 to 0.070 ns at the
+five corners, against 0.023 to 0.144 ns on commit f5e7ee6.
+
+82. Release device kicking rel_b above vdd
+==========================================
+
+The first early release put an nFET gated by rel_b below ren in each a-group
+read NAND, with a pFET on rel_b from pan to vdd. The decoder bench at tt
+(working copy after commit 1beb774) gave thin_over_vdd_mv 205.5 on that
+nFET, between its gate and body, with rel_b at 2.01 V as ren rose.
+
+Cause: in the three unselected a-group stacks, m0 and m1 charge from pan
+through ren and the conducting release nFET when ren rises, and the
+channel of that nFET carried rel_b with them.
+
+Fix: the release nFET sits above ren, where its source and drain stay at
+vdd in unselected stacks. Then m0 was cut off at 0 V when ren fell after
+rel_b, and a 0.5 um pFET from vdd gated by ren held it there, but ren rising
+kicked m0 to 1.91 V (109.9 mV over vdd, same bench). A 0.5 um nFET gated by
+ren_b holds m0 a threshold below vdd instead, and the bench gave 78.5 mV.
+
+83. Replica read row late behind the release device
+===================================================
+
+With the release nFET also in the replica's gate, the decoder bench at tt
+(working copy after commit 1beb774) gave replica_read_skew_ns 0.031 against
+0.008 before, and the column bench at tt (``signoff sim
+signoff/kaplinestore.toml column --corner tt --samples 0``, extracted core)
+gave margin_one_mv 640.6 against 608.1, since the replica cells and the
+timing line started their discharge later.
+
+Cause: the replica gate gained the release nFET in series with the same
+width as the data rows' gates, but drives a lighter line, whose fall was
+timed by its wire load.
+
+Fix: a release nFET of 8 um and a ren nFET of 4 um in the replica gate, and
+10 fF on prn in place of 15 fF. The same bench gave 0.007 ns, and the final
+decoder runs 0.004 to 0.015 ns.
+
+84. Early release paid for by the release line
+==============================================
+
+The power bench at tt (``signoff sim signoff/kaplinestore.toml power
+--corner tt -j 1``) gave 0.93566 mW with the replica change alone (working
+copy before commit 1beb774), 0.94142 mW with 6 um release devices in the
+a-group gates, 0.93944 mW with 3 and 4 um devices in the b-group gates
+instead, and 0.93703 mW with 4 um devices in the a-group gates. The
+breakdown testbench (``signoff sim sweeps/power.toml power_blocks --corner
+tt -j 1``) gave, with the 6 um devices, 3.193 pJ a read for the decoder's
+vdd and 1.529 pJ for the core, against 2.925 and 1.613 pJ on commit
+f5e7ee6.
+
+Cause: rel_b switches the gates of ten release devices in every read, while
+the earlier release saves only the bitline charge of about 0.2 ns of cell
+current, about 0.08 pJ a read.
+
+Fix: 4 um release devices in the a-group gates, which release the rows 349
+ps after rel at tt against 333 ps with 6 um devices. The remaining cost is
+given in the decoder section on power.
+
+85. Write wordline late at ss on the routed control block without a tree
+========================================================================
+
+On commit 61104b4 the decoder bench at ss gave wwl_delay_ns 1.479 against
+the project limit of 1.2 ns, with kls_ctrl as now routed, without a clock
+tree. In the second write of row 5 ready passed vdd/2 0.85 ns after clk at
+the port, with a 0.61 ns edge from 10 to 90 %, wen followed 0.24 ns later,
+the write lines 0.13 ns after wen, drv_b 0.11 ns after the lines, and wwl
+passed vdd + 1 V 0.15 ns after drv_b.
+
+Cause: ready comes from an XOR2 of the routed block whose series pull-up
+drove 13 um of decoder gates, so the enable NAND began to switch only late
+in the edge, and the path from the enable through the write NAND, the line
+driver, the level shifter and the WWL driver is five stages.
+
+Attempts were run with ``signoff sim signoff/kaplinestore.toml decoder
+--corner ss,ff -j 2`` on working copies after commit 61104b4. They are
+listed in the next table, with the complement literal margin at ff, which
+was 0.111 ns before them.
+
+======= =============================================== ====== ========= ===========
+Attempt Change                                          ss, ns ff margin Kept
+======= =============================================== ====== ========= ===========
+1       smaller pFETs on ready, 1 um ready_b inverter   1.427  0.091 ns  yes, with 2
+2       literal pull-downs 1 um in place of 0.5 um      1.427  0.128 ns  yes
+3       line drivers 24 um, thin pair 14 um, cascode    1.402  0.129 ns  no, reset gap
+        36 um, WWL driver 32 um                                          0.032 ns at ff
+4       ready received by two inverters                 1.439  0.155 ns  no
+5       a-group write lines from wr_i, not wen          wrong rows written (item 86)
+6       ready on a low-threshold nFET in the wen NAND   1.375  0.110 ns  yes
+7       all three wen NAND nFETs low-threshold          1.366  0.106 ns  no
+8       cascode 36 um and WWL driver 32 um on 6         1.369  0.110 ns  no, replica
+                                                                         skew 0.163 ns
+======= =============================================== ====== ========= ===========
+
+Attempt 3 gained 25 ps for more vwl charge and a reset gap of 32 ps at ff.
+Attempts 7 and 8 gained 6 to 9 ps each and were withdrawn. Commit 23e07c5
+holds attempts 1, 2 and 6, and the final decoder runs give 1.375 ns at ss.
+
+The row is out of reach on this netlist. From wen to wwl past vdd + 1 V
+the write NAND, line driver, level shifter and driver take 0.39 ns at ss,
+so wen would have to rise 0.81 ns after clk. The last literal settles 0.64
+to 0.70 ns after clk (final decoder run at ss), so the complement literal
+margin at ss would fall from 0.319 to about 0.14 ns. The enable gates set
+that margin at every corner, and it is 2.9 times smaller at ff, where it
+would fall from 0.110 to about 0.05 ns. In this bench at ff ready rises
+0.115 to 0.144 ns after the last addr_q, while the flow allows as little
+as 0.087 ns (ready_lead_ns at its fast corner), so about 0.02 ns would be
+left. The row stays in signoff/pending with 1.375 ns.
+
+86. Write lines without the enable
+==================================
+
+Attempt 5 of item 85 fed the a-group write NANDs from wr_i, so that wa would
+settle with the literals and only wb would wait for wen. The decoder bench at
+ss gave glitch_mv 3049: in the clock-low phase of every write, wwl of every
+row of the written b group and of the a group rose to vwl.
+
+Cause: the keepers on ready_b pull the inner nodes of every literal stack to
+0 V once ready has fallen, and wr_i stays high until the next edge, so every
+a-group write NAND conducted and every wa line rose.
+
+Fix: withdrawn. The write NANDs of both groups take wen, which is low
+whenever the keepers are on.
