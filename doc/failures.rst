@@ -1350,7 +1350,8 @@ Attempt Change                                          ss, ns ff margin Kept
 3       line drivers 24 um, thin pair 14 um, cascode    1.402  0.129 ns  no, reset gap
         36 um, WWL driver 32 um                                          0.032 ns at ff
 4       ready received by two inverters                 1.439  0.155 ns  no
-5       a-group write lines from wr_i, not wen          wrong rows written (item 86)
+5       a-group write lines from wr_i, not wen          none   none      no, wrong rows
+                                                                         written (item 86)
 6       ready on a low-threshold nFET in the wen NAND   1.375  0.110 ns  yes
 7       all three wen NAND nFETs low-threshold          1.366  0.106 ns  no
 8       cascode 36 um and WWL driver 32 um on 6         1.369  0.110 ns  no, replica
