@@ -36,7 +36,10 @@ KIT_MODELS  = Path("sky130A/libs.tech/combined/continuous")
 # -----------------------------------------------------------------------------
 
 WRITE_EDGE  = 2e-9
-FLIP        = 9.5e-9
+# wbl flips with the clock low, 1.5 ns before the edge at which the macro
+# would change its write data. At ss the write wordline reaches 0.15 V only
+# 2.9 ns after the clock falls (design failures, item 87).
+FLIP        = 10.5e-9
 SETUP       = 1e-9
 READ_EDGE   = 12e-9
 TABLE_EDGE  = 22e-9

@@ -1427,3 +1427,24 @@ a-group write NAND conducted and every wa line rose.
 
 Fix: withdrawn. The write NANDs of both groups take wen, which is low
 whenever the keepers are on.
+
+87. Model bench flipping wbl before the write wordline is down
+==============================================================
+
+The CI run of commit 954de57 stopped the model bench at ss with "wwl0 is
+still at 1.626 V when wbl flips", so model_agreement and bit_error_10y had
+no value at ss and sign-off failed.
+
+Cause: the bench flips every wbl to the opposite data 7.5 ns after the write
+edge, 2.5 ns after the clock falls, and checks that wwl0 is below 5 % of vwl
+0.2 ns before. Since the decoder of that commit holds the row reset until
+two gates after wen has fallen and pulls wwl down through a 1.5 um thick
+nFET (item 57), the row at ss passes 2.7 V 1.96 ns after the clock falls and
+0.15 V only 2.92 ns after it (``signoff sim signoff/kaplinestore.toml model
+--corner ss`` on that commit, block run). The macro changes its write data
+only after the next rising edge, 5 ns after the clock falls, so the bench,
+not the circuit, was early.
+
+Fix: the flip moves to 8.5 ns after the write edge, still with the clock low
+and 1.5 ns before the edge at which the macro would change its write data.
+The same command then gave margin_error_mv 1.13 at ss.
