@@ -211,7 +211,10 @@ cl15   dout15   0  20f
 * amplifiers and for the output latches let the direct iteration converge in
 * under 80, and itl1 leaves room for that. Only the output latch settles
 * elsewhere, with q low instead of metastable, and it drives no figure.
-.option itl1=300
+* Some mismatch samples still miss: sample 2 at tt spent 166 s in ngspice's
+* dynamic gmin stepping and 33 s with itl1 at 100 and eight fixed gmin steps,
+* which reach the same solution (design failures, item 88).
+.option itl1=100 gminsteps=8
 .nodeset
 + v(xsense0.q)=0 v(xsense1.q)=0 v(xsense2.q)=0 v(xsense3.q)=0 v(xsense4.q)=0 v(xsense5.q)=0 v(xsense6.q)=0 v(xsense7.q)=0 v(xsense8.q)=0 v(xsense9.q)=0 v(xsense10.q)=0 v(xsense11.q)=0 v(xsense12.q)=0 v(xsense13.q)=0 v(xsense14.q)=0 v(xsense15.q)=0
 + v(xsense0.qb)={vdd} v(xsense1.qb)={vdd} v(xsense2.qb)={vdd} v(xsense3.qb)={vdd} v(xsense4.qb)={vdd} v(xsense5.qb)={vdd} v(xsense6.qb)={vdd} v(xsense7.qb)={vdd} v(xsense8.qb)={vdd} v(xsense9.qb)={vdd} v(xsense10.qb)={vdd} v(xsense11.qb)={vdd} v(xsense12.qb)={vdd} v(xsense13.qb)={vdd} v(xsense14.qb)={vdd} v(xsense15.qb)={vdd}

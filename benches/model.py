@@ -152,6 +152,14 @@ def column_deck(title, header, netlist, names, edges, table_edge, stop, tmax, ra
         # gmin stepping left every output latch at its metastable point
         latches = [f"v(xsense{column}.q)=0 v(xsense{column}.qb)={{vdd}}" for column in range(16)]
         initial += "\n" + "\n".join(".nodeset " + " ".join(latches[i:i + 4]) for i in range(0, 16, 4))
+
+        # The column bench's guesses for the stacked nodes cut gmin stepping
+        # at ss from 188 s to 52 s (design failures, item 88).
+        guesses = [f"v(xsense{column}.tail)={{vdd-0.3}} v(xsense{column}.donen)=0" for column in range(16)]
+        for row in [str(r) for r in range(16)] + ["r"]:
+            guesses.append(f"v(xdecoder.xrw{row}.cas)={{vdd-0.3}} v(xdecoder.xrw{row}.smid)=0 "
+                           f"v(xdecoder.xrw{row}.rsm)=0 v(xdecoder.xrw{row}.rsc)=0")
+        initial += "\n" + "\n".join(".nodeset " + " ".join(guesses[i:i + 2]) for i in range(0, len(guesses), 2))
     save_lines = "\n".join(".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8))
     body = "\n".join(columns)
     if nodeset is None:

@@ -7,6 +7,9 @@ cause and the fix. Figures name the run that showed them. Entries 4, 5 and
 9 to 19 come from scratch runs of the block's own bench, or of synthesis,
 while the block was designed.
 
+The numbers 48 and 49, 59 to 69 and 72 to 79 are unused: the blocks of the
+fourth landing were designed side by side, and each took a range of its own.
+
 1. Read overdrive lost to the read device's gate
 ================================================
 
@@ -1266,11 +1269,12 @@ no energy by block for the sense path.
 Cause: kls_ctrl gained its ready output in commit b912ea5, and the
 testbench still instantiates it without that port.
 
-Fix: not made in the testbench, which the sense path does not own. The
-energies by block in the sense section (section 2) come from copies of the
-project with ready added to that instance, whose totals (1.2358 mW for the
-former pair, 1.1890 mW for the chosen one) lie within 0.002 mW of the power
-bench on the same circuits.
+Fix: the sense work did not change the testbench, which it did not own.
+The energies by block in the sense section (section 2) come from copies of
+the project with ready added to that instance, whose totals (1.2358 mW for
+the former pair, 1.1890 mW for the chosen one) lie within 0.002 mW of the
+power bench on the same circuits. The testbench itself took the ready port
+in commit f6917de, and the breakdown of the power document comes from it.
 
 80. Replica request gate kicked below ground
 ============================================
@@ -1448,3 +1452,68 @@ not the circuit, was early.
 Fix: the flip moves to 8.5 ns after the write edge, still with the clock low
 and 1.5 ns before the edge at which the macro would change its write data.
 The same command then gave margin_error_mv 1.13 at ss.
+
+88. CI over its CPU budget after the routed control block
+=========================================================
+
+The CI run of commit 954de57 took 33.9 minutes of wall time on 8 cores and
+241.0 core-minutes of CPU, against 27 minutes and 180 core-minutes, and
+against 190 core-minutes at commit cd4caea.
+
+Cause: single runs at one corner on commit 954de57 (``signoff sim
+signoff/kaplinestore.toml BENCH --corner tt -j 1``, user and system time)
+put the macro bench at 9.4 core-minutes a corner, the column bench at 15.5
+for its eleven runs, the model bench at 5.6 (ss), aging at 3.3, powerup at
+2.0, decoder and offset at 1.5 each and power at 3.3, so the column and
+macro benches take more than half. A column run that converges directly
+takes 17 s to its operating point and 44 s of transient, but mismatch
+samples whose Newton iteration fails fall into ngspice's dynamic gmin
+stepping, which took 166 s more in sample 2 at tt. The model bench's first
+run, an operating point alone, spent 188 of its 336 s at ss in dynamic and
+then true gmin stepping.
+
+Attempts, each on a copy of one run's deck:
+
+======= ========================================== ============= ===========
+Attempt Change                                     Result        Kept
+======= ========================================== ============= ===========
+1       column, itl1 3000 with dynamic stepping    no solution   no
+                                                   after 7 min
+2       column, itl1 300 and eight fixed (spice3)  58 s against  yes, with 3
+        gmin steps                                 183 s, same
+                                                   solution
+3       column, itl1 100 and eight fixed steps     33 s          yes
+4       column, four fixed steps                   fell to       no
+                                                   source
+                                                   stepping
+5       column and macro, device bypass on         61.4 s        no
+                                                   against 61.6
+6       model start, eight or twenty fixed steps   transient     no
+                                                   operating
+                                                   point, which
+                                                   the bench
+                                                   rejects
+7       model start, the column bench's nodesets   52 s against  yes
+        on the sense tails and the level shifters  188 s at ss
+8       model start, latch states as .ic           over 80 s     no
+======= ========================================== ============= ===========
+
+Attempts 2 and 3 reach the operating point of the dynamic stepping at every
+node but the bistable output latches, which stay low as their nodesets ask.
+With attempt 3 the column bench at ss (``signoff sim
+signoff/kaplinestore.toml column --corner ss -j 3``) took 15.5 core-minutes
+for its twelve runs. Sample 10 took 87 s with fixed steps, and sample 5
+(127 s) and the run at vdd 1.98 V (117 s) fell through the fixed steps to
+ngspice's source stepping, which converged, against about 67 s for the runs
+that converge directly. With attempt 7 the model bench took 3.35
+core-minutes at ss and 2.6 at ff. Its output latches then start at their
+metastable point, the transistor margins moved by up to 1.9 mV at ss
+(margin_error_mv 1.29 against 1.13), and the later runs start from those
+nodesets as before.
+
+The power, powerup and decoder benches reach their operating points in 11
+to 26 s, so stepping costs them little. The rest of the CPU time is
+transient time in decks of about 3000 devices (macro, column) and the
+fixed sample counts of the specification (ten column and thirty offset
+samples at every corner), and the figure after these changes is given in
+signoff/pending with its run.
