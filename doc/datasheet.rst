@@ -66,9 +66,9 @@ csb, web, addr and din are registered at the rising edge of clk. The
 clock-high half of the cycle is the access phase, and the clock-low half
 restores the bitlines. In a read the selected read wordline falls once the
 registered address has settled, the read bitlines and the reference move
-apart, the replica timing line raises sae, every sense amplifier decides and
-its output latch drives dout, and the end of the sae pulse releases the
-wordline. In a write the selected write wordline rises to vwl and falls
+apart, the replica timing line raises sae, every sense amplifier isolates its
+inputs and decides, and its output latch drives dout. rel rises with sae and
+releases the wordline. In a write the selected write wordline rises to vwl and falls
 before the clock falls. The following diagram shows a write followed by a
 read.
 
@@ -86,10 +86,55 @@ read.
    sae     _________________________________/\___________________
    dout    ================== old data ======X== word B ========
 
-Setup and hold of the inputs to clk are those of the sky130_fd_sc_hd
-flops in kls_ctrl, and the routed timing of kls_ctrl is in the logic
-section. Read access is timed from the falling read wordline to the
-latched dout, as the specification defines it.
+Read access is timed from the falling read wordline to the latched dout, as
+the specification defines it.
+
+4.1 Input timing
+~~~~~~~~~~~~~~~~
+
+The inputs are registered by the routed kls_ctrl. The next table gives the
+times that the user must meet at the macro's pins against the rising edge of
+clk. The flow checks them at its slow and fast Liberty corners with a 5%
+derate.
+
+============================== ================== ==================
+Input                          Setup before edge  Hold after edge
+============================== ================== ==================
+csb, web and addr[3:0]         1.0 ns             0.7 ns
+din[15:0], write edges only    1.0 ns             0.7 ns
+rst_n release                  1.0 ns (recovery)  1.5 ns (removal)
+============================== ================== ==================
+
+4.2 Internal timing
+~~~~~~~~~~~~~~~~~~~
+
+The decoder starts its row enables from ready, which kls_ctrl raises after
+its command and address flops on the same clock net. The next table gives
+the routed block's times from the clk port, in ns, at the flow's slow (ss,
+100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with the 5%
+derate, from the flow run of ``make logic`` on commit f5e7ee6. The fall of
+ready is counted from the falling edge of clk.
+
+========================================== ====== ====== ======
+Time                                       slow   fast   Budget
+========================================== ====== ====== ======
+Latest of rd, wr, rep and addr_q           0.985  0.319  1.0
+Earliest rise of ready                     1.149  0.406
+Latest rise of ready                       1.318  0.463  1.35
+Latest fall of ready                       1.190  0.386  1.35
+Latest din_q                               1.546  0.506  1.6
+Ready lead (earliest ready less latest     0.164  0.087  0
+command or address)
+========================================== ====== ====== ======
+
+The decoder's margins against these times come from its testbench with the
+routed kls_ctrl (decoder section 4, commit 34428ba), as the least over the
+cycles that move every address bit. The complement literal settles 0.175 ns
+(tt), 0.319 ns (ss), 0.110 ns (ff), 0.243 ns (sf) and 0.205 ns (fs) before
+the read or write enable, and any literal 0.066 ns or more before it. At ff
+the testbench's ready rises 0.115 to 0.144 ns after the last addr_q, and the
+flow allows as little as 0.087 ns, so about 0.08 ns of the ff margin remains
+beyond that spread.
 
 5. Operating conditions
 -----------------------
@@ -135,7 +180,8 @@ largest step, which halves that error (design failures, item 28).
 
 The drawn core (array, precharge and replica column) measures 105.0 by
 91.3 um, 9587 um2. kls_ctrl, placed and routed through the PDK's stock
-OpenROAD flow, takes 1355 um2 of cell area. The decoder, the sense
+OpenROAD flow, takes 1106.1 um2 of cell area, 1048.5 um2 in its 53 logic
+cells and the rest in 46 tap cells (``make logic``, commit f5e7ee6). The decoder, the sense
 amplifiers, the write drivers and the sense-enable generator are not drawn
 yet.
 
@@ -144,23 +190,27 @@ yet.
 
 The power bench runs the macro at tt (1.8 V, 3.3 V, 27 C) with reads and
 writes alternating at 100 MHz and averages both supply currents over 16
-cycles. The breakdown by block in the next table comes from the same
-stimulus with one supply source for each block and rail (power section of
-the docs). It was run before the decoder's write enable, which added 3 uW.
+cycles. It gave 0.949 mW (vdd 0.823 mW, vwl 0.127 mW) on commit 954de57
+(``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``), against
+the limit of 1 mW. The next table gives the energy of each block in a read
+and in a write, from the breakdown testbench, which takes the same stimulus
+with one supply source for each block and rail (``signoff sim
+sweeps/power.toml power_blocks --corner tt``, commit 954de57, 0.951 mW in
+all). The power section of the documents sets each figure beside what the
+block's loads need.
 
-=========== ======== ========
-Block       vdd (mW) vwl (mW)
-=========== ======== ========
-kls_ctrl    0.085    -
-kls_decoder 0.333    0.214
-kls_core    0.130    -
-kls_wdrv    0.058    -
-kls_sense   0.309    -
-kls_saegen  0.046    -
-Total       0.962    0.214
-=========== ======== ========
-
-The total of 1.18 mW misses the limit of 1 mW (section 10).
+=========== ===== ============ ============
+Block       Rail  Read (pJ)    Write (pJ)
+=========== ===== ============ ============
+kls_ctrl    vdd   0.87         1.39
+kls_decoder vdd   3.08         1.71
+kls_decoder vwl   0.03         2.51
+kls_core    vdd   1.59         0.19
+kls_wdrv    vdd   0.00         1.17
+kls_sense   vdd   5.51         0.01
+kls_saegen  vdd   0.94         0.01
+Total             12.02        6.99
+=========== ===== ============ ============
 
 9. Curves
 ---------
@@ -202,11 +252,11 @@ each stands in signoff/pending with its cause and recorded attempts.
 ========================= ========== ========== ================================
 Row                       Limit      Figure     Where
 ========================= ========== ========== ================================
-power                     1 mW       1.18 mW    tt, the only corner of the row
-kick                      20 mV      209 mV     ff (met at tt, ss, sf and fs)
-thin_device_voltage       1.95 V     2.13 V     ff, where vdd is 1.98 V
+kick                      20 mV      186.9 mV   ff (met at tt, ss, sf and fs)
+thin_device_voltage       1.95 V     2.077 V    ff, where vdd is 1.98 V
+wwl_delay (project row)   1.2 ns     1.375 ns   ss (met at tt, ff, sf and fs)
 ========================= ========== ========== ================================
 
-The sampled margin, which the kick reduces, is 92.2 mV at ff against its
-limit of 80 mV. The stretch rows are met: 50 us retention (232 mV at ff)
-and 3 ns access (2.51 ns at ss).
+A stored 0 also sits 0.44 to 0.55 V below vss after a write at every corner
+(column bench, sn_low_v), where the review aimed at -0.3 V, and this too
+stands in signoff/pending.

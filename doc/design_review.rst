@@ -325,3 +325,115 @@ table with the fix taken and the row, bench or run that covers each one.
        item 36).
      - the wwl_driver_rail fault on model_hold_margin; model bench at every
        corner
+
+Review of the third landing
+===========================
+
+The third landing was read as netlists, and its macro bench was run with the
+routed kls_ctrl in place of the synthesis netlist. Its findings R3-1 to R3-12
+are listed in the next table. R3-2 to R3-4, R3-6, R3-10 and R3-12 concern
+the model, the logic model and the retention bench, are not yet fixed, and
+stand in signoff/pending under their own names, as does R3-9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Power read 1.18 mW at tt against 1 mW, 23.6 pJ for a write and a read
+       against about 14 pJ that the cell, rails and loads need.
+     - Serious
+     - The decoder's row enables start from ready and write-only lines carry
+       the write selects (design failures, items 50 to 58). The replica row
+       is rewritten only in writes for which kls_ctrl raises rep (items 80
+       and 81). The read rows are released from sae (items 70 and 84). The
+       sense input pair is 6.0/0.25 um, chosen from the candidate table of
+       the sense section. The write-data flops are clock-gated (logic
+       section 4).
+     - row power (power bench, tt), 0.949 mW on commit 954de57; the
+       breakdown table of the power section (power_blocks testbench)
+   * - R3-2
+     - The model's margin starts from the same transistor read that it is
+       compared with, so the agreement cannot fail.
+     - Serious
+     - Not fixed in this landing.
+     - pending (R3-2)
+   * - R3-3
+     - The model's margin is taken on the lines, not on the latch inputs.
+     - Serious
+     - Not fixed in this landing.
+     - pending (R3-3)
+   * - R3-4
+     - The ten-year bit error is a linearised tail far beyond the table,
+       without the shared spreads.
+     - Serious
+     - Not fixed in this landing.
+     - pending (R3-4)
+   * - R3-5
+     - With the routed kls_ctrl (clock tree and port buffers) in place of the
+       synthesis netlist, the macro read 272 of 512 bits at tt and ss and 352
+       at ff, because addr_q arrived after the read enable.
+     - Serious
+     - The decoder waits for ready, an output of kls_ctrl that rises after
+       its command and address flops. The flow builds no clock tree, buffers
+       no port, and constrains every output from the clk port with the
+       decoder's budget. The macro's kls_ctrl is the flow's routed netlist,
+       rebuilt by make (design failures, items 40 to 46).
+     - rows function, function_tt, access_time and the margins (macro bench
+       with the routed netlist, every corner); project row ready_lead (flow
+       bench); the rebuilt check of cells/kls_ctrl.sp
+   * - R3-6
+     - rst_n falling in the high phase of a write writes the cleared din_q
+       into the word, while the behavioural model keeps the old word.
+     - Moderate
+     - Not fixed in this landing.
+     - pending (R3-6)
+   * - R3-7
+     - thin_device_voltage at ff cannot be met with vdd at 1.98 V, and the
+       bench counted its own drivers.
+     - Moderate
+     - The decoder bench judges only the decoder's own thin-oxide devices.
+       The overshoot above vdd was reduced at each node that showed it
+       (decoder section 8), and a project row limits it.
+     - project row thin_over_vdd (decoder bench, every corner);
+       thin_device_voltage stays pending at ff
+   * - R3-8
+     - A stored 0 is stepped to -0.57 V by the falling wwl, which
+       forward-biases its junction.
+     - Moderate
+     - The column bench prints the lowest storage-node voltage after a
+       write. Slower wwl falls raised it at ff only from -0.593 to -0.525
+       and -0.510 V (design failures, item 57), so the figure is listed.
+     - column.sn_low_v (column bench, every corner); pending (sn-low)
+   * - R3-9
+     - The layout script carries a channel router, and the written replica
+       cells have no dummy column beside the timing line.
+     - Minor
+     - Not fixed in this landing.
+     - pending (R3-9)
+   * - R3-10
+     - The retention bench holds at ngspice's default gmin, which sets most
+       of its droop.
+     - Minor
+     - Not fixed in this landing.
+     - pending (retention-gmin)
+   * - R3-11
+     - The sense sizing table came from the first aging bench's budget
+       waveforms and was never rerun on the column's own waveforms.
+     - Serious
+     - Candidates of pair, latch, tail and switch sizes were run through the
+       present aging, offset and power benches at tt and ss, and the sizes
+       were taken from that table (sense section 2.1).
+     - rows offset_sigma and aging_offset_shift, project row
+       sampled_margin; the small_input_pair fault on offset_sigma
+   * - R3-12
+     - The aging sensitivity sits inline in two benches without tests, and
+       the sense section quotes an older aging figure.
+     - Minor
+     - Not fixed in this landing.
+     - pending (R3-12)
