@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from kls import bench, energy, sequence, wave  # noqa: E402
+from kls import bench, energy, loads, sequence, wave  # noqa: E402
 
 # source, block, rail
 SOURCES = (
@@ -43,6 +43,14 @@ def main():
             per_kind = energy.energy_by_kind(charges, kinds, volts)
             for kind in ("read", "write"):
                 print(f"{block}_{rail}_{kind}_pj = {per_kind[kind] * 1e12:.3f}")
+
+        # what the loads need, at tt only, where the device capacitances hold
+        if abs(vdd - loads.VDD) > 1e-9 or abs(vwl - loads.VWL) > 1e-9:
+            sys.exit(f"power_blocks_post: the load capacitances hold at {loads.VDD} V and {loads.VWL} V only")
+        for block, rail, read, write, _ in loads.table(waves):
+            name = block.removeprefix("kls_")
+            print(f"{name}_{rail}_read_need_pj = {read:.3f}")
+            print(f"{name}_{rail}_write_need_pj = {write:.3f}")
     except wave.WaveError as error:
         sys.exit(f"power_blocks_post: {error}")
 
