@@ -12,77 +12,114 @@ The macro draws from two rails. vdd feeds every block, and vwl feeds only
 the write-wordline drivers of kls_decoder. The power bench runs the macro at
 100 MHz with reads and writes alternating and the checkerboard data of the
 stimulus, and averages both supply currents over 16 cycles (32 ns to 192 ns).
-The specification sets the limit at tt (1.8 V, 3.3 V, 27 C).
+The specification sets the limit of 1 mW at tt (1.8 V, 3.3 V, 27 C).
 
-2. Breakdown by block
----------------------
+The power bench gives 0.949 mW at tt (vdd 0.823 mW, vwl 0.127 mW) on commit
+954de57 (``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``,
+extracted core). A write and a read together take 19.0 pJ.
+
+2. Energy by block
+------------------
 
 The breakdown testbench (benches/power_blocks.sp) is the power bench with one
 supply source for each block and rail, so it takes the same stimulus, data
-and extracted core. The following table gives its figures from
-``signoff sim sweeps/power.toml power_blocks --corner tt`` (extracted
-kls_core, the other blocks as schematics). The core holds the array, the
-bitline precharge and the replica column.
+and extracted core. Its post script integrates each source over every
+measured cycle and averages the reads and the writes apart. It also gives,
+through python/kls/loads.py, the charge energy that each block's loads need:
+the sum over the nets that the block must switch of C x V x dV, with dV the
+rise of each net in the cycle taken from the same run's waveforms. The
+capacitances are the extracted wire of kls_core, the wire estimates written
+in the netlists and the kit's device capacitances at tt, which the device_caps
+bench measures as the charge of one terminal on a rail ramp.
 
-=========== ======== ======== =================================================
-Block       vdd (mW) vwl (mW) Main use
-=========== ======== ======== =================================================
-kls_ctrl    0.085    -        Input flops, clocked in every cycle
-kls_decoder 0.333    0.214    Predecoder lines, read wordlines, write wordlines
-kls_core    0.130    -        Read-bitline, reference and timing-line restore
-kls_wdrv    0.058    -        Write bitlines, all 16 toggled in every write
-kls_sense   0.309    -        16 StrongARM latches and outputs, reads only
-kls_saegen  0.046    -        sae and rel, reads only
-Total       0.962    0.214    1.176 mW in all
-=========== ======== ======== =================================================
+The next table gives both, from ``signoff sim sweeps/power.toml power_blocks
+--corner tt`` on commit 4390b50 (0.951 mW in all). The core holds the array,
+the bitline precharge and the replica column.
 
-The power bench itself gave 1.173 mW (vdd 0.959 mW, vwl 0.214 mW) from
-``signoff sim signoff/kaplinestore.toml power --corner tt``, against the
-limit of 1 mW. The design as handed to this landing gave 1.138 mW on the
-same bench. The write enable wlew, which replaced wen (design failures,
-item 29), gives 1.180 mW (vdd 0.967 mW, vwl 0.213 mW) on commit 75ab520,
-against 1.177 mW for its parent on the same command.
+================ ======== ======== ========= ========= =========================================
+Block and rail   Read     Read     Write     Write     Loads
+                 (pJ)     need     (pJ)      need
+================ ======== ======== ========= ========= =========================================
+kls_ctrl, vdd    0.873    0.226    1.393     0.663     flop clocks, addr_q, rd, wr, rep, ready,
+                                                       din_q
+kls_decoder, vdd 3.079    2.199    1.709     0.989     rwl_b, rwlr_b, predecoder and write
+                                                       lines, enables, wrep
+kls_decoder, vwl 0.026    0.000    2.512     1.358     selected wwl
+kls_core, vdd    1.592    1.609    0.187     0.157     rbl and ref with the sample capacitors,
+                                                       timing line, trip, precharge gates
+kls_wdrv, vdd    0.003    0.000    1.166     0.965     wbl, storage nodes written to 1
+kls_sense, vdd   5.505    3.767    0.012     0.000     latch nodes and clock, output latch,
+                                                       dout, done
+kls_saegen, vdd  0.943    0.594    0.006     0.000     sae into 16 amplifiers, rel
+Total            12.021   8.395    6.985     4.132
+================ ======== ======== ========= ========= =========================================
 
-3. Energy per cycle
--------------------
+The decoder's need includes about 0.6 pJ a read for the read bitlines and ref,
+which the cells that still conduct lift towards vdd through the released
+rwl_b before the precharge starts. The replica row is rewritten only in the
+first write after reset and in the first write once 256 cycles have passed
+since the last rewrite (logic section 3), so no measured cycle contains it. A rewrite takes about 1.4 pJ
+from vwl, about 0.005 pJ a cycle on average.
 
-The design as it stood before the changes in design failures, items 21 and
-22, was split further. Integrated over single cycles of its breakdown run at
-tt (1.140 mW in all), a write cost 4.2 pJ from vwl and a read 0.05 pJ, so no
-vwl node moves in a read. A read cost 6.2 pJ in kls_sense, 3.8 pJ in the
-decoder's vdd and 1.9 pJ in the core, and a write 2.4 pJ in the decoder's vdd
-and 1.2 pJ in kls_wdrv.
+3. Changes of this landing
+--------------------------
 
-A scratch copy of that run put a zero-volt source on each group of decoder
-devices. The following table lists the groups above 0.02 mW.
+The review of the third landing put a write and a read at 23.6 pJ (1.18 mW
+on commit 75ab520). The routed kls_ctrl took the power bench to 1.266 mW on
+commit 104892e, since its clocked flops took 0.173 mW against 0.085 mW for
+the synthesis netlist. The changes were then measured one at a time on the
+power bench at tt, as the next table lists. The decoder and the sense path
+were changed on separate branches from commit 104892e, so their steps do not
+add.
 
-============================== ========= ======== ==========
-Group                          Write pJ  Read pJ  Average mW
-============================== ========= ======== ==========
-Row write drivers (vwl)        2.78      0.04     0.141
-Write replica row (vwl)        1.39      0.01     0.070
-Predecoder lines               0.67      0.52     0.060
-Rows (vdd), read path          0.01      1.03     0.052
-Wordline enable chain          0.38      0.39     0.038
-Read enable                    0.32      0.40     0.036
-Level-shifter foot             0.17      0.53     0.035
-Replica predecoder line        0.31      0.28     0.030
-Read replica row (vdd)         0.01      0.50     0.025
-============================== ========= ======== ==========
+================================================ ======== ==================
+Step                                             mW       Commit
+================================================ ======== ==================
+Routed kls_ctrl with ready                       1.266    104892e
+Read rows released by rel from sae and fin       1.242    working copy
+rel as a NAND2 beside the sae buffer             1.234    1343109
+Sense pair 6.0/0.25 um, tail 2.0 um              1.190    sense branch
+Decoder row enables from ready, write-only       1.087    ad3b237
+lines, pass-gate selects, fewer replica rewrites
+Weaker WWL pull-down                             1.079    working copy
+Fixes of design failures, items 51 and 55        1.096    8001dbe
+Branches merged, write-data clock gate, rep      0.960    f5e7ee6
+Replica rewritten under rep only                 0.936    working copy
+Rows released at the predecoders                 0.937    working copy
+Decoder as merged                                0.936    34428ba
+1.5 um MIMs on the sense private nodes           0.949    954de57
+================================================ ======== ==================
 
-Each vwl figure is close to the charge of its wordline and driver gate, so
-neither driver fights for long. The reset of drv_b overlaps the driver's
-nFET for about 0.5 ns and adds roughly 0.1 pC a write at tt. The foot is now
-gone, but the write lines, the wen driver and the inner-node keepers and
-capacitors that hold the thin devices within their rating cost as much again.
+The largest steps were the replica rewrite, which the macro now asks for
+only when the replica may have drooped (0.083 mW in item 58 of the design
+failures and 0.024 mW more under rep), the decoder's write-only lines and
+ready enable, the smaller sense pair (0.047 mW) and the gated write-data
+clock. The private-node capacitors of item 47, which hold the kick at tt,
+cost 0.013 mW.
 
 4. Remaining excess
 -------------------
 
-The limit is missed by 0.17 mW. The sense amplifiers take 0.31 mW. Every
-stored-1 read bitline and the reference keep falling for about 1.1 ns after
-sae, until rel ends the read, and all input flops of kls_ctrl are clocked in
-every cycle. The decoder's vwl share is close to the charge of its
-wordlines, and its vdd share rose by 0.03 mW in this landing for the
-keepers, capacitors and write lines that keep its thin devices within their
-rating. The row stays in signoff/pending with the figure.
+A write and a read take 19.0 pJ against 12.5 pJ that their loads need. The
+gap lies mostly in internal nodes that no load counts, as the saved
+waveforms of the breakdown run show for the larger part of it.
+
+* kls_sense takes 1.74 pJ a read above its loads. About 1.1 pJ goes to its
+  internal nodes (the local sae inverter and the set and done gates), and
+  the rest most likely to short-circuit current in the output latch, whose
+  1.26 um set nFETs fight its cross-coupled 1.26 um pFETs as it flips.
+* The decoder takes 0.88 pJ a read and 0.72 pJ a write above its loads on
+  vdd. Its internal buffer and gate nodes take about 0.6 pJ a read, and the
+  MIM capacitors that hold lightly loaded nodes within the thin devices'
+  rating about 0.2 pJ.
+* On vwl the level shifter's drv_b and rst_b, which carry the 24 um WWL
+  pull-up, take about 0.7 pJ a write, and the rest is drawn while rst
+  restores drv_b against the cascoded pull-down.
+* kls_ctrl takes 0.65 pJ a read and 0.73 pJ a write above its loads. The
+  8-bit count behind the replica rewrite is clocked in every cycle until
+  the rewrite falls due, and the flops' master and slave nodes are not
+  counted.
+* The core, whose loads are the restored read lines, takes what they need.
+
+The split above comes from internal-node waveforms of the same run against
+capacitances estimated from the netlists, and is an estimate.
