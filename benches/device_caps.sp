@@ -109,6 +109,8 @@ vd34 rd34 0 pwl(0 0 1n 0 2n 1.8 4n 1.8)
 xd34 rd34 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 vd35 rd35 0 pwl(0 0 1n 0 2n 1.8 4n 1.8)
 xd35 rd35 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vm99 rm99 0 pwl(0 0 1n 0 2n 1.8 4n 1.8)
+xm99 rm99 0 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 vm100 rm100 0 pwl(0 0 1n 0 2n 1.8 4n 1.8)
 xm100 rm100 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 vm102 rm102 0 pwl(0 0 1n 0 2n 1.8 4n 1.8)
@@ -233,6 +235,9 @@ echo "n5_cell_drain $&c_d34"
 meas tran q_d35 integ i(vd35) from=0.5n to=4n
 let c_d35 = -q_d35 / 1.8 * 1e15
 echo "n18_cell_drain $&c_d35"
+meas tran q_m99 integ i(vm99) from=0.5n to=4n
+let c_m99 = -q_m99 / 1.8 * 1e15
+echo "mim_1.0 $&c_m99"
 meas tran q_m100 integ i(vm100) from=0.5n to=4n
 let c_m100 = -q_m100 / 1.8 * 1e15
 echo "mim_1.5 $&c_m100"

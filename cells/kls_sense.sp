@@ -32,10 +32,11 @@ xmpi2  refs   sae    ref    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2
 * Private-node capacitors
 * As the tail turns on, the floating gates of the pair give their channel
 * charge to the private nodes, and the input difference collapses just before
-* the decision. About 5 fF on each node halves that collapse at tt, and costs
-* 46 mV of line margin at tt through the extra load on ref.
-xcpr   rbls   vss    sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
-xcpf   refs   vss    sky130_fd_pr__cap_mim_m3_1  w=1.5  l=1.5
+* the decision. The smallest MIM, about 2.6 fF on each node, holds that
+* collapse within the kick row at tt. Larger ones cut it further but raise
+* the offset (design failures, item 89).
+xcpr   rbls   vss    sky130_fd_pr__cap_mim_m3_1  w=1.0  l=1.0
+xcpf   refs   vss    sky130_fd_pr__cap_mim_m3_1  w=1.0  l=1.0
 
 * -----------------------------------------------------------------------------
 * StrongARM latch

@@ -1073,7 +1073,9 @@ f5e7ee6 at tt, 1.2, 1.5 and 2.0 um squares gave kick 10.1, 9.0 and 6.3 mV,
 the difference that collapses up to the decision (kick_decision_mv) fell
 from 336 to 251, 217 and 169 mV, and the line margin at sae fell from 339
 to 306, 293 and 270 mV, since each capacitor also loads its line and ref
-carries 16 of them. The 1.5 um square was taken.
+carries 16 of them. The 1.5 um square was taken. The offset bench was not run on
+these, and the 1.5 um square raised the offset to 7.98 mV at ff, so it was
+replaced by the 1.0 um square (item 89).
 
 50. Source-driven predecoder stacks
 ===================================
@@ -1517,3 +1519,40 @@ transient time in decks of about 3000 devices (macro, column) and the
 fixed sample counts of the specification (ten column and thirty offset
 samples at every corner), and the figure after these changes is given in
 signoff/pending with its run.
+
+89. Offset raised by the private-node capacitors
+================================================
+
+The CI run of commit 5ff8dc1 gave offset_sigma 7.37, 6.67, 7.98, 7.28 and
+6.37 mV at tt, ss, ff, sf and fs, against the specification's 8 mV, so the
+row held at ff by 0.02 mV. The same bench at tt on the parent of commit
+dfb5513, before the 1.5 um MIMs of item 47, gave 4.34 mV.
+
+Cause: a capacitor on each private node raises the offset, and the kit's
+MIM adds more than an ideal capacitor of the same value. Item 47 chose the
+size by the kick and the line margin alone, and the offset bench was not
+run on it before CI.
+
+The next table gives the offset bench (``signoff sim
+signoff/kaplinestore.toml offset``, 30 samples) and the column bench at tt
+(``column --corner tt --samples 0``) on copies of commit 5ff8dc1 with each
+capacitor. The first row takes its offset from the parent of dfb5513 and
+its kick and margin from item 47, and the 1.5 um row takes the CI run and
+margin_mv from the column bench at tt on commit 954de57.
+
+=================== ========== ========== =============== ================
+Private-node        Offset tt  Offset ff  kick_mv at tt   margin_mv at tt
+capacitor           (mV)       (mV)
+=================== ========== ========== =============== ================
+none                4.34       not run    20.86 (item 47) 339 (item 47)
+ideal 5.4 fF        5.40       6.11       not run         not run
+MIM 1.0 um          6.51       6.95       11.91           317.4
+MIM 1.2 um          6.85       7.34       9.63            309.1
+MIM 1.5 um          7.37       7.98       7.36            295.9
+=================== ========== ========== =============== ================
+
+Fix: the 1.0 um MIM, the smallest the kit draws. With it the offset bench
+gave 6.04, 6.42 and 5.82 mV at ss, sf and fs, so the row holds with 1.05 mV
+at ff, the kick row is met at tt with 11.9 mV, and the column bench at ff
+gave sampled_margin_mv 140.5 and kick_mv 216.5, which stays in
+signoff/pending.

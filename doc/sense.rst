@@ -32,7 +32,11 @@ gm/ID of 10 to 20 at tt for the integration, which keeps the latch devices'
 share of the offset small. The
 offset of section 3 is measured at the lines, so it includes the shrinkage.
 The kick row (section 6) measures the shrinkage over the first 100 ps after
-sae, and the attempt to cancel it is described there.
+sae, and the attempt to cancel it is described there. A 1.0 um MIM capacitor
+(about 2.6 fF) on each private node slows the shrinkage, which took the kick
+at tt from 20.9 to 11.9 mV. Larger capacitors cut it further but raise the
+offset of section 3, and the 1.5 um squares first taken brought it to 7.98
+mV at ff (design failures, items 47 and 89).
 
 kls_saegen raises sae on trip while clk is high. Once all 16 done are high it
 sets a finish latch, which ends sae. The finish latch is cleared only by the

@@ -61,7 +61,7 @@ READ_JUNCTION = 0.739     # read device drain or source, W 1 L 0.5
 WRITE_JUNCTION = 0.351    # write device drain, W 0.5 L 4
 
 # sky130_fd_pr__cap_mim_m3_1 on a 0 to 1.8 V ramp, by side in um
-MIM = {1.5: 5.445, 2.0: 9.245, 2.3: 12.005, 4.4: 41.405, 5.2: 57.245, 11.0: 248.645}
+MIM = {1.0: 2.645, 1.5: 5.445, 2.0: 9.245, 2.3: 12.005, 4.4: 41.405, 5.2: 57.245, 11.0: 248.645}
 
 
 def gate(kind, width, length=0.15):
@@ -220,7 +220,7 @@ def energy_by_kind(waves, loads, windows):
 # -----------------------------------------------------------------------------
 
 SAMPLE_PASS = drain("p18", 0.84, 0.24, 2.26)
-SAMPLE = MIM[1.5] + SAMPLE_PASS + gate("n18", 6, 0.25)
+SAMPLE = MIM[1.0] + SAMPLE_PASS + gate("n18", 6, 0.25)
 
 RBL = WIRE_RBL + 16 * READ_JUNCTION + drain("p18", 1, 0.29, 2.58) + SAMPLE_PASS
 REF = (WIRE_REF + MIM[11.0] + BENCH_REF + 16 * READ_JUNCTION
