@@ -33,7 +33,7 @@ in the netlists and the kit's device capacitances at tt, which the device_caps
 bench measures as the charge of one terminal on a rail ramp.
 
 The next table gives both, from ``signoff sim sweeps/power.toml power_blocks
---corner tt`` on commit 4390b50 (0.951 mW in all). The core holds the array,
+--corner tt`` on commit d2f59d7 (0.948 mW in all). The core holds the array,
 the bitline precharge and the replica column.
 
 ================ ======== ======== ========= ========= =========================================
@@ -42,16 +42,16 @@ Block and rail   Read     Read     Write     Write     Loads
 ================ ======== ======== ========= ========= =========================================
 kls_ctrl, vdd    0.873    0.226    1.393     0.663     flop clocks, addr_q, rd, wr, rep, ready,
                                                        din_q
-kls_decoder, vdd 3.079    2.199    1.709     0.989     rwl_b, rwlr_b, predecoder and write
+kls_decoder, vdd 3.103    2.184    1.709     0.989     rwl_b, rwlr_b, predecoder and write
                                                        lines, enables, wrep
 kls_decoder, vwl 0.026    0.000    2.512     1.358     selected wwl
-kls_core, vdd    1.592    1.609    0.187     0.157     rbl and ref with the sample capacitors,
+kls_core, vdd    1.562    1.588    0.187     0.157     rbl and ref with the sample capacitors,
                                                        timing line, trip, precharge gates
 kls_wdrv, vdd    0.003    0.000    1.166     0.965     wbl, storage nodes written to 1
-kls_sense, vdd   5.505    3.767    0.012     0.000     latch nodes and clock, output latch,
+kls_sense, vdd   5.468    3.710    0.012     0.000     latch nodes and clock, output latch,
                                                        dout, done
-kls_saegen, vdd  0.943    0.594    0.006     0.000     sae into 16 amplifiers, rel
-Total            12.021   8.395    6.985     4.132
+kls_saegen, vdd  0.942    0.595    0.006     0.000     sae into 16 amplifiers, rel
+Total            11.977   8.303    6.985     4.132
 ================ ======== ======== ========= ========= =========================================
 
 The decoder's need includes about 0.6 pJ a read for the read bitlines and ref,
@@ -100,15 +100,15 @@ cost 0.013 mW.
 4. Remaining excess
 -------------------
 
-A write and a read take 19.0 pJ against 12.5 pJ that their loads need. The
+A write and a read take 19.0 pJ against 12.4 pJ that their loads need. The
 gap lies mostly in internal nodes that no load counts, as the saved
 waveforms of the breakdown run show for the larger part of it.
 
-* kls_sense takes 1.74 pJ a read above its loads. About 1.1 pJ goes to its
+* kls_sense takes 1.76 pJ a read above its loads. About 1.1 pJ goes to its
   internal nodes (the local sae inverter and the set and done gates), and
   the rest most likely to short-circuit current in the output latch, whose
   1.26 um set nFETs fight its cross-coupled 1.26 um pFETs as it flips.
-* The decoder takes 0.88 pJ a read and 0.72 pJ a write above its loads on
+* The decoder takes 0.92 pJ a read and 0.72 pJ a write above its loads on
   vdd. Its internal buffer and gate nodes take about 0.6 pJ a read, and the
   MIM capacitors that hold lightly loaded nodes within the thin devices'
   rating about 0.2 pJ.
