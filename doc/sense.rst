@@ -305,27 +305,30 @@ give opposite decisions, and halves it 11 times. Without that bracket the
 bench prints no figure. The offset is rbl minus ref at the decision change,
 so a positive offset needs rbl above ref to read a 0.
 
-The results are listed in the next table, from ``signoff sim
-signoff/kaplinestore.toml offset --corner tt,ss,ff,sf,fs -j 2`` on commit
-e12241e (schematic, 30 fixed-seed mismatch samples at each corner).
+The results are listed in the next table, from the CI run of commit
+b3c91b3 (schematic, 30 fixed-seed mismatch samples at each corner), with the
+1.0 um private-node capacitors of section 1.
 
 ======== ======= ========== =========== ===============
 Corner   Samples Sigma (mV) Mean (mV)   Range (mV)
 ======== ======= ========== =========== ===============
-tt       30      4.34       -2.10       -12.22 to 7.76
-ss       30      4.20       -1.99       -11.16 to 7.88
-ff       30      4.62       -2.22       -13.74 to 8.82
-sf       30      4.31       -2.07       -12.16 to 7.59
-fs       30      4.20       -1.96       -11.28 to 7.76
+tt       30      6.51       1.83        -12.98 to 13.04
+ss       30      6.04       1.68        -13.10 to 11.81
+ff       30      6.95       1.98        -12.86 to 13.97
+sf       30      6.42       1.82        -12.74 to 12.74
+fs       30      5.82       1.62        -12.51 to 11.22
 ======== ======= ========== =========== ===============
 
 The limit of the specification is 8 mV, so the worst corner (ff) keeps
-3.4 mV of margin. The former 13.4/0.15 um pair gave 4.61, 4.45, 5.06, 4.65
-and 4.49 mV at the same corners (CI run of commit ce8aa9f). The pair of
+1.05 mV of margin. Without the capacitors the same pair gave 4.34, 4.20,
+4.62, 4.31 and 4.20 mV (``signoff sim signoff/kaplinestore.toml offset
+--corner tt,ss,ff,sf,fs -j 2`` on commit e12241e), and with 1.5 um
+capacitors 7.98 mV at ff (design failures, item 89). The former 13.4/0.15
+um pair gave 4.61, 4.45, 5.06, 4.65 and 4.49 mV without capacitors (CI run
+of commit ce8aa9f). The pair of
 0.25 um length gives less offset for its area than the minimum length.
-With the small_input_pair fault applied to a copy of commit e12241e (input
-pair 1.0 um wide), the same bench at ss, the corner of the lowest sigma,
-gave 14.93 mV (``offset --corner ss -j 1``), so the fault fails the row.
+With the small_input_pair fault (input pair 1.0 um wide) the same CI run
+gave 17.46 to 20.71 mV over the five corners, so the fault fails the row.
 
 4. Aging
 --------
@@ -494,39 +497,33 @@ over the 16 columns and both reads.
 |                  | over the 100 ps before                                           |
 +------------------+------------------------------------------------------------------+
 
-The results are listed in the next table, from ``signoff sim
-signoff/kaplinestore.toml column --corner tt,ss,ff,sf,fs --samples 0 -j 2``
-on commit e12241e (extracted core, nominal runs). The mismatch samples of the
-margin_mismatch row were not run on this design.
+The results are listed in the next table, from the nominal runs of the CI
+run of commit b3c91b3 (extracted core), with the 1.0 um private-node
+capacitors of section 1.
 
 ======== ============= ============== ================= ======= ================ ============
 Corner   margin_one_mv margin_zero_mv sampled_margin_mv kick_mv kick_decision_mv line_kick_mv
 ======== ============= ============== ================= ======= ================ ============
-tt       591.4         331.1          261.5             14.4    328.4            43.6
-ss       567.1         244.5          218.6             9.4     318.9            15.4
-ff       590.4         364.0          134.1             239.4   319.6            50.5
-sf       539.1         253.8          225.0             10.2    288.4            23.5
-fs       504.3         288.3          252.9             13.8    307.7            30.2
+tt       592.5         317.4          245.6             11.9    268.7            44.9
+ss       563.0         247.6          213.8             6.1     236.7            17.7
+ff       590.7         344.1          140.5             216.5   291.4            49.6
+sf       536.3         249.1          214.7             7.5     234.8            25.2
+fs       498.6         276.9          239.3             9.9     258.1            29.9
 ======== ============= ============== ================= ======= ================ ============
 
-The sampled-margin row (at least 80 mV) is met with 134.1 mV at ff, against
-94.6 mV for the former pair with the early release (candidate A of section
-2) and 92.1 mV in the CI run of commit ce8aa9f. The smaller pair loads each
-private node with less gate and takes less channel charge from it when the
-tail turns on. Against candidate A the stored-0 margin at sae rises by
-32 mV at tt and 37 mV at ff, because ref carries less input capacitance.
-The kick row is met at
-tt, ss, sf and fs (14.4 mV at tt, against 8.4 mV for the former pair in the
-column bench at tt on commit 1343109) and missed at ff (239.4 mV), as it was
-before. At ff the tail turns on early in the 100 ps window, so the row sees
-most of the fall of the private nodes, while at the other corners it sees
-only its start. Up to the
-decision the difference shrinks by 288 to 328 mV at every corner
-(kick_decision_mv), so the latch decides on about a third of the sampled
-difference. The replica_high_vdd run at ss with vdd 1.98 V gave
-margin_mv 249.4 mV in the same command. With the late_isolation fault applied to a
-copy of commit e12241e (switch gates on en), the column bench at tt gave
-kick_mv 49.3 mV (``column --corner tt --samples 0 -j 1``).
+The sampled-margin row (at least 80 mV) is met with 140.5 mV at ff, against
+92.1 mV for the former 13.4 um pair in the CI run of commit ce8aa9f. The
+smaller pair loads each private node with less gate and takes less channel
+charge from it when the tail turns on. The kick row is met at tt, ss, sf and
+fs (11.9 mV at tt) and missed at ff (216.5 mV). At ff the tail turns on
+early in the 100 ps window, so the row sees most of the fall of the private
+nodes, while at the other corners it sees only its start. Up to the
+decision the difference shrinks by up to 235 to 291 mV, depending on the
+corner (kick_decision_mv, the largest change over both values). The
+replica_high_vdd run at ss with vdd 1.98 V gave margin_mv
+234.9 mV in the same CI run. With the late_isolation fault applied (switch
+gates on en) the same CI run gave kick_mv 44.2, 19.5, 207.7, 27.3 and 30.7
+mV at tt, ss, ff, sf and fs.
 
 6.1 Cancelling the kick
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -555,14 +552,10 @@ The design failures list the steps.
 -------------
 
 * The kick row is missed at ff (signoff/pending). Section 6.1 gives the
-  attempt. At tt the smaller pair raised kick_mv from 8.4 to 14.4 mV,
-  within the limit of 20 mV.
+  attempt to cancel it, and the private-node capacitors of section 1 hold
+  it at the other corners.
 * At ss the sae pulse is 1.57 ns, a duty of 0.16 against the budget of 0.1.
   The aging figure includes it.
-* The selected rwl_b rises 332 ps after sae at tt. Most of that is the
-  decoder's path from rel through rel_b, ren_b, ren, rsel_b and rsel to the
-  row driver, and an entry for rel nearer the driver would stop the lines
-  sooner.
-* The breakdown testbench of the power document instantiates kls_ctrl
-  without its ready port, and ngspice stops on it at commit 104892e. The
-  breakdown figures of section 2 come from copies with that port added.
+* The rows are now released at the predecoders, four gates after rel
+  (decoder section 4), and rwl_b0 rises 241 to 450 ps after sae in the
+  column bench on commit 34428ba.

@@ -15,17 +15,17 @@ read wordline. The core runs from 1.62 to 1.98 V and the write wordlines from a
  clk rst_n csb web addr[3:0] din[15:0]                       vdd  vwl  vss
    |     |    |   |     |        |
  +-------------------------------------+
- | kls_ctrl (kit cells, synthesised)   |
+ | kls_ctrl (kit cells, routed)        |
  +-------------------------------------+
-   rd wr addr_q[3:0]          din_q[15:0]
+   rd wr rep ready addr_q[3:0] din_q[15:0]
      |                             |
  +-----------------+     +------------------+
  | kls_decoder     |     | kls_wdrv x16     |
- | predecode, wle, |     +------------------+
- | rwl and wwl     |              | wbl[15:0]
- | drivers, level  |  rwl_b[15:0] |
- | shifters, wwlr  |  wwl[15:0]   v
- |                 |-------->+--------------------------------------+
+ | predecode, row  |     +------------------+
+ | enables, rwl    |              | wbl[15:0]
+ | and wwl drivers,|  rwl_b[15:0] |
+ | level shifters, |  wwl[15:0]   v
+ | wwlr            |-------->+--------------------------------------+
  |                 | rwlr_b  | kls_core                             |
  |                 | wwlr    |  kls_array (16 x 16 kls_bitcell)     |
  +-----------------+--wrep-->|  kls_precharge, kls_replica          |
