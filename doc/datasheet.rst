@@ -169,11 +169,12 @@ flow rows, which no corner bears on, are listed at tt.
 .. include:: datasheet_rows.rst
 
 The column and core benches take their figures at ngspice's truncation
-tolerance trtol 1, within 3 mV of a 5 ps run. In the run of the table the
-macro, power and powerup benches ran at the default tolerance. Against a
-trtol 1 run the macro access read about 0.05 ns long and its margins up to
-27 mV high at tt and ff. The macro bench now runs at trtol 5 with a 1 ns
-largest step, which halves that error (design failures, item 28).
+tolerance trtol 1, within 3 mV of a 5 ps run. The macro bench runs at trtol
+5 with a 1 ns largest step. Against a trtol 1 run its access at tt reads
+about 0.02 ns long and its margins up to 14 mV high, half the error of the
+default tolerance (design failures, item 28). At ff the model prints a
+ten-year bit error of 7.7e-448, which the table shows as 0, and the method
+behind that figure is under review (signoff/pending, R3-4).
 
 7. Area
 -------
@@ -190,26 +191,25 @@ yet.
 
 The power bench runs the macro at tt (1.8 V, 3.3 V, 27 C) with reads and
 writes alternating at 100 MHz and averages both supply currents over 16
-cycles. It gave 0.949 mW (vdd 0.823 mW, vwl 0.127 mW) on commit 954de57
-(``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``), against
-the limit of 1 mW. The next table gives the energy of each block in a read
-and in a write, from the breakdown testbench, which takes the same stimulus
-with one supply source for each block and rail (``signoff sim
-sweeps/power.toml power_blocks --corner tt``, commit 954de57, 0.951 mW in
-all). The power section of the documents sets each figure beside what the
-block's loads need.
+cycles. It gave 0.948 mW (vdd 0.821 mW, vwl 0.127 mW) in the CI run of
+commit b3c91b3, against the limit of 1 mW. The next table gives the energy
+of each block in a read and in a write, from the breakdown testbench, which
+takes the same stimulus with one supply source for each block and rail
+(``signoff sim sweeps/power.toml power_blocks --corner tt``, commit d2f59d7,
+0.948 mW in all). The power section of the documents sets each figure
+beside what the block's loads need.
 
 =========== ===== ============ ============
 Block       Rail  Read (pJ)    Write (pJ)
 =========== ===== ============ ============
 kls_ctrl    vdd   0.87         1.39
-kls_decoder vdd   3.08         1.71
+kls_decoder vdd   3.10         1.71
 kls_decoder vwl   0.03         2.51
-kls_core    vdd   1.59         0.19
+kls_core    vdd   1.56         0.19
 kls_wdrv    vdd   0.00         1.17
-kls_sense   vdd   5.51         0.01
+kls_sense   vdd   5.47         0.01
 kls_saegen  vdd   0.94         0.01
-Total             12.02        6.99
+Total             11.98        6.99
 =========== ===== ============ ============
 
 9. Curves
@@ -252,11 +252,13 @@ each stands in signoff/pending with its cause and recorded attempts.
 ========================= ========== ========== ================================
 Row                       Limit      Figure     Where
 ========================= ========== ========== ================================
-kick                      20 mV      186.9 mV   ff (met at tt, ss, sf and fs)
+kick                      20 mV      216.5 mV   ff (met at tt, ss, sf and fs)
 thin_device_voltage       1.95 V     2.077 V    ff, where vdd is 1.98 V
 wwl_delay (project row)   1.2 ns     1.375 ns   ss (met at tt, ff, sf and fs)
 ========================= ========== ========== ================================
 
 A stored 0 also sits 0.44 to 0.55 V below vss after a write at every corner
 (column bench, sn_low_v), where the review aimed at -0.3 V, and this too
-stands in signoff/pending.
+stands in signoff/pending. The sampled margin, which the kick reduces, is
+140.5 mV at ff against its limit of 80 mV. The stretch rows are met: 50 us
+retention (256 mV at ff) and 3 ns access (1.99 ns at ss).

@@ -355,8 +355,9 @@ stand in signoff/pending under their own names, as does R3-9.
        sense input pair is 6.0/0.25 um, chosen from the candidate table of
        the sense section. The write-data flops are clock-gated (logic
        section 4).
-     - row power (power bench, tt), 0.949 mW on commit 954de57; the
-       breakdown table of the power section (power_blocks testbench)
+     - row power (power bench, tt), 0.948 mW in the CI run of commit
+       b3c91b3; the breakdown table of the power section (power_blocks
+       testbench)
    * - R3-2
      - The model's margin starts from the same transistor read that it is
        compared with, so the agreement cannot fail.

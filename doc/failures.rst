@@ -1517,8 +1517,8 @@ The power, powerup and decoder benches reach their operating points in 11
 to 26 s, so stepping costs them little. The rest of the CPU time is
 transient time in decks of about 3000 devices (macro, column) and the
 fixed sample counts of the specification (ten column and thirty offset
-samples at every corner), and the figure after these changes is given in
-signoff/pending with its run.
+samples at every corner). The CI run of commit b3c91b3 took 32.0 minutes
+of wall time and 225.7 core-minutes, which stand in signoff/pending.
 
 89. Offset raised by the private-node capacitors
 ================================================

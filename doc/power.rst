@@ -14,9 +14,9 @@ the write-wordline drivers of kls_decoder. The power bench runs the macro at
 stimulus, and averages both supply currents over 16 cycles (32 ns to 192 ns).
 The specification sets the limit of 1 mW at tt (1.8 V, 3.3 V, 27 C).
 
-The power bench gives 0.949 mW at tt (vdd 0.823 mW, vwl 0.127 mW) on commit
-954de57 (``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``,
-extracted core). A write and a read together take 19.0 pJ.
+The power bench gives 0.948 mW at tt (vdd 0.821 mW, vwl 0.127 mW) in the CI
+run of commit b3c91b3 (extracted core). A write and a read together take
+19.0 pJ.
 
 2. Energy by block
 ------------------
@@ -88,14 +88,16 @@ Replica rewritten under rep only                 0.936    working copy
 Rows released at the predecoders                 0.937    working copy
 Decoder as merged                                0.936    34428ba
 1.5 um MIMs on the sense private nodes           0.949    954de57
+1.0 um MIMs in their place                       0.948    b3c91b3 (CI)
 ================================================ ======== ==================
 
 The largest steps were the replica rewrite, which the macro now asks for
 only when the replica may have drooped (0.083 mW in item 58 of the design
 failures and 0.024 mW more under rep), the decoder's write-only lines and
 ready enable, the smaller sense pair (0.047 mW) and the gated write-data
-clock. The private-node capacitors of item 47, which hold the kick at tt,
-cost 0.013 mW.
+clock. The private-node capacitors, which hold the kick at tt, cost about
+0.013 mW as 1.5 um squares (item 47) and less as the 1.0 um squares that
+replaced them (item 89).
 
 4. Remaining excess
 -------------------
