@@ -155,8 +155,9 @@ Both runs share their setup, so that they differ only after the write:
 * The controls wr, rd and addr_q0 settle 1 ns before each clock edge. With
   the column bench's timing, 0.3 ns after the edge, the decoder fired row 0's
   wwl at the start of the read at ff and wrote the opposite data into it.
-* wbl takes the opposite data 0xAAAA with the clock low, 2 ns after wwl has
-  fallen, as in the retention bench.
+* wbl takes the opposite data 0xAAAA with the clock low, 8.5 ns after the
+  write edge and 1.5 ns before the next, once wwl has fallen at every corner
+  (design failures, item 87).
 * gmin is 1e-15 S. The default puts 1 pA/V across every junction, several
   times the write device's off current at ff. The operating point at that
   gmin starts from nodesets (file nodeset.inc) of an operating-point run.
@@ -164,8 +165,10 @@ Both runs share their setup, so that they differ only after the write:
   1e-8 S (30 to 90 s), and only then Newton at 1e-10, 1e-7, 1e-9 and 1e-6 S.
   A failed Newton without stepping falls into ngspice's transient operating
   point, which made no progress in 10 minutes on the decoder of section 6
-  (ff). Nodesets hold each sense output latch low, because gmin stepping
-  left them at their metastable point.
+  (ff). Nodesets on the sense tails and the level shifters' stacked nodes,
+  as in the column bench, cut the stepping at ss from 188 s to 52 s. The
+  output latches then start at their metastable point, whatever their own
+  nodesets ask, and the first read sets them (design failures, item 88).
 * trtol is 2, so that the truncation error, not the 20 ns largest step, sets
   the step in both runs. The hold run's largest step is a 500th of the hold.
 
@@ -326,31 +329,31 @@ wwl pull-up in kls_decoder on vdd instead of vwl, so a written 1 is passed
 about a threshold below vdd. It is listed as a [[fault]] on the project row
 model_hold_margin. The model takes its parameters from the patched netlist,
 so the fault shows in its figures. The next table compares the clean bench
-(CI run of commit bebda36) with a patched copy of commit c259e31 (``signoff
-sim signoff/kaplinestore.toml model --corner ff -j 1``, with the operating
-point of section 2).
+with the patched copy, both from the CI run of commit b3c91b3 (the fault
+check runs the bench on a copy with the patch applied).
 
 +---------------------------+--------------+---------------+
 | Figure at ff              | Clean        | Fault planted |
 +===========================+==============+===============+
-| Model margin, stored 1    | 623.5 mV     | -317.4 mV     |
+| Model margin, stored 1    | 657.4 mV     | -362.3 mV     |
 +---------------------------+--------------+---------------+
-| Transistors, stored 1     | 625.2 mV     | -318.5 mV     |
+| Transistors, stored 1     | 656.5 mV     | -363.5 mV     |
 +---------------------------+--------------+---------------+
-| Model margin, stored 0    | 322.2 mV     | 314.8 mV      |
+| Model margin, stored 0    | 360.7 mV     | 357.9 mV      |
 +---------------------------+--------------+---------------+
-| margin_hold_mv            | 322.2 mV     | -317.4 mV     |
+| margin_hold_mv            | 360.7 mV     | -362.3 mV     |
 +---------------------------+--------------+---------------+
-| margin_error_mv           | 1.65 mV      | 2.31 mV       |
+| margin_error_mv           | 0.87 mV      | 4.22 mV       |
 +---------------------------+--------------+---------------+
-| bit_error_10y             | 1.7e-221     | 1             |
+| bit_error_10y             | 7.7e-448     | 1             |
 +---------------------------+--------------+---------------+
 | Bits read by transistors  | 2 of 2       | 1 of 2        |
 +---------------------------+--------------+---------------+
 
-The model and the transistors agree within 2.3 mV with the fault planted,
-so the model follows the faulty circuit rather than a fixed set of
-parameters.
+The model and the transistors agree within 4.3 mV with the fault planted,
+so the model follows the faulty circuit. Both come from the same deck up to
+the read, so this agreement says little about the model itself (review
+finding R3-2, in signoff/pending).
 
 7. Run time
 -----------
