@@ -9,6 +9,8 @@ kaplinestore device capacitance: charge drawn by one terminal on a rail ramp
 * up to 4 ns, over the swing, is the large-signal capacitance in fF that
 * python/kls/loads.py takes. The figures hold at tt only, since the ramps
 * are written for 1.8 V and 3.3 V.
+* The ramps are ideal sources on purpose, since the charge that each source
+* gives up is the measure.
 
 vd0 rd0 0 pwl(0 0 1n 0 2n 1.8 4n 1.8)
 xd0 sd0 rd0 sd0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15

@@ -153,7 +153,8 @@ xn12  rsc     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15   
 
 * WWL driver
 * 24 um takes 16 write-device gates and 60 um of wire past vdd + 1 V (87 %
-* of vwl at ss).
+* of vwl at ss). The 1.5 um pull-down shortens the crowbar as drv_b rises
+* and slows the fall of wwl to about 1 ns (design failures, item 57).
 xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=24    l=0.5   nf=8  ad=6      as=7.5    pd=28     ps=35
 xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1.5   l=0.5         ad=0.75   as=0.75   pd=4      ps=4
 .ends kls_decoder_write
@@ -266,6 +267,8 @@ cwire_wb3   wb3   vss  10f
 * its fall kicks both inner nodes together.
 
 * ready_b, the inner-node keepers of the predecoders
+* 1 um devices, and 0.5 um pFETs on ready in the enable NANDs, keep the load
+* on ready small, since its edge sets the write enable at ss (item 85).
 xpk1  ready_b ready   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnk1  ready_b ready   vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 

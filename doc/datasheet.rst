@@ -192,25 +192,9 @@ yet.
 The power bench runs the macro at tt (1.8 V, 3.3 V, 27 C) with reads and
 writes alternating at 100 MHz and averages both supply currents over 16
 cycles. It gave 0.948 mW (vdd 0.821 mW, vwl 0.127 mW) in the CI run of
-commit b3c91b3, against the limit of 1 mW. The next table gives the energy
-of each block in a read and in a write, from the breakdown testbench, which
-takes the same stimulus with one supply source for each block and rail
-(``signoff sim sweeps/power.toml power_blocks --corner tt``, commit d2f59d7,
-0.948 mW in all). The power section of the documents sets each figure
-beside what the block's loads need.
-
-=========== ===== ============ ============
-Block       Rail  Read (pJ)    Write (pJ)
-=========== ===== ============ ============
-kls_ctrl    vdd   0.87         1.39
-kls_decoder vdd   3.10         1.71
-kls_decoder vwl   0.03         2.51
-kls_core    vdd   1.56         0.19
-kls_wdrv    vdd   0.00         1.17
-kls_sense   vdd   5.47         0.01
-kls_saegen  vdd   0.94         0.01
-Total             11.98        6.99
-=========== ===== ============ ============
+commit b3c91b3, against the limit of 1 mW. A write and a read take 19.0 pJ
+together. The power section of the documents gives the energy of each block
+in a read and in a write beside what its loads need.
 
 9. Curves
 ---------

@@ -25,7 +25,8 @@ corner (section 4), and both fall at once when clk falls. In idle and reset
 cycles ready stays low and no enable moves.
 
 ready comes from an XOR2 of the routed kls_ctrl, whose series pull-up gives a
-slow edge (about 0.5 ns from 10 to 90 % at ss under the decoder's load). The
+slow edge (0.61 ns from 10 to 90 % at ss under the decoder's load, decoder bench
+on commit 61104b4, design failures item 85). The
 decoder therefore puts only small pFETs on ready, and the write enable takes
 it on a low-threshold nFET (nfet_01v8_lvt) at the bottom of its NAND3, which
 conducts early in the edge.

@@ -1513,8 +1513,9 @@ metastable point, the transistor margins moved by up to 1.9 mV at ss
 (margin_error_mv 1.29 against 1.13), and the later runs start from those
 nodesets as before.
 
-The power, powerup and decoder benches reach their operating points in 11
-to 26 s, so stepping costs them little. The rest of the CPU time is
+Fix: attempts 3 and 7, since both reach the operating point of the
+stepping they replace at every node but the bistable output latches. The power, powerup and decoder benches reach their
+operating points in 11 to 26 s, so stepping costs them little. The rest of the CPU time is
 transient time in decks of about 3000 devices (macro, column) and the
 fixed sample counts of the specification (ten column and thirty offset
 samples at every corner). The CI run of commit b3c91b3 took 32.0 minutes

@@ -123,5 +123,8 @@ waveforms of the breakdown run show for the larger part of it.
   counted.
 * The core, whose loads are the restored read lines, takes what they need.
 
-The split above comes from internal-node waveforms of the same run against
-capacitances estimated from the netlists, and is an estimate.
+The excess of each block is the table's. Its split into internal nodes,
+capacitors and crowbar current comes from internal-node waveforms of a copy
+of the breakdown run on commit 954de57, with 1.5 um private-node capacitors
+and every node saved, against capacitances estimated from the netlists, and
+is an estimate.
