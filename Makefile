@@ -18,8 +18,9 @@ export PDK_ROOT
 # Control logic
 # -----------------------------------------------------------------------------
 
-FLOW_RUN := build/logic/flow
-FLOW_V   := $(FLOW_RUN)/orfs/results/sky130hd/kls_ctrl/base/6_final.v
+FLOW_RUN  := build/logic/flow
+FLOW_V    := $(FLOW_RUN)/orfs/results/sky130hd/kls_ctrl/base/6_final.v
+FLOW_SPEF := $(FLOW_RUN)/orfs/results/sky130hd/kls_ctrl/base/6_final.spef
 
 # The flow bench's own run, on two threads with every stage run again
 $(FLOW_V): rtl/kls_ctrl.sv $(wildcard flow/*) benches/flow.py
@@ -29,8 +30,12 @@ build/logic/kls_ctrl.routed.sp: $(FLOW_V) logic/spice.tcl
 	$(YOSYS) -q -l build/logic/spice.log -c logic/spice.tcl -- \
 		$< kls_ctrl $(KIT_SPICE) $(LIBERTY) rtl/kls_ctrl.sv $@
 
-build/logic/kls_ctrl.sp: build/logic/kls_ctrl.routed.sp logic/port_order.py
+build/logic/kls_ctrl.ordered.sp: build/logic/kls_ctrl.routed.sp logic/port_order.py
 	$(PYTHON) logic/port_order.py $< $@
+
+# The flow's own extraction writes the SPEF beside the final Verilog.
+build/logic/kls_ctrl.sp: build/logic/kls_ctrl.ordered.sp $(FLOW_V) logic/wire_caps.py
+	$(PYTHON) logic/wire_caps.py $< $(FLOW_SPEF) $@
 
 cells/kls_ctrl.sp: build/logic/kls_ctrl.sp
 	cp $< $@

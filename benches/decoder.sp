@@ -190,7 +190,8 @@ xiwe  sweb  0  0  vdd  vdd  web    sky130_fd_sc_hd__inv_2
 * din is held high and its registered copy left open
 xidi  sdin  0  0  vdd  vdd  din    sky130_fd_sc_hd__inv_2
 
-* kls_ctrl as routed, with its clock tree
+* kls_ctrl as routed
+.include ../cells/kls_ctrl.sp
 xctrl clk rst_n csb web addr0 addr1 addr2 addr3
 + din din din din din din din din din din din din din din din din
 + rd wr rep ready addr_q0 addr_q1 addr_q2 addr_q3

@@ -3,7 +3,8 @@
 * =============================================================================
 * Generated from rtl/kls_ctrl.sv by make build/logic/kls_ctrl.sp: the OpenROAD
 * flow of benches/flow.py with flow/, Yosys write_spice in logic/spice.tcl on
-* its final Verilog, and the port order of logic/port_order.py.
+* its final Verilog, the port order of logic/port_order.py and the routed
+* wire capacitance of logic/wire_caps.py.
 * Edit the sources and rebuild, never this file.
 
 .SUBCKT kls_ctrl clk rst_n csb web addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rd wr rep ready addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 vdd vss
@@ -60,4 +61,94 @@ X49 stale _06_ vss vss vdd vdd _07_ sky130_fd_sc_hd__nor2_1
 X50 web csb stale vss vss vdd vdd _02_ sky130_fd_sc_hd__nor3b_2
 X51 web csb vss vss vdd vdd write_cycle sky130_fd_sc_hd__nor2_1
 X52 cycle_count_0_ vss vss vdd vdd _05_ sky130_fd_sc_hd__inv_1
+* -----------------------------------------------------------------------------
+* Routed wire
+* -----------------------------------------------------------------------------
+
+* Total capacitance of each routed net from OpenRCX (6_final.spef), to vss
+cw__00_            _00_            vss  0.57f
+cw__01_            _01_            vss  0.28f
+cw__02_            _02_            vss  1.87f
+cw__03_            _03_            vss  0.57f
+cw__04_            _04_            vss  0.36f
+cw__05_            _05_            vss  0.34f
+cw__06_            _06_            vss  3.56f
+cw__07_            _07_            vss  0.71f
+cw__08_            _08_            vss  1.81f
+cw__09_            _09_            vss  0.48f
+cw__10_            _10_            vss  1.42f
+cw__11_            _11_            vss  0.97f
+cw__12_            _12_            vss  1.21f
+cw__13_            _13_            vss  0.68f
+cw__14_            _14_            vss  0.68f
+cw__15_            _15_            vss  0.76f
+cw__16_            _16_            vss  0.63f
+cw__17_            _17_            vss  0.36f
+cw__18_            _18_            vss  1.17f
+cw__19_            _19_            vss  0.49f
+cw__20_            _20_            vss  0.49f
+cw_addr0           addr0           vss  1.83f
+cw_addr1           addr1           vss  0.70f
+cw_addr2           addr2           vss  1.35f
+cw_addr3           addr3           vss  1.12f
+cw_addr_q0         addr_q0         vss  1.80f
+cw_addr_q1         addr_q1         vss  0.76f
+cw_addr_q2         addr_q2         vss  1.63f
+cw_addr_q3         addr_q3         vss  1.38f
+cw_clk             clk             vss  9.59f
+cw_count_clk       count_clk       vss  7.26f
+cw_csb             csb             vss  4.54f
+cw_cycle_count_0_  cycle_count_0_  vss  1.11f
+cw_cycle_count_1_  cycle_count_1_  vss  1.59f
+cw_cycle_count_2_  cycle_count_2_  vss  0.65f
+cw_cycle_count_3_  cycle_count_3_  vss  0.90f
+cw_cycle_count_4_  cycle_count_4_  vss  0.27f
+cw_cycle_count_5_  cycle_count_5_  vss  0.57f
+cw_cycle_count_6_  cycle_count_6_  vss  0.68f
+cw_cycle_count_7_  cycle_count_7_  vss  1.24f
+cw_din0            din0            vss  3.02f
+cw_din1            din1            vss  2.19f
+cw_din10           din10           vss  2.44f
+cw_din11           din11           vss  2.55f
+cw_din12           din12           vss  2.64f
+cw_din13           din13           vss  2.84f
+cw_din14           din14           vss  1.29f
+cw_din15           din15           vss  2.26f
+cw_din2            din2            vss  2.21f
+cw_din3            din3            vss  2.21f
+cw_din4            din4            vss  2.15f
+cw_din5            din5            vss  1.91f
+cw_din6            din6            vss  0.69f
+cw_din7            din7            vss  1.96f
+cw_din8            din8            vss  1.77f
+cw_din9            din9            vss  2.76f
+cw_din_q0          din_q0          vss  5.27f
+cw_din_q1          din_q1          vss  1.38f
+cw_din_q10         din_q10         vss  1.15f
+cw_din_q11         din_q11         vss  1.32f
+cw_din_q12         din_q12         vss  1.94f
+cw_din_q13         din_q13         vss  2.40f
+cw_din_q14         din_q14         vss  4.81f
+cw_din_q15         din_q15         vss  5.82f
+cw_din_q2          din_q2          vss  1.61f
+cw_din_q3          din_q3          vss  2.69f
+cw_din_q4          din_q4          vss  0.82f
+cw_din_q5          din_q5          vss  1.68f
+cw_din_q6          din_q6          vss  0.80f
+cw_din_q7          din_q7          vss  0.80f
+cw_din_q8          din_q8          vss  1.45f
+cw_din_q9          din_q9          vss  1.58f
+cw_fall_phase      fall_phase      vss  0.42f
+cw_net2            net2            vss  2.04f
+cw_rd              rd              vss  2.01f
+cw_ready           ready           vss  0.64f
+cw_rep             rep             vss  2.47f
+cw_rise_phase      rise_phase      vss  0.57f
+cw_rst_n           rst_n           vss  23.97f
+cw_stale           stale           vss  2.24f
+cw_web             web             vss  2.82f
+cw_wr              wr              vss  2.28f
+cw_write_clk       write_clk       vss  12.42f
+cw_write_cycle     write_cycle     vss  2.80f
+
 .ENDS kls_ctrl

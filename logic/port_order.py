@@ -25,7 +25,8 @@ HEADER = [
     RULE,
     "* Generated from rtl/kls_ctrl.sv by make build/logic/kls_ctrl.sp: the OpenROAD",
     "* flow of benches/flow.py with flow/, Yosys write_spice in logic/spice.tcl on",
-    "* its final Verilog, and the port order of logic/port_order.py.",
+    "* its final Verilog, the port order of logic/port_order.py and the routed",
+    "* wire capacitance of logic/wire_caps.py.",
     "* Edit the sources and rebuild, never this file.",
 ]
 
