@@ -23,7 +23,9 @@ module kls_ctrl (
     logic fall_phase;
     logic       stale;
     logic       count_clk;
-    logic [7:0] cycle_count;
+    logic       carry_clk;
+    logic [1:0] count_low;
+    logic [5:0] count_high;
 
     assign write_cycle = !csb && !web;
 
@@ -56,24 +58,39 @@ module kls_ctrl (
             stale <= 1'b1;
             rep   <= 1'b0;
         end else begin
-            stale <= (!stale && &cycle_count) || (stale && !write_cycle);
+            stale <= (!stale && &count_low && &count_high) || (stale && !write_cycle);
             rep   <= stale && write_cycle;
         end
     end
 
     // The count stops while stale is set, behind its own clock gate, so its
-    // flops stay off the clk net that times the command outputs.
+    // flops stay off the clk net that times the command outputs. The upper
+    // six bits sit behind a second gate that passes only the edges at which
+    // the lower two carry, so most edges clock two count flops, not eight.
     sky130_fd_sc_hd__dlclkp_1 count_gate (
         .CLK  (clk),
         .GATE (!stale),
         .GCLK (count_clk)
     );
 
+    sky130_fd_sc_hd__dlclkp_1 carry_gate (
+        .CLK  (count_clk),
+        .GATE (&count_low),
+        .GCLK (carry_clk)
+    );
+
     always_ff @(posedge count_clk or negedge rst_n) begin
         if (!rst_n)
-            cycle_count <= '0;
+            count_low <= '0;
         else
-            cycle_count <= cycle_count + 8'd1;
+            count_low <= count_low + 2'd1;
+    end
+
+    always_ff @(posedge carry_clk or negedge rst_n) begin
+        if (!rst_n)
+            count_high <= '0;
+        else
+            count_high <= count_high + 6'd1;
     end
 
     // -------------------------------------------------------------------------
