@@ -329,11 +329,12 @@ quit
 .meas tran t_rwr3   when v(rwlr_b)={vdd/2}   fall=1  from=35n  to=40n
 .meas tran replica_read_skew_ns  param='max(t_rwr2-t_rwl10, t_rwr3-t_rwl5)*1e9'
 
-* release
-.meas tran t_rel2   when v(rel)={vdd/2}      rise=1  from=25n  to=30n
-.meas tran t_rel3   when v(rel)={vdd/2}      rise=1  from=35n  to=40n
-.meas tran t_off10  when v(rwl_b10)={vdd/2}  rise=1  from=25n  to=30n
-.meas tran t_off5   when v(rwl_b5)={vdd/2}   rise=1  from=35n  to=40n
+* release, over the whole read cycle, since rwl_b rises after the falling
+* edge at ss
+.meas tran t_rel2   when v(rel)={vdd/2}      rise=1  from=25n  to=35n
+.meas tran t_rel3   when v(rel)={vdd/2}      rise=1  from=35n  to=45n
+.meas tran t_off10  when v(rwl_b10)={vdd/2}  rise=1  from=25n  to=35n
+.meas tran t_off5   when v(rwl_b5)={vdd/2}   rise=1  from=35n  to=45n
 .meas tran guard_release  param='1/((t_off10>t_rel2)*(t_off5>t_rel3))'
 .meas tran release_ns  param='guard_release*max(t_off10-t_rel2, t_off5-t_rel3)*1e9'
 
