@@ -129,5 +129,5 @@ def test_kit_cells_of_kls_ctrl_are_extracted():
                           (ROOT / "cells" / "kls_ctrl.sp").read_text(), re.M))
     extracted = {cell["name"] for cell in config["cell"]
                  if cell.get("parasitics") == "c" and cell.get("schematic") == ""}
-    assert used and used <= extracted
+    assert used and used == extracted
     assert "kls_ctrl" not in config["library"]["cells"]
