@@ -112,18 +112,18 @@ The decoder starts its row enables from ready, which kls_ctrl raises after
 its command and address flops on the same clock net. The next table gives
 the routed block's times from the clk port, in ns, at the flow's slow (ss,
 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with the 5%
-derate, from the flow run of ``make logic`` on commit f5e7ee6. The fall of
+derate, from the flow run of ``make logic`` on commit 806c7d5. The fall of
 ready is counted from the falling edge of clk.
 
 ========================================== ====== ====== ======
 Time                                       slow   fast   Budget
 ========================================== ====== ====== ======
-Latest of rd, wr, rep and addr_q           0.985  0.319  1.0
-Earliest rise of ready                     1.149  0.406
-Latest rise of ready                       1.318  0.463  1.35
-Latest fall of ready                       1.190  0.386  1.35
-Latest din_q                               1.546  0.506  1.6
-Ready lead (earliest ready less latest     0.164  0.087  0
+Latest of rd, wr, rep and addr_q           0.991  0.322  1.0
+Earliest rise of ready                     1.161  0.411
+Latest rise of ready                       1.331  0.469  1.35
+Latest fall of ready                       1.198  0.389  1.35
+Latest din_q                               1.543  0.502  1.6
+Ready lead (earliest ready less latest     0.170  0.089  0
 command or address)
 ========================================== ====== ====== ======
 
@@ -181,8 +181,8 @@ behind that figure is under review (signoff/pending, R3-4).
 
 The drawn core (array, precharge and replica column) measures 105.0 by
 91.3 um, 9587 um2. kls_ctrl, placed and routed through the PDK's stock
-OpenROAD flow, takes 1106.1 um2 of cell area, 1048.5 um2 in its 53 logic
-cells and the rest in 46 tap cells (``make logic``, commit f5e7ee6). The decoder, the sense
+OpenROAD flow, takes 1118.6 um2 of cell area, 1061.0 um2 in its 55 logic
+cells and the rest in 46 tap cells (``make logic``, commit 806c7d5). The decoder, the sense
 amplifiers, the write drivers and the sense-enable generator are not drawn
 yet.
 

@@ -43,8 +43,12 @@ registers are listed in the next table.
 +-------------+-------+----------------------+---------------------+-------+
 | stale       | 1     | section 3            | every rising edge   | 1     |
 +-------------+-------+----------------------+---------------------+-------+
-| cycle_count | 8     | itself plus 1        | rising edges while  | 0     |
+| count_low   | 2     | itself plus 1        | rising edges while  | 0     |
 |             |       |                      | stale is low        |       |
++-------------+-------+----------------------+---------------------+-------+
+| count_high  | 6     | itself plus 1        | those edges at      | 0     |
+|             |       |                      | which count_low is  |       |
+|             |       |                      | 3                   |       |
 +-------------+-------+----------------------+---------------------+-------+
 
 An edge with csb high is an idle cycle (rd and wr low). rd and wr are never
@@ -75,10 +79,11 @@ project row ready_lead holds it to at least 0 ns (section 8).
 rep asks the decoder to rewrite the replica cells of the reference in the
 write cycle that it marks. It is registered at the rising edge as the
 product of stale and the write decode, so it rises with wr and falls at the
-next edge. stale is set by reset and by the edge at which cycle_count
-reaches 255, and the next write edge clears it. cycle_count counts the
-rising edges while stale is low and holds while it is high, so 256 edges
-after a rewrite the next write rewrites the replica again.
+next edge. stale is set by reset and by the edge at which the count
+(count_high above count_low) reaches 255, and the next write edge clears
+it. The count advances at every rising edge while stale is low and holds
+while it is high, so 256 edges after a rewrite the next write rewrites the
+replica again.
 
 The replica is therefore never more than 256 cycles (2.56 us at 100 MHz)
 older than the word that a write stores, whatever the addresses, and it is
@@ -86,10 +91,15 @@ rewritten in the first write after reset. A write that does not rewrite it
 costs no replica energy.
 
 The count flops take their clock from a sky130_fd_sc_hd__dlclkp_1 clock gate
-enabled while stale is low. This keeps eight flops off the clk net that times
-rd, wr, rep and addr_q. With them on that net the command outputs settled
-1.051 ns after the clock port at the slow corner, over their budget of 1.0 ns,
-and the din inputs took hold cells again (design failures, item 46).
+enabled while stale is low. This keeps them off the clk net that times rd,
+wr, rep and addr_q. With eight count flops on that net the command outputs
+settled 1.051 ns after the clock port at the slow corner, over their budget
+of 1.0 ns, and the din inputs took hold cells again (design failures, item
+46). The gated clock drives the two flops of count_low and a second
+dlclkp_1, enabled while count_low is 3, whose output clocks the six flops of
+count_high. A flop's inner clock nodes switch at every clock edge, whether
+or not its data changes, so the split clocks two count flops in most cycles
+instead of eight (design failures, item 90).
 
 4. Write-data clock gate
 ------------------------
@@ -167,10 +177,21 @@ closed clock gate ignores.
 ``make build/logic/kls_ctrl.sp`` runs the flow of section 8 into
 ``build/logic/flow`` (the flow bench's own script, on two threads, every
 stage run again), passes its final Verilog (``6_final.v``, without tap or
-fill cells) through ``logic/spice.tcl``, and writes the subcircuit with its
-ports in the order that ``cells/kls_macro.sp`` uses (``logic/port_order.py``).
+fill cells) through ``logic/spice.tcl``, puts the subcircuit's ports in the
+order that ``cells/kls_macro.sp`` uses (``logic/port_order.py``) and adds
+one capacitor to vss on each routed net, of the net's total capacitance in
+the flow's own extraction (OpenRCX, ``6_final.spef``; ``logic/wire_caps.py``).
 ``cells/kls_ctrl.sp`` is the committed copy. ``make rebuild`` builds it
 afresh, and the sign-off configuration fails when the two differ.
+
+Every bench that simulates kls_ctrl takes its kit cells from the kit's own
+layouts, extracted by Magic with their junctions and inner wiring, since
+the kit's plain netlists carry neither. The sign-off configuration lists
+each of these cells with ``parasitics = "c"`` and includes kls_ctrl in the
+benches rather than listing it, because a listed parent would take the
+plain netlists of its cells. A test checks that the list holds exactly the
+cells of the netlist. The bench drivers of the same kinds (the inv_2 that
+drives each input) take the extracted views too.
 
 The SPICE step runs Yosys's write_spice. It reads every ``.subckt`` line of
 the PDK's sky130_fd_sc_hd.spice and makes each kit cell a black box whose
@@ -184,7 +205,9 @@ into one net, a truncated netlist or a missing PDK file. An unused output,
 such as the spare pin of a tie cell, is left open on its own net. The port
 step stops unless the subcircuit's ports are exactly those of the macro's
 instance, each once, and replaces the header with one that names the whole
-chain.
+chain. The wire step stops on a missing or unreadable SPEF, a routed net
+that the netlist lacks, a net given twice, or a netlist that already holds
+wire capacitors.
 
 The netlist holds no date or path. Two fresh builds in this worktree, and a
 third in a copy of it under another path, gave byte-identical netlists, and
@@ -193,7 +216,7 @@ a run of the flow on one thread in place of two gave the same final Verilog
 so the machine's core count does not enter.
 
 The routed netlist contains the cells in the next table (``cells/kls_ctrl.sp``
-from ``make logic`` at commit f5e7ee6). The layout also holds 46 tap cells,
+from ``make logic`` at commit 806c7d5). The layout also holds 46 tap cells,
 which have no signal pins and are left out of the netlist. No constant is
 driven, so the netlist carries no tie cell.
 
@@ -201,7 +224,7 @@ driven, so the netlist carries no tie cell.
 | Cell                         | Count | Use                                |
 +==============================+=======+====================================+
 | sky130_fd_sc_hd__dfrtp_1     | 32    | rd, wr, rep, addr_q, din_q,        |
-|                              |       | rise_phase, cycle_count            |
+|                              |       | rise_phase, count_low, count_high  |
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__dfrtn_1     | 1     | fall_phase                         |
 +------------------------------+-------+------------------------------------+
@@ -209,31 +232,36 @@ driven, so the netlist carries no tie cell.
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__dlclkp_4    | 1     | Write-data clock gate              |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__dlclkp_1    | 1     | Cycle-count clock gate             |
+| sky130_fd_sc_hd__dlclkp_1    | 2     | Count and carry clock gates        |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__ha_1        | 7     | Cycle-count increment              |
+| sky130_fd_sc_hd__ha_1        | 6     | Count increments                   |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__inv_1       | 2     | Count gate enable, count bit 0     |
+| sky130_fd_sc_hd__inv_1       | 2     | Bit 0 of count_low and count_high  |
++------------------------------+-------+------------------------------------+
+| sky130_fd_sc_hd__inv_2       | 1     | Count gate enable                  |
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__xor2_2      | 1     | ready                              |
 +------------------------------+-------+------------------------------------+
 | sky130_fd_sc_hd__xnor2_1     | 1     | rise_phase toggle                  |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__nor2_1      | 3     | Write decode, next stale           |
+| sky130_fd_sc_hd__nor2_1      | 1     | Write decode                       |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__nor3b_2     | 1     | rep decode                         |
+| sky130_fd_sc_hd__nor2b_1     | 1     | Read decode                        |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__and2b_2     | 1     | Read decode                        |
+| sky130_fd_sc_hd__nor3_1      | 1     | rep decode                         |
 +------------------------------+-------+------------------------------------+
-| sky130_fd_sc_hd__buf_2       | 1     | rise_phase to fall_phase, inserted |
-|                              |       | by timing-driven placement         |
+| sky130_fd_sc_hd__o21ai_2,    | 2     | Next stale                         |
+| sky130_fd_sc_hd__nand3b_1    |       |                                    |
 +------------------------------+-------+------------------------------------+
-| Total                        | 53    | 1176 transistors, 1048.5 um2       |
+| sky130_fd_sc_hd__buf_2       | 2     | rise_phase to fall_phase, inserted |
+|                              |       | by timing repair                   |
++------------------------------+-------+------------------------------------+
+| Total                        | 55    | 1192 transistors, 1061.0 um2       |
 +------------------------------+-------+------------------------------------+
 
-The buffer takes fall_phase and the toggle gate off the net of rise_phase,
-which then drives only the XOR and the buffer. No buffer sits on a port and
-no buffer sits in a clock path.
+The two buffers in series take fall_phase and the toggle gate off the net
+of rise_phase, which then drives only the XOR and the first buffer. No
+buffer sits on a port and no buffer sits in a clock path.
 
 8. Place and route
 ------------------
