@@ -85,9 +85,10 @@ xmns0   saeb   trip    sx1    vss  sky130_fd_pr__nfet_01v8  w=2.52  l=0.15  ad=0
 xmns1   sx1    clk     sx2    vss  sky130_fd_pr__nfet_01v8  w=2.52  l=0.15  ad=0.73  as=0.73  pd=5.62  ps=5.62
 xmns2   sx2    finb    vss    vss  sky130_fd_pr__nfet_01v8  w=2.52  l=0.15  ad=0.73  as=0.73  pd=5.62  ps=5.62
 
-* Drives 16 sense-amplifier inputs of 7.2 fF each and 15 fF of wire
-xmps3   sae    saeb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xmns3   sae    saeb    vss    vss  sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Drives 16 sense-amplifier inputs of 5.5 fF each and 15 fF of wire. A
+* stronger buffer raises sae earlier against trip and costs line margin.
+xmps3   sae    saeb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=5.0   l=0.15  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xmns3   sae    saeb    vss    vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  ad=0.73  as=0.73  pd=5.58  ps=5.58
 
 * -----------------------------------------------------------------------------
 * Wordline release, rel = sae | fin

@@ -8,16 +8,16 @@
 * Enable sequencing
 * -----------------------------------------------------------------------------
 
-* The input switches take sae itself, so they open early on its rising edge,
-* and the tail follows two stages later. On the falling edge the switches
-* close before the tail turns off, which only returns the kick to the lines
-* after every column has decided.
-xmpc1  saeb   sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
-xmnc1  saeb   sae    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+* The input switches take sae itself and open on its rising edge, two stages
+* before the tail. On the falling edge they close before the tail turns off,
+* which returns the kick to the lines only after every column has decided.
+xmpc1  saeb   sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmnc1  saeb   sae    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* en drives the tail and four reset gates
-xmpc2  en     saeb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* The 0.3 um saeb nFET delays the tail to about 110 ps after sae (tt). An
+* earlier tail puts the start of the input collapse inside the kick row.
+xmpc2  en     saeb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
+xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15  ad=0.19  as=0.19  pd=1.86  ps=1.86
 
 * -----------------------------------------------------------------------------
 * Input isolation
@@ -61,11 +61,12 @@ xmn4   oref   orbl   pref   vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.3   ad=0.5
 xmp3   orbl   oref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmp4   oref   orbl   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* reset
+* Reset. The minimum width on orbl and oref as well raised the offset sigma
+* at ff by about 0.14 mV, so only the inner nodes take it.
 xmr1   orbl   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmr2   oref   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmr3   prbl   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmr4   pref   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmr3   prbl   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmr4   pref   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * -----------------------------------------------------------------------------
 * Decision detect
@@ -113,9 +114,12 @@ xmno1  dout   qb     vss    vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.2
 * -----------------------------------------------------------------------------
 
 * done = sae & (setr | setb)
-xmpd1  doneb  sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmpd2  donex  setr   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
-xmpd3  doneb  setb   donex  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
+* The pull-ups only hold doneb high until a decision, since xmpd1 restores it
+* once sae falls. With 0.84 um in series, done still follows the output latch
+* by about 30 ps in a balanced read at tt.
+xmpd1  doneb  sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmpd2  donex  setr   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmpd3  doneb  setb   donex  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmnd1  doneb  sae    donen  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmnd2  donen  setr   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmnd3  donen  setb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
