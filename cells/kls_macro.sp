@@ -95,12 +95,14 @@ xsense15  rbl15  ref  sae  rst_n_sense  dout15  done15  vdd  vss  kls_sense
 * Sense amplifier reset
 * -----------------------------------------------------------------------------
 
-* Two inverters carry rst_n to the 16 output latch clears (36 fF of gate
-* and 12 fF of wire), so the port sees only 1.6 fF more than kls_ctrl.
+* Two inverters carry rst_n to the 16 output latch clears (26 fF of gate
+* and 12 fF of wire), so the port sees only 1.6 fF more than kls_ctrl. The
+* 1.68 um pull-down clears dout within 1 ns of the reset at fs, where
+* 0.84 um still left 0.24 V on it (powerup bench).
 xmpr1  reset        rst_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmnr1  reset        rst_n  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xmpr2  rst_n_sense  reset  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
-xmnr2  rst_n_sense  reset  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmnr2  rst_n_sense  reset  vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
 
 * -----------------------------------------------------------------------------
 * Sense enable

@@ -87,7 +87,8 @@ xmns2  setb   orbl   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Two NOR2 gates. The set input also cuts the pull-up of its own side, so the
 * set nFET flips the latch without a fight against a keeper.
 xmns3  qb     setr   vss    vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
-xmnk2  qb     q      vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmnk2  qb     q      qbn    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmnr5  qbn    rst_n  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xmps3  qbx    setr   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
 xmpk2  qb     q      qbx    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
 
@@ -96,10 +97,9 @@ xmnk1  q      qb     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 xmps4  qx     setb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
 xmpk1  q      qb     qx     vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
 
-* Reset clear, dout low while rst_n is low. The pFET must overpower the
-* keeper nFET that holds qb low, and 1.2 um was the smallest width that did
-* so at sf, so 2.0 um is used. It only adds drain capacitance to qb.
-xmpclr qb     rst_n  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Reset clear, dout low while rst_n is low. rst_n also cuts the keeper
+* nFET under qb, so the clear pFET raises qb without a fight.
+xmpclr qb     rst_n  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * -----------------------------------------------------------------------------
 * Output buffer
