@@ -249,7 +249,7 @@ cl15  dout15  0  20f
 .save v(xsense15.oref) v(xsense15.setr) v(xsense15.setb) v(xsense15.q) v(xsense15.qb) v(xsense15.doneb) v(xsense15.donex) v(xsense15.donen)
 .save v(reset) v(xsaegen.any0) v(xsaegen.any1) v(xsaegen.any2) v(xsaegen.any3) v(xsaegen.lo0) v(xsaegen.lo1) v(xsaegen.lo0x)
 .save v(xsaegen.lo1x) v(xsaegen.finb) v(xsaegen.fin) v(xsaegen.finbx) v(xsaegen.finx) v(xsaegen.finy) v(xsaegen.saeb) v(xsaegen.sx1)
-.save v(xsaegen.sx2) v(xsaegen.relx) v(xctrl.write_clk) v(xctrl.count_clk) v(xctrl.stale) v(xctrl.rise_phase) v(xctrl.fall_phase) v(xctrl.net2)
+.save v(xsaegen.sx2) v(xsaegen.relx) v(xctrl.write_clk) v(xctrl.count_clk) v(xctrl.carry_clk) v(xctrl.stale) v(xctrl.rise_phase) v(xctrl.fall_phase) v(xctrl.net2)
 .save v(xctrl.write_cycle) v(xctrl._00_) v(xctrl._01_) v(xctrl._02_) v(xctrl._03_) v(xctrl._04_) v(xctrl._06_) v(xctrl._07_)
 .save v(xwdrv0.mid) v(xwdrv1.mid) v(xwdrv2.mid) v(xwdrv3.mid) v(xwdrv4.mid) v(xwdrv5.mid) v(xwdrv6.mid) v(xwdrv7.mid)
 .save v(xwdrv8.mid) v(xwdrv9.mid) v(xwdrv10.mid) v(xwdrv11.mid) v(xwdrv12.mid) v(xwdrv13.mid) v(xwdrv14.mid) v(xwdrv15.mid)

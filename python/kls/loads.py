@@ -245,8 +245,10 @@ def read_lines(phase):
 # kls_ctrl
 # -----------------------------------------------------------------------------
 
-# sky130_fd_sc_hd__dfrtp_1 clock nodes; the kit's cell netlist gives no
-# junction areas, so only overlap counts on the drains
+# sky130_fd_sc_hd__dfrtp_1 clock nodes from the device sizes of the kit's cell
+# netlist, which gives no junction areas, so only overlap counts on the
+# drains. The benches simulate the extracted layout, whose junctions and
+# cell wiring these leave out.
 FLOP_CLOCK_NEG = (drain("n18", 0.42) + drain("phvt", 0.64) + 2 * gate("nspc", 0.36)
                   + 2 * gate("phvt", 0.42) + gate("n18", 0.42) + gate("phvt", 0.64))
 FLOP_CLOCK_POS = (drain("n18", 0.42) + drain("phvt", 0.64) + 2 * gate("phvt", 0.42)
@@ -254,16 +256,21 @@ FLOP_CLOCK_POS = (drain("n18", 0.42) + drain("phvt", 0.64) + 2 * gate("phvt", 0.
 FLOP_CLOCK_PIN = gate("n18", 0.42) + gate("phvt", 0.64)
 FLOP_OUTPUT = drain("n18", 0.65) + drain("phvt", 1.0)
 
-# Registers of csb, web, addr, rd, wr, rep and the two ready phases
+# rd, wr, rep, stale, addr_q and the two ready phases
 CLOCKED_FLOPS = 10
+COUNT_LOW = 2
+COUNT_HIGH = 6
 
 
 def ctrl_loads():
     # Each internal clock node rises as often as its clock, so the clock
     # waveform stands in for nodes the bench cannot save.
     flop_clock = FLOP_CLOCK_NEG + FLOP_CLOCK_POS
+    gated_flop = flop_clock + FLOP_CLOCK_PIN
     loads = [Load("clk", CLOCKED_FLOPS * flop_clock, VDD),
-             Load("xctrl.write_clk", sequence.BITS * (flop_clock + FLOP_CLOCK_PIN), VDD)]
+             Load("xctrl.count_clk", COUNT_LOW * gated_flop, VDD),
+             Load("xctrl.carry_clk", COUNT_HIGH * gated_flop, VDD),
+             Load("xctrl.write_clk", sequence.BITS * gated_flop, VDD)]
 
     # outputs into the decoder and write drivers
     address = FLOP_OUTPUT + inverter_input(3, 1)
@@ -417,14 +424,15 @@ def sense_loads():
     output = (drain("n18", 2, 0.58, 4.58) + drain("p18", 1, 0.29, 2.58) + drain("p18", 0.84, 0.24, 2.26)
               + gate("n18", 2, 0.3) + gate("p18", 1) + inverter_input(1.68, 0.42))
     middle = (drain("n18", 6, 1.74, 12.58) + drain("n18", 2, 0.58, 4.58)
-              + drain("p18", 0.84, 0.24, 2.26))
+              + drain("p18", 0.42, 0.12, 1.42))
     tail = 2 * drain("n18", 6, 1.74, 12.58) + drain("n18", 2, 0.58, 4.58)
-    clock = gate("n18", 2) + 4 * gate("p18", 0.84) + drain("p18", 4, 1.16, 8.58) + drain("n18", 2, 0.58, 4.58)
+    clock = (gate("n18", 2) + 2 * gate("p18", 0.84) + 2 * gate("p18", 0.42)
+             + drain("p18", 1.26, 0.37, 3.1) + drain("n18", 0.64, 0.19, 1.86))
 
-    # SR latch, output buffer and done
+    # NOR2 output latch, output buffer and done
     q = (drain("n18", 1.26, 0.37, 3.1) + drain("p18", 1.26, 0.37, 3.1) + drain("n18", 0.42, 0.12, 1.42)
          + inverter_input(1.26, 0.42))
-    qb = q + drain("p18", 2, 0.58, 4.58) + inverter_input(2, 1)
+    qb = q + drain("p18", 1, 0.29, 2.58) + inverter_input(2, 1)
     dout = BENCH_DOUT + drain("p18", 2, 0.58, 4.58) + drain("n18", 1, 0.29, 2.58)
     done = (CWIRE_DONE + drain("p18", 1.68, 0.49, 3.94) + drain("n18", 0.84, 0.24, 2.26)
             + gate("p18", 0.42) + gate("n18", 1.26))
@@ -445,10 +453,11 @@ def sense_loads():
 # -----------------------------------------------------------------------------
 
 def saegen_loads():
-    # per sense amplifier: sae buffer, two input switches, done gate
-    sense_input = inverter_input(1.68, 0.84) + 3 * gate("p18", 0.84) + gate("n18", 0.84)
+    # per sense amplifier: sae inverter, two input switches, done gate
+    sense_input = (gate("p18", 0.84) + gate("n18", 0.42, 0.3) + 2 * gate("p18", 0.84)
+                   + gate("p18", 0.42) + gate("n18", 0.84))
     sae = (CWIRE_SAE + BENCH_SAE + sequence.BITS * sense_input
-           + drain("p18", 8, 2.32, 16.58) + drain("n18", 4, 1.16, 8.58))
+           + drain("p18", 5, 1.45, 10.58) + drain("n18", 2.5, 0.73, 5.58))
     rel = (CWIRE_REL + BENCH_REL + inverter_input(2, 4)
            + 2 * drain("p18", 1.68, 0.49, 3.94) + drain("n18", 1.68, 0.49, 3.94))
     return [Load("sae", sae, VDD), Load("rel", rel, VDD)]
