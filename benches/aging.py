@@ -189,8 +189,8 @@ xcol   rbl1   ref    sae  vdd  dout1  done1  vdd  vss  {CELL}
 * loads
 cdout  dout   vss    20f
 cdout1 dout1  vss    20f
-* sae inputs of the 14 columns not simulated, 5.2 fF each by the gate sizes
-csae   sae    vss    73f
+* sae inputs of the 14 columns not simulated, 5.5 fF each
+csae   sae    vss    77f
 xrel   rel    vss    vss  vdd  vdd  relb   sky130_fd_sc_hd__inv_2
 
 * analysis
