@@ -21,13 +21,16 @@
 * pulled up through an nFET while ren is low, because ren falling after
 * rel_b would otherwise leave it cut off at 0 V and kick it below ground.
 * A pFET held it at vdd, and ren rising kicked it 0.11 V above.
+* The ren devices are small, since they load ren in every read and the read
+* has time to spare. The pull-up on ren only holds pan between reads, as
+* rel_b has raised it before ren falls.
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn12  vdd     ren_b   m0    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xn4   y_b     rel_b   m0    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * write NAND
 xp6   yw_b    a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -55,10 +58,12 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 .subckt kls_decoder_bpredecoder a b ren wen ready_b y_b y yw vdd vss
 
 * read NAND
+* pbn rises only after the a group has released the row, so the pull-up on
+* ren need not be fast.
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xn1   y_b     ren     m1    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn1   y_b     ren     m1    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * write NAND
 xp6   yw_b    a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -87,22 +92,22 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 
 * The read half of a b-group gate, with both literals tied high and the
 * release of an a-group gate, so pr and prn follow a selected pb and pbn in
-* every read and rise with pan at the release. The release nFET is wider
-* than in the a group, so rwlr_b still falls just after the selected rwl_b.
-.subckt kls_decoder_rpredecoder ren ren_b rel_b ready_b y_b y vdd vss
-xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+* every read and rise with pan at the release. It drives the half-width
+* replica select, so its devices are about three quarters of the a group's
+* and its pr driver half the b group's. The tied literals hold m1 and m2 at
+* 0 V, so the stack needs no keepers.
+.subckt kls_decoder_rpredecoder ren ren_b rel_b y_b y vdd vss
+xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xn12  vdd     ren_b   m0    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xn4   y_b     rel_b   m0    vss  sky130_fd_pr__nfet_01v8       w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xn2   m1      vdd     m2    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xn3   m2      vdd     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xn9   m1      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xn11  m2      ready_b vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn4   y_b     rel_b   m0    vss  sky130_fd_pr__nfet_01v8       w=6     l=0.15  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xn2   m1      vdd     m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn3   m2      vdd     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * pr driver
-xp10  y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-xn10  y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xp10  y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn10  y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 .ends kls_decoder_rpredecoder
 
 * -----------------------------------------------------------------------------
@@ -118,10 +123,11 @@ xn1   rsel    pan     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15   
 xn2   rsel    pbn     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * RWL driver
-* 32 um holds 16 read devices (about 1 mA with stored 1s at ff) within
-* 30 mV of vss, against the 50 mV allowed.
+* 28 um holds 16 read devices (about 1 mA with stored 1s at ff) within
+* 40 mV of vss, against the 50 mV allowed. Its gate is charged in every
+* read, so it is no wider.
 xp5   rwl_b   rsel    vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=32    l=0.15  nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=28    l=0.15  nf=4  ad=4.06   as=6.09   pd=29.16  ps=43.74
 .ends kls_decoder_select
 
 * -----------------------------------------------------------------------------
@@ -144,8 +150,10 @@ xp7   drv_b   rst_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5    
 * WWL reset, only while wwl is high
 * rst is a vdd-level line, so the thin device that takes it sits under a thick
 * cascode held at vdd. The keeper holds rst_b while the row is selected and
-* gives way as soon as drv_b starts to rise.
-xp8   rst_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5         ad=0.5    as=0.5    pd=3      ps=3
+* gives way as soon as drv_b starts to rise. xp8 fights the reset stack
+* while wwl falls through mid-rail and has the rest of the clock-low phase
+* to restore rst_b, so it is the smallest width.
+xp8   rst_b   wwl     vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=0.5         ad=0.21   as=0.21   pd=1.84   ps=1.84
 xp9   rst_b   drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1           ad=0.21   as=0.21   pd=1.84   ps=1.84
 xn9   rst_b   wwl     rsm   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
 xn10  rsm     vdd     rsc   vss  sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5         ad=1      as=1      pd=5      ps=5
@@ -185,6 +193,22 @@ xn12  rsc     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15   
 xp10  wwl     drv_b   vwl   vwl  sky130_fd_pr__pfet_g5v0d10v5  w=12    l=0.5   nf=4  ad=3      as=4.5    pd=14     ps=21
 xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.75  l=0.5         ad=0.375  as=0.375  pd=2.5    ps=2.5
 .ends kls_decoder_wrow
+
+* -----------------------------------------------------------------------------
+* Replica read select
+* -----------------------------------------------------------------------------
+
+* The read select of a row at half its widths, for the eight replica cells,
+* so rwlr_b rises as far as a data rwl_b with sixteen and its gate takes
+* half the charge. prn stands for both pan and pbn, so one hold nFET does.
+.subckt kls_decoder_rselect prn pr rwl_b vdd vss
+xp1   rsel    prn     pr    vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xn1   rsel    prn     vss   vss  sky130_fd_pr__nfet_01v8       w=2.5   l=0.15        ad=0.725  as=0.725  pd=5.58   ps=5.58
+
+* RWL driver
+xp5   rwl_b   rsel    vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=14    l=0.15  nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16
+.ends kls_decoder_rselect
 
 * -----------------------------------------------------------------------------
 * Decoder
@@ -325,13 +349,13 @@ xpr3  rq_b    rd_i    vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15   
 xnr1  rq_b    clk     rm1   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnr2  rm1     rd_i    rm2   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xnr3  rm2     ready   vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xpr4  rq      rq_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xnr4  rq      rq_b    vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpr5  ren_b   rq      vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpr6  ren_b   rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnr5  ren_b   rq      rn1   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xnr6  rn1     rel_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xpr7  ren     ren_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=12    l=0.15  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xpr4  rq      rq_b    vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnr4  rq      rq_b    vss   vss  sky130_fd_pr__nfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpr5  ren_b   rq      vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xpr6  ren_b   rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58
+xnr5  ren_b   rq      rn1   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xnr6  rn1     rel_b   vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xpr7  ren     ren_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xnr7  ren     ren_b   vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 cwire_ren  ren  vss  10f
 
@@ -425,8 +449,16 @@ xnm2  wm1     sel_d   vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15   
 * Its capacitor is smaller. With equal capacitors the replica 1 was written
 * about 85 ps longer than a data 1, because the replica reset also passes
 * rstr, and sat 32 mV above it at ff.
-xpl4  rd1     rst     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+* rd1 is charged only while rep_b is low and is held at 0 V otherwise, so
+* the window runs in rewrites alone and its capacitor is not charged in
+* every write. Without rep, rst_d stays low and rstr follows rst, which
+* resets a replica row that is not selected, and in idle and reset cycles
+* clears one left high at power-up with the data rows. rep_b sits at the
+* vdd end of the pull-up, so it falls and rises while rd1 is low.
+xpl7  rp1     rep_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
+xpl4  rd1     rst     rp1   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
 xnl4  rd1     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xnl7  rd1     rep_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xcl4  rd1     vss     sky130_fd_pr__cap_mim_m3_1  w=4.4  l=4.4
 xpl5  rd2     rd1     vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
 xnl5  rd2     rd1     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15        ad=0.122  as=0.122  pd=1.42   ps=1.42
@@ -482,13 +514,12 @@ xrw15  wa3  wb3  rst  wwl15  vdd  vwl  vss  kls_decoder_write
 * Replica rows
 * -----------------------------------------------------------------------------
 
-* The read replica is a row select on its own line pair, driven by a copy
-* of a b-group read NAND, so rwlr_b falls with the selected rwl_b. prn
-* stands for both pan and pbn. The write replica takes sel, so wwlr rises
-* with the selected wwl of a write with rep, falls one window after it, and
-* never moves in a read.
-xpdr  ren  ren_b  rel_b  ready_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
-xrsr  prn  pr   prn  rwlr_b  vdd  vss  kls_decoder_select
+* The read replica is a half-width row select on its own line pair, driven
+* by a scaled copy of a b-group read NAND, so rwlr_b falls with the selected
+* rwl_b. The write replica takes sel, so wwlr rises with the selected wwl of
+* a write with rep, falls one window after it, and never moves in a read.
+xpdr  ren  ren_b  rel_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
+xrsr  prn  pr   rwlr_b  vdd  vss  kls_decoder_rselect
 xrwr  sel  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
 * The wire loads, about a predecoder line's, make rwlr_b fall just after the
 * selected rwl_b, so the replica and data cells take their read step together.
