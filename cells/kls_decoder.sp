@@ -92,18 +92,18 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 
 * The read half of a b-group gate, with both literals tied high and the
 * release of an a-group gate, so pr and prn follow a selected pb and pbn in
-* every read and rise with pan at the release. It drives the half-width
-* replica select, so its devices are about three quarters of the a group's
-* and its pr driver half the b group's. The tied literals hold m1 and m2 at
-* 0 V, so the stack needs no keepers.
+* every read and rise with pan at the release. The release nFET is wider
+* than in the a group, so rwlr_b still falls just after the selected rwl_b.
+* The tied literals hold m1 and m2 at 0 V, so the stack needs no keepers,
+* and the pr driver is half the b group's for the smaller replica select.
 .subckt kls_decoder_rpredecoder ren ren_b rel_b y_b y vdd vss
 xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
 xn12  vdd     ren_b   m0    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
-xn4   y_b     rel_b   m0    vss  sky130_fd_pr__nfet_01v8       w=6     l=0.15  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
-xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-xn2   m1      vdd     m2    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xn3   m2      vdd     vss   vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xn4   y_b     rel_b   m0    vss  sky130_fd_pr__nfet_01v8       w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xn1   m0      ren     m1    vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn2   m1      vdd     m2    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xn3   m2      vdd     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * pr driver
 xp10  y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -198,16 +198,18 @@ xn11  wwl     drv_b   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.75  l=0.5    
 * Replica read select
 * -----------------------------------------------------------------------------
 
-* The read select of a row at half its widths, for the eight replica cells,
-* so rwlr_b rises as far as a data rwl_b with sixteen and its gate takes
-* half the charge. prn stands for both pan and pbn, so one hold nFET does.
+* The read select of a row at about half its widths, for the eight replica
+* cells. prn stands for both pan and pbn, so one hold nFET does. The 20 um
+* pull-down keeps rwlr_b below a data rwl_b, as the full-width select did.
+* At 14 um the replica cells conducted less, ref stood 5 mV higher at sae,
+* and the column bench's kick at tt rose from 11.7 to 14.6 mV.
 .subckt kls_decoder_rselect prn pr rwl_b vdd vss
-xp1   rsel    prn     pr    vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
+xp1   rsel    prn     pr    vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn1   rsel    prn     vss   vss  sky130_fd_pr__nfet_01v8       w=2.5   l=0.15        ad=0.725  as=0.725  pd=5.58   ps=5.58
 
 * RWL driver
 xp5   rwl_b   rsel    vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=14    l=0.15  nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16
+xn5   rwl_b   rsel    vss   vss  sky130_fd_pr__nfet_01v8       w=20    l=0.15  nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
 .ends kls_decoder_rselect
 
 * -----------------------------------------------------------------------------
@@ -521,9 +523,10 @@ xrw15  wa3  wb3  rst  wwl15  vdd  vwl  vss  kls_decoder_write
 xpdr  ren  ren_b  rel_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
 xrsr  prn  pr   rwlr_b  vdd  vss  kls_decoder_rselect
 xrwr  sel  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
-* The wire loads, about a predecoder line's, make rwlr_b fall just after the
+* The wire loads, a predecoder line's each, make rwlr_b fall just after the
 * selected rwl_b, so the replica and data cells take their read step together.
+* pr carried 5 fF more for the full-width replica select.
 cwire_prn  prn  vss  10f
-cwire_pr   pr   vss  15f
+cwire_pr   pr   vss  10f
 
 .ends kls_decoder
