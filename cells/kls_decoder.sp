@@ -94,8 +94,7 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 * release of an a-group gate, so pr and prn follow a selected pb and pbn in
 * every read and rise with pan at the release. The release nFET is wider
 * than in the a group, so rwlr_b still falls just after the selected rwl_b.
-* The tied literals hold m1 and m2 at 0 V, so the stack needs no keepers,
-* and the pr driver is half the b group's for the smaller replica select.
+* The tied literals hold m1 and m2 at 0 V, so the stack needs no keepers.
 .subckt kls_decoder_rpredecoder ren ren_b rel_b y_b y vdd vss
 xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
@@ -106,8 +105,11 @@ xn2   m1      vdd     m2    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15   
 xn3   m2      vdd     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * pr driver
+* The pull-up is half the b group's, for the smaller replica select. The
+* pull-down takes pr from the feedthrough of prn rising at the release,
+* which lifted pr 100 mV above vdd at fs with 1 um.
 xp10  y       y_b     vdd   vdd  sky130_fd_pr__pfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-xn10  y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn10  y       y_b     vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 .ends kls_decoder_rpredecoder
 
 * -----------------------------------------------------------------------------
