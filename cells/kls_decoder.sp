@@ -518,16 +518,15 @@ xrw15  wa3  wb3  rst  wwl15  vdd  vwl  vss  kls_decoder_write
 * Replica rows
 * -----------------------------------------------------------------------------
 
-* The read replica is a half-width row select on its own line pair, driven
-* by a scaled copy of a b-group read NAND, so rwlr_b falls with the selected
-* rwl_b. The write replica takes sel, so wwlr rises with the selected wwl of
-* a write with rep, falls one window after it, and never moves in a read.
+* The read replica is a smaller row select on its own line pair, driven by
+* a copy of a b-group read NAND, so rwlr_b falls with the selected rwl_b.
+* The write replica takes sel, so wwlr rises with the selected wwl of a
+* write with rep, falls one window after it, and never moves in a read.
 xpdr  ren  ren_b  rel_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
 xrsr  prn  pr   rwlr_b  vdd  vss  kls_decoder_rselect
 xrwr  sel  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
 * The wire loads, a predecoder line's each, make rwlr_b fall just after the
 * selected rwl_b, so the replica and data cells take their read step together.
-* pr carried 5 fF more for the full-width replica select.
 cwire_prn  prn  vss  10f
 cwire_pr   pr   vss  10f
 
