@@ -102,7 +102,7 @@ WIRE_SN = 3.59
 
 # cwire_* estimates in the kls_decoder, kls_sense and kls_saegen netlists
 CWIRE_PREDECODE = 10.0
-CWIRE_PR = 15.0
+CWIRE_PR = 10.0
 CWIRE_SEL = 5.0
 CWIRE_DONE = 10.0
 CWIRE_SAE = 15.0
@@ -288,7 +288,8 @@ def ctrl_loads():
 # kls_decoder, vdd
 # -----------------------------------------------------------------------------
 
-RWL_DRIVER = drain("p18", 8, 2.32, 16.58) + drain("n18", 32, 4.64, 33.16)
+RWL_DRIVER = drain("p18", 8, 2.32, 16.58) + drain("n18", 28, 4.06, 29.16)
+RWLR_DRIVER = drain("p18", 4, 1.16, 8.58) + drain("n18", 20, 2.9, 20.58)
 
 
 def decoder_loads():
@@ -297,21 +298,21 @@ def decoder_loads():
     # read wordlines
     loads += [Load(f"rwl_b{row}", WIRE_RWL + 16 * READ_JUNCTION + RWL_DRIVER, VDD)
               for row in range(sequence.WORDS)]
-    loads.append(Load("rwlr_b", WIRE_RWLR + 8 * READ_JUNCTION + RWL_DRIVER, VDD))
+    loads.append(Load("rwlr_b", WIRE_RWLR + 8 * READ_JUNCTION + RWLR_DRIVER, VDD))
 
     # read predecoder lines
     pan = (CWIRE_PREDECODE + 4 * (gate("p18", 6) + gate("n18", 3))
-           + 2 * drain("p18", 1, 0.29, 2.58) + drain("p18", 6, 1.74, 12.58)
+           + 3 * drain("p18", 1, 0.29, 2.58)
            + drain("p18", 4, 1.16, 8.58) + drain("n18", 4, 1.16, 8.58))
     pb = (CWIRE_PREDECODE + 4 * drain("p18", 6, 1.74, 12.58)
           + drain("p18", 8, 2.32, 16.58) + drain("n18", 2, 0.58, 4.58))
     pbn = (CWIRE_PREDECODE + 4 * gate("n18", 2) + inverter_input(8, 2)
-           + 2 * drain("p18", 0.5, 0.145, 1.58) + drain("p18", 3, 0.87, 6.58)
-           + drain("n18", 3, 0.87, 6.58))
-    prn = (CWIRE_PREDECODE + gate("p18", 6) + gate("n18", 3) + gate("n18", 2)
-           + inverter_input(8, 2) + 2 * drain("p18", 3, 0.87, 6.58)
+           + 2 * drain("p18", 0.5, 0.145, 1.58) + drain("p18", 1, 0.29, 2.58)
+           + drain("n18", 2, 0.58, 4.58))
+    prn = (CWIRE_PREDECODE + gate("p18", 4) + gate("n18", 2.5)
+           + inverter_input(4, 2) + drain("p18", 1, 0.29, 2.58) + drain("p18", 3, 0.87, 6.58)
            + drain("n18", 8, 1.16, 8.58))
-    pr = CWIRE_PR + drain("p18", 6, 1.74, 12.58) + drain("p18", 8, 2.32, 16.58) + drain("n18", 2, 0.58, 4.58)
+    pr = CWIRE_PR + drain("p18", 4, 1.16, 8.58) + drain("p18", 4, 1.16, 8.58) + drain("n18", 2, 0.58, 4.58)
     for line in range(4):
         loads += [Load(f"xdecoder.pan{line}", pan, VDD),
                   Load(f"xdecoder.pb{line}", pb, VDD),
@@ -332,10 +333,10 @@ def decoder_loads():
         loads += [Load(f"xdecoder.a{bit}", address, VDD), Load(f"xdecoder.a{bit}_b", address, VDD)]
 
     # enables fanned out to the predecoders and rows
-    ren = (CWIRE_PREDECODE + 4 * (gate("p18", 6) + gate("n18", 4)) + 4 * inverter_input(3, 3)
-           + inverter_input(3, 4) + drain("p18", 12, 1.74, 12.58) + drain("n18", 4, 1.16, 8.58))
+    ren = (CWIRE_PREDECODE + 4 * inverter_input(1, 3) + 4 * inverter_input(1, 2)
+           + inverter_input(1, 4) + drain("p18", 8, 1.16, 8.58) + drain("n18", 4, 1.16, 8.58))
     rel_b = (CWIRE_PREDECODE + 4 * inverter_input(4, 4) + inverter_input(3, 8)
-             + inverter_input(2, 4) + drain("p18", 2, 0.58, 4.58) + drain("n18", 4, 1.16, 8.58))
+             + inverter_input(1.5, 3) + drain("p18", 2, 0.58, 4.58) + drain("n18", 4, 1.16, 8.58))
     wen = (CWIRE_PREDECODE + 8 * inverter_input(1, 4) + inverter_input(1, 2)
            + drain("p18", 10, 1.45, 10.58) + drain("n18", 4, 1.16, 8.58))
     rst = (CWIRE_PREDECODE + 17 * gate("n18", 1) + gate("p18", 0.84) + gate("n18", 0.42, 1.0)
@@ -360,12 +361,14 @@ def decoder_loads():
 # kls_decoder, vwl
 # -----------------------------------------------------------------------------
 
-WWL_FEEDBACK = gate("p5", 0.42, 1.0) + gate("p5", 1, 0.5) + gate("n5", 2, 0.5)
+# keeper, rst_b pull-up and reset-stack gates on each wwl
+ROW_FEEDBACK = gate("p5", 0.42, 1.0) + gate("p5", 0.42, 0.5) + gate("n5", 2, 0.5)
+REPLICA_FEEDBACK = gate("p5", 0.42, 1.0) + gate("p5", 1, 0.5) + gate("n5", 2, 0.5)
 
 
 def decoder_vwl_loads():
-    row = drain("p5", 24, 6, 28) + drain("n5", 1.5, 0.75, 4) + WWL_FEEDBACK
-    replica = drain("p5", 12, 3, 14) + drain("n5", 0.75, 0.375, 2.5) + WWL_FEEDBACK
+    row = drain("p5", 24, 6, 28) + drain("n5", 1.5, 0.75, 4) + ROW_FEEDBACK
+    replica = drain("p5", 12, 3, 14) + drain("n5", 0.75, 0.375, 2.5) + REPLICA_FEEDBACK
     loads = [Load(f"wwl{row_index}", WIRE_WWL + 16 * WRITE_GATE + row, VWL)
              for row_index in range(sequence.WORDS)]
     loads.append(Load("wwlr", WIRE_WWLR + 8 * WRITE_GATE + replica, VWL))
