@@ -8,7 +8,7 @@
 module kls_macro_tb;
 
     localparam real PERIOD        = 10.0;
-    localparam real ACCESS_DELAY  = 3.7;
+    localparam real ACCESS_DELAY  = 4.3;
     localparam int  RANDOM_CYCLES = 4000;
     localparam int  RESET_CYCLES  = 12;
     localparam int  SEED          = 20261225;

@@ -1557,3 +1557,94 @@ gave 6.04, 6.42 and 5.82 mV at ss, sf and fs, so the row holds with 1.05 mV
 at ff, the kick row is met at tt with 11.9 mV, and the column bench at ff
 gave sampled_margin_mv 140.5 and kick_mv 216.5, which stays in
 signoff/pending.
+
+90. Power over the limit once the control cells carry their layout
+==================================================================
+
+The power bench gave 1.069 mW at tt (``signoff sim signoff/kaplinestore.toml
+power --corner tt -j 1`` on commit 6570666), against the specification's
+1 mW and 0.948 mW in the CI run of commit b3c91b3.
+
+Cause: every bench had simulated the routed kls_ctrl with the kit's cell
+netlists, which give each device its W and L only, with no junction area,
+perimeter or cell wiring, and without the routed wire. On commit 6570666
+each kit cell of kls_ctrl is the kit's own layout extracted by Magic and
+each routed net carries its capacitance from the flow's SPEF. The breakdown
+bench (``signoff sim sweeps/power.toml power_blocks --corner tt -j 1``) then
+put kls_ctrl at 1.752 pJ a read and 2.903 pJ a write, against 0.873 and
+1.393 pJ before. A scratch deck of single extracted cells at tt gave about
+42 fJ for each clock cycle of a dfrtp_1 whose data holds, against 16.5 fJ
+for the kit's netlist, so the eight flops of the cycle count took about
+0.34 pJ in every cycle.
+
+Fix, each step on the power bench at tt (the sense and decoder steps were
+made on separate branches from commit 806c7d5, so their figures do not add):
+
+========================================================== ======== =========
+Step                                                       mW       Commit
+========================================================== ======== =========
+Control cells extracted, routed wire on every net          1.069    6570666
+Output latch as two NOR2 gates, no fight on a flip         1.061    working copy
+Count in two halves, the upper six bits behind a carry     1.043    806c7d5
+gate
+Every kit cell of the new netlist extracted                1.040    81a9103
+Sense enable chain, done pull-ups and inner reset pFETs    0.997    a5eb355
+sized to their loads, sae buffer 5.0/2.5 um
+Decoder read enables, replica read select and replica      1.001    e48b6bc
+reset window (only in rewrites) cut to their loads
+Branches merged, output latch clear without a fight        0.961    4b881cf
+========================================================== ======== =========
+
+The decoder attempts were measured by a zero-volt source on each rail
+terminal of each decoder device in a copy of the breakdown run. The write
+wordline's rise draws no crowbar (the 1.5 um pull-down carries only 4.5 fC
+as wwl rises), so the decoder's excess was charge of its own inner nodes.
+Attempts left out: sourcing the replica window's nFET on a NOR of wr_b and
+rep_i (thin_over_vdd 180.9 mV at ss on the rstr gate), 0.5 um stack keepers
+(thin_over_vdd 119.4 mV at ff), a 0.5 um reset-stack nFET in the rows
+(replica_skew 0.194 ns at ss), a replica read NAND at three quarters width
+and a 14 um replica pull-down (kick_mv 236.7 mV at ff, over a tenth above
+216.5 mV), and a 1 um pr pull-down (thin_over_vdd 100.3 mV at fs). In the
+sense amplifier a smaller en driver alone brought the tail 6 to 9 ps
+earlier, where the kick rises by about 4.4 mV a picosecond at tt, so the
+saeb inverter took a 0.3 um nFET to hold the tail as late, and 0.42 um
+reset pFETs on orbl and oref raised the offset at ff, so only those on prbl
+and pref were cut.
+
+91. Control block slower as drawn
+=================================
+
+With the extracted control cells the decoder bench at ss found no rise of
+rwl_b5 within its window (``signoff sim signoff/kaplinestore.toml decoder
+--corner ss -j 1`` on commit 6570666), and wwl_delay_ns read 1.806 ns at ss,
+against 1.375 ns with the kit's cell netlists.
+
+Cause: the kit's layouts add junction and wiring capacitance to every
+inner node of the flops and gates, so ready and the command outputs arrive
+about 0.4 ns later at ss. The release came 4.2 ns after the clock edge at
+ss and the row rose after the window's end at 40 ns.
+
+Fix: the release and row-rise measures span the whole read cycle. The
+wwl_delay row, a project row already missed at ss, is now missed at ss
+(1.816 ns), sf (1.397 ns) and fs (1.364 ns) on commit 806c7d5 and stays in
+signoff/pending. The circuits were not changed for it.
+
+92. Reset clearing dout too late
+================================
+
+The powerup bench at ss gave dout_reset_max_v 1.334 V against 0.2 V on
+commit 806c7d5 (``signoff sim signoff/kaplinestore.toml powerup --corner ss
+-j 1``), and 0.142 V on commit 6570666, against 3.1 mV in the CI run of
+commit b3c91b3.
+
+Cause: rst_n carries the extracted reset pins and routed wire of kls_ctrl,
+so its edge from the bench's inv_2 is slower, and the NOR2 output latch pulls
+qb up through two series pFETs, so the clear pFET took longer to win
+against the keeper nFET that holds qb low. dout was still falling 1 ns
+after the reset.
+
+Fix: rst_n cuts the keeper nFET under qb through a series nFET, so the
+clear pFET meets no fight and 1.0 um is enough, and the pull-down that
+drives the clears is 1.68 um. The same bench gave 0.089 V at ss and 0.006 V
+at fs on a copy of commit eb38287 with the change, and 0.239 V at fs with
+the 0.84 um pull-down.

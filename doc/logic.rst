@@ -421,13 +421,15 @@ next. The model has one parameter, given in the next table.
 +--------------+---------+------------------------------------------------+
 | Parameter    | Default | Meaning                                        |
 +==============+=========+================================================+
-| ACCESS_DELAY | 3.7 ns  | Rising clk to dout. Must be shorter than the   |
+| ACCESS_DELAY | 4.3 ns  | Rising clk to dout. Must be shorter than the   |
 |              |         | high phase of clk                              |
 +--------------+---------+------------------------------------------------+
 
-The default is the slow corner's clk to rwl_b (1.13 ns, decoder bench,
-schematic) plus its rwl_b to dout (2.51 ns, macro bench, extracted core),
-both from the CI run of commit 2de940c. A read whose access outlasts the
+The default is the slow corner's clk to rwl_b (1.95 ns, decoder bench,
+schematic) plus its rwl_b to dout (2.33 ns, macro bench, extracted core),
+from single runs at ss on commit 4b881cf (``signoff sim
+signoff/kaplinestore.toml decoder --corner ss`` and ``macro --corner ss``),
+rounded up to 0.1 ns. A read whose access outlasts the
 high phase of clk is ended by the falling edge in the transistor macro, so
 the model then sets dout to x. An unknown rd, wr, rst_n or address makes the
 affected words or dout unknown in the same way.

@@ -8,7 +8,7 @@
 module kls_macro #(
     // clk rising to dout, in ns: clk to rwl_b at ss (1.13, decoder bench)
     // plus rwl_b to dout at ss (2.51, macro bench, extracted core)
-    parameter real ACCESS_DELAY = 3.7
+    parameter real ACCESS_DELAY = 4.3
 ) (
     input  wire        clk,
     input  wire        rst_n,
