@@ -112,7 +112,10 @@ In a rewrite the cells are emptied and then written with a 1, so the replica
 window after sel rises, which empties the cells, and the replica row is reset
 one window after the data rows through rstr. Each window is one node with a
 MIM capacitor, discharged by a 0.42/1 um nFET and read by a small inverter,
-so the two windows track over the corners. The replica 1 is written 0.011 to
+so the two windows track over the corners. The reset window is charged only
+while rep is high, so its capacitor takes no charge in the other writes.
+Without rep, rstr follows rst, which resets the replica row with the data
+rows and, in idle and reset cycles, clears one left high at power-up. The replica 1 is written 0.011 to
 0.070 ns longer than a data 1 (section 6).
 
 3. Ports
@@ -199,9 +202,10 @@ Inner-node keepers           1 / 0.15           Hold both stack nodes at 0 V whi
 rel_b inverter               p 2, n 4 / 0.15    Ten release gates and 60 um of wire
 Release nFET and pFET        4 / 0.15           Cut the a-group stack and raise pan at rel
 Replica release nFET         8 / 0.15           Keeps rwlr_b falling just after rwl_b
-pan pull-up (ren)            6 / 0.15           Holds the pan line high once ren has fallen
+pan pull-up (ren)            1 / 0.15           Holds the pan line high once ren has fallen
 Row select pass pFET         6 / 0.15           Charges the RWL driver gate from pb
-RWL driver pull-down         32 / 0.15          16 read devices held within 35 mV of vss
+RWL driver pull-down         28 / 0.15          16 read devices held within 40 mV of vss
+Replica RWL pull-down        20 / 0.15          rwlr_b below a data rwl_b for eight cells
 WWL cascode (thick)          28 / 0.5           Pulls the driver gate down in about 100 ps at ss
 WWL thin pair                10 / 0.15          Low resistance under the cascode
 wa and wb line drivers       p 16, n 4 / 0.15   Four pairs and 60 um of wire, quick fall

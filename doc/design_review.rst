@@ -438,3 +438,26 @@ stand in signoff/pending under their own names, as does R3-9.
      - Minor
      - Not fixed in this landing.
      - pending (R3-12)
+
+Control cells as drawn
+======================
+
+One finding came from the power bench once kls_ctrl's kit cells were
+simulated from their extracted layouts. It is listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - With kls_ctrl's cells extracted and its wire routed, the power
+       bench reads 1.069 mW at tt.
+     - Serious
+     - Two-half count, lighter sense enable and output latch, smaller
+       decoder enables (design failures, item 90).
+     - row power

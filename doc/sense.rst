@@ -8,8 +8,8 @@ Sense path
 1. Design
 ---------
 
-Each column has one kls_sense, a StrongARM latch with isolated inputs, an SR
-output latch and a dout buffer. One kls_saegen serves all 16 columns and
+Each column has one kls_sense, a StrongARM latch with isolated inputs, an
+output latch of two NOR2 gates and a dout buffer. One kls_saegen serves all 16 columns and
 times the sense-enable pulse (sae) from the replica trip and from the
 completion of every column.
 
@@ -20,8 +20,14 @@ on its own node, and two inverter stages later the tail turns on. The kick of
 the input pair lands on the private nodes and not on ref, which carries 16
 such inputs. A stored 1 discharges rbl, so dout is 1 when rbl is below ref.
 The latch outputs rest high and one of them falls on a decision. Inverters
-with a raised threshold detect the fall, set the SR latch and raise done.
-done is sae AND a decision, so it is low whenever sae is low.
+with a raised threshold detect the fall, set the output latch and raise
+done. done is sae AND a decision, so it is low whenever sae is low. Each set
+input also cuts the pull-up of its own NOR2, so the latch flips without a
+fight against a keeper. The enable chain (saeb 0.84/0.15 and 0.42/0.3 um,
+en 1.26/0.64 um), the done pull-ups and the reset pFETs of prbl and pref are
+sized to the loads that they drive. The long saeb nFET holds the tail as
+late after sae as the larger chain did, because an earlier tail lands more
+of the collapse of the private nodes within the kick row's window.
 
 The private nodes float while the tail falls, and each input device then
 draws its channel charge from its own gate, in proportion to that gate's
@@ -83,81 +89,30 @@ The ports of both cells are listed in the next table.
 1.1 Output latch reset
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Only a read sets the SR output latch, so without a reset dout would hold an
+Only a read sets the output latch, so without a reset dout would hold an
 arbitrary value from power-up until the first read. A pFET (xmpclr,
-2.0/0.15 um) from vdd to qb, gated by rst_n, clears the latch while rst_n is
-low, and dout is then 0. It must overpower the keeper nFET (xmnk2,
-0.42/0.15 um) that holds qb low while dout is 1. The smallest width that
-cleared the latch was 1.2 um at sf and 1.1 um at tt and ss, while 1.0 um
-already cleared it at ff and fs. The 2.0 um device is about 1.7 times the
-width needed at the worst corner. With rst_n high the device is off, and it adds only its
-drain capacitance to qb. The StrongARM latch, the input switches and the
-decision detect carry no load from it. In reset no path conducts once the
-latch has flipped, because the keeper nFET turns off with q.
+1.0/0.15 um) from vdd to qb, gated by rst_n, clears the latch while rst_n is
+low, and dout is then 0. rst_n also cuts the keeper nFET (xmnk2) under qb
+through a series nFET (xmnr5), so the clear meets no fight, and in reset no
+path conducts once the latch has flipped. With rst_n high the clear is off
+and adds only its drain capacitance to qb. The StrongARM latch, the input
+switches and the decision detect carry no load from it.
 
 A reset asserted during a read contends with the set device on qb until sae
 falls, and dout is 0 once sae is low. kls_macro drives rst_n of the 16
-columns from its own rst_n port through two inverters (net rst_n_sense).
-That net carries 36 fF of gates and an estimated 12 fF of wire, and the
-port sees 1.6 fF more than kls_ctrl alone (charge drawn over a full swing in
-a design run at tt).
-
-The next table gives the time from rst_n (50 %) to dout (50 %) with dout
-held at 1, and the delay from sae to dout with and without the device. All
-come from design runs of kls_sense alone, not from a signoff bench. sae came
-through two kit inverters, rbl and ref through 5 kOhm onto 30 fF with
-80 mV of input at a common mode of vdd - 0.15 V, and dout drove 20 fF. The
-same deck was run on the cell without the device. These runs were made with
-the former 13.4/0.15 um input pair.
-
-+--------+------------+---------------------------+---------------------------+
-| Corner | Clear (ps) | dout rise, without / with | dout fall, without / with |
-|        |            | (ps)                      | (ps)                      |
-+========+============+===========================+===========================+
-| tt     | 136        | 382 / 384                 | 386 / 391                 |
-+--------+------------+---------------------------+---------------------------+
-| ss     | 205        | 650 / 653                 | 589 / 597                 |
-+--------+------------+---------------------------+---------------------------+
-| ff     | 107        | 281 / 283                 | 298 / 301                 |
-+--------+------------+---------------------------+---------------------------+
-| sf     | 176        | 464 / 467                 | 461 / 468                 |
-+--------+------------+---------------------------+---------------------------+
-| fs     | 158        | 570 / 572                 | 526 / 532                 |
-+--------+------------+---------------------------+---------------------------+
-
-The device costs 2 to 3 ps on the rise of dout and 3 to 8 ps on its fall.
+columns from its own rst_n port through two inverters (net rst_n_sense),
+whose 1.68 um pull-down drives 26 fF of gates and an estimated 12 fF of
+wire. The port sees 1.6 fF more than kls_ctrl alone.
 
 The project row powerup_dout holds the reset in the whole macro. The
 power-up bench ramps vdd and vwl in both orders with rst_n low and prints
 the highest dout under reset (powerup.dout_reset_max_v, at most 0.2 V). It
 is taken from the end of the vdd ramp until rst_n rises, and again from
 1 ns after rst_n falls in the idle cycle that follows the read of 0xA5C3,
-which leaves eight dout bits high. In simulation the output latches power
-up with dout low even without the clear, so only the second window sees a
-missing clear. The results are listed in the next table, from ``signoff sim
-signoff/kaplinestore.toml powerup --corner tt -j 1`` and ``--corner ff`` at
-commit 0bfbb1d (extracted core).
-
-+-----------------------------+------------------------+------------------------+
-| Cell                        | dout_reset_max_v, tt   | dout_reset_max_v, ff   |
-+=============================+========================+========================+
-| kls_sense                   | 0.12 mV                | 0.25 mV                |
-+-----------------------------+------------------------+------------------------+
-| kls_sense without xmpclr    | 1.80 V (missed)        | not run                |
-+-----------------------------+------------------------+------------------------+
-
-The run without xmpclr was made on a copy of the project with that line
-removed. Every run read back all 32 bits (powerup_read).
-
-The clear leaves the decision path as it was. On the same commit the column
-bench at tt (``--samples 0``, extracted core) gave margin_one_mv 598.5,
-margin_zero_mv 296.6, sampled_margin_mv 186.8 and kick_mv 58.9, against
-598.5, 296.6, 187.1 and 58.9 in the CI run of commit 2de940c. The
-nominal offset at tt (offset bench, ``--samples 0``) was 0.029 mV with and
-without xmpclr. The macro bench at tt (``signoff sim
-signoff/kaplinestore.toml macro --corner tt -j 1``, extracted core) read
-512 bits correctly with an access time of 1.256 ns and margins of 517.3 and
-308.9 mV, as in the CI run of commit 2de940c (1.26 ns, 517 and 309 mV).
+which leaves eight dout bits high. The second window is the harder one.
+rst_n carries the reset pins and wire of the routed kls_ctrl, and the clear
+reaches dout about 1 ns after the edge of the bench's source at ss.
+POWERUP_RESULTS
 
 2. Sizes and operating points
 -----------------------------
@@ -283,9 +238,10 @@ Input pair     xmn1, xmn2   6.0/0.25    20.1 / 9.8     21.4 / 13.7     0.95
 Tail           xmn0         2.0/0.15    0.7            0.6             0
 Latch nFETs    xmn3, xmn4   2.0/0.3     off / 27.5     off / 7.5       0.27
 Latch pFETs    xmp3, xmp4   1.0/0.15    off            8.4 / 14.2      0.025
-Reset pFETs    xmr1 to xmr4 0.84/0.15   off            off             0.009
+Reset pFETs    xmr1, xmr2   0.84/0.15   off            off             0.009
+Reset pFETs    xmr3, xmr4   0.42/0.15   off            off             0.009
 Input switches xmpi1, xmpi2 0.84/0.15   off            off             0.034
-Output clear   xmpclr       2.0/0.15    off            off             0
+Output clear   xmpclr       1.0/0.15    off            off             0
 ============== ============ =========== ============== =============== ===========
 
 ``python/kls/gmid.py`` prints the gm/ID table of the kit's 1.8 V devices at
@@ -426,7 +382,8 @@ The former 13.4/0.15 um pair gave 379 and 395 ps at tt and 627 and 607 ps
 at ss on the same deck, with 29.2 fF of input capacitance at tt. The
 capacitance is mostly the gate of the input device behind the switch, so
 ref carries about 270 fF of sense inputs at tt instead of about 470 fF.
-One kls_sense presents 7.2 fF on sae.
+One kls_sense presents about 5.5 fF on sae (charge drawn on a sae ramp in a
+scratch run at tt on commit a5eb355).
 
 While sae is low each private node follows its line through the switch. A
 stored-1 rbl falls at up to 1.5 V/ns, and the pFET switch conducts less as
