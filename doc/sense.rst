@@ -25,9 +25,9 @@ done. done is sae AND a decision, so it is low whenever sae is low. Each set
 input also cuts the pull-up of its own NOR2, so the latch flips without a
 fight against a keeper. The enable chain (saeb 0.84/0.15 and 0.42/0.3 um,
 en 1.26/0.64 um), the done pull-ups and the reset pFETs of prbl and pref are
-sized to the loads that they drive. The long saeb nFET holds the tail as
-late after sae as the larger chain did, because an earlier tail lands more
-of the collapse of the private nodes within the kick row's window.
+sized to the loads that they drive. The long saeb nFET puts the tail about
+110 ps after sae at tt, because an earlier tail lands more of the collapse
+of the private nodes within the kick row's window (section 6).
 
 The private nodes float while the tail falls, and each input device then
 draws its channel charge from its own gate, in proportion to that gate's
