@@ -87,7 +87,10 @@ read.
    dout    ================== old data ======X== word B ========
 
 Read access is timed from the falling read wordline to the latched dout, as
-the specification defines it.
+the specification defines it. From the rising clk, dout settles within 4.3
+ns at ss: 1.950 ns to the falling rwl_b (decoder bench) and 2.330 ns from
+there to dout (macro bench, extracted core), in the CI run of commit
+82ad2ef. The behavioural model takes the same 4.3 ns (logic section 9).
 
 4.1 Input timing
 ~~~~~~~~~~~~~~~~
@@ -128,13 +131,14 @@ command or address)
 ========================================== ====== ====== ======
 
 The decoder's margins against these times come from its testbench with the
-routed kls_ctrl (decoder section 4, commit 34428ba), as the least over the
-cycles that move every address bit. The complement literal settles 0.175 ns
-(tt), 0.319 ns (ss), 0.110 ns (ff), 0.243 ns (sf) and 0.205 ns (fs) before
-the read or write enable, and any literal 0.066 ns or more before it. At ff
-the testbench's ready rises 0.115 to 0.144 ns after the last addr_q, and the
-flow allows as little as 0.087 ns, so about 0.08 ns of the ff margin remains
-beyond that spread.
+routed kls_ctrl, its kit cells extracted (decoder section 4, CI run of commit
+82ad2ef), as the least over the cycles that move every address bit. The
+complement literal settles 0.235 ns (tt), 0.429 ns (ss), 0.145 ns (ff),
+0.320 ns (sf) and 0.270 ns (fs) before the read or write enable, and any
+literal 0.101 ns or more before it. At ff the testbench's ready rises as
+little as 0.033 ns after the last addr_q, less than the 0.089 ns that the
+flow gives as the least, so the ff margin is taken with ready nearer than
+the flow allows.
 
 5. Operating conditions
 -----------------------
@@ -172,9 +176,10 @@ The column and core benches take their figures at ngspice's truncation
 tolerance trtol 1, within 3 mV of a 5 ps run. The macro bench runs at trtol
 5 with a 1 ns largest step. Against a trtol 1 run its access at tt reads
 about 0.02 ns long and its margins up to 14 mV high, half the error of the
-default tolerance (design failures, item 28). At ff the model prints a
-ten-year bit error of 7.7e-448, which the table shows as 0, and the method
-behind that figure is under review (signoff/pending, R3-4).
+default tolerance (design failures, item 28). The model prints a ten-year
+bit error of 8.7e-695 at tt and 3.3e-377 at ff, below the smallest number
+that sign-off reads, so the table shows 0 there. The method behind that
+figure is under review (signoff/pending, R3-4).
 
 7. Area
 -------
@@ -191,9 +196,10 @@ yet.
 
 The power bench runs the macro at tt (1.8 V, 3.3 V, 27 C) with reads and
 writes alternating at 100 MHz and averages both supply currents over 16
-cycles. It gave 0.948 mW (vdd 0.821 mW, vwl 0.127 mW) in the CI run of
-commit b3c91b3, against the limit of 1 mW. A write and a read take 19.0 pJ
-together. The power section of the documents gives the energy of each block
+cycles. kls_ctrl is its routed netlist with every kit cell taken from the
+kit's layout extracted by Magic and one capacitor on each routed net. It gave
+0.961 mW (vdd 0.835 mW, vwl 0.126 mW) in the CI run of commit 82ad2ef,
+against the limit of 1 mW. A write and a read take 19.2 pJ together. The power section of the documents gives the energy of each block
 in a read and in a write beside what its loads need.
 
 9. Curves
@@ -236,13 +242,15 @@ each stands in signoff/pending with its cause and recorded attempts.
 ========================= ========== ========== ================================
 Row                       Limit      Figure     Where
 ========================= ========== ========== ================================
-kick                      20 mV      216.5 mV   ff (met at tt, ss, sf and fs)
-thin_device_voltage       1.95 V     2.077 V    ff, where vdd is 1.98 V
-wwl_delay (project row)   1.2 ns     1.375 ns   ss (met at tt, ff, sf and fs)
+kick                      20 mV      39.65 mV   ff (met at tt, ss, sf and fs)
+thin_device_voltage       1.95 V     2.076 V    ff, where vdd is 1.98 V
+wwl_delay (project row)   1.2 ns     1.819 ns   ss; 1.397 ns at sf, 1.364 ns at
+                                                fs (met at tt and ff)
 ========================= ========== ========== ================================
 
 A stored 0 also sits 0.44 to 0.55 V below vss after a write at every corner
 (column bench, sn_low_v), where the review aimed at -0.3 V, and this too
 stands in signoff/pending. The sampled margin, which the kick reduces, is
-140.5 mV at ff against its limit of 80 mV. The stretch rows are met: 50 us
-retention (256 mV at ff) and 3 ns access (1.99 ns at ss).
+250.0 mV at ff and 210.7 mV at ss, its least, against its limit of 80 mV.
+The stretch rows are met: 50 us retention (250 mV at ff) and 3 ns access
+(2.33 ns at ss).

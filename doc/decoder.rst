@@ -221,48 +221,44 @@ Replica windows              0.42 / 1           54 and 39 fF MIMs, about 1.3 ns 
 
 The following table gives the decoder testbench figures at each corner. Every
 figure comes from the schematic netlist with estimated wire loads, in the
-run of ``signoff sim signoff/kaplinestore.toml decoder --corner
-tt,ss,ff,sf,fs -j 2`` on commit 34428ba. The testbench drives kls_ctrl as
-routed (cells/kls_ctrl.sp) from kit inverters, loads rd, wr, rep, ready and
-each addr_q with 5 fF of wire, loads every row with 16 cells whose read
-devices sink about 65 uA each (gate at 1.2 V, drain at vdd) and the replica
-rows with 20 cells, and loads wrep with the input inverter of kls_replica and
-15 fF of wire. A chain of six kit delay cells and a flop stands in for
-kls_saegen and raises rel 0.9 ns (ff) to 1.9 ns (ss) after rwlr_b falls. The
-cycles are an idle cycle, writes to rows 5, 10, 5 and 0 and reads of rows 10
-and 5. kls_ctrl raises rep in the first write, the first after the reset, so
-the replica is rewritten there, and the later writes, that of row 0 among
-them, must leave wwlr low.
+CI run of commit 82ad2ef. The testbench drives kls_ctrl as routed
+(cells/kls_ctrl.sp, its kit cells extracted) from kit inverters, loads rd,
+wr, rep, ready and each addr_q with 5 fF of wire, loads every row with 16
+cells whose read devices sink about 65 uA each (gate at 1.2 V, drain at vdd)
+and the replica rows with 20 cells, and loads wrep with the input inverter
+of kls_replica and 15 fF of wire. A chain of six kit delay cells and a flop
+stands in for kls_saegen and raises rel 0.9 ns (ff) to 1.9 ns (ss) after
+rwlr_b falls. The cycles are an idle cycle, writes to rows 5, 10, 5 and 0
+and reads of rows 10 and 5. kls_ctrl raises rep in the first write, the
+first after the reset, so the replica is rewritten there, and the later
+writes, that of row 0 among them, must leave wwlr low.
 
 =============== ====== ====== ====== ====== ====== ==========================================
 Figure          tt     ss     ff     sf     fs     Definition
 =============== ====== ====== ====== ====== ====== ==========================================
-wwl_delay_ns    0.87   1.38   0.67   1.10   1.06   clk rising to wwl past vdd + 1 V
-rwl_delay_ns    0.95   1.53   0.70   1.19   1.16   clk rising to rwl_b below vdd/2
-rwl_rise_mv     26.4   25.5   31.2   32.9   23.9   selected rwl_b above 0 V while sinking
-release_ns      0.35   0.52   0.27   0.43   0.42   rel rising to rwl_b above vdd/2
-glitch_mv       5.5    2.8    6.9    5.7    3.4    largest excursion of an unselected wordline
-wwl_fall_ns     1.57   2.15   1.33   1.88   1.84   clk falling to wwl below vwl/2
-replica_skew_ns 0.05   0.04   0.07   0.01   0.07   replica 1 write time against a data 1
-wwlr_held_mv    0.6    341    0.8    37.7   2.8    highest wwlr from the first read to the end
-thin_max_v      1.871  1.709  2.077  1.693  1.700  largest voltage across a thin device
+wwl_delay_ns    1.11   1.82   0.82   1.40   1.36   clk rising to wwl past vdd + 1 V
+rwl_delay_ns    1.18   1.95   0.86   1.47   1.46   clk rising to rwl_b below vdd/2
+rwl_rise_mv     29.0   28.3   34.8   36.4   26.7   selected rwl_b above 0 V while sinking
+release_ns      0.34   0.50   0.26   0.41   0.40   rel rising to rwl_b above vdd/2
+glitch_mv       3.3    2.8    7.1    4.7    2.7    largest excursion of an unselected wordline
+wwl_fall_ns     1.57   2.16   1.33   1.88   1.84   clk falling to wwl below vwl/2
+replica_skew_ns 0.07   0.01   0.09   0.01   0.09   replica 1 write time against a data 1
+wwlr_held_mv    0.7    444    0.9    46.6   3.6    highest wwlr from the first read to the end
+thin_max_v      1.880  1.712  2.076  1.693  1.701  largest voltage across a thin device
 =============== ====== ====== ====== ====== ====== ==========================================
 
 The write wordline must pass vdd + 1 V within 1.2 ns of clk. It does so at
-every corner but ss, where it takes 1.375 ns. There ready passes vdd/2 about
-0.8 ns after clk, and the write NAND, line driver, level shifter and WWL
-driver take 0.39 ns after wen. Eight attempts on this netlist are recorded in
-design failures, items 85 and 86, and the row stays in signoff/pending with
-1.375 ns. At ss wwlr is still at 0.34 V when the next cycle starts, since the
+tt and ff, and takes 1.82 ns at ss, 1.40 ns at sf and 1.36 ns at fs. At ss
+ready passes vdd/2 1.22 ns after clk and wen 1.41 ns, and the write NAND,
+line driver, level shifter and WWL driver take 0.41 ns after wen. With the
+kit's plain cell netlists ready came about 0.4 ns earlier and the row read
+1.375 ns at ss (design failures, item 91). Eight attempts on that netlist
+are recorded in items 85 and 86, and the row stays in signoff/pending. At
+ss wwlr is still at 0.44 V 0.3 ns before the next rising edge, since the
 replica row is reset one window after the data rows and its 0.75 um
-pull-down is slow, and it is below 1 mV when rwlr_b falls 1.5 ns after that
-edge. The writes of rows 10, 5 and 0, which have no rep, leave wwlr below
-1 mV at every corner.
-
-release_ns fell from 0.515, 0.748, 0.410, 0.613 and 0.619 ns (tt, ss, ff, sf
-and fs) on commit f5e7ee6, run the same way with rep added to the bench's
-kls_ctrl instance, to the figures above, since the rows are released at the
-predecoders.
+pull-down is slow. It is below 1 mV 1.2 ns after that edge, 0.8 ns before
+rwlr_b falls (read from the same run's waveforms). The writes of rows 10, 5 and 0, which have no rep, leave wwlr
+below 1 mV at every corner.
 
 The column testbench drives the decoder from kit inverters, with rd, wr, rep
 and addr_q0 changing 0.3 ns after each edge and ready rising 0.15 ns after
@@ -270,34 +266,31 @@ them and falling 0.45 ns after clk falls, as kls_ctrl's ready does. rep is
 high in both writes, to rows 0 and 1, so the replica is rewritten in the
 write just before the reads, and the rows are read back through the
 extracted core, 16 sense amplifiers and kls_saegen. The following table gives
-its figures that the decoder sets, from ``signoff sim
-signoff/kaplinestore.toml column --corner tt,ss,ff,sf,fs --samples 0 -j 2``
-on commit 34428ba (extracted core, nominal). The release times were read
-from the same runs' waveforms in the read of row 0.
+its figures that the decoder sets, from the nominal runs of the CI run of
+commit 82ad2ef (extracted core). The release times and the lowest rbl were
+read from the same runs' waveforms in the read of row 0.
 
 ==================== ====== ====== ====== ====== ====== ===========================================
 Figure               tt     ss     ff     sf     fs     Definition
 ==================== ====== ====== ====== ====== ====== ===========================================
-replica_offset_mv    8.68   8.96   16.01  13.12  5.67   replica storage node against a data 1
-margin_one_mv        606.0  581.2  602.5  549.0  509.6  stored-1 read-bitline difference at sae
-margin_zero_mv       342.1  271.8  365.7  269.1  298.8  stored-0 read-bitline difference at sae
-sn_low_v             -0.525 -0.443 -0.525 -0.465 -0.547 lowest stored 0 after a write
-sae to release (ps)  308    450    241    379    367    sae to rwl_b0 rising, both at vdd/2
-isolation lead (ps)  158    255    107    194    206    sae at 90 % of vdd to rwl_b0 at 10 %
-lowest rbl (V)       0.53   0.54   0.63   0.58   0.54   lowest read bitline as rwl_b0 rises
+replica_offset_mv    9.41   8.22   16.40  12.08  6.13   replica storage node against a data 1
+margin_one_mv        599.3  571.5  584.4  541.3  500.6  stored-1 read-bitline difference at sae
+margin_zero_mv       319.0  249.2  341.7  251.0  277.5  stored-0 read-bitline difference at sae
+sn_low_v             -0.524 -0.442 -0.525 -0.464 -0.545 lowest stored 0 after a write
+sae to release (ps)  272    399    216    334    328    sae to rwl_b0 rising, both at vdd/2
+isolation lead (ps)  99     172    66     121    141    sae at 90 % of vdd to rwl_b0 at 10 %
+lowest rbl (V)       0.58   0.59   0.69   0.62   0.59   lowest read bitline from sae until rwl_b0
+                                                        reaches vdd/2
 ==================== ====== ====== ====== ====== ====== ===========================================
 
 Each sense amplifier opens its input switches, which sae gates, as sae rises,
 so every input is isolated before sae reaches 90 % of vdd. The selected row
-starts to rise 107 to 255 ps later, so no column loses its sample to the
-release. On commit f5e7ee6 the column bench at tt gave 461 ps from sae to the
-release, a lowest read bitline of 0.43 V as rwl_b0 rose, and ref at 1.17 V
-against 1.29 V now.
+starts to rise 66 to 172 ps later, so no column loses its sample to the
+release.
 
-The macro bench at tt (``signoff sim signoff/kaplinestore.toml macro
---corner tt -j 1``, commit 34428ba, extracted core) read 512 of 512 bits,
-with an access of 1.38 ns and margins of 584.8 mV (stored 1) and 357.8 mV
-(stored 0). It was not run at the other corners.
+The macro bench in the same CI run (extracted core) read 512 of 512 bits at
+every corner, with an access of 1.24 ns and margins of 577.1 mV (stored 1)
+and 325.8 mV (stored 0) at tt.
 
 A stored 0 falls below -0.3 V at every corner. It follows the falling wwl at
 about 0.13 V per volt whatever the fall rate, so the 1.5 um pull-down of the
@@ -308,40 +301,18 @@ WWL driver, which slows the fall to about 1 ns, raised it only from -0.59 to
 7. Power
 ========
 
-The power bench gives 0.9358 mW at tt (vdd 0.8089 mW, vwl 0.1269 mW) on
-commit 34428ba (``signoff sim signoff/kaplinestore.toml power --corner tt -j
-1``, extracted core), against 0.9600 mW (vdd 0.8171 mW, vwl 0.1429 mW) on
-commit f5e7ee6 with the same command. The steps, each on the same bench at
-tt on a working copy, gave 0.9357 mW with the rep rewrite alone and 0.9370
-mW with the release at the predecoders added (design failures, item 84).
-
-The rep rewrite saves 0.024 mW, because the power bench's measured writes go
-to rows 2 to 9 and the replica was rewritten in those to rows 2 and 3. Under
-rep it is rewritten once after the reset, before the measured cycles. The
-release at the predecoders costs about 0.001 mW net, since rel_b switches the
-ten release gates in every read while the read bitlines and the sense
-amplifiers' inputs fall less.
-
-The breakdown testbench (``signoff sim sweeps/power.toml power_blocks
---corner tt -j 1``) gives each block's energy per read and per write, in the
-next table, on commit 34428ba and on commit f5e7ee6.
-
-================== ========== ========== =========== ===========
-Block and rail     Read (pJ)  Write (pJ) Read before Write before
-================== ========== ========== =========== ===========
-kls_ctrl, vdd      0.873      1.393      0.885       1.400
-kls_decoder, vdd   3.127      1.709      2.925       1.760
-kls_decoder, vwl   0.026      2.512      0.027       2.829
-kls_core, vdd      1.529      0.187      1.613       0.326
-kls_wdrv, vdd      0.003      1.166      0.003       1.165
-kls_sense, vdd     5.213      0.011      5.321       0.011
-kls_saegen, vdd    0.949      0.007      0.924       0.006
-================== ========== ========== =========== ===========
-
-A read costs the decoder 0.20 pJ more on vdd and saves 0.08 pJ in the core
-and 0.11 pJ in the sense amplifiers, so the macro's read energy is within
-0.03 pJ of what it was. A write saves 0.32 pJ on vwl and 0.14 pJ in the
-core, which the replica rewrite took in the writes to rows 2 and 3.
+The breakdown testbench of the power section (``signoff sim
+sweeps/power.toml power_blocks --corner tt -j 1`` on commit 3cc7bb8) gives
+the decoder 2.439 pJ a read and 1.647 pJ a write on vdd, and 0.026 pJ and
+2.493 pJ on vwl, against 1.914, 0.987, 0 and 1.358 pJ that its loads need.
+Four choices keep it there. The replica row is rewritten only under rep,
+once after reset and then once every 256 cycles, so an ordinary write
+switches one wwl. The replica reset window is charged only under rep. The
+rows are released at the predecoders, so rel_b switches ten release gates
+rather than 16 row NANDs. The replica read select, for eight cells, is a
+row select at about half its widths with a 20 um RWL pull-down, and the
+read-enable devices of the predecoders are small, since a read has time to
+spare.
 
 8. Thin-oxide stress
 ====================
@@ -352,7 +323,7 @@ two terminals (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
 FET and 1.8V PMOS FET, Operating Voltages where SPICE models are valid: V_DS
 0 to 1.95 V, V_GS 0 to 1.95 V, V_BS +0.3 to -1.95 V). The decoder testbench
 keeps every node, and benches/decoder_post.py takes the largest difference
-between any two terminals of each of the decoder's own 379 thin devices over
+between any two terminals of each of the decoder's own 378 thin devices over
 the whole run (thin_max_v) and how far it exceeds the corner's vdd
 (thin_over_vdd_mv). The devices of kls_ctrl and of the testbench are not
 counted, but a decoder device whose gate is a kls_ctrl output is. The project
@@ -364,11 +335,11 @@ runs of section 6, with the device and the terminal pair.
 ====== ============ ================ ====== ====================================
 Corner thin_max_v   thin_over_vdd_mv Pair   Device
 ====== ============ ================ ====== ====================================
-tt     1.871 V      70.9             gs     xpd5.xn2, b-group literal device
-ss     1.709 V      89.3             ds     xnq2, rep_i inverter
-ff     2.077 V      97.1             ds     xpl6, replica reset window inverter
+tt     1.880 V      79.7             ds     xpdr.xn10, replica pr driver
+ss     1.712 V      91.7             ds     xpdr.xn10, replica pr driver
+ff     2.076 V      96.1             ds     xpl6, replica reset window inverter
 sf     1.693 V      73.1             ds     xrw3.xn7, level-shifter thin pair
-fs     1.700 V      80.4             ds     xnx5, write-end delay inverter
+fs     1.701 V      81.0             ds     xpdr.xn10, replica pr driver
 ====== ============ ================ ====== ====================================
 
 At ff the core supply is 1.98 V, above the rating, so every device across

@@ -355,8 +355,8 @@ stand in signoff/pending under their own names, as does R3-9.
        sense input pair is 6.0/0.25 um, chosen from the candidate table of
        the sense section. The write-data flops are clock-gated (logic
        section 4).
-     - row power (power bench, tt), 0.948 mW in the CI run of commit
-       b3c91b3; the breakdown table of the power section (power_blocks
+     - row power (power bench, tt), 0.961 mW in the CI run of commit
+       82ad2ef; the breakdown table of the power section (power_blocks
        testbench)
    * - R3-2
      - The model's margin starts from the same transistor read that it is
@@ -434,9 +434,10 @@ stand in signoff/pending under their own names, as does R3-9.
        sampled_margin; the small_input_pair fault on offset_sigma
    * - R3-12
      - The aging sensitivity sits inline in two benches without tests, and
-       the sense section quotes an older aging figure.
+       the sense section quoted an older aging figure.
      - Minor
-     - Not fixed in this landing.
+     - The sense section's aging figures are those of the CI run of commit
+       82ad2ef. The sensitivity is not moved into a module or tested.
      - pending (R3-12)
 
 Control cells as drawn
@@ -460,4 +461,4 @@ simulated from their extracted layouts. It is listed in the next table.
      - Serious
      - Two-half count, lighter sense enable and output latch, smaller
        decoder enables (design failures, item 90).
-     - row power
+     - row power, 0.961 mW in the CI run of commit 82ad2ef

@@ -1611,6 +1611,13 @@ saeb inverter took a 0.3 um nFET to hold the tail as late, and 0.42 um
 reset pFETs on orbl and oref raised the offset at ff, so only those on prbl
 and pref were cut.
 
+The CI run of commit 82ad2ef gave 0.961 mW (vdd 0.835, vwl 0.126) with
+every other row met where it was met before. Of the listed misses, kick
+read 39.65 mV at ff (216.5 mV in the CI run of commit b3c91b3),
+thin_device_voltage 2.076 V at ff (2.077 V) and wwl_delay 1.819 ns at ss,
+against 1.806 ns with the extracted cells before any circuit change (item
+91), so no step worsened a listed miss by a tenth.
+
 91. Control block slower as drawn
 =================================
 

@@ -427,9 +427,8 @@ next. The model has one parameter, given in the next table.
 
 The default is the slow corner's clk to rwl_b (1.95 ns, decoder bench,
 schematic) plus its rwl_b to dout (2.33 ns, macro bench, extracted core),
-from single runs at ss on commit 4b881cf (``signoff sim
-signoff/kaplinestore.toml decoder --corner ss`` and ``macro --corner ss``),
-rounded up to 0.1 ns. A read whose access outlasts the
+on commit 4b881cf, rounded up to 0.1 ns. The CI run of commit 82ad2ef
+gives the same 1.950 and 2.330 ns at ss. A read whose access outlasts the
 high phase of clk is ended by the falling edge in the transistor macro, so
 the model then sets dout to x. An unknown rd, wr, rst_n or address makes the
 affected words or dout unknown in the same way.

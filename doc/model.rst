@@ -329,28 +329,28 @@ wwl pull-up in kls_decoder on vdd instead of vwl, so a written 1 is passed
 about a threshold below vdd. It is listed as a [[fault]] on the project row
 model_hold_margin. The model takes its parameters from the patched netlist,
 so the fault shows in its figures. The next table compares the clean bench
-with the patched copy, both from the CI run of commit b3c91b3 (the fault
+with the patched copy, both from the CI run of commit 82ad2ef (the fault
 check runs the bench on a copy with the patch applied).
 
 +---------------------------+--------------+---------------+
 | Figure at ff              | Clean        | Fault planted |
 +===========================+==============+===============+
-| Model margin, stored 1    | 657.4 mV     | -362.3 mV     |
+| Model margin, stored 1    | 648.4 mV     | -360.6 mV     |
 +---------------------------+--------------+---------------+
-| Transistors, stored 1     | 656.5 mV     | -363.5 mV     |
+| Transistors, stored 1     | 648.1 mV     | -361.3 mV     |
 +---------------------------+--------------+---------------+
-| Model margin, stored 0    | 360.7 mV     | 357.9 mV      |
+| Model margin, stored 0    | 356.5 mV     | 355.9 mV      |
 +---------------------------+--------------+---------------+
-| margin_hold_mv            | 360.7 mV     | -362.3 mV     |
+| margin_hold_mv            | 356.5 mV     | -360.6 mV     |
 +---------------------------+--------------+---------------+
-| margin_error_mv           | 0.87 mV      | 4.22 mV       |
+| margin_error_mv           | 0.64 mV      | 3.97 mV       |
 +---------------------------+--------------+---------------+
-| bit_error_10y             | 7.7e-448     | 1             |
+| bit_error_10y             | 3.3e-377     | 1             |
 +---------------------------+--------------+---------------+
 | Bits read by transistors  | 2 of 2       | 1 of 2        |
 +---------------------------+--------------+---------------+
 
-The model and the transistors agree within 4.3 mV with the fault planted,
+The model and the transistors agree within 4.0 mV with the fault planted,
 so the model follows the faulty circuit. Both come from the same deck up to
 the read, so this agreement says little about the model itself (review
 finding R3-2, in signoff/pending).

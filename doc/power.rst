@@ -20,8 +20,9 @@ kls_core is its extracted layout. kls_ctrl is its routed netlist, with every
 kit cell taken from the kit's own layout extracted by Magic (junctions and
 cell wiring) and one capacitor on each routed net from the flow's SPEF
 (logic section 7). The power bench gives 0.961 mW at tt (vdd 0.835 mW, vwl
-0.126 mW, ``signoff sim signoff/kaplinestore.toml power --corner tt -j 1``
-on commit 4b881cf). A write and a read together take 19.2 pJ.
+0.126 mW) in the CI run of commit 82ad2ef, the same as ``signoff sim
+signoff/kaplinestore.toml power --corner tt -j 1`` on commit 4b881cf, which
+has the same circuits. A write and a read together take 19.2 pJ.
 
 2. Energy by block
 ------------------

@@ -26,8 +26,9 @@ input also cuts the pull-up of its own NOR2, so the latch flips without a
 fight against a keeper. The enable chain (saeb 0.84/0.15 and 0.42/0.3 um,
 en 1.26/0.64 um), the done pull-ups and the reset pFETs of prbl and pref are
 sized to the loads that they drive. The long saeb nFET puts the tail about
-110 ps after sae at tt, because an earlier tail lands more of the collapse
-of the private nodes within the kick row's window (section 6).
+110 ps after sae at tt (column bench, nominal, sense branch, commit a5eb355),
+because an earlier tail lands more of the collapse of the private nodes
+within the kick row's window (section 6).
 
 The private nodes float while the tail falls, and each input device then
 draws its channel charge from its own gate, in proportion to that gate's
@@ -111,8 +112,9 @@ is taken from the end of the vdd ramp until rst_n rises, and again from
 1 ns after rst_n falls in the idle cycle that follows the read of 0xA5C3,
 which leaves eight dout bits high. The second window is the harder one.
 rst_n carries the reset pins and wire of the routed kls_ctrl, and the clear
-reaches dout about 1 ns after the edge of the bench's source at ss.
-POWERUP_RESULTS
+reaches dout about 1 ns after the edge of the bench's source at ss. The CI
+run of commit 82ad2ef gave 0.12 mV (tt), 89.0 mV (ss), 0.19 mV (ff), 14.1 mV
+(sf) and 2.0 mV (fs), the highest at ss, sf and fs in the second window.
 
 2. Sizes and operating points
 -----------------------------
@@ -262,29 +264,30 @@ bench prints no figure. The offset is rbl minus ref at the decision change,
 so a positive offset needs rbl above ref to read a 0.
 
 The results are listed in the next table, from the CI run of commit
-b3c91b3 (schematic, 30 fixed-seed mismatch samples at each corner), with the
+82ad2ef (schematic, 30 fixed-seed mismatch samples at each corner), with the
 1.0 um private-node capacitors of section 1.
 
 ======== ======= ========== =========== ===============
 Corner   Samples Sigma (mV) Mean (mV)   Range (mV)
 ======== ======= ========== =========== ===============
-tt       30      6.51       1.83        -12.98 to 13.04
-ss       30      6.04       1.68        -13.10 to 11.81
-ff       30      6.95       1.98        -12.86 to 13.97
-sf       30      6.42       1.82        -12.74 to 12.74
-fs       30      5.82       1.62        -12.51 to 11.22
+tt       30      6.48       1.82        -12.86 to 13.21
+ss       30      6.04       1.68        -13.04 to 11.92
+ff       30      6.90       1.96        -12.74 to 14.21
+sf       30      6.42       1.82        -12.69 to 12.98
+fs       30      5.83       1.63        -12.45 to 11.40
 ======== ======= ========== =========== ===============
 
 The limit of the specification is 8 mV, so the worst corner (ff) keeps
-1.05 mV of margin. Without the capacitors the same pair gave 4.34, 4.20,
+1.10 mV of margin. Without the capacitors the same pair gave 4.34, 4.20,
 4.62, 4.31 and 4.20 mV (``signoff sim signoff/kaplinestore.toml offset
 --corner tt,ss,ff,sf,fs -j 2`` on commit e12241e), and with 1.5 um
 capacitors 7.98 mV at ff (design failures, item 89). The former 13.4/0.15
 um pair gave 4.61, 4.45, 5.06, 4.65 and 4.49 mV without capacitors (CI run
 of commit ce8aa9f). The pair of
 0.25 um length gives less offset for its area than the minimum length.
-With the small_input_pair fault (input pair 1.0 um wide) the same CI run
-gave 17.46 to 20.71 mV over the five corners, so the fault fails the row.
+With the small_input_pair fault (input pair 1.0 um wide) the CI run of
+commit 82ad2ef gave 17.41 to 20.55 mV over the five corners, so the fault
+fails the row.
 
 4. Aging
 --------
@@ -324,36 +327,32 @@ devices found in this way. The offset shift for each held value is the sum of
 sensitivity times guard shift, and the figure is the larger magnitude of the
 two.
 
-The results are listed in the next table, from ``signoff sim
-signoff/kaplinestore.toml aging --corner C -j 1`` at each corner on commit
-e12241e (extracted core).
+The results are listed in the next table, from the CI run of commit 82ad2ef
+(extracted core).
 
 ======== ============== ============== ============== ============== ===============
 Corner   sae pulse,     sae pulse,     Shift, 1 held  Shift, 0 held  offset_shift_mv
          stored 1 (ns)  stored 0 (ns)  (mV)           (mV)
 ======== ============== ============== ============== ============== ===============
-tt       1.009          1.018          -0.6896        0.6072         0.6896
-ss       1.572          1.586          -0.8260        0.8801         0.8801
-ff       0.748          0.753          -0.5492        0.4116         0.5492
-sf       1.214          1.222          -0.7162        0.5229         0.7162
-fs       1.470          1.484          -0.7787        0.8464         0.8464
+tt       0.890          0.890          -0.6338        0.5592         0.6338
+ss       1.285          1.283          -0.8902        0.5853         0.8902
+ff       0.703          0.704          -0.5512        0.5022         0.5512
+sf       1.082          1.082          -0.7444        0.5543         0.7444
+fs       1.134          1.140          -0.7854        0.4783         0.7854
 ======== ============== ============== ============== ============== ===============
 
-The worst corner is ss, with 0.88 mV against the limit of the specification
+The worst corner is ss, with 0.89 mV against the limit of the specification
 of 3 mV. The shift follows the sae pulse, which sets the stressed duty of the
-pair and the latch. With a 0 held the rbl-side input device xmn1 gives the
-largest term (0.74 mV at ss, duty 0.18 at 0.85 V) and the latch nFET xmn3
-the next (0.30 mV). With a 1 held they are the ref-side input device xmn2
-(-0.55 mV at ss, duty 0.15) and xmn4 (-0.25 mV). The ref-side device is
-also stressed for part of the pulse with a 0 held (duty 0.05 at ss), which
-takes 0.18 mV off that sum. The
-input switches carry 5 to 8 mV of guard shift each, at their line's level
-for most of the cycle, but enter at a sensitivity of 0.02 to 0.04, and
-their terms of 0.13 to 0.28 mV nearly cancel. The reset pFETs carry the
-largest guard shifts (8 mV, duty near 0.9) equally on both sides, and their
-sensitivities of 0.01 or less cancel. The former 13.4/0.15 um pair gave
-0.80, 0.70, 0.71, 0.82 and 0.62 mV at tt, ss, ff, sf and fs (CI run of
-commit ce8aa9f, before the early release).
+pair and the latch. With a 1 held the ref-side input device xmn2 gives the
+largest term (-0.62 mV at ss, duty 0.15 at 0.87 V) and the latch nFET xmn4
+the next (-0.35 mV). With a 0 held they are the rbl-side input device xmn1
+(0.76 mV at ss, duty 0.16) and xmn3 (0.36 mV), less 0.56 mV from xmn2,
+which is stressed for part of the pulse with either value held. The input
+switches carry 6 to 8 mV of guard shift each, at their line's level for
+most of the cycle, but enter at a sensitivity of 0.03, and their terms of
+0.19 to 0.24 mV nearly cancel. The reset pFETs carry the largest guard
+shifts (8 mV, duty near 0.9) equally on both sides, and their sensitivities
+of 0.01 or less cancel.
 
 5. Timing and loads
 -------------------
@@ -366,7 +365,9 @@ inverters from 100 ps edges, rbl and ref through 5 kOhm onto 30 fF, and the
 input capacitance is the charge drawn through rbl over a 0.45 V fall of its
 line from vdd - 0.07 V. The deck was kept outside the project and run
 through ``signoff sim`` at each corner on a copy of commit 1343109 with the
-sizes of section 2.
+sizes of section 2. The enable chain, the done pull-ups and the output latch
+have changed since (commits a5eb355 and 806c7d5), and these runs were not
+repeated on them; the macro access below is from the present cells.
 
 ======== ============== ============== ========================
 Corner   dout rise (ps) dout fall (ps) Input capacitance (fF)
@@ -393,20 +394,22 @@ difference that the latch receives. With the 6.0/0.25 um pair, 0.42 um
 switches (candidate F of section 2) gave 11 mV less sampled margin at ff and
 a sae pulse 0.18 ns longer at ss than 0.84 um switches, so 0.84 um was kept.
 
-The macro bench gives the access time. At tt (``signoff sim
-signoff/kaplinestore.toml macro --corner tt -j 1``, extracted core) it read
-512 of 512 bits on commit e12241e, with an access time of 1.350 ns and
-margins of 424.4 mV (stored 1) and 342.7 mV (stored 0). The same command
-gave 1.212 ns, 402.4 and 304.5 mV on commit 104892e and 1.222 ns, 408.2 and
-309.5 mV on commit 1343109, so the smaller pair adds 0.13 ns of access at
-tt. The macro was not run at the other corners on this design.
+The macro bench gives the access time. In the CI run of commit 82ad2ef
+(extracted core) it read 512 of 512 bits at every corner, with access times
+of 1.239 ns (tt), 2.330 ns (ss), 0.920 ns (ff), 1.675 ns (sf) and 1.556 ns
+(fs), and at tt margins of 577.1 mV (stored 1) and 325.8 mV (stored 0).
+When the pair was chosen, the macro at tt (``signoff sim
+signoff/kaplinestore.toml macro --corner tt -j 1``) gave 1.350 ns on commit
+e12241e against 1.222 ns on commit 1343109 with the former pair, so the
+smaller pair adds about 0.13 ns of access at tt.
 
-The read rows are released at sampling. In the column bench at tt on commit
-1343109 rel rises with sae and the selected rwl_b rises 332 ps after sae
-(50 %), against 1.24 ns when rel followed the completion. The stored-1 rbl
-then stops at 0.57 V instead of 0.37 V, and ref at 1.18 V instead of
-0.76 V. Most of the 332 ps is the decoder's path from rel to the row
-driver (design failures, item 70).
+The read rows are released at sampling. rel rises with sae, and in the
+column bench at tt (CI run of commit 82ad2ef, read from the nominal run's
+waveforms) the selected rwl_b rises 272 ps after sae (both at 50 %). The
+stored-1 rbl stops at 0.58 V and ref at 1.22 V. When rel followed the
+completion (commit 1343109) the row rose 1.24 ns after sae, and the
+stored-1 rbl fell to 0.37 V and ref to 0.76 V. Most of the 272 ps is the
+decoder's path from rel to the row driver (design failures, item 70).
 
 6. Column figures
 -----------------
@@ -455,32 +458,33 @@ over the 16 columns and both reads.
 +------------------+------------------------------------------------------------------+
 
 The results are listed in the next table, from the nominal runs of the CI
-run of commit b3c91b3 (extracted core), with the 1.0 um private-node
+run of commit 82ad2ef (extracted core), with the 1.0 um private-node
 capacitors of section 1.
 
 ======== ============= ============== ================= ======= ================ ============
 Corner   margin_one_mv margin_zero_mv sampled_margin_mv kick_mv kick_decision_mv line_kick_mv
 ======== ============= ============== ================= ======= ================ ============
-tt       592.5         317.4          245.6             11.9    268.7            44.9
-ss       563.0         247.6          213.8             6.1     236.7            17.7
-ff       590.7         344.1          140.5             216.5   291.4            49.6
-sf       536.3         249.1          214.7             7.5     234.8            25.2
-fs       498.6         276.9          239.3             9.9     258.1            29.9
+tt       599.3         319.0          265.2             11.2    265.4            45.6
+ss       571.5         249.2          210.7             5.7     237.7            15.0
+ff       584.4         341.7          250.0             39.7    270.5            48.7
+sf       541.3         251.0          212.3             7.0     230.1            23.8
+fs       500.6         277.5          235.2             9.5     252.6            29.8
 ======== ============= ============== ================= ======= ================ ============
 
-The sampled-margin row (at least 80 mV) is met with 140.5 mV at ff, against
-92.1 mV for the former 13.4 um pair in the CI run of commit ce8aa9f. The
-smaller pair loads each private node with less gate and takes less channel
-charge from it when the tail turns on. The kick row is met at tt, ss, sf and
-fs (11.9 mV at tt) and missed at ff (216.5 mV). At ff the tail turns on
-early in the 100 ps window, so the row sees most of the fall of the private
-nodes, while at the other corners it sees only its start. Up to the
-decision the difference shrinks by up to 235 to 291 mV, depending on the
-corner (kick_decision_mv, the largest change over both values). The
-replica_high_vdd run at ss with vdd 1.98 V gave margin_mv
-234.9 mV in the same CI run. With the late_isolation fault applied (switch
-gates on en) the same CI run gave kick_mv 44.2, 19.5, 207.7, 27.3 and 30.7
-mV at tt, ss, ff, sf and fs.
+The sampled-margin row (at least 80 mV) is met with 210.7 mV at ss, its
+least, and 250.0 mV at ff. The 6.0/0.25 um pair loads each private node
+with less gate than the former 13.4 um pair and takes less channel charge
+from it when the tail turns on. The kick row is met at tt, ss, sf and fs
+(11.2 mV at tt) and missed at ff (39.7 mV). The long saeb nFET puts the
+tail about 110 ps after sae, so at most corners the 100 ps window sees only
+the start of the fall of the private nodes, but at ff the tail turns on
+within the window and the row sees more of it. Up to the decision the
+difference shrinks by 230 to 271 mV, depending on the corner
+(kick_decision_mv, the largest change over both values). The
+replica_high_vdd run at ss with vdd 1.98 V gave margin_mv 236.1 mV in the
+same CI run. With the late_isolation fault applied (switch gates on en) the
+same CI run gave kick_mv 42.8, 19.6, 53.3, 25.1 and 32.7 mV at tt, ss, ff,
+sf and fs.
 
 6.1 Cancelling the kick
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -40,13 +40,15 @@ read wordline. The core runs from 1.62 to 1.98 V and the write wordlines from a
 ## Results
 
 Every figure below comes from the CI run of this landing (`bash .ci/run` in a
-fresh clone of commit b3c91b3 with an empty HOME, 2026-12-26). kls_core is
+fresh clone of commit 82ad2ef with an empty HOME, 2026-12-27). kls_core is
 drawn: its layout is extracted by Magic (capacitance only) and that netlist is
 simulated in every bench that contains the core, so the rows that the
 specification sets on the extracted core (function, access time and both
 margins) are extracted figures. Every other block is its schematic, which is
 why signoff labels each row "on the schematic". kls_ctrl is the netlist of
-its own place-and-route run (the logic section of the docs). The retention
+its own place-and-route run (the logic section of the docs), with every kit
+cell taken from the kit's layout of that cell extracted by Magic and one
+capacitor on each routed net from the flow's SPEF. The retention
 row, which the specification sets on the schematic, also runs on the
 extracted core. The datasheet lists every row at every corner with its
 source and margin.
@@ -54,32 +56,33 @@ source and margin.
 | Row | Bench | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Bits read back correctly (extracted core) | macro | 512 | 512 | 512 | 512 | 512 | 512 |
-| Read access, rwl_b to dout (ns, extracted core) | macro | at most 5 (stretch 3) | 1.13 | 1.99 | 0.87 | 1.55 | 1.50 |
-| Stored-1 margin at sae (mV, extracted core) | macro | at least 80 | 571 | 472 | 614 | 516 | 492 |
-| Stored-0 margin at sae (mV, extracted core) | macro | at least 80 | 333 | 251 | 361 | 256 | 293 |
-| Smaller margin, worst of 10 mismatch samples (mV) | column | at least 80 | 312 | 236 | 337 | 243 | 271 |
-| Sense offset sigma, 30 samples (mV) | offset | at most 8 | 6.51 | 6.04 | 6.95 | 6.42 | 5.82 |
-| Aging offset shift, one value held (mV, model) | aging | at most 3 | 0.62 | 0.86 | 0.51 | 0.70 | 0.77 |
-| Model margin against the transistor read (mV) | model | at most 10 | 0.52 | 1.20 | 0.87 | 0.40 | 1.37 |
-| Ten-year bit-error estimate, 256 bits (model) | model | printed | 3e-164 | 7e-72 | 8e-448 | 5e-138 | 2e-96 |
-| Power, reads and writes alternating (mW) | power | at most 1 | 0.948 | | | | |
-| Core alone, smaller margin at sae (mV, extracted) | core | at least 80 | 279 | 231 | 300 | 232 | 239 |
+| Read access, rwl_b to dout (ns, extracted core) | macro | at most 5 (stretch 3) | 1.24 | 2.33 | 0.92 | 1.67 | 1.56 |
+| Stored-1 margin at sae (mV, extracted core) | macro | at least 80 | 577 | 484 | 599 | 482 | 488 |
+| Stored-0 margin at sae (mV, extracted core) | macro | at least 80 | 326 | 231 | 358 | 253 | 288 |
+| Smaller margin, worst of 10 mismatch samples (mV) | column | at least 80 | 315 | 247 | 335 | 246 | 273 |
+| Sense offset sigma, 30 samples (mV) | offset | at most 8 | 6.48 | 6.04 | 6.90 | 6.42 | 5.83 |
+| Aging offset shift, one value held (mV, model) | aging | at most 3 | 0.63 | 0.89 | 0.55 | 0.74 | 0.79 |
+| Model margin against the transistor read (mV) | model | at most 10 | 3.07 | 3.78 | 0.64 | 1.54 | 3.23 |
+| Ten-year bit-error estimate, 256 bits (model) | model | printed | 0 | 2e-74 | 0 | 5e-139 | 9e-104 |
+| Power, reads and writes alternating (mW) | power | at most 1 | 0.961 | | | | |
+| Core alone, smaller margin at sae (mV, extracted) | core | at least 80 | 283 | 233 | 301 | 235 | 241 |
 
 The macro bench runs at trtol 5 with a 1 ns largest step. Against a run at
 trtol 1 its access at tt reads 0.02 ns long and its margins 14 and 7 mV high,
 half the error of the default tolerance (design failures, item 28). The
 retention bench, at ff only as the specification sets it, read both stored
-values correctly after 10 us with 281 mV of margin and after 50 us (stretch)
-with 256 mV. The model agreement compares the model with transistor reads
+values correctly after 10 us with 282 mV of margin and after 50 us (stretch)
+with 250 mV. The model agreement compares the model with transistor reads
 from its own deck, and the bit-error figure is an extrapolation far beyond
-its table (review findings R3-2 and R3-4, in signoff/pending).
+its table: the model prints 8.7e-695 at tt and 3.3e-377 at ff, which
+sign-off reads as 0 (review findings R3-2 and R3-4, in signoff/pending).
 
 The logic rows come from the same run. The self-checking Icarus testbench of
 the behavioural macro model found 0 failures, the reset test 0 unknown
 outputs, and kls_ctrl, routed by the PDK's stock OpenROAD flow for sky130hd
 without a clock tree and with its outputs constrained from the clk port, has
-0.015 ns of setup slack, 0.209 ns of hold slack (slow and fast corners with a
-5% derate), no routing violation and a ready lead of 0.087 ns.
+0.009 ns of setup slack, 0.202 ns of hold slack (slow and fast corners with a
+5% derate), no routing violation and a ready lead of 0.089 ns.
 
 The drawn core (signoff/kls_core.toml, same CI run) ends SIGNOFF PASS: zero
 DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match,
@@ -92,36 +95,38 @@ document (section 6) compares the wwl_driver_rail copy with the clean bench.
 
 | Patch | Slip | Row that must fail | Result |
 |---|---|---|---|
-| small_input_pair | sense input pair 1.0 um wide instead of 6.0 um | offset_sigma | caught, 17.5 to 20.7 mV |
+| small_input_pair | sense input pair 1.0 um wide instead of 6.0 um | offset_sigma | caught, 17.4 to 20.5 mV |
 | late_isolation | sense input switches driven by the tail enable instead of sae | kick | not counted, kick missed at ff without it |
-| wwl_driver_rail | wwl pull-up source on vdd instead of vwl | model_hold_margin | caught, -362 mV at ff |
+| wwl_driver_rail | wwl pull-up source on vdd instead of vwl | model_hold_margin | caught, -361 mV at ff |
 | din_every_cycle | kls_ctrl loads din in every cycle | logic_bench | caught, 6783 checks |
 
 The project's own rows from the same run are listed in the next table.
 
 | Row | Bench | Limit | Worst | Corner |
 |---|---|---|---|---|
-| Latch input change from sae to the decision (kick) | column | at most 20 mV | 216.5 mV | ff |
-| Latch input difference 100 ps after sae (sampled margin) | column | at least 80 mV | 140.5 mV | ff |
-| Margin at ss with vdd 1.98 V and vwl 3.0 V | column | at least 80 mV | 235 mV | ss |
-| Replica storage node against a data 1 | column | at most 30 mV | 15.9 mV | ff |
-| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.375 ns | ss |
-| Selected rwl_b rise with 16 stored 1s | decoder | at most 50 mV | 32.9 mV | sf |
-| Unselected row glitch | decoder | at most 100 mV | 6.9 mV | ff |
-| Largest voltage across a thin-oxide decoder device | decoder | at most 1.95 V | 2.077 V | ff |
-| The same above the corner's vdd | decoder | at most 100 mV | 97.1 mV | ff |
+| Latch input change from sae to the decision (kick) | column | at most 20 mV | 39.65 mV | ff |
+| Latch input difference 100 ps after sae (sampled margin) | column | at least 80 mV | 210.7 mV | ss |
+| Margin at ss with vdd 1.98 V and vwl 3.0 V | column | at least 80 mV | 236 mV | ss |
+| Replica storage node against a data 1 | column | at most 30 mV | 16.4 mV | ff |
+| Clock to wwl past vdd + 1 V | decoder | at most 1.2 ns | 1.819 ns | ss |
+| Selected rwl_b rise with 16 stored 1s | decoder | at most 50 mV | 36.4 mV | sf |
+| Unselected row glitch | decoder | at most 100 mV | 7.1 mV | ff |
+| Largest voltage across a thin-oxide decoder device | decoder | at most 1.95 V | 2.076 V | ff |
+| The same above the corner's vdd | decoder | at most 100 mV | 96.1 mV | ff |
 | Highest wwl after the first clock-low phase at power-up | powerup | at most 0.2 V | 0.7 mV | ff |
-| Highest dout under reset | powerup | at most 0.2 V | 3.1 mV | ss |
+| Highest dout under reset | powerup | at most 0.2 V | 89.0 mV | ss |
 | Word written after reset and read back, both supply orders | powerup | 32 bits | 32 | every corner |
-| Model margin after a 10 us hold | model | at least 80 mV | 361 mV | ff |
-| Earliest ready after the latest command or address | flow | at least 0 ns | 0.087 ns | fast corner |
+| Model margin after a 10 us hold | model | at least 80 mV | 357 mV | ff |
+| Earliest ready after the latest command or address | flow | at least 0 ns | 0.089 ns | fast corner |
 
 The kick (missed at ff only), the thin-device voltage (missed at ff, where
 vdd itself is 1.98 V against the kit's 1.95 V) and the wwl delay (missed at
-ss) are not met, and the late_isolation fault counts as not caught while
-the kick is missed at ff. They stand in signoff/pending with their figures,
-causes and recorded attempts, together with the findings that are still
-open.
+ss, sf and fs, since the extracted kit cells of kls_ctrl bring ready about
+0.4 ns later at ss) are not met, and the late_isolation fault counts as not
+caught while the kick is missed at ff, although it lifts the kick at every
+corner (42.8 mV at tt, 53.3 at ff). They stand in signoff/pending with their
+figures, causes and recorded attempts, together with the findings that are
+still open.
 
 ## Stability and start-up
 
@@ -174,15 +179,16 @@ make setup macro-tt
 bash .ci/run
 ```
 
-One macro run at tt, on the extracted core, takes one core for about 10
+One macro run at tt, on the extracted core, takes one core for about 14
 minutes (`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`).
 .ci/run prints its wall time and the CPU time of everything it ran. The CI
-run of commit b3c91b3 took 32.0 minutes of wall time on 8 cores for the test
-command and 225.7 core-minutes of CPU, against the aims of 27 minutes and 180
-core-minutes. The run of commit 954de57 took 33.9 minutes and 241.0
-core-minutes. The column and macro benches take more than half of it, and a
-machine with 2 cores would need about 113 minutes. This stands in
-signoff/pending with its breakdown (design failures, item 88).
+run of commit 82ad2ef took 40.2 minutes of wall time on 8 cores for the test
+command and 280.8 core-minutes of CPU, against the aims of 27 minutes and 180
+core-minutes; the run of commit b3c91b3, before the kit cells of kls_ctrl
+were extracted, took 32.0 minutes and 225.7. The column and macro benches
+take more than half of it, and a machine with 2 cores would need about 140
+minutes, past the 120 at which CI stops. This stands in signoff/pending with
+its breakdown (design failures, item 88).
 
 ## Files
 
