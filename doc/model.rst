@@ -249,7 +249,7 @@ stored-1 margins differ by 5.1 mV for SN levels that agree within 0.2 mV.
 The make target retention-curve runs the model bench at ff with holds of
 10 us, 50 us, 1 ms and 10 ms (sweeps/retention.toml, bench retention_curve)
 and writes the table to build/sweeps/retention-curve/retention-curve.csv. It
-was run once at commit f472392 with the following command.
+was last run on commit 82ad2ef, after its CI run, with the following command.
 
 .. code-block:: text
 
@@ -263,24 +263,25 @@ The table is reproduced below (margins in mV, extracted core, ff).
 | Hold    | Model 1  | Model 0  | Transistors | Transistors | Bits  |
 |         |          |          | 1           | 0           | read  |
 +=========+==========+==========+=============+=============+=======+
-| 10 us   | 646.21   | 321.64   | 645.15      | 319.81      | 2     |
+| 10 us   | 648.43   | 356.53   | 648.10      | 357.17      | 2     |
 +---------+----------+----------+-------------+-------------+-------+
-| 50 us   | 646.29   | 321.23   | 644.66      | 321.43      | 2     |
+| 50 us   | 648.58   | 356.09   | 648.01      | 357.11      | 2     |
 +---------+----------+----------+-------------+-------------+-------+
-| 1 ms    | 626.70   | 319.12   | 621.65      | 317.39      | 2     |
+| 1 ms    | 634.18   | 353.57   | 627.05      | 354.27      | 2     |
 +---------+----------+----------+-------------+-------------+-------+
-| 10 ms   | 374.93   | 315.66   | 393.10      | 289.39      | 2     |
+| 10 ms   | 379.81   | 349.02   | 401.88      | 324.33      | 2     |
 +---------+----------+----------+-------------+-------------+-------+
 
-Both values read correctly after every hold. The model stays within 5.1 mV
-of the transistors up to 1 ms. At 10 ms the data nodes still agree (1.3033 V
-against 1.3037 V for the 1, 20.5 mV against 20.4 mV for the 0), and the sae
-delay change is predicted within 2 ps (44.0 ps against 45.7 ps). The replica
-cells have drooped by 76 mV, and the swing ratio of a data line (section 1)
-overstates their current after that droop. The model then puts ref at sae
-16 mV too low, which leaves the stored-1 margin 18 mV low and the stored-0
-margin 26 mV high. These figures are recorded only and gate nothing. The
-curve took 239 s of ngspice CPU and 123 s of wall time.
+Both values read correctly after every hold. The model stays within 7.1 mV
+of the transistors up to 1 ms. At 10 ms it leaves the stored-1 margin 22 mV
+low and the stored-0 margin 25 mV high. On commit f472392, where the same
+split was 18 and 26 mV, the data nodes at 10 ms agreed within 0.4 mV and the
+sae delay change within 2 ps, while the replica cells had drooped by 76 mV
+and the swing ratio of a data line (section 1) overstated their current
+after that droop, so the model put ref at sae 16 mV too low. The 10 ms nodes
+were not read again on commit 82ad2ef. These figures are recorded only and
+gate nothing. The curve took 358.0 s of ngspice CPU and 197.7 s of wall
+time.
 
 5. Bit-error estimate
 ---------------------
