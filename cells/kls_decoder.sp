@@ -93,8 +93,10 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 * The read half of a b-group gate, with both literals tied high and the
 * release of an a-group gate, so pr and prn follow a selected pb and pbn in
 * every read and rise with pan at the release. The release nFET is wider
-* than in the a group, so rwlr_b still falls just after the selected rwl_b.
-* The tied literals hold m1 and m2 at 0 V, so the stack needs no keepers.
+* than in the a group, so rwlr_b falls within about 10 ps of the selected
+* rwl_b. The tied literals hold m1 and m2 at 0 V, so the stack needs no
+* keepers. The ren pull-up is 1 um, as in the a group, since it only holds
+* prn between reads.
 .subckt kls_decoder_rpredecoder ren ren_b rel_b y_b y vdd vss
 xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xp4   y_b     rel_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
@@ -342,7 +344,10 @@ xnk3  rm1     clk_b   vss   vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15   
 * pFETs here kicked rq_b 0.1 V below 0 V, or its inner node 0.2 V above vdd,
 * whichever pFET sat at the output end. The rows are released earlier by
 * rel_b at the predecoders, and ren falling then holds them off until clk
-* falls, when rel falls with it.
+* falls, when rel falls with it. ren drives nine read NANDs, each through a
+* 1 um pFET and a 2 to 4 um nFET, and 10 fF of wire, so its 8/4 um driver
+* and the 1.5 to 3 um stages before it are sized to that load; the read has
+* time to spare, so they are no wider.
 * rel_b, ten release gates in the predecoders and the ren_b NAND
 xpv1  rel_b   rel     vdd   vdd  sky130_fd_pr__pfet_01v8       w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnv1  rel_b   rel     vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -458,7 +463,10 @@ xnm2  wm1     sel_d   vss   vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15   
 * every write. Without rep, rst_d stays low and rstr follows rst, which
 * resets a replica row that is not selected, and in idle and reset cycles
 * clears one left high at power-up with the data rows. rep_b sits at the
-* vdd end of the pull-up, so it falls and rises while rd1 is low.
+* vdd end of the pull-up, so it falls and rises while rd1 is low. xpl7
+* takes xpl4's 0.84 um, with which the replica 1 is written within 0.1 ns
+* of a data 1 at every corner (replica_skew_ns, decoder bench); xnl7 only
+* holds rd1 at 0 V between rewrites, so it is the smallest width.
 xpl7  rp1     rep_b   vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
 xpl4  rd1     rst     rp1   vdd  sky130_fd_pr__pfet_01v8       w=0.84  l=0.15        ad=0.244  as=0.244  pd=2.26   ps=2.26
 xnl4  rd1     rst     vss   vss  sky130_fd_pr__nfet_01v8       w=0.42  l=1           ad=0.122  as=0.122  pd=1.42   ps=1.42
@@ -525,8 +533,9 @@ xrw15  wa3  wb3  rst  wwl15  vdd  vwl  vss  kls_decoder_write
 xpdr  ren  ren_b  rel_b  prn  pr  vdd  vss  kls_decoder_rpredecoder
 xrsr  prn  pr   rwlr_b  vdd  vss  kls_decoder_rselect
 xrwr  sel  rstr  wwlr  vdd  vwl  vss  kls_decoder_wrow
-* The wire loads, a predecoder line's each, make rwlr_b fall just after the
-* selected rwl_b, so the replica and data cells take their read step together.
+* The wire loads, a predecoder line's each, make rwlr_b fall within about
+* 10 ps of the selected rwl_b, so the replica and data cells take their read
+* step together.
 cwire_prn  prn  vss  10f
 cwire_pr   pr   vss  10f
 

@@ -11,11 +11,14 @@
 * The input switches take sae itself and open on its rising edge, two stages
 * before the tail. On the falling edge they close before the tail turns off,
 * which returns the kick to the lines only after every column has decided.
+* saeb drives only the en inverter. Its 0.3 um nFET delays the tail to about
+* 110 ps after sae (tt); an earlier tail puts the start of the input
+* collapse inside the kick row.
 xmpc1  saeb   sae    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmnc1  saeb   sae    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* The 0.3 um saeb nFET delays the tail to about 110 ps after sae (tt). An
-* earlier tail puts the start of the input collapse inside the kick row.
+* en drives the 2 um tail gate and 2.52 um of reset pFET gate, and is sized
+* to that load.
 xmpc2  en     saeb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.37  as=0.37  pd=3.1   ps=3.1
 xmnc2  en     saeb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15  ad=0.19  as=0.19  pd=1.86  ps=1.86
 

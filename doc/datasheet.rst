@@ -130,15 +130,11 @@ Ready lead (earliest ready less latest     0.170  0.089  0
 command or address)
 ========================================== ====== ====== ======
 
-The decoder's margins against these times come from its testbench with the
-routed kls_ctrl, its kit cells extracted (decoder section 4, CI run of commit
-82ad2ef), as the least over the cycles that move every address bit. The
-complement literal settles 0.235 ns (tt), 0.429 ns (ss), 0.145 ns (ff),
-0.320 ns (sf) and 0.270 ns (fs) before the read or write enable, and any
-literal 0.101 ns or more before it. At ff the testbench's ready rises as
-little as 0.033 ns after the last addr_q, less than the 0.089 ns that the
-flow gives as the least, so the ff margin is taken with ready nearer than
-the flow allows.
+The decoder's margins against these times are given per corner in the
+decoder section (section 4, CI run of commit 82ad2ef). The least is at ff,
+where the complement literal settles 0.145 ns and any literal 0.101 ns
+before the read or write enable, and about 0.08 ns of the complement margin
+remains once ready is taken as early as the flow allows.
 
 5. Operating conditions
 -----------------------

@@ -25,8 +25,8 @@ corner (section 4), and both fall at once when clk falls. In idle and reset
 cycles ready stays low and no enable moves.
 
 ready comes from an XOR2 of the routed kls_ctrl, whose series pull-up gives a
-slow edge (0.61 ns from 10 to 90 % at ss under the decoder's load, decoder bench
-on commit 61104b4, design failures item 85). The
+slow edge (0.60 ns from 10 to 90 % at ss under the decoder's load, decoder bench
+in the CI run of commit 82ad2ef, read from its waveforms). The
 decoder therefore puts only small pFETs on ready, and the write enable takes
 it on a low-threshold nFET (nfet_01v8_lvt) at the bottom of its NAND3, which
 conducts early in the edge.
@@ -163,25 +163,26 @@ predecoder gate.
 ================================ ====== ====== ====== ====== ======
 Margin (ns)                      tt     ss     ff     sf     fs
 ================================ ====== ====== ====== ====== ======
-Complement literal to enable     0.175  0.319  0.110  0.243  0.205
-Any literal to enable            0.116  0.231  0.066  0.169  0.139
-Last true literal to ready       0.010  0.048  -0.004 0.043  -0.013
+Complement literal to enable     0.235  0.429  0.145  0.320  0.270
+Any literal to enable            0.175  0.340  0.101  0.243  0.203
+Last true literal to ready       0.069  0.153  0.033  0.120  0.050
 ================================ ====== ====== ====== ====== ======
 
-The last row shows that ready and the literals cross within 50 ps of each
-other at every corner, as the replica of the address path intends. The
-margins come from the enable's own gates after ready, and they are largest
-at ss, where each gate is slowest. In the same runs at ff ready rises 0.115
-to 0.144 ns after the last addr_q, and the flow bench allows as little as
-0.087 ns (ready_lead_ns at its fast corner), so the complement margin at ff
-keeps about 0.08 ns beyond that spread.
+ready crosses after the last true literal at every corner, by 33 to 153 ps;
+with the kit's plain cell netlists the two crossed within 50 ps of each
+other (commit 34428ba). The margins come from the enable's own gates after
+ready, and they are largest at ss, where each gate is slowest. In the same
+runs at ff ready rises 0.157 to 0.180 ns after the last addr_q (read from
+the waveforms), and the flow bench allows as little as 0.089 ns
+(ready_lead_ns at its fast corner), so the complement margin at ff keeps
+about 0.08 ns beyond that spread.
 
 At the end of a write the write lines fall before the reset pFET of the
 selected row turns on. The gap from the later of the row's level-shifter
 inputs falling through 0.4 V to its reset pFET gate falling through vwl - 1 V
-is 0.237 ns at tt, 0.473 ns at ss, 0.124 ns at ff, 0.283 ns at sf and
-0.362 ns at fs (reset_gap_ns, same runs). rwlr_b falls 4 to 15 ps after the
-selected rwl_b at every corner (replica_read_skew_ns).
+is 0.231 ns at tt, 0.473 ns at ss, 0.121 ns at ff, 0.278 ns at sf and
+0.358 ns at fs (reset_gap_ns, same runs). rwlr_b falls between 7 ps before
+(ff) and 11 ps after (ss) the selected rwl_b (replica_read_skew_ns).
 
 5. Key sizes
 ============
@@ -288,9 +289,8 @@ so every input is isolated before sae reaches 90 % of vdd. The selected row
 starts to rise 66 to 172 ps later, so no column loses its sample to the
 release.
 
-The macro bench in the same CI run (extracted core) read 512 of 512 bits at
-every corner, with an access of 1.24 ns and margins of 577.1 mV (stored 1)
-and 325.8 mV (stored 0) at tt.
+The macro bench's access times and margins over the corners are given in
+the sense section (section 5).
 
 A stored 0 falls below -0.3 V at every corner. It follows the falling wwl at
 about 0.13 V per volt whatever the fall rate, so the 1.5 um pull-down of the
@@ -301,11 +301,9 @@ WWL driver, which slows the fall to about 1 ns, raised it only from -0.59 to
 7. Power
 ========
 
-The breakdown testbench of the power section (``signoff sim
-sweeps/power.toml power_blocks --corner tt -j 1`` on commit 3cc7bb8) gives
-the decoder 2.439 pJ a read and 1.647 pJ a write on vdd, and 0.026 pJ and
-2.493 pJ on vwl, against 1.914, 0.987, 0 and 1.358 pJ that its loads need.
-Four choices keep it there. The replica row is rewritten only under rep,
+The decoder's energy in a read and in a write, on each rail and beside what
+its loads need, is given in the breakdown table of the power section. Four
+choices keep it there. The replica row is rewritten only under rep,
 once after reset and then once every 256 cycles, so an ordinary write
 switches one wwl. The replica reset window is charged only under rep. The
 rows are released at the predecoders, so rel_b switches ten release gates

@@ -1584,7 +1584,7 @@ made on separate branches from commit 806c7d5, so their figures do not add):
 Step                                                       mW       Commit
 ========================================================== ======== =========
 Control cells extracted, routed wire on every net          1.069    6570666
-Output latch as two NOR2 gates, no fight on a flip         1.061    working copy
+Output latch as two NOR2 gates, no fight on a flip         1.061    working copy of 6570666
 Count in two halves, the upper six bits behind a carry     1.043    806c7d5
 gate
 Every kit cell of the new netlist extracted                1.040    81a9103
@@ -1611,8 +1611,11 @@ saeb inverter took a 0.3 um nFET to hold the tail as late, and 0.42 um
 reset pFETs on orbl and oref raised the offset at ff, so only those on prbl
 and pref were cut.
 
-The CI run of commit 82ad2ef gave 0.961 mW (vdd 0.835, vwl 0.126) with
-every other row met where it was met before. Of the listed misses, kick
+The CI run of commit 82ad2ef gave 0.961 mW (vdd 0.835, vwl 0.126), with
+every other row met where it was met with the extracted cells before the
+circuit changes; wwl_delay at sf and fs, met with the kit's plain cell
+netlists, is missed since the cells were extracted (item 91). Of the listed
+misses, kick
 read 39.65 mV at ff (216.5 mV in the CI run of commit b3c91b3),
 thin_device_voltage 2.076 V at ff (2.077 V) and wwl_delay 1.819 ns at ss,
 against 1.806 ns with the extracted cells before any circuit change (item

@@ -475,10 +475,10 @@ The sampled-margin row (at least 80 mV) is met with 210.7 mV at ss, its
 least, and 250.0 mV at ff. The 6.0/0.25 um pair loads each private node
 with less gate than the former 13.4 um pair and takes less channel charge
 from it when the tail turns on. The kick row is met at tt, ss, sf and fs
-(11.2 mV at tt) and missed at ff (39.7 mV). The long saeb nFET puts the
-tail about 110 ps after sae, so at most corners the 100 ps window sees only
-the start of the fall of the private nodes, but at ff the tail turns on
-within the window and the row sees more of it. Up to the decision the
+(11.2 mV at tt) and missed at ff (39.7 mV). With the late tail of section
+1, the 100 ps window sees only the start of the fall of the private nodes
+at most corners, but at ff the tail turns on within the window and the row
+sees more of it. Up to the decision the
 difference shrinks by 230 to 271 mV, depending on the corner
 (kick_decision_mv, the largest change over both values). The
 replica_high_vdd run at ss with vdd 1.98 V gave margin_mv 236.1 mV in the

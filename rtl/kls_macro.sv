@@ -6,8 +6,8 @@
 `default_nettype none
 
 module kls_macro #(
-    // clk rising to dout, in ns: clk to rwl_b at ss (1.13, decoder bench)
-    // plus rwl_b to dout at ss (2.51, macro bench, extracted core)
+    // clk rising to dout, in ns: clk to rwl_b at ss (1.95, decoder bench)
+    // plus rwl_b to dout at ss (2.33, macro bench, extracted core), rounded up
     parameter real ACCESS_DELAY = 4.3
 ) (
     input  wire        clk,
