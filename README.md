@@ -180,11 +180,13 @@ bash .ci/run
 ```
 
 One macro run at tt, on the extracted core, takes one core for about 14
-minutes (`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`).
+minutes (`signoff sim signoff/kaplinestore.toml macro --corner tt -j 1`; 847 s
+in the run folder of the CI run of commit 82ad2ef).
 .ci/run prints its wall time and the CPU time of everything it ran. The CI
 run of commit 82ad2ef took 40.2 minutes of wall time on 8 cores for the test
 command and 280.8 core-minutes of CPU, against the aims of 27 minutes and 180
-core-minutes; the run of commit b3c91b3, before the kit cells of kls_ctrl
+core-minutes (commit d39bf75, with the same circuits: 37.2 minutes and
+262.0 core-minutes); the run of commit b3c91b3, before the kit cells of kls_ctrl
 were extracted, took 32.0 minutes and 225.7. The column and macro benches
 take more than half of it, and a machine with 2 cores would need about 140
 minutes, past the 120 at which CI stops. This stands in signoff/pending with
