@@ -48,7 +48,9 @@ supplies.
 Port       Direction Description
 ========== ========= ===================================================
 clk        input     Clock, 100 MHz. The rising edge starts a cycle
-rst_n      input     Asynchronous reset, active low. Holds the macro idle
+rst_n      input     Asynchronous reset, active low. Holds the macro idle.
+                     Assert it in idle or read cycles: in a write cycle it
+                     can leave the addressed word unknown (section 4.1)
 csb        input     Chip select, active low
 web        input     Write enable, active low
 addr[3:0]  input     Word address
@@ -68,9 +70,9 @@ restores the bitlines. In a read the selected read wordline falls once the
 registered address has settled, the read bitlines and the reference move
 apart, the replica timing line raises sae, every sense amplifier isolates its
 inputs and decides, and its output latch drives dout. rel rises with sae and
-releases the wordline. In a write the selected write wordline rises to vwl and falls
-before the clock falls. The following diagram shows a write followed by a
-read.
+releases the wordline. In a write the selected write wordline rises to vwl
+and falls shortly after the clock falls (decoder section 4). The following
+diagram shows a write followed by a read.
 
 .. code-block:: text
 
@@ -81,7 +83,7 @@ read.
    web     ~~\_____________________/~~~~~~~~~~~~~~~~~~~~~~~~~
    addr    ==X==== word A =========X==== word B ============
    din     ==X==== data ===========X========================
-   wwl A   _____/~~~~~~~\_______________________________________
+   wwl A   _____/~~~~~~~~~\_____________________________________
    rwl_b B ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______/~~~~~~~~~~~~~~~~
    sae     _________________________________/\___________________
    dout    ================== old data ======X== word B ========
@@ -107,6 +109,10 @@ csb, web and addr[3:0]         1.0 ns             0.7 ns
 din[15:0], write edges only    1.0 ns             0.7 ns
 rst_n release                  1.0 ns (recovery)  1.5 ns (removal)
 ============================== ================== ==================
+
+rst_n clears the write data at once, so a reset asserted in a write cycle,
+in either phase, can leave the addressed word unknown. Assert it in idle or
+read cycles.
 
 4.2 Internal timing
 ~~~~~~~~~~~~~~~~~~~
@@ -239,10 +245,17 @@ each stands in signoff/pending with its cause and recorded attempts.
 Row                       Limit      Figure     Where
 ========================= ========== ========== ================================
 kick                      20 mV      39.65 mV   ff (met at tt, ss, sf and fs)
-thin_device_voltage       1.95 V     2.076 V    ff, where vdd is 1.98 V
+thin_device_voltage       1.95 V     2.076 V    ff, where vdd is 1.98 V; the
+                                                row judges the decoder's own
+                                                devices only
 wwl_delay (project row)   1.2 ns     1.819 ns   ss; 1.397 ns at sf, 1.364 ns at
                                                 fs (met at tt and ff)
 ========================= ========== ========== ================================
+
+thin_device_voltage judges the decoder's own devices. A read device that
+stores a 0 sees vdd plus the depth of sn_low_v from gate to drain, and the
+inner stack devices of kls_saegen's completion gates are pushed past the
+rails when done falls, so both exceed 1.95 V at every corner, tt included.
 
 A stored 0 also sits 0.44 to 0.55 V below vss after a write at every corner
 (column bench, sn_low_v), where the review aimed at -0.3 V, and this too

@@ -151,7 +151,7 @@ The macro's ports follow the naming of the kit's SRAM macros.
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | Clock, 100 MHz. The rising edge starts a cycle; the high half reads or writes, the low half precharges |
-| rst_n | input | Asynchronous reset, active low. Holds the macro idle |
+| rst_n | input | Asynchronous reset, active low. Holds the macro idle. Assert it in idle or read cycles: in a write cycle it can leave the addressed word unknown |
 | csb | input | Chip select, active low |
 | web | input | Write enable, active low |
 | addr[3:0] | input | Word address |
