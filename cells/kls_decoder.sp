@@ -59,7 +59,8 @@ xn5   yw      yw_b    vss   vss  sky130_fd_pr__nfet_01v8       w=4     l=0.15   
 
 * read NAND
 * pbn rises only after the a group has released the row, so the pull-up on
-* ren need not be fast.
+* ren need not be fast. The ren nFET is small for the a group's reason: it
+* loads ren in every read, and the read has time to spare.
 xp1   y_b     a       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xp2   y_b     b       vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 xp3   y_b     ren     vdd   vdd  sky130_fd_pr__pfet_01v8       w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -201,8 +201,9 @@ writes alternating at 100 MHz and averages both supply currents over 16
 cycles. kls_ctrl is its routed netlist with every kit cell taken from the
 kit's layout extracted by Magic and one capacitor on each routed net. It gave
 0.961 mW (vdd 0.835 mW, vwl 0.126 mW) in the CI run of commit 82ad2ef,
-against the limit of 1 mW. A write and a read take 19.2 pJ together. The power section of the documents gives the energy of each block
-in a read and in a write beside what its loads need.
+against the limit of 1 mW. A write and a read take 19.2 pJ together. The
+power section of the documents gives the energy of each block in a read and
+in a write beside what its loads need.
 
 9. Curves
 ---------

@@ -75,12 +75,13 @@ reset therefore breaks the level shifter before it makes the drv_b pull-up
 (section 4). The pull-down of the WWL driver is 1.5 um, so wwl falls in about
 1 ns.
 
-The read replica is a row select on its own line pair, prn and pr, driven by a
-copy of the b-group read NAND with the release devices of an a-group gate.
-prn carries 10 fF and pr 15 fF of wire, and the release nFET of the replica
-gate is 8 um, so rwlr_b falls just after the selected rwl_b and the replica
-and data cells take their read step together, and rwlr_b is released with
-the data row. The write replica row is the subject of section 2.
+The read replica is a row select at about half a row's widths, for its
+eight cells, on its own line pair, prn and pr, driven by a copy of the
+b-group read NAND with the release devices of an a-group gate. prn and pr
+each carry 10 fF of wire, and the release nFET of the replica gate is 8 um,
+so rwlr_b falls within about 10 ps of the selected rwl_b (section 4), the
+replica and data cells take their read step together, and rwlr_b is
+released with the data row. The write replica row is the subject of section 2.
 
 2. Replica rewrite
 ==================
@@ -115,8 +116,9 @@ MIM capacitor, discharged by a 0.42/1 um nFET and read by a small inverter,
 so the two windows track over the corners. The reset window is charged only
 while rep is high, so its capacitor takes no charge in the other writes.
 Without rep, rstr follows rst, which resets the replica row with the data
-rows and, in idle and reset cycles, clears one left high at power-up. The replica 1 is written 0.011 to
-0.070 ns longer than a data 1 (section 6).
+rows and, in idle and reset cycles, clears one left high at power-up. The
+replica 1 is written 0.01 to 0.09 ns longer than a data 1 (replica_skew_ns,
+section 6).
 
 3. Ports
 ========
@@ -202,7 +204,7 @@ Literal stack                a 3, b 4 / 0.15    Shared by the read and write NAN
 Inner-node keepers           1 / 0.15           Hold both stack nodes at 0 V while ready is low
 rel_b inverter               p 2, n 4 / 0.15    Ten release gates and 60 um of wire
 Release nFET and pFET        4 / 0.15           Cut the a-group stack and raise pan at rel
-Replica release nFET         8 / 0.15           Keeps rwlr_b falling just after rwl_b
+Replica release nFET         8 / 0.15           Keeps rwlr_b within about 10 ps of rwl_b
 pan pull-up (ren)            1 / 0.15           Holds the pan line high once ren has fallen
 Row select pass pFET         6 / 0.15           Charges the RWL driver gate from pb
 RWL driver pull-down         28 / 0.15          16 read devices held within 40 mV of vss
@@ -258,8 +260,8 @@ are recorded in items 85 and 86, and the row stays in signoff/pending. At
 ss wwlr is still at 0.44 V 0.3 ns before the next rising edge, since the
 replica row is reset one window after the data rows and its 0.75 um
 pull-down is slow. It is below 1 mV 1.2 ns after that edge, 0.8 ns before
-rwlr_b falls (read from the same run's waveforms). The writes of rows 10, 5 and 0, which have no rep, leave wwlr
-below 1 mV at every corner.
+rwlr_b falls (read from the same run's waveforms). The writes of rows 10, 5
+and 0, which have no rep, leave wwlr below 1 mV at every corner.
 
 The column testbench drives the decoder from kit inverters, with rd, wr, rep
 and addr_q0 changing 0.3 ns after each edge and ready rising 0.15 ns after

@@ -1307,9 +1307,9 @@ Cause: sel now comes from a 4 um inverter after the NAND of wen and rep_i,
 where it was a NAND of two lines with 1 um pull-ups. It rises earlier, so
 the empty window ends earlier and the replica is written longer.
 
-Fix: the window capacitor is 5.2 by 5.2 um in place of 5 by 5 um. The final
-decoder runs (decoder document, section 6) give 0.011 to 0.070 ns at the
-five corners, against 0.023 to 0.144 ns on commit f5e7ee6.
+Fix: the window capacitor is 5.2 by 5.2 um in place of 5 by 5 um. The
+decoder runs on commit 34428ba gave 0.011 to 0.070 ns at the five corners,
+against 0.023 to 0.144 ns on commit f5e7ee6.
 
 82. Release device kicking rel_b above vdd
 ==========================================
@@ -1615,11 +1615,10 @@ The CI run of commit 82ad2ef gave 0.961 mW (vdd 0.835, vwl 0.126), with
 every other row met where it was met with the extracted cells before the
 circuit changes; wwl_delay at sf and fs, met with the kit's plain cell
 netlists, is missed since the cells were extracted (item 91). Of the listed
-misses, kick
-read 39.65 mV at ff (216.5 mV in the CI run of commit b3c91b3),
-thin_device_voltage 2.076 V at ff (2.077 V) and wwl_delay 1.819 ns at ss,
-against 1.806 ns with the extracted cells before any circuit change (item
-91), so no step worsened a listed miss by a tenth.
+misses, kick read 39.65 mV at ff (216.5 mV in the CI run of commit
+b3c91b3), thin_device_voltage 2.076 V at ff (2.077 V) and wwl_delay
+1.819 ns at ss, against 1.806 ns with the extracted cells before any circuit
+change (item 91), so no step worsened a listed miss by a tenth.
 
 91. Control block slower as drawn
 =================================

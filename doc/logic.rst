@@ -425,10 +425,10 @@ next. The model has one parameter, given in the next table.
 |              |         | high phase of clk                              |
 +--------------+---------+------------------------------------------------+
 
-The default is the slow corner's clk to rwl_b (1.95 ns, decoder bench,
-schematic) plus its rwl_b to dout (2.33 ns, macro bench, extracted core),
-on commit 4b881cf, rounded up to 0.1 ns. The CI run of commit 82ad2ef
-gives the same 1.950 and 2.330 ns at ss. A read whose access outlasts the
+The default is the slow corner's clk to rwl_b (decoder bench, schematic)
+plus its rwl_b to dout (macro bench, extracted core), rounded up to 0.1 ns.
+It was set from runs on commit 4b881cf, and the datasheet (section 4) gives
+both figures from the CI run of commit 82ad2ef, which are the same. A read whose access outlasts the
 high phase of clk is ended by the falling edge in the transistor macro, so
 the model then sets dout to x. An unknown rd, wr, rst_n or address makes the
 affected words or dout unknown in the same way.

@@ -9,9 +9,9 @@ Sense path
 ---------
 
 Each column has one kls_sense, a StrongARM latch with isolated inputs, an
-output latch of two NOR2 gates and a dout buffer. One kls_saegen serves all 16 columns and
-times the sense-enable pulse (sae) from the replica trip and from the
-completion of every column.
+output latch of two NOR2 gates and a dout buffer. One kls_saegen serves all
+16 columns and times the sense-enable pulse (sae) from the replica trip and
+from the completion of every column.
 
 While sae is low the two input switches (pFETs, gate on sae) connect rbl and
 ref to two private nodes, the gates of the input pair, and the latch is held
@@ -478,9 +478,9 @@ from it when the tail turns on. The kick row is met at tt, ss, sf and fs
 (11.2 mV at tt) and missed at ff (39.7 mV). With the late tail of section
 1, the 100 ps window sees only the start of the fall of the private nodes
 at most corners, but at ff the tail turns on within the window and the row
-sees more of it. Up to the decision the
-difference shrinks by 230 to 271 mV, depending on the corner
-(kick_decision_mv, the largest change over both values). The
+sees more of it. Up to the decision the difference shrinks by 230 to 271 mV,
+depending on the corner (kick_decision_mv, the largest change over both
+values). The
 replica_high_vdd run at ss with vdd 1.98 V gave margin_mv 236.1 mV in the
 same CI run. With the late_isolation fault applied (switch gates on en) the
 same CI run gave kick_mv 42.8, 19.6, 53.3, 25.1 and 32.7 mV at tt, ss, ff,
